@@ -1,0 +1,237 @@
+import math
+from dataclasses import dataclass, field
+
+from sasprim.devices import MAGIC_DEVICES, MosUnit, Rect, generator_rules
+from sasprim.rules import rule
+
+GRID = 0.005
+TRACK_WIDTH = 0.30
+STRAP_WIDTH = 0.50
+RING_WIDTH = 1.00
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Instance:
+    name: str
+    group: str
+    col: int
+    row: int
+    x: float
+    y: float
+    lower_left: tuple
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    index: int
+
+
+@dataclass
+class MosArrayLayout:
+    name: str
+    magic_device: str
+    unit_parameters: dict
+    instances: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pitch: tuple = (0.0, 0.0)
+    bbox: Rect = None
+
+
+def _rect(x1, y1, x2, y2):
+    return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def _unit_name(group, count):
+    return f"X{group}_{count}"
+
+
+def plan_mos_array(spec):
+    """Place the units of a MOS spec on its pattern grid and route them on Metal1 to Metal3."""
+    if spec.device not in MAGIC_DEVICES:
+        raise ValueError(f"device: no Magic array writer for {spec.device}")
+
+    unit = MosUnit(spec.unit["w"], spec.unit["l"], generator_rules(spec.device))
+    placement = spec.placement()
+    rows, cols = placement.rows, placement.cols
+
+    m1_space = rule("M1_b")
+    mx_space = rule("Mn_b")
+    via = rule("Vn_a")
+    via_end = rule("Vn_c1")
+    if TRACK_WIDTH < via + 2 * via_end:
+        raise ValueError("track width leaves no via enclosure")
+    track_pitch = snap_up(TRACK_WIDTH + max(m1_space, mx_space) + 0.1)
+    via_half = snap_up(via / 2 + 0.005)
+    margin = snap_up(2 * m1_space)
+
+    def nets_of(token):
+        return spec.nets["dummy" if token == "dummy" else token]
+
+    order = {net: index for index, net in enumerate(spec.ports)}
+
+    def ordered(nets):
+        return sorted(set(nets), key=lambda net: (order.get(net, len(order)), net))
+
+    channels = []
+    for k in range(rows + 1):
+        gates = ordered(nets_of(t)["g"] for t in placement.grid[k - 1]) if k > 0 else []
+        sides = []
+        if k < rows:
+            for t in placement.grid[k]:
+                sides += [nets_of(t)["s"], nets_of(t)["d"]]
+        channels.append((gates, ordered(sides)))
+    most = max(len(g) + len(s) for g, s in channels)
+
+    well = unit.well
+    pitch_x = snap_up(well.x2 - well.x1)
+    span_y = unit.gate_strip_top - unit.column_bottom
+    pitch_y = snap_up(span_y + 2 * margin + most * track_pitch)
+
+    layout = MosArrayLayout(
+        name=spec.name,
+        magic_device=MAGIC_DEVICES[spec.device],
+        unit_parameters={"w": spec.unit["w"], "l": spec.unit["l"], "nf": spec.unit["ng"]},
+    )
+    layout.pitch = (pitch_x, pitch_y)
+
+    def origin(col, row):
+        return (snap(col * pitch_x), snap(row * pitch_y))
+
+    counts = {}
+    for row in range(rows):
+        for col in range(cols):
+            token = placement.grid[row][col]
+            counts[token] = counts.get(token, 0) + 1
+            name = _unit_name("DUM" if token == "dummy" else token, counts[token])
+            x, y = origin(col, row)
+            layout.instances.append(
+                Instance(name, token, col, row, x, y, (snap(x + well.x1), snap(y + well.y1))))
+
+    tracks = {}
+    for k, (gates, sides) in enumerate(channels):
+        base = (k - 1) * pitch_y + unit.gate_strip_top + margin + track_pitch / 2
+        for j, net in enumerate(gates + sides):
+            y = snap(base + j * track_pitch)
+            kind = "g" if j < len(gates) else "sd"
+            tracks[(k, kind, net)] = y
+
+    def stub(x, y_from, y_to):
+        low, high = min(y_from, y_to), max(y_from, y_to)
+        half = TRACK_WIDTH / 2
+        layout.shapes.append(Shape("metal1", _rect(x - half, low - half, x + half, high + half)))
+        layout.shapes.append(Shape("via1", _rect(x - via_half, y_to - via_half,
+                                                 x + via_half, y_to + via_half)))
+
+    for inst in layout.instances:
+        nets = nets_of(inst.group)
+        x, y = inst.x, inst.y
+        gate_y = tracks[(inst.row + 1, "g", nets["g"])]
+        stub(x, y + unit.gate_contact_y, gate_y)
+        source_y = tracks[(inst.row, "sd", nets["s"])]
+        drain_y = tracks[(inst.row, "sd", nets["d"])]
+        stub(x - unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, source_y)
+        stub(x + unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, drain_y)
+
+    # guard ring
+    all_y = sorted(tracks.values())
+    left = -pitch_x / 2 + (well.x2 - unit.diffusion.x2) - 1.0
+    right = (cols - 1) * pitch_x + pitch_x / 2 - (well.x2 - unit.diffusion.x2) + 1.0
+    bottom = all_y[0] - TRACK_WIDTH / 2 - margin
+    top = all_y[-1] + TRACK_WIDTH / 2 + margin
+    inner = _rect(left, bottom, right, top)
+    outer = _rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
+    ring_kind = spec.guard_ring.kind
+    tap = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}
+    ring_net = spec.nets["dummy"]["b"] if "dummy" in spec.nets else spec.nets[spec.groups[0]]["b"]
+    if ring_kind != "none":
+        diff_type, contact_type = tap[ring_kind]
+        contact_half = snap_up(rule("Cnt_a") / 2 + 0.07)
+        sides = [
+            _rect(outer.x1, outer.y1, outer.x2, inner.y1),
+            _rect(outer.x1, inner.y2, outer.x2, outer.y2),
+            _rect(outer.x1, inner.y1, inner.x1, inner.y2),
+            _rect(inner.x2, inner.y1, outer.x2, inner.y2),
+        ]
+        for side in sides:
+            layout.shapes.append(Shape(diff_type, side))
+            layout.shapes.append(Shape("metal1", side))
+        mid_x1 = (outer.x1 + inner.x1) / 2
+        mid_x2 = (outer.x2 + inner.x2) / 2
+        mid_y1 = (outer.y1 + inner.y1) / 2
+        mid_y2 = (outer.y2 + inner.y2) / 2
+        for x1, y1, x2, y2 in (
+                (mid_x1, mid_y1, mid_x2, mid_y1), (mid_x1, mid_y2, mid_x2, mid_y2),
+                (mid_x1, mid_y1, mid_x1, mid_y2), (mid_x2, mid_y1, mid_x2, mid_y2)):
+            layout.shapes.append(Shape(contact_type, _rect(
+                x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
+        if ring_kind == "ntap":
+            edge = rule("NW_e") + 0.26
+            layout.shapes.insert(0, Shape("nwell", _rect(
+                outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
+        layout.labels.append(Label(ring_net, "metal1", _rect(
+            outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
+    elif spec.device.endswith("pmos"):
+        layout.shapes.insert(0, Shape("nwell", _rect(
+            -pitch_x / 2, bottom, (cols - 0.5) * pitch_x, top)))
+
+    # horizontal tracks and side straps
+    strap_nets = [net for net in spec.ports if net != ring_net]
+    strap_x = {}
+    for index, net in enumerate(strap_nets):
+        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * mx_space)
+        strap_x[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
+
+    half = TRACK_WIDTH / 2
+    for (k, kind, net), y in sorted(tracks.items(), key=lambda item: item[1]):
+        if net == ring_net and ring_kind != "none":
+            x1, x2 = (outer.x1 + inner.x1) / 2, (outer.x2 + inner.x2) / 2
+            for x in (x1, x2):
+                layout.shapes.append(Shape("via1", _rect(
+                    x - via_half, y - via_half, x + via_half, y + via_half)))
+        elif net in strap_x:
+            x1 = min(strap_x[net], -pitch_x / 2)
+            x2 = max(strap_x[net], (cols - 0.5) * pitch_x)
+            layout.shapes.append(Shape("via2", _rect(
+                strap_x[net] - via_half, y - via_half, strap_x[net] + via_half, y + via_half)))
+        else:
+            raise ValueError(f"nets: {net} has no strap and no ring")
+        x1 = min(x1, strap_x.get(net, x1)) - half
+        x2 = max(x2, strap_x.get(net, x2)) + half
+        layout.shapes.append(Shape("metal2", _rect(x1, y - half, x2, y + half)))
+
+    for net, x in strap_x.items():
+        ys = [y for (k, kind, n), y in tracks.items() if n == net]
+        if not ys:
+            raise ValueError(f"ports: {net} reaches no unit")
+        y1, y2 = min(ys + [outer.y1]), max(ys + [outer.y2])
+        strap = _rect(x - STRAP_WIDTH / 2, y1 - half, x + STRAP_WIDTH / 2, y2 + half)
+        layout.shapes.append(Shape("metal3", strap))
+        layout.labels.append(Label(net, "metal3", _rect(
+            strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+
+    for index, label in enumerate(sorted(layout.labels, key=lambda lb: spec.ports.index(lb.text))):
+        label.index = index + 1
+    layout.labels.sort(key=lambda lb: lb.index)
+
+    xs = [s.rect.x1 for s in layout.shapes] + [s.rect.x2 for s in layout.shapes]
+    ys = [s.rect.y1 for s in layout.shapes] + [s.rect.y2 for s in layout.shapes]
+    layout.bbox = Rect(min(xs), min(ys), max(xs), max(ys))
+    return layout

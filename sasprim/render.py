@@ -1,0 +1,75 @@
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+from sasprim.layout import plan_mos_array
+from sasprim.spec import SpecError, load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def _source_name(spec_path):
+    path = Path(spec_path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+def render(spec_path):
+    """Return the subcircuit and the Magic script of one spec as text."""
+    spec = load_spec(Path(spec_path))
+    source = _source_name(spec_path)
+    layout = plan_mos_array(spec)
+    units = [
+        {"name": inst.name, "nets": spec.nets[inst.group]}
+        for inst in sorted(layout.instances, key=lambda i: (i.group == "dummy", i.name))
+    ]
+    env = _environment()
+    netlist = env.get_template("mos_array.spice.j2").render(
+        spec=spec, instances=units, source=source)
+    script = env.get_template("mos_array.tcl.j2").render(layout=layout, source=source)
+    return netlist, script
+
+
+def write(spec_path, cells_dir, layout_dir):
+    netlist, script = render(spec_path)
+    name = load_spec(Path(spec_path)).name
+    cells = Path(cells_dir) / f"{name}.spice"
+    tcl = Path(layout_dir) / f"{name}.tcl"
+    cells.parent.mkdir(parents=True, exist_ok=True)
+    tcl.parent.mkdir(parents=True, exist_ok=True)
+    cells.write_text(netlist)
+    tcl.write_text(script)
+    return cells, tcl
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sasprim.render")
+    parser.add_argument("specs", nargs="+")
+    parser.add_argument("--cells", default=str(ROOT / "cells"))
+    parser.add_argument("--layout", default=str(ROOT / "layout"))
+    args = parser.parse_args(argv)
+    for spec_path in args.specs:
+        try:
+            for path in write(spec_path, args.cells, args.layout):
+                print(f"wrote {path}")
+        except SpecError as error:
+            print(f"{spec_path}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,14 @@
+name: core_bipolar
+kit: ihp-sg13g2
+device: npn13G2
+unit: {Nx: 1}
+ratio: [1, 24]
+groups: [Q1, Q2]
+pattern: common_centroid
+dummies: on
+guard_ring: {kind: ptap, pitch: 2.0}
+ports: [A, BQ2, VSS]
+nets:
+  Q1: {c: A, b: A, e: VSS}
+  Q2: {c: BQ2, b: BQ2, e: VSS}
+  dummy: {c: VSS, b: VSS, e: VSS}
