@@ -27,6 +27,11 @@ def _source_name(spec_path):
         return path.name
 
 
+def _unit_order(inst):
+    group, count = inst.name.rsplit("_", 1)
+    return (inst.group == "dummy", group, int(count))
+
+
 def render(spec_path):
     """Return the subcircuit and the Magic script of one spec as text."""
     spec = load_spec(Path(spec_path))
@@ -34,7 +39,7 @@ def render(spec_path):
     layout = plan_mos_array(spec)
     units = [
         {"name": inst.name, "nets": spec.nets[inst.group]}
-        for inst in sorted(layout.instances, key=lambda i: (i.group == "dummy", i.name))
+        for inst in sorted(layout.instances, key=_unit_order)
     ]
     env = _environment()
     netlist = env.get_template("mos_array.spice.j2").render(

@@ -1,0 +1,34 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+SPECS := $(wildcard specs/*.yaml)
+CELLS := $(patsubst specs/%.yaml,%,$(SPECS))
+
+.PHONY: all render magic test clean
+
+all: render magic
+
+render:
+	$(PYTHON) -m sasprim.render $(SPECS)
+
+# magic never re-renders, so a patched script in layout/ is drawn as it stands
+magic:
+	@mkdir -p build/gds build/lef build/log
+	@for cell in $(CELLS); do \
+		rm -f build/gds/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+			> build/log/$$cell.magic.log 2>&1 < /dev/null; \
+		if [ ! -s build/gds/$$cell.gds ] || grep -q "^Error\|error while" build/log/$$cell.magic.log; then \
+			tail -20 build/log/$$cell.magic.log; \
+			echo "magic failed on $$cell"; exit 1; \
+		fi; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
