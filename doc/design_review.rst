@@ -1,0 +1,54 @@
+Design review findings
+======================
+
+The plan was reviewed once before design work began. This table keeps the findings DR1 to DR8, the fix taken into the plan, and what now covers each one. A cover that is not built yet is named by its row in signoff/pending, and the finding stays open until that row is gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With Q3 as one npn13G2 unit at the PTAT I0 of 1 uA, VREF drifts 16.4 mV from 0 to 80 °C at tt, against a limit of 5 mV.
+     - high
+     - Q3 is nine parallel units in a 3 x 3 array with dummies, which gives 0.35 mV in the review's run. I0, K and N are unchanged, and the divider is set from the new VREF of 1.044 V.
+     - spec row vref_drift (pending: ``supply_monitor:spec:vref_drift``), and a design note with the sweep of Q3 from 1 to 10 units (pending: ``sasprim:cell:bipolar_q3``).
+   * - DR2
+     - An op-amp biased from its own output net sees a diode load at DC, and its gain falls to about 50 dB against 60 dB. A bench with unity feedback would hide this.
+     - high
+     - A separate beta-multiplier bias generator feeds the op-amp and the comparator. The opamp bench holds the output near VDD minus VSG of PM5 with a slow servo on the input difference.
+     - spec row opamp_gain at every corner (pending: ``supply_monitor:spec:opamp_gain``, ``sasprim:cell:bias_generator``).
+   * - DR3
+     - In a series rppd string only the end units touch a labelled net, so a checker that groups units by label leaves most of R1 and R2 without a group. With odd counts no point-symmetric array centres both groups.
+     - high
+     - The checker walks each chain from a labelled section end through nets that join exactly two resistor terminals. R1 and R2 are drawn as 22 and 114 units.
+     - pending: ``sasprim:check:layout`` and ``sasprim:cell:core_resistors``. The pattern tests place 22:114 in an 8 x 17 core with both centroids exactly on the centre (tests/test_patterns.py).
+   * - DR4
+     - The extracted bandgap is simulated flat with its ports only, so no bench can place the loop probe and the phase margin is never printed.
+     - high
+     - The bandgap cell brings out OPOUT and PGATE, joined in metal in the supply monitor. The loopgain bench places its probe between them.
+     - spec row phase_margin on the extracted bandgap (pending: ``supply_monitor:spec:phase_margin``), and LVS of the supply monitor (pending: ``sasprim:cell:supply_monitor``).
+   * - DR5
+     - Magic writes rppd without EXTBlock, so the kit's deck flags Rppd.d on every unit, and a layer added afterwards passes DRC but not LVS.
+     - high
+     - rppd units are drawn with the SG13_dev PCell through klayout.db and read into Magic with ``gds readonly true``.
+     - drc and lvs of core_resistors in signoff run (pending: ``sasprim:cell:core_resistors``).
+   * - DR6
+     - A removed dummy, an opened guard ring or a moved unit leaves DRC, LVS and every simulation unchanged, so a fault entry that names a signoff check can never fail.
+     - high
+     - These faults are entries whose ``command`` runs the project's checker on the rebuilt cell, with ``says`` giving its message. CI runs the checker on every built primitive.
+     - pending: ``sasprim:check:layout``, ``sasprim:fault:guard_ring_opened``, ``sasprim:fault:unit_off_centroid``, ``sasprim:fault:dummy_removed``.
+   * - DR7
+     - With Nh = 4 the hysteresis is 96 to 102 mV against 100 mV, and the comparator delay at 1 V/ms adds 3 to 5 mV to each trip.
+     - medium
+     - Nh = 6, about 150 mV with the switch resistance. The ramp is slow inside 2.45 to 2.9 V, where halving its rate moves each trip by less than 1 mV.
+     - spec row hysteresis (pending: ``supply_monitor:spec:hysteresis``) and the recorded rate-halving run (pending: ``sasprim:bench:ramp_rate_halving``).
+   * - DR8
+     - With Q2 cut to 8 units the trip falls to about 2.22 V, below a ramp floor of 2.3 V, so the run would be void instead of failing on its limit. A REF_OK threshold above 0.68 of nominal would hold reset for ever.
+     - medium
+     - The ramp reaches 2.0 V. REF_OK's threshold stays below 0.6 of nominal at every corner.
+     - the ratio-cut fault on spec row trip_fall (pending: ``sasprim:fault:ratio_cut``).

@@ -1,0 +1,44 @@
+# sasprim
+
+sasprim draws matched analog layout for IHP SG13G2 from short YAML specifications, and assembles a brown-out detector for the 3.3 V I/O rail (the supply monitor) from it. The supply monitor compares a tap of an rppd divider with a bandgap reference in a two-stage comparator, and drives RST_N low through a push-pull buffer while the rail is below 2.60 V, with 100 to 200 mV of hysteresis. Its specification is signoff/supply_monitor.limits.toml.
+
+Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircuit (cells/NAME.spice) and a Magic Tcl script (layout/NAME.tcl), both committed, and runs Magic in batch to write build/gds/NAME.gds and build/lef/NAME.lef. MOS units are drawn with the kit's Magic device generator, and rule values are read from the kit's technology files when a script is rendered.
+
+## Cells
+
+| cell | devices | pattern | ports | notes |
+|---|---|---|---|---|
+| core_mirror | PM5, PM6, PM7: sg13_hv_pmos, 1:1:1, two units each | 2-D common centroid, dummy ring, ntap guard ring | VDD, PGATE, D5, D6, D7 | doc/core_mirror.md |
+
+Every other block of the supply monitor is listed in signoff/pending until it is built.
+
+## Set-up
+
+The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python 3.11. The Python packages are installed into a virtual environment:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+
+Then the two commands of the project are:
+
+    make          # renders cells/ and layout/, and writes build/gds and build/lef
+    make test     # runs the pytest tests
+
+## Sign-off
+
+Sign-off needs the `signoff` command, which is installed on the machine and is not part of this repository:
+
+    signoff run signoff/supply_monitor.toml
+
+It runs DRC, LVS and extraction of every listed cell, the specification's benches at every corner, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test` and the whole `signoff run`, and prints signoff/pending.
+
+## Layout
+
+| path | contents |
+|---|---|
+| sasprim/ | spec loader, patterns, kit rules, Magic array writer, renderer |
+| specs/ | one YAML file for every primitive |
+| templates/ | Jinja2 templates of subcircuits and Magic scripts |
+| cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
+| signoff/ | sign-off configuration, the copy of the locked limits, and pending |
+| tests/ | pytest tests, with inputs in tests/cases and fault patches in tests/faults |
+| doc/ | design notes and the design review table |
