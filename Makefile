@@ -6,9 +6,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SPECS := $(wildcard specs/*.yaml)
 CELLS := $(patsubst specs/%.yaml,%,$(SPECS))
 
-.PHONY: all render magic test clean
+.PHONY: all units render magic test clean
 
-all: render magic
+all: render units magic
+
+# rppd and npn13G2 units come from the kit's PCells
+units:
+	$(PYTHON) -m sasprim.units $(SPECS)
 
 render:
 	$(PYTHON) -m sasprim.render $(SPECS)

@@ -75,13 +75,15 @@ def subcircuit_body(text, device, path):
     return match.group(0)
 
 
-def one_name(pattern, body, what, path):
-    found = {match.group(1).lower() for match in re.finditer(pattern, body, re.IGNORECASE)}
-    if len(found) != 1:
+def drawn_dimension(body, dimension, path):
+    draws = re.findall(rf"\+\s*{dimension}\s*=\s*'agauss\(\s*{dimension}\s*,\s*(\w+)\s*,", body, re.IGNORECASE)
+    names = {name.lower() for name in draws}
+    assignments = re.findall(rf"\+\s*{dimension}\s*=", body, re.IGNORECASE)
+    if len(names) != 1 or len(draws) != len(assignments):
         raise KitModelError(
-            f"{path}: expected one mismatch parameter for {what}, found {sorted(found) or 'none'}"
+            f"{path}: expected one agauss draw for {dimension}, found {sorted(names) or 'none'}"
         )
-    return found.pop()
+    return names.pop()
 
 
 def area_draw(body, instance_parameter, nominal, path):
@@ -90,16 +92,21 @@ def area_draw(body, instance_parameter, nominal, path):
         rf"\b{instance_parameter}\s*=\s*'agauss\(\s*{nominal}\s*,\s*(\w+)\s*/\s*"
         r"sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*([0-9.eE+-]+)\s*\)\s*,"
     )
-    pairs = {(name.lower(), factor) for name, factor in re.findall(pattern, body, re.IGNORECASE)}
-    if len(pairs) != 1:
+    draws = re.findall(pattern, body, re.IGNORECASE)
+    pairs = {(name.lower(), factor) for name, factor in draws}
+    assignments = re.findall(rf"\b{instance_parameter}\s*=", body, re.IGNORECASE)
+    if len(pairs) != 1 or len(draws) != len(assignments):
         raise KitModelError(
             f"{path}: expected one area-scaled agauss draw for {instance_parameter}, found {sorted(pairs) or 'none'}"
         )
     name, factor = pairs.pop()
     try:
-        return name, float(factor)
+        value = float(factor)
     except ValueError:
-        raise KitModelError(f"{path}: bad area factor {factor!r} for {instance_parameter}") from None
+        value = 0.0
+    if not value > 0:
+        raise KitModelError(f"{path}: bad area factor {factor!r} for {instance_parameter}")
+    return name, value
 
 
 def read_mismatch(device="sg13_hv_pmos", models=None):
@@ -112,8 +119,8 @@ def read_mismatch(device="sg13_hv_pmos", models=None):
     body = subcircuit_body(subcircuit_text, device, subcircuit_path)
     vth_name, vth_factor = area_draw(body, "delvto", "0", subcircuit_path)
     beta_name, beta_factor = area_draw(body, "factuo", "1", subcircuit_path)
-    width_name = one_name(r"\+\s*w\s*=\s*'agauss\(\s*w\s*,\s*(\w+)\s*,", body, "w", subcircuit_path)
-    length_name = one_name(r"\+\s*l\s*=\s*'agauss\(\s*l\s*,\s*(\w+)\s*,", body, "l", subcircuit_path)
+    width_name = drawn_dimension(body, "w", subcircuit_path)
+    length_name = drawn_dimension(body, "l", subcircuit_path)
     names = {"delvto": vth_name, "factuo": beta_name, "w": width_name, "l": length_name}
 
     defined = read_parameters(subcircuit_text)

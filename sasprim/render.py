@@ -5,6 +5,8 @@ from pathlib import Path
 import jinja2
 
 from sasprim.layout import plan_mos_array
+from sasprim.rppd import unit_cell_name
+from sasprim.string_layout import plan_rppd_string
 from sasprim.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,15 +38,38 @@ def render(spec_path):
     """Return the subcircuit and the Magic script of one spec as text."""
     spec = load_spec(Path(spec_path))
     source = _source_name(spec_path)
+    env = _environment()
+    if spec.device == "rppd":
+        return _render_string(spec, source, env)
     layout = plan_mos_array(spec)
     units = [
         {"name": inst.name, "nets": spec.nets[inst.group]}
         for inst in sorted(layout.instances, key=_unit_order)
     ]
-    env = _environment()
     netlist = env.get_template("mos_array.spice.j2").render(
         spec=spec, instances=units, source=source)
     script = env.get_template("mos_array.tcl.j2").render(layout=layout, source=source)
+    return netlist, script
+
+
+def unit_gds_path(spec):
+    return f"build/units/{unit_cell_name(spec.device, spec.unit['w'], spec.unit['l'])}.gds"
+
+
+def _render_string(spec, source, env):
+    if "dummy" not in spec.nets:
+        raise SpecError("dummies", "an rppd string needs its dummy tie for the substrate net")
+    bulk = spec.nets["dummy"]["p"]
+    layout = plan_rppd_string(spec, unit_gds_path(spec))
+    units = []
+    for group, chain in layout.chains.items():
+        for index, (col, row, first, second) in enumerate(chain, start=1):
+            units.append({"name": f"X{group}_{index}", "p": first, "m": second, "bulk": bulk})
+    dummies = sum(1 for inst in layout.instances if inst.group == "dummy")
+    for index in range(1, dummies + 1):
+        units.append({"name": f"XDUM_{index}", "p": bulk, "m": bulk, "bulk": bulk})
+    netlist = env.get_template("rppd_string.spice.j2").render(spec=spec, units=units, source=source)
+    script = env.get_template("rppd_string.tcl.j2").render(layout=layout, source=source)
     return netlist, script
 
 
