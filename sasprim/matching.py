@@ -72,7 +72,13 @@ def subcircuit_body(text, device, path):
     )
     if not match:
         raise KitModelError(f"no subcircuit {device} in {path}")
-    return match.group(0)
+
+    # drop the .subckt line and its continuations, which hold the default w and l
+    lines = match.group(0).splitlines()
+    start = 1
+    while start < len(lines) and lines[start].lstrip().startswith("+"):
+        start += 1
+    return "\n".join(lines[start:])
 
 
 def drawn_dimension(body, dimension, path):
@@ -81,7 +87,8 @@ def drawn_dimension(body, dimension, path):
     assignments = re.findall(rf"\+\s*{dimension}\s*=", body, re.IGNORECASE)
     if len(names) != 1 or len(draws) != len(assignments):
         raise KitModelError(
-            f"{path}: expected one agauss draw for {dimension}, found {sorted(names) or 'none'}"
+            f"{path}: expected the same agauss draw for {dimension} in every branch, "
+            f"found {sorted(names) or 'none'} in {len(draws)} of {len(assignments)} assignments"
         )
     return names.pop()
 
@@ -97,7 +104,8 @@ def area_draw(body, instance_parameter, nominal, path):
     assignments = re.findall(rf"\b{instance_parameter}\s*=", body, re.IGNORECASE)
     if len(pairs) != 1 or len(draws) != len(assignments):
         raise KitModelError(
-            f"{path}: expected one area-scaled agauss draw for {instance_parameter}, found {sorted(pairs) or 'none'}"
+            f"{path}: expected the same area-scaled agauss draw for {instance_parameter} in every branch, "
+            f"found {sorted(pairs) or 'none'} in {len(draws)} of {len(assignments)} assignments"
         )
     name, factor = pairs.pop()
     try:

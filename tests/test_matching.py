@@ -81,6 +81,8 @@ def test_unknown_device(copied):
         (matching.PARAMETER_FILE, "sg13g2_hv_pmos_dw_mm      = 3e-9", "sg13g2_hv_pmos_dw_mm      = -3e-9"),
         (matching.SUBCIRCUIT_FILE, "sg13g2_hv_pmos_delvto_mm/sqrt(m*l*w*1e12)", "sg13g2_hv_pmos_delvto_mm"),
         (matching.SUBCIRCUIT_FILE, "+ l='agauss(l, sg13g2_hv_pmos_dl_mm", "+ l='agauss(l, sg13g2_hv_nmos_dl_mm"),
+        (matching.SUBCIRCUIT_FILE, "+ w='agauss(w, sg13g2_hv_pmos_dw_mm, (mm_ok != 1 ? 0 : 1))'", "+ w=w"),
+        (matching.SUBCIRCUIT_FILE, "factuo='agauss(1, sg13g2_hv_pmos_factuo_mm/sqrt(m*l*w*1e12)", "factuo=1"),
     ],
 )
 def test_garbled_file(copied, file, old, new):
