@@ -52,3 +52,33 @@ The plan was reviewed once before design work began. This table keeps the findin
      - medium
      - The ramp reaches 2.0 V. REF_OK's threshold stays below 0.6 of nominal at every corner.
      - the ratio-cut fault on spec row trip_fall (pending: ``sasprim:fault:ratio_cut``).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three more cases. Nothing was simulated for them, because the bandgap, the start-up and the supply monitor are not built yet. Each held for the plan as written, and its rule is now in doc/supply_monitor.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - On a 100 ms ramp the core starts near 0.8 V and its current turns the whole start-up off, while the bias generator still lacks headroom. REF_OK then rises with the comparator unbiased, and RST_N is undefined. The only start-up bench ramps in 1 ms, where coupling can start the bias generator.
+     - high
+     - Each start-up path is turned off by the current of its own circuit. REF_OK needs both the core and the bias generator's current. The startup bench adds a 100 ms ramp.
+     - pending: ``sasprim:case:startup_bias_off``
+   * - R2-2
+     - REF_OK senses core current, not VREF. With 100 pF on VREF and a 1 ms ramp, RST_N goes high for about 60 us at a 1.5 V rail, and with 1 nF reset stays released through the ramp.
+     - high
+     - REF_OK also waits for VREF to pass 0.9 V, and the VREF pin is stated as at most 100 pF. The startup bench runs with 100 pF on VREF.
+     - pending: ``sasprim:case:vref_capacitor``
+   * - R2-3
+     - No bench takes a running chip's rail below 2.0 V and back. In a sag to 0.8 V the gate net, Miller capacitor, VREF and start-up node keep charge, and a start-up that does not re-arm leaves RST_N high below the trip or never releases it.
+     - high
+     - The startup bench dips the rail to 0.3, 0.8 and 1.2 V after its hold. RST_N must stay below 0.4 V under the trip and release once after each dip.
+     - pending: ``sasprim:case:deep_brownout``
