@@ -2,441 +2,513 @@
 drc off
 load core_mirror -silent
 box values 0 0 0 0
-set unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.0 l 10.0 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+set unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8.0 l 10.0 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
 load core_mirror
 
 # units
-box values -5.960 -2.715 -5.960 -2.715
+box values -5.960 -4.715 -5.960 -4.715
 getcell $unit
 identify XDUM_1
-box values 5.960 -2.715 5.960 -2.715
+box values 5.960 -4.715 5.960 -4.715
 getcell $unit
 identify XDUM_2
-box values 17.880 -2.715 17.880 -2.715
+box values 17.880 -4.715 17.880 -4.715
 getcell $unit
 identify XDUM_3
-box values 29.800 -2.715 29.800 -2.715
+box values 29.800 -4.715 29.800 -4.715
 getcell $unit
 identify XDUM_4
-box values 41.720 -2.715 41.720 -2.715
+box values 41.720 -4.715 41.720 -4.715
 getcell $unit
 identify XDUM_5
-box values -5.960 5.895 -5.960 5.895
+box values -5.960 7.895 -5.960 7.895
 getcell $unit
 identify XDUM_6
-box values 5.960 5.895 5.960 5.895
+box values 5.960 7.895 5.960 7.895
 getcell $unit
 identify XPM5_1
-box values 17.880 5.895 17.880 5.895
+box values 17.880 7.895 17.880 7.895
 getcell $unit
 identify XPM6_1
-box values 29.800 5.895 29.800 5.895
+box values 29.800 7.895 29.800 7.895
 getcell $unit
 identify XPM7_1
-box values 41.720 5.895 41.720 5.895
+box values 41.720 7.895 41.720 7.895
 getcell $unit
 identify XDUM_7
-box values -5.960 14.505 -5.960 14.505
+box values -5.960 20.505 -5.960 20.505
 getcell $unit
 identify XDUM_8
-box values 5.960 14.505 5.960 14.505
+box values 5.960 20.505 5.960 20.505
 getcell $unit
 identify XPM7_2
-box values 17.880 14.505 17.880 14.505
+box values 17.880 20.505 17.880 20.505
 getcell $unit
 identify XPM6_2
-box values 29.800 14.505 29.800 14.505
+box values 29.800 20.505 29.800 20.505
 getcell $unit
 identify XPM5_2
-box values 41.720 14.505 41.720 14.505
+box values 41.720 20.505 41.720 20.505
 getcell $unit
 identify XDUM_9
-box values -5.960 23.115 -5.960 23.115
+box values -5.960 33.115 -5.960 33.115
 getcell $unit
 identify XDUM_10
-box values 5.960 23.115 5.960 23.115
+box values 5.960 33.115 5.960 33.115
 getcell $unit
 identify XDUM_11
-box values 17.880 23.115 17.880 23.115
+box values 17.880 33.115 17.880 33.115
 getcell $unit
 identify XDUM_12
-box values 29.800 23.115 29.800 23.115
+box values 29.800 33.115 29.800 33.115
 getcell $unit
 identify XDUM_13
-box values 41.720 23.115 41.720 23.115
+box values 41.720 33.115 41.720 33.115
 getcell $unit
 identify XDUM_14
 
 # wiring and guard ring
-box values -7.840 -7.750 55.520 30.710
+box values -7.840 -9.750 55.520 44.710
 paint nwell
-box values -0.150 1.975 0.150 3.020
+box values -0.150 3.975 0.150 5.020
 paint metal1
-box values -0.100 2.770 0.100 2.970
+box values -0.100 4.770 0.100 4.970
 paint via1
-box values -5.340 -5.890 -5.040 -1.725
+box values -5.340 -7.890 -5.040 -3.725
 paint metal1
-box values -5.290 -5.840 -5.090 -5.640
+box values -5.290 -7.840 -5.090 -7.640
 paint via1
-box values 5.040 -5.890 5.340 -1.725
+box values 5.040 -7.890 5.340 -3.725
 paint metal1
-box values 5.090 -5.840 5.290 -5.640
+box values 5.090 -7.840 5.290 -7.640
 paint via1
-box values 11.770 1.975 12.070 3.020
+box values 11.770 3.975 12.070 5.020
 paint metal1
-box values 11.820 2.770 12.020 2.970
+box values 11.820 4.770 12.020 4.970
 paint via1
-box values 6.580 -5.890 6.880 -1.725
+box values 6.580 -7.890 6.880 -3.725
 paint metal1
-box values 6.630 -5.840 6.830 -5.640
+box values 6.630 -7.840 6.830 -7.640
 paint via1
-box values 16.960 -5.890 17.260 -1.725
+box values 16.960 -7.890 17.260 -3.725
 paint metal1
-box values 17.010 -5.840 17.210 -5.640
+box values 17.010 -7.840 17.210 -7.640
 paint via1
-box values 23.690 1.975 23.990 3.020
+box values 23.690 3.975 23.990 5.020
 paint metal1
-box values 23.740 2.770 23.940 2.970
+box values 23.740 4.770 23.940 4.970
 paint via1
-box values 18.500 -5.890 18.800 -1.725
+box values 18.500 -7.890 18.800 -3.725
 paint metal1
-box values 18.550 -5.840 18.750 -5.640
+box values 18.550 -7.840 18.750 -7.640
 paint via1
-box values 28.880 -5.890 29.180 -1.725
+box values 28.880 -7.890 29.180 -3.725
 paint metal1
-box values 28.930 -5.840 29.130 -5.640
+box values 28.930 -7.840 29.130 -7.640
 paint via1
-box values 35.610 1.975 35.910 3.020
+box values 35.610 3.975 35.910 5.020
 paint metal1
-box values 35.660 2.770 35.860 2.970
+box values 35.660 4.770 35.860 4.970
 paint via1
-box values 30.420 -5.890 30.720 -1.725
+box values 30.420 -7.890 30.720 -3.725
 paint metal1
-box values 30.470 -5.840 30.670 -5.640
+box values 30.470 -7.840 30.670 -7.640
 paint via1
-box values 40.800 -5.890 41.100 -1.725
+box values 40.800 -7.890 41.100 -3.725
 paint metal1
-box values 40.850 -5.840 41.050 -5.640
+box values 40.850 -7.840 41.050 -7.640
 paint via1
-box values 47.530 1.975 47.830 3.020
+box values 47.530 3.975 47.830 5.020
 paint metal1
-box values 47.580 2.770 47.780 2.970
+box values 47.580 4.770 47.780 4.970
 paint via1
-box values 42.340 -5.890 42.640 -1.725
+box values 42.340 -7.890 42.640 -3.725
 paint metal1
-box values 42.390 -5.840 42.590 -5.640
+box values 42.390 -7.840 42.590 -7.640
 paint via1
-box values 52.720 -5.890 53.020 -1.725
+box values 52.720 -7.890 53.020 -3.725
 paint metal1
-box values 52.770 -5.840 52.970 -5.640
+box values 52.770 -7.840 52.970 -7.640
 paint via1
-box values -0.150 10.585 0.150 11.630
+box values -0.150 16.585 0.150 17.630
 paint metal1
-box values -0.100 11.380 0.100 11.580
+box values -0.100 17.380 0.100 17.580
 paint via1
-box values -5.340 3.330 -5.040 6.885
+box values -5.340 5.330 -5.040 8.885
 paint metal1
-box values -5.290 3.380 -5.090 3.580
+box values -5.290 5.380 -5.090 5.580
 paint via1
-box values 5.040 3.330 5.340 6.885
+box values 5.040 5.330 5.340 8.885
 paint metal1
-box values 5.090 3.380 5.290 3.580
+box values 5.090 5.380 5.290 5.580
 paint via1
-box values 11.770 10.585 12.070 12.240
+box values 11.770 16.585 12.070 18.240
 paint metal1
-box values 11.820 11.990 12.020 12.190
+box values 11.820 17.990 12.020 18.190
 paint via1
-box values 6.580 3.330 6.880 6.885
+box values 6.580 5.330 6.880 8.885
 paint metal1
-box values 6.630 3.380 6.830 3.580
+box values 6.630 5.380 6.830 5.580
 paint via1
-box values 16.960 3.940 17.260 6.885
+box values 16.960 5.940 17.260 8.885
 paint metal1
-box values 17.010 3.990 17.210 4.190
+box values 17.010 5.990 17.210 6.190
 paint via1
-box values 23.690 10.585 23.990 12.240
+box values 23.690 16.585 23.990 18.240
 paint metal1
-box values 23.740 11.990 23.940 12.190
+box values 23.740 17.990 23.940 18.190
 paint via1
-box values 18.500 3.330 18.800 6.885
+box values 18.500 5.330 18.800 8.885
 paint metal1
-box values 18.550 3.380 18.750 3.580
+box values 18.550 5.380 18.750 5.580
 paint via1
-box values 28.880 4.550 29.180 6.885
+box values 28.880 6.550 29.180 8.885
 paint metal1
-box values 28.930 4.600 29.130 4.800
+box values 28.930 6.600 29.130 6.800
 paint via1
-box values 35.610 10.585 35.910 12.240
+box values 35.610 16.585 35.910 18.240
 paint metal1
-box values 35.660 11.990 35.860 12.190
+box values 35.660 17.990 35.860 18.190
 paint via1
-box values 30.420 3.330 30.720 6.885
+box values 30.420 5.330 30.720 8.885
 paint metal1
-box values 30.470 3.380 30.670 3.580
+box values 30.470 5.380 30.670 5.580
 paint via1
-box values 40.800 5.160 41.100 6.885
+box values 40.800 7.160 41.100 8.885
 paint metal1
-box values 40.850 5.210 41.050 5.410
+box values 40.850 7.210 41.050 7.410
 paint via1
-box values 47.530 10.585 47.830 11.630
+box values 47.530 16.585 47.830 17.630
 paint metal1
-box values 47.580 11.380 47.780 11.580
+box values 47.580 17.380 47.780 17.580
 paint via1
-box values 42.340 3.330 42.640 6.885
+box values 42.340 5.330 42.640 8.885
 paint metal1
-box values 42.390 3.380 42.590 3.580
+box values 42.390 5.380 42.590 5.580
 paint via1
-box values 52.720 3.330 53.020 6.885
+box values 52.720 5.330 53.020 8.885
 paint metal1
-box values 52.770 3.380 52.970 3.580
+box values 52.770 5.380 52.970 5.580
 paint via1
-box values -0.150 19.195 0.150 20.240
+box values -0.150 29.195 0.150 30.240
 paint metal1
-box values -0.100 19.990 0.100 20.190
+box values -0.100 29.990 0.100 30.190
 paint via1
-box values -5.340 12.550 -5.040 15.495
+box values -5.340 18.550 -5.040 21.495
 paint metal1
-box values -5.290 12.600 -5.090 12.800
+box values -5.290 18.600 -5.090 18.800
 paint via1
-box values 5.040 12.550 5.340 15.495
+box values 5.040 18.550 5.340 21.495
 paint metal1
-box values 5.090 12.600 5.290 12.800
+box values 5.090 18.600 5.290 18.800
 paint via1
-box values 11.770 19.195 12.070 20.850
+box values 11.770 29.195 12.070 30.850
 paint metal1
-box values 11.820 20.600 12.020 20.800
+box values 11.820 30.600 12.020 30.800
 paint via1
-box values 6.580 12.550 6.880 15.495
+box values 6.580 18.550 6.880 21.495
 paint metal1
-box values 6.630 12.600 6.830 12.800
+box values 6.630 18.600 6.830 18.800
 paint via1
-box values 16.960 14.380 17.260 15.495
+box values 16.960 20.380 17.260 21.495
 paint metal1
-box values 17.010 14.430 17.210 14.630
+box values 17.010 20.430 17.210 20.630
 paint via1
-box values 23.690 19.195 23.990 20.850
+box values 23.690 29.195 23.990 30.850
 paint metal1
-box values 23.740 20.600 23.940 20.800
+box values 23.740 30.600 23.940 30.800
 paint via1
-box values 18.500 12.550 18.800 15.495
+box values 18.500 18.550 18.800 21.495
 paint metal1
-box values 18.550 12.600 18.750 12.800
+box values 18.550 18.600 18.750 18.800
 paint via1
-box values 28.880 13.770 29.180 15.495
+box values 28.880 19.770 29.180 21.495
 paint metal1
-box values 28.930 13.820 29.130 14.020
+box values 28.930 19.820 29.130 20.020
 paint via1
-box values 35.610 19.195 35.910 20.850
+box values 35.610 29.195 35.910 30.850
 paint metal1
-box values 35.660 20.600 35.860 20.800
+box values 35.660 30.600 35.860 30.800
 paint via1
-box values 30.420 12.550 30.720 15.495
+box values 30.420 18.550 30.720 21.495
 paint metal1
-box values 30.470 12.600 30.670 12.800
+box values 30.470 18.600 30.670 18.800
 paint via1
-box values 40.800 13.160 41.100 15.495
+box values 40.800 19.160 41.100 21.495
 paint metal1
-box values 40.850 13.210 41.050 13.410
+box values 40.850 19.210 41.050 19.410
 paint via1
-box values 47.530 19.195 47.830 20.240
+box values 47.530 29.195 47.830 30.240
 paint metal1
-box values 47.580 19.990 47.780 20.190
+box values 47.580 29.990 47.780 30.190
 paint via1
-box values 42.340 12.550 42.640 15.495
+box values 42.340 18.550 42.640 21.495
 paint metal1
-box values 42.390 12.600 42.590 12.800
+box values 42.390 18.600 42.590 18.800
 paint via1
-box values 52.720 12.550 53.020 15.495
+box values 52.720 18.550 53.020 21.495
 paint metal1
-box values 52.770 12.600 52.970 12.800
+box values 52.770 18.600 52.970 18.800
 paint via1
-box values -0.150 27.805 0.150 28.850
+box values -0.150 41.805 0.150 42.850
 paint metal1
-box values -0.100 28.600 0.100 28.800
+box values -0.100 42.600 0.100 42.800
 paint via1
-box values -5.340 21.160 -5.040 24.105
+box values -5.340 31.160 -5.040 34.105
 paint metal1
-box values -5.290 21.210 -5.090 21.410
+box values -5.290 31.210 -5.090 31.410
 paint via1
-box values 5.040 21.160 5.340 24.105
+box values 5.040 31.160 5.340 34.105
 paint metal1
-box values 5.090 21.210 5.290 21.410
+box values 5.090 31.210 5.290 31.410
 paint via1
-box values 11.770 27.805 12.070 28.850
+box values 11.770 41.805 12.070 42.850
 paint metal1
-box values 11.820 28.600 12.020 28.800
+box values 11.820 42.600 12.020 42.800
 paint via1
-box values 6.580 21.160 6.880 24.105
+box values 6.580 31.160 6.880 34.105
 paint metal1
-box values 6.630 21.210 6.830 21.410
+box values 6.630 31.210 6.830 31.410
 paint via1
-box values 16.960 21.160 17.260 24.105
+box values 16.960 31.160 17.260 34.105
 paint metal1
-box values 17.010 21.210 17.210 21.410
+box values 17.010 31.210 17.210 31.410
 paint via1
-box values 23.690 27.805 23.990 28.850
+box values 23.690 41.805 23.990 42.850
 paint metal1
-box values 23.740 28.600 23.940 28.800
+box values 23.740 42.600 23.940 42.800
 paint via1
-box values 18.500 21.160 18.800 24.105
+box values 18.500 31.160 18.800 34.105
 paint metal1
-box values 18.550 21.210 18.750 21.410
+box values 18.550 31.210 18.750 31.410
 paint via1
-box values 28.880 21.160 29.180 24.105
+box values 28.880 31.160 29.180 34.105
 paint metal1
-box values 28.930 21.210 29.130 21.410
+box values 28.930 31.210 29.130 31.410
 paint via1
-box values 35.610 27.805 35.910 28.850
+box values 35.610 41.805 35.910 42.850
 paint metal1
-box values 35.660 28.600 35.860 28.800
+box values 35.660 42.600 35.860 42.800
 paint via1
-box values 30.420 21.160 30.720 24.105
+box values 30.420 31.160 30.720 34.105
 paint metal1
-box values 30.470 21.210 30.670 21.410
+box values 30.470 31.210 30.670 31.410
 paint via1
-box values 40.800 21.160 41.100 24.105
+box values 40.800 31.160 41.100 34.105
 paint metal1
-box values 40.850 21.210 41.050 21.410
+box values 40.850 31.210 41.050 31.410
 paint via1
-box values 47.530 27.805 47.830 28.850
+box values 47.530 41.805 47.830 42.850
 paint metal1
-box values 47.580 28.600 47.780 28.800
+box values 47.580 42.600 47.780 42.800
 paint via1
-box values 42.340 21.160 42.640 24.105
+box values 42.340 31.160 42.640 34.105
 paint metal1
-box values 42.390 21.210 42.590 21.410
+box values 42.390 31.210 42.590 31.410
 paint via1
-box values 52.720 21.160 53.020 24.105
+box values 52.720 31.160 53.020 34.105
 paint metal1
-box values 52.770 21.210 52.970 21.410
+box values 52.770 31.210 52.970 31.410
 paint via1
-box values -7.340 -7.250 55.020 -6.250
+box values -7.340 -9.250 55.020 -8.250
 paint nsd
-box values -7.340 -7.250 55.020 -6.250
+box values -7.340 -9.250 55.020 -8.250
 paint metal1
-box values -7.340 29.210 55.020 30.210
+box values -7.340 43.210 55.020 44.210
 paint nsd
-box values -7.340 29.210 55.020 30.210
+box values -7.340 43.210 55.020 44.210
 paint metal1
-box values -7.340 -6.250 -6.340 29.210
+box values -7.340 -8.250 -6.340 43.210
 paint nsd
-box values -7.340 -6.250 -6.340 29.210
+box values -7.340 -8.250 -6.340 43.210
 paint metal1
-box values 54.020 -6.250 55.020 29.210
+box values 54.020 -8.250 55.020 43.210
 paint nsd
-box values 54.020 -6.250 55.020 29.210
+box values 54.020 -8.250 55.020 43.210
 paint metal1
-box values -6.990 -6.900 54.670 -6.600
+box values -6.990 -8.900 54.670 -8.600
 paint nsc
-box values -6.990 29.560 54.670 29.860
+box values -6.990 43.560 54.670 43.860
 paint nsc
-box values -6.990 -6.900 -6.690 29.860
+box values -6.990 -8.900 -6.690 43.860
 paint nsc
-box values 54.370 -6.900 54.670 29.860
+box values 54.370 -8.900 54.670 43.860
 paint nsc
-box values -6.940 -5.840 -6.740 -5.640
+box values 5.740 -7.250 6.180 42.210
+paint hvnsd
+box values 5.740 -7.250 6.180 42.210
+paint metal1
+box values 5.810 -7.150 6.110 42.110
+paint hvnsc
+box values 5.860 4.770 6.060 4.970
 paint via1
-box values 54.420 -5.840 54.620 -5.640
+box values 5.860 5.380 6.060 5.580
 paint via1
-box values -6.990 -5.890 54.670 -5.590
+box values 5.860 17.380 6.060 17.580
+paint via1
+box values 5.860 18.600 6.060 18.800
+paint via1
+box values 5.860 29.990 6.060 30.190
+paint via1
+box values 5.860 31.210 6.060 31.410
+paint via1
+box values 17.660 -7.250 18.100 42.210
+paint hvnsd
+box values 17.660 -7.250 18.100 42.210
+paint metal1
+box values 17.730 -7.150 18.030 42.110
+paint hvnsc
+box values 17.780 4.770 17.980 4.970
+paint via1
+box values 17.780 5.380 17.980 5.580
+paint via1
+box values 17.780 17.380 17.980 17.580
+paint via1
+box values 17.780 18.600 17.980 18.800
+paint via1
+box values 17.780 29.990 17.980 30.190
+paint via1
+box values 17.780 31.210 17.980 31.410
+paint via1
+box values 29.580 -7.250 30.020 42.210
+paint hvnsd
+box values 29.580 -7.250 30.020 42.210
+paint metal1
+box values 29.650 -7.150 29.950 42.110
+paint hvnsc
+box values 29.700 4.770 29.900 4.970
+paint via1
+box values 29.700 5.380 29.900 5.580
+paint via1
+box values 29.700 17.380 29.900 17.580
+paint via1
+box values 29.700 18.600 29.900 18.800
+paint via1
+box values 29.700 29.990 29.900 30.190
+paint via1
+box values 29.700 31.210 29.900 31.410
+paint via1
+box values 41.500 -7.250 41.940 42.210
+paint hvnsd
+box values 41.500 -7.250 41.940 42.210
+paint metal1
+box values 41.570 -7.150 41.870 42.110
+paint hvnsc
+box values 41.620 4.770 41.820 4.970
+paint via1
+box values 41.620 5.380 41.820 5.580
+paint via1
+box values 41.620 17.380 41.820 17.580
+paint via1
+box values 41.620 18.600 41.820 18.800
+paint via1
+box values 41.620 29.990 41.820 30.190
+paint via1
+box values 41.620 31.210 41.820 31.410
+paint via1
+box values -6.940 -7.840 -6.740 -7.640
+paint via1
+box values 54.420 -7.840 54.620 -7.640
+paint via1
+box values -6.990 -7.890 54.670 -7.590
 paint metal2
-box values -6.940 2.770 -6.740 2.970
+box values -6.940 4.770 -6.740 4.970
 paint via1
-box values 54.420 2.770 54.620 2.970
+box values 54.420 4.770 54.620 4.970
 paint via1
-box values -6.990 2.720 54.670 3.020
+box values -6.990 4.720 54.670 5.020
 paint metal2
-box values -6.940 3.380 -6.740 3.580
+box values -6.940 5.380 -6.740 5.580
 paint via1
-box values 54.420 3.380 54.620 3.580
+box values 54.420 5.380 54.620 5.580
 paint via1
-box values -6.990 3.330 54.670 3.630
+box values -6.990 5.330 54.670 5.630
 paint metal2
-box values 55.920 3.990 56.120 4.190
+box values 55.920 5.990 56.120 6.190
 paint via2
-box values -6.110 3.940 56.170 4.240
+box values -6.110 5.940 56.170 6.240
 paint metal2
-box values -9.360 4.600 -9.160 4.800
+box values -9.360 6.600 -9.160 6.800
 paint via2
-box values -9.410 4.550 53.790 4.850
+box values -9.410 6.550 53.790 6.850
 paint metal2
-box values 56.840 5.210 57.040 5.410
+box values 56.840 7.210 57.040 7.410
 paint via2
-box values -6.110 5.160 57.090 5.460
+box values -6.110 7.160 57.090 7.460
 paint metal2
-box values -6.940 11.380 -6.740 11.580
+box values -6.940 17.380 -6.740 17.580
 paint via1
-box values 54.420 11.380 54.620 11.580
+box values 54.420 17.380 54.620 17.580
 paint via1
-box values -6.990 11.330 54.670 11.630
+box values -6.990 17.330 54.670 17.630
 paint metal2
-box values -8.440 11.990 -8.240 12.190
+box values -8.440 17.990 -8.240 18.190
 paint via2
-box values -8.490 11.940 53.790 12.240
+box values -8.490 17.940 53.790 18.240
 paint metal2
-box values -6.940 12.600 -6.740 12.800
+box values -6.940 18.600 -6.740 18.800
 paint via1
-box values 54.420 12.600 54.620 12.800
+box values 54.420 18.600 54.620 18.800
 paint via1
-box values -6.990 12.550 54.670 12.850
+box values -6.990 18.550 54.670 18.850
 paint metal2
-box values 55.920 13.210 56.120 13.410
+box values 55.920 19.210 56.120 19.410
 paint via2
-box values -6.110 13.160 56.170 13.460
+box values -6.110 19.160 56.170 19.460
 paint metal2
-box values -9.360 13.820 -9.160 14.020
+box values -9.360 19.820 -9.160 20.020
 paint via2
-box values -9.410 13.770 53.790 14.070
+box values -9.410 19.770 53.790 20.070
 paint metal2
-box values 56.840 14.430 57.040 14.630
+box values 56.840 20.430 57.040 20.630
 paint via2
-box values -6.110 14.380 57.090 14.680
+box values -6.110 20.380 57.090 20.680
 paint metal2
-box values -6.940 19.990 -6.740 20.190
+box values -6.940 29.990 -6.740 30.190
 paint via1
-box values 54.420 19.990 54.620 20.190
+box values 54.420 29.990 54.620 30.190
 paint via1
-box values -6.990 19.940 54.670 20.240
+box values -6.990 29.940 54.670 30.240
 paint metal2
-box values -8.440 20.600 -8.240 20.800
+box values -8.440 30.600 -8.240 30.800
 paint via2
-box values -8.490 20.550 53.790 20.850
+box values -8.490 30.550 53.790 30.850
 paint metal2
-box values -6.940 21.210 -6.740 21.410
+box values -6.940 31.210 -6.740 31.410
 paint via1
-box values 54.420 21.210 54.620 21.410
+box values 54.420 31.210 54.620 31.410
 paint via1
-box values -6.990 21.160 54.670 21.460
+box values -6.990 31.160 54.670 31.460
 paint metal2
-box values -6.940 28.600 -6.740 28.800
+box values -6.940 42.600 -6.740 42.800
 paint via1
-box values 54.420 28.600 54.620 28.800
+box values 54.420 42.600 54.620 42.800
 paint via1
-box values -6.990 28.550 54.670 28.850
+box values -6.990 42.550 54.670 42.850
 paint metal2
-box values -8.590 -7.400 -8.090 30.360
+box values -8.590 -9.400 -8.090 44.360
 paint metal3
-box values 55.770 -7.400 56.270 30.360
+box values 55.770 -9.400 56.270 44.360
 paint metal3
-box values -9.510 -7.400 -9.010 30.360
+box values -9.510 -9.400 -9.010 44.360
 paint metal3
-box values 56.690 -7.400 57.190 30.360
+box values 56.690 -9.400 57.190 44.360
 paint metal3
 
 # ports
-box values -7.340 -7.250 -6.340 -6.250
+box values -7.340 -9.250 -6.340 -8.250
 label VDD c metal1
 port make 1
-box values -8.590 29.860 -8.090 30.360
+box values -8.590 43.860 -8.090 44.360
 label PGATE c metal3
 port make 2
-box values 55.770 29.860 56.270 30.360
+box values 55.770 43.860 56.270 44.360
 label D5 c metal3
 port make 3
-box values -9.510 29.860 -9.010 30.360
+box values -9.510 43.860 -9.010 44.360
 label D6 c metal3
 port make 4
-box values 56.690 29.860 57.190 30.360
+box values 56.690 43.860 57.190 44.360
 label D7 c metal3
 port make 5
 

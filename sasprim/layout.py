@@ -188,6 +188,25 @@ def plan_mos_array(spec):
                 outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
         layout.labels.append(Label(ring_net, "metal1", _rect(
             outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
+
+        # well ties between columns keep every diffusion within the LU.a distance of a tie
+        strip_half = snap_up(contact_half + rule("Cnt_c"))
+        if ring_kind == "ntap" and cols > 1:
+            hv_diff, hv_contact = "hvnsd", "hvnsc"
+            ring_tracks = [y for (k, kind, net), y in tracks.items() if net == ring_net]
+            for col in range(cols - 1):
+                x = (col + 0.5) * pitch_x
+                strip = _rect(x - strip_half, inner.y1 + RING_WIDTH, x + strip_half,
+                              inner.y2 - RING_WIDTH)
+                layout.shapes.append(Shape(hv_diff, strip))
+                layout.shapes.append(Shape("metal1", strip))
+                layout.shapes.append(Shape(hv_contact, _rect(
+                    x - contact_half, strip.y1 + 0.1, x + contact_half, strip.y2 - 0.1)))
+                for y in ring_tracks:
+                    if not strip.y1 + 0.2 <= y <= strip.y2 - 0.2:
+                        continue
+                    layout.shapes.append(Shape("via1", _rect(
+                        x - via_half, y - via_half, x + via_half, y + via_half)))
     elif spec.device.endswith("pmos"):
         layout.shapes.insert(0, Shape("nwell", _rect(
             -pitch_x / 2, bottom, (cols - 0.5) * pitch_x, top)))

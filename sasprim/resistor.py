@@ -1,8 +1,6 @@
 import argparse
 import ast
-import contextlib
 import datetime
-import io
 import math
 import os
 import re
@@ -425,13 +423,18 @@ def pcell_label(l, w=WIDTH, pdk_root=None):
         if folder not in sys.path:
             sys.path.insert(0, folder)
 
-    # the kit's PCell code prints warnings to stdout, which would land among the figures
-    with contextlib.redirect_stdout(io.StringIO()):
-        import pya
+    import pya
+
+    # the kit's PCell code warns many times per cell that psutil is missing, so its logger is muted while it runs
+    verbosity = pya.Logger.verbosity
+    pya.Logger.set_verbosity(-1)
+    try:
         import sg13g2_pycell_lib  # noqa: F401
 
         layout = pya.Layout()
         cell = layout.create_cell(DEVICE, PCELL_LIBRARY, {"w": f"{w:g}u", "l": f"{l:g}u", "b": BENDS})
+    finally:
+        pya.Logger.set_verbosity(verbosity)
     if cell is None:
         raise KitModelError(f"{PCELL_LIBRARY} has no PCell {DEVICE}")
     for layer in layout.layer_indexes():
@@ -476,16 +479,16 @@ def main(argv=None):
         figures = simulate(length, arguments.run_dir, arguments.w, corner, temp_c)
         series = figures["r_series"] / R1_UNITS
         passes &= agrees(figures["r_unit"], hand) and agrees(series, hand)
+        current = thermal_voltage(temp_c) * math.log(Q2_UNITS) / figures["r_series"]
         print(
             f"{corner} {temp_c:g} C: hand = {hand:.6f}  ngspice = {figures['r_unit']:.6f}"
-            f"  r1 = {figures['r_series']:.6f}  error = {figures['r_unit'] / hand - 1:+.2e}"
+            f"  r1 = {figures['r_series']:.6f}  error = {figures['r_unit'] / hand - 1:+.2e}  i0 = {current:.6g}"
         )
 
     for pcell_length in sorted({length, 7.0}):
         label = pcell_label(pcell_length, arguments.w)
         hand = unit_resistance(pcell_length, arguments.w, model=model)
         print(f"pcell l {pcell_length:g} um: label = {label:.3f}  hand = {hand:.6f}  label_over_hand = {label / hand - 1:+.3%}")
-    print(f"i0_at_27c = {thermal_voltage(27.0) * math.log(Q2_UNITS) / (R1_UNITS * parts.total):.6g}")
     print(f"r2 = {R2_UNITS * parts.total:.6g}")
     return 0 if passes else 1
 

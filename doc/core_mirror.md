@@ -91,7 +91,7 @@ Mismatch Monte Carlo (1000 samples, seed 1):
 
 The hand sigma lies 2.4 % below the larger simulated sigma and 0.7 % above the smaller one. The standard error of a sigma estimated from 1000 samples is about 2.2 %, so hand and simulation agree within the statistics of the run. The two simulated figures share I5 and are therefore correlated.
 
-The figures come from `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1 --run-dir /tmp/helper-b/final_w8`, run on 2026-12-25 at 05:20 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk. The command exits non-zero if either sigma exceeds 0.5 %.
+The figures come from `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1 --run-dir /tmp/helper-b/final_w8`, run on 2026-12-25 at 05:23 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk. The command exits non-zero if either sigma exceeds 0.5 %.
 
 ## Notes
 
