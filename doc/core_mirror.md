@@ -95,8 +95,22 @@ The figures come from `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samp
 
 ## Notes
 
-At 1 uA PGATE sits at VDD - 0.859 V (2.44 V at 3.3 V), and gm of each device is 8.30 uS. Both enter the op-amp loop, whose feedback factor is gm(PM5) * R1.
+At 1 uA PGATE sits at VDD - 0.859 V (2.44 V at 3.3 V), and gm of each device is 8.30 uS. Both enter the op-amp loop, whose feedback factor is gm(PM5) * R1. With R1 = 82.2 kohm the factor is about 0.68, not the 1.07 that follows from the 13.1 uS assumed in the plan, and the op-amp's compensation must be sized for this value.
 
 The drains of the real core sit at 0.6 to 1.1 V (nodes A and B near VBE1, and VREF), so the devices run at a Vsd of 2.2 to 2.7 V in the circuit. This moves the operating point slightly through channel-length modulation but leaves every device in saturation.
 
 The length lies at the top of the model's stated range, and the kit's draw of l can exceed it by a few nanometres in a sample.
+
+## Layout
+
+The units are placed in a 2 x 3 core (PM5 PM6 PM7 in the lower row, PM7 PM6 PM5 in the upper row), so every device's centroid lies exactly on the array centre. A ring of 14 dummy units surrounds the core, which gives a 4 x 5 array. Every unit is drawn by the kit's Magic device generator with its gate contact on top, and all units have the same orientation, with the source on the left.
+
+Wiring runs in horizontal channels between the rows. Metal1 stubs drop from each gate contact and from each source and drain column to Metal2 tracks in the channel, one track per net. The tracks of PGATE and D5 to D7 end on vertical Metal3 straps outside the guard ring, where the ports are labelled. VDD tracks end on the ring. The dummies have drain, gate and source at VDD, so LVS drops them as shorted devices on both sides.
+
+The ntap guard ring is 1 um wide, with a contact row along its whole length. Four further ntap strips run between the unit columns and are joined to the VDD tracks. They are needed because the units of 8 um width make the array tall enough that the centre units lie more than 20 um from the ring, which fails LU.a.
+
+| figure | value | run |
+|---|---|---|
+| cell area | 3632.5 um² | `signoff run signoff/supply_monitor.toml`, 2026-12-25 |
+| drc, lvs | pass, 20 devices and 5 ports match | same run |
+| wiring capacitance (pex) | 189.7 fF | same run |
