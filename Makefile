@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SPECS := $(wildcard specs/*.yaml)
 CELLS := $(patsubst specs/%.yaml,%,$(SPECS))
 
-.PHONY: all units render magic test clean
+.PHONY: all units render magic test check-layout clean
 
 all: render units magic
 
@@ -33,6 +33,11 @@ magic:
 
 test:
 	$(PYTHON) -m pytest -q
+
+check-layout:
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m sasprim.check $$cell || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

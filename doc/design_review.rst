@@ -26,7 +26,7 @@ The plan was reviewed once before design work began. This table keeps the findin
      - In a series rppd string only the end units touch a labelled net, so a checker that groups units by label leaves most of R1 and R2 without a group. With odd counts no point-symmetric array centres both groups.
      - high
      - The checker walks each chain from a labelled section end through nets that join exactly two resistor terminals. R1 and R2 are drawn as 22 and 114 units.
-     - pending: ``sasprim:check:layout`` and ``sasprim:cell:core_resistors``. The pattern tests place 22:114 in an 8 x 17 core with both centroids exactly on the centre (tests/test_patterns.py).
+     - ``make check-layout`` on core_resistors in CI (R1 22 and R2 114 units, both 0.0 nm off centre). Checker tests in tests/test_check.py: a clean string passes, a unit swapped with the dummy one pitch away fails by p/114, and a removed link leaves units unreached and fails. The unit_off_centroid fault of signoff run. The pattern tests place 22:114 in an 8 x 17 core with both centroids exactly on the centre (tests/test_patterns.py).
    * - DR4
      - The extracted bandgap is simulated flat with its ports only, so no bench can place the loop probe and the phase margin is never printed.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed once before design work began. This table keeps the findin
      - Magic writes rppd without EXTBlock, so the kit's deck flags Rppd.d on every unit, and a layer added afterwards passes DRC but not LVS.
      - high
      - rppd units are drawn with the SG13_dev PCell through klayout.db and read into Magic with ``gds readonly true``.
-     - drc and lvs of core_resistors in signoff run (pending: ``sasprim:cell:core_resistors``).
+     - drc, lvs and pex of core_resistors in signoff run (190 devices and 5 ports match), and the unit model test against the PCell (tests/test_string_layout.py).
    * - DR6
      - A removed dummy, an opened guard ring or a moved unit leaves DRC, LVS and every simulation unchanged, so a fault entry that names a signoff check can never fail.
      - high
      - These faults are entries whose ``command`` runs the project's checker on the rebuilt cell, with ``says`` giving its message. CI runs the checker on every built primitive.
-     - pending: ``sasprim:check:layout``, ``sasprim:fault:guard_ring_opened``, ``sasprim:fault:unit_off_centroid``, ``sasprim:fault:dummy_removed``.
+     - the faults check of signoff run, with the guard_ring_opened and unit_off_centroid entries, and ``make check-layout`` in CI. The dummy_removed entry waits for the bipolar array (pending: ``sasprim:fault:dummy_removed``).
    * - DR7
      - With Nh = 4 the hysteresis is 96 to 102 mV against 100 mV, and the comparator delay at 1 V/ms adds 3 to 5 mV to each trip.
      - medium

@@ -1,5 +1,6 @@
 import argparse
 import math
+import statistics
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -11,6 +12,7 @@ from sasprim.patterns import DUMMY
 from sasprim.spec import SpecError, load_spec
 
 CENTROID_LIMIT_NM = 5
+NEIGHBOUR_TOLERANCE = 0.1
 MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
 
 ACTIV = (1, 0)
@@ -93,7 +95,8 @@ class Report:
             group, value = self.worst
             out.append(f"worst centroid: {group} at {value:.1f} nm (limit {CENTROID_LIMIT_NM} nm)")
         for unit, directions in self.missing:
-            out.append(f"missing neighbours of {unit.group} unit at {self.where(unit)}: {' '.join(directions)}")
+            where = self.where(unit)
+            out.append(f"missing neighbours of {unit.group} unit at {where}: {' '.join(directions)}")
         if not self.missing and self.pitch:
             out.append("neighbours: all present")
         out += self.ring
@@ -199,13 +202,16 @@ def _assign_mos(units, spec, report):
             group for group in spec.groups for s, d in orders
             if all({"g": g, "s": s, "d": d}[t] == spec.nets[group][t] for t in distinct)
         }
+        where = f"unit at {report.where(unit)}"
+        nets = f"gate {g}, diffusion {' '.join(diffusion)}"
         if len(found) == 1:
             unit.group = found.pop()
-        elif not found and gate | set(diffusion) <= ties:
+        elif found:
+            report.failures.append(f"{where} matches groups {' and '.join(sorted(found))} ({nets})")
+        elif gate | set(diffusion) <= ties:
             unit.group = DUMMY
         else:
-            report.failures.append(f"unit at {report.where(unit)} is reached by no group or dummy tie"
-                                   f" (gate {g}, diffusion {' '.join(diffusion)})")
+            report.failures.append(f"{where} is reached by no group or dummy tie ({nets})")
 
 
 def _assign_rppd(units, spec, report):
@@ -239,7 +245,8 @@ def _assign_rppd(units, spec, report):
                 net = second if first == net else first
             bounds.append(net)
 
-        group = sections.get(tuple(sorted(bounds))) if None not in bounds else None
+        bounds.sort(key=lambda net: (net is None, net or ""))
+        group = sections.get(tuple(bounds)) if None not in bounds else None
         for index in chain:
             units[index].group = group
         if group is None:
@@ -275,40 +282,46 @@ def _centroids(units, spec, report):
         report.worst = (worst[0], float(worst[1]))
 
     multipliers = {Fraction(report.counts[group], entry) for group, entry in zip(spec.groups, spec.ratio)}
-    if len(multipliers) != 1 or multipliers.pop().denominator != 1:
+    if len(multipliers) != 1 or multipliers.pop() not in range(1, len(units) + 1):
         counts = ", ".join(f"{group} {count}" for group, count in report.counts.items())
-        report.failures.append(f"unit counts ({counts}) are not one whole multiple of ratio {list(spec.ratio)}")
+        report.failures.append(f"unit counts ({counts}) are not one whole multiple"
+                               f" of ratio {list(spec.ratio)}")
 
 
 def _pitch(values, tolerance):
-    starts = []
+    lines = []
     for value in sorted(values):
-        if not starts or value - last > tolerance:
-            starts.append(value)
-        last = value
-    steps = [b - a for a, b in zip(starts, starts[1:])]
-    return min(steps) if steps else None
+        if not lines or value - lines[-1][-1] > tolerance:
+            lines.append([])
+        lines[-1].append(value)
+
+    # the median keeps one stray unit from setting the pitch of its column
+    places = [statistics.median_low(line) for line in lines]
+    steps = [b - a for a, b in zip(places, places[1:])]
+    return places[0], (min(steps) if steps else None)
 
 
 def _neighbours(units, report):
     centres = [unit.doubled_centre for unit in units]
 
-    # units never overlap, so centres closer than a body width share a column or row
-    pitch_x = _pitch([c[0] for c in centres], min(unit.box.width() for unit in units))
-    pitch_y = _pitch([c[1] for c in centres], min(unit.box.height() for unit in units))
+    # centres within half a body width share a column or row, since units never overlap
+    x0, pitch_x = _pitch([c[0] for c in centres], min(unit.box.width() for unit in units))
+    y0, pitch_y = _pitch([c[1] for c in centres], min(unit.box.height() for unit in units))
     if not pitch_x or not pitch_y:
         report.failures.append("unit pitch cannot be found: the units form a single row or column")
         return
     report.pitch = (pitch_x * report.dbu / 2, pitch_y * report.dbu / 2)
 
-    x0 = min(c[0] for c in centres)
-    y0 = min(c[1] for c in centres)
-    cells = {(round((x - x0) / pitch_x), round((y - y0) / pitch_y)) for x, y in centres}
+    # a neighbour counts only within a tenth of the pitch of its position
+    def present(x, y):
+        return any(abs(x - cx) <= NEIGHBOUR_TOLERANCE * pitch_x
+                   and abs(y - cy) <= NEIGHBOUR_TOLERANCE * pitch_y for cx, cy in centres)
+
     for unit, (x, y) in zip(units, centres):
         if unit.group in (None, DUMMY):
             continue
-        col, row = round((x - x0) / pitch_x), round((y - y0) / pitch_y)
-        missing = [name for name, (dx, dy) in DIRECTIONS.items() if (col + dx, row + dy) not in cells]
+        missing = [name for name, (dx, dy) in DIRECTIONS.items()
+                   if not present(x + dx * pitch_x, y + dy * pitch_y)]
         if missing:
             report.missing.append((unit, missing))
     if report.missing:
@@ -331,10 +344,12 @@ def _loop(region, points):
 
 
 def _breaks(region, dbu):
-    # close gaps up to 2 um and keep what the closing added along the outer frame
+    # close gaps up to 2 um between the pieces on the outline and keep what the closing added
     step = math.ceil(1 / dbu)
-    frame = db.Region(region.bbox()) - db.Region(region.bbox().enlarged(-2 * step, -2 * step))
-    gaps = (region.sized(step).sized(-step) - region) & frame
+    box = region.bbox()
+    frame = db.Region(box) - db.Region(box.enlarged(-2 * step, -2 * step))
+    pieces = region.interacting(db.Region(box) - db.Region(box.enlarged(-1, -1)))
+    gaps = (pieces.sized(step).sized(-step) - pieces) & frame
     return [f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}; {box.right * dbu:.3f}, {box.top * dbu:.3f})"
             for box in (polygon.bbox() for polygon in gaps.merged().each())]
 
@@ -344,7 +359,8 @@ def _tap_gap(loop, contacts):
     hull = loop.bbox()
     hole = db.Polygon(list(loop.each_point_hole(0)))
     inner = hole.bbox()
-    width = min(inner.left - hull.left, hull.right - inner.right, inner.bottom - hull.bottom, hull.top - inner.top)
+    width = min(inner.left - hull.left, hull.right - inner.right,
+                inner.bottom - hull.bottom, hull.top - inner.top)
     points = list(hole.sized(width // 2).each_point_hull())
     edges = list(zip(points, points[1:] + points[:1]))
 
@@ -363,14 +379,12 @@ def _tap_gap(loop, contacts):
             start += length
         stops.append(best[1:])
 
-    total = sum(a.distance(b) for a, b in edges)
-    stops.sort(key=lambda stop: stop[0])
     if not stops:
         return math.inf, None
-    gaps = [
-        ((following[0] - stop[0]) % total or total) - stop[1] - following[1]
-        for stop, following in zip(stops, stops[1:] + stops[:1])
-    ]
+    stops.sort(key=lambda stop: stop[0])
+    total = sum(a.distance(b) for a, b in edges)
+    gaps = [following[0] - stop[0] - stop[1] - following[1] for stop, following in zip(stops, stops[1:])]
+    gaps.append(stops[0][0] + total - stops[-1][0] - stops[-1][1] - stops[0][1])
     index = max(range(len(gaps)), key=gaps.__getitem__)
     return gaps[index], stops[index][2]
 
@@ -403,15 +417,19 @@ def _guard_ring(layout, cell, units, spec, report):
     if loop is None:
         report.ring.append("tap gap not measured: the ring diffusion is open")
         return
-    gap, after = _tap_gap(loop, contacts.inside(db.Region(loop)))
+    # a cut without Metal1 over it is no tap
+    taps = contacts.inside(db.Region(loop)).inside(metal)
+    gap, after = _tap_gap(loop, taps)
     report.tap_gap = gap * report.dbu
     if after is None:
         report.failures.append("guard ring has no tap contacts")
         return
     report.ring.append(f"largest tap gap: {report.tap_gap:.3f} um after the tap at"
-                       f" ({after.x * report.dbu:.3f}, {after.y * report.dbu:.3f}), pitch {pitch:.3f} um")
+                       f" ({after.x * report.dbu:.3f}, {after.y * report.dbu:.3f}),"
+                       f" {taps.count()} taps, pitch {pitch:.3f} um")
     if gap > pitch / report.dbu:
-        report.failures.append(f"tap gap {report.tap_gap:.3f} um on the guard ring exceeds the pitch of {pitch:.3f} um")
+        report.failures.append(f"tap gap {report.tap_gap:.3f} um on the guard ring exceeds"
+                               f" the pitch of {pitch:.3f} um")
 
 
 def check_layout(layout, cell_name, spec):
@@ -436,6 +454,10 @@ def check_layout(layout, cell_name, spec):
     report.labels = sorted(labels)
 
     nets = _Nets(work, cell)
+    circuit = nets.l2n.netlist().circuit_by_name(cell_name)
+    for net in circuit.each_net() if circuit else ():
+        if "," in (net.name or ""):
+            report.failures.append(f"labels {' and '.join(net.name.split(','))} are on one net")
     units = _mos_units(work, cell, nets) if spec.device in MOS else _rppd_units(work, cell, nets)
     if not units:
         raise CheckError(f"no {spec.device} units found in cell {cell_name}")
