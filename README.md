@@ -24,19 +24,21 @@ Then the two commands of the project are:
     make          # renders cells/ and layout/, and writes build/gds and build/lef
     make test     # runs the pytest tests
 
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and fails when a group's centroid lies more than 5 nm off the array centre, when a real unit lacks one of its eight neighbours, or when the guard ring's diffusion or Metal1 is not one closed loop or has tap contacts further apart than the spec's pitch.
+
 ## Sign-off
 
 Sign-off needs the `signoff` command, which is installed on the machine and is not part of this repository:
 
     signoff run signoff/supply_monitor.toml
 
-It runs DRC, LVS and extraction of every listed cell, the specification's benches at every corner, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test` and the whole `signoff run`, and prints signoff/pending.
+It runs DRC, LVS and extraction of every listed cell, the specification's benches at every corner, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, matching and resistor calculations |
+| sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
 | benches/ | ngspice decks of the design notes' studies |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
