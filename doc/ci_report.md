@@ -1,0 +1,24 @@
+# CI run times
+
+CI (.ci/run) was run on a clean clone of commit 9acbea6 with an empty HOME, on 2026-12-25 at 05:30 UTC, on the two-core machine of the project. It ended green with SIGNOFF OPEN, and every failing item was a row of signoff/pending.
+
+| step | time (s) |
+|---|---|
+| virtual environment and Python packages | 14 |
+| `make` (render, PCell unit, Magic for both cells) | 4 |
+| `make test` (323 tests) | 12 |
+| `make check-layout` (both cells) | 0 |
+| `signoff run signoff/supply_monitor.toml` | 14 |
+| total | 44 |
+
+The sign-off run covers core_mirror and core_resistors. Its checks took the times below, as printed by that run.
+
+| check | items | time (s) |
+|---|---|---|
+| drc | 2 of 2 passed | 6 |
+| lvs | 2 of 2 passed | 1 |
+| pex | 2 of 2 passed | 1 |
+| faults | 3 of 3 caught | 7 |
+| lock, spec | 2 of 2 passed, 1 of 9 passed (8 rows open) | 0 |
+
+The 60 minute limit of CI leaves room for the benches of the later blocks, whose run times will be added here as they are built.
