@@ -59,6 +59,29 @@ def _rect(x1, y1, x2, y2):
     return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
+def draw_guard_ring(shapes, inner, outer, kind):
+    """Tap diffusion and Metal1 between two boxes, with a contact row along the middle line."""
+    diff_type, contact_type = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}[kind]
+    contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
+    sides = [
+        _rect(outer.x1, outer.y1, outer.x2, inner.y1),
+        _rect(outer.x1, inner.y2, outer.x2, outer.y2),
+        _rect(outer.x1, inner.y1, inner.x1, inner.y2),
+        _rect(inner.x2, inner.y1, outer.x2, inner.y2),
+    ]
+    for side in sides:
+        shapes.append(Shape(diff_type, side))
+        shapes.append(Shape("metal1", side))
+    mid_x1 = (outer.x1 + inner.x1) / 2
+    mid_x2 = (outer.x2 + inner.x2) / 2
+    mid_y1 = (outer.y1 + inner.y1) / 2
+    mid_y2 = (outer.y2 + inner.y2) / 2
+    for x1, y1, x2, y2 in ((mid_x1, mid_y1, mid_x2, mid_y1), (mid_x1, mid_y2, mid_x2, mid_y2),
+                           (mid_x1, mid_y1, mid_x1, mid_y2), (mid_x2, mid_y1, mid_x2, mid_y2)):
+        shapes.append(Shape(contact_type, _rect(
+            x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
+
+
 def _unit_name(group, count):
     return f"X{group}_{count}"
 
@@ -159,29 +182,10 @@ def plan_mos_array(spec):
     inner = _rect(left, bottom, right, top)
     outer = _rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
     ring_kind = spec.guard_ring.kind
-    tap = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}
     ring_net = spec.nets["dummy"]["b"] if "dummy" in spec.nets else spec.nets[spec.groups[0]]["b"]
     if ring_kind != "none":
-        diff_type, contact_type = tap[ring_kind]
-        contact_half = snap_up(rule("Cnt_a") / 2 + 0.07)
-        sides = [
-            _rect(outer.x1, outer.y1, outer.x2, inner.y1),
-            _rect(outer.x1, inner.y2, outer.x2, outer.y2),
-            _rect(outer.x1, inner.y1, inner.x1, inner.y2),
-            _rect(inner.x2, inner.y1, outer.x2, inner.y2),
-        ]
-        for side in sides:
-            layout.shapes.append(Shape(diff_type, side))
-            layout.shapes.append(Shape("metal1", side))
-        mid_x1 = (outer.x1 + inner.x1) / 2
-        mid_x2 = (outer.x2 + inner.x2) / 2
-        mid_y1 = (outer.y1 + inner.y1) / 2
-        mid_y2 = (outer.y2 + inner.y2) / 2
-        for x1, y1, x2, y2 in (
-                (mid_x1, mid_y1, mid_x2, mid_y1), (mid_x1, mid_y2, mid_x2, mid_y2),
-                (mid_x1, mid_y1, mid_x1, mid_y2), (mid_x2, mid_y1, mid_x2, mid_y2)):
-            layout.shapes.append(Shape(contact_type, _rect(
-                x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
+        draw_guard_ring(layout.shapes, inner, outer, ring_kind)
+        contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
         if ring_kind == "ntap":
             edge = rule("NW_e") + 0.26
             layout.shapes.insert(0, Shape("nwell", _rect(

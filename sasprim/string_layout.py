@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
-from sasprim.devices import Rect
 from sasprim.layout import (RING_WIDTH, STRAP_WIDTH, TRACK_WIDTH, Instance, Label, Shape,
-                            _rect, snap, snap_up)
+                            _rect, draw_guard_ring, snap, snap_up)
 from sasprim.rppd import RppdUnit, pcell_parameters, unit_cell_name
 from sasprim.rules import rule
 
@@ -213,25 +212,7 @@ def plan_rppd_string(spec, unit_gds):
 
     kind = spec.guard_ring.kind
     if kind != "none":
-        diff_type, contact_type = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}[kind]
-        contact_half = snap_up(rule("Cnt_a") / 2 + 0.07)
-        sides = [
-            _rect(outer.x1, outer.y1, outer.x2, inner.y1),
-            _rect(outer.x1, inner.y2, outer.x2, outer.y2),
-            _rect(outer.x1, inner.y1, inner.x1, inner.y2),
-            _rect(inner.x2, inner.y1, outer.x2, inner.y2),
-        ]
-        for side in sides:
-            layout.shapes.append(Shape(diff_type, side))
-            layout.shapes.append(Shape("metal1", side))
-        mid_bottom = (outer.y1 + inner.y1) / 2
-        mid_top = (outer.y2 + inner.y2) / 2
-        for x1, y1, x2, y2 in ((mid_left, mid_bottom, mid_right, mid_bottom),
-                               (mid_left, mid_top, mid_right, mid_top),
-                               (mid_left, mid_bottom, mid_left, mid_top),
-                               (mid_right, mid_bottom, mid_right, mid_top)):
-            layout.shapes.append(Shape(contact_type, _rect(
-                x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
+        draw_guard_ring(layout.shapes, inner, outer, kind)
         layout.labels.append(Label(ring_net, "metal1", _rect(
             outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
