@@ -59,6 +59,32 @@ def _rect(x1, y1, x2, y2):
     return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
+def strap_positions(nets, outer, spacing):
+    """Port straps outside the ring, alternating left and right, innermost first."""
+    positions = {}
+    for index, net in enumerate(nets):
+        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * spacing)
+        positions[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
+    return positions
+
+
+def draw_port_strap(layout, net, x, track_ys, outer):
+    """A Metal3 strap over the ring's height and every track of the net, labelled at its top."""
+    half = TRACK_WIDTH / 2
+    strap = _rect(x - STRAP_WIDTH / 2, min(list(track_ys) + [outer.y1]) - half,
+                  x + STRAP_WIDTH / 2, max(list(track_ys) + [outer.y2]) + half)
+    layout.shapes.append(Shape("metal3", strap))
+    layout.labels.append(Label(net, "metal3", _rect(
+        strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+
+
+def number_labels(labels, ports):
+    """Port indices follow the spec's port order."""
+    labels.sort(key=lambda label: ports.index(label.text))
+    for index, label in enumerate(labels, start=1):
+        label.index = index
+
+
 def draw_guard_ring(shapes, inner, outer, kind):
     """Tap diffusion and Metal1 between two boxes, with a contact row along the middle line."""
     diff_type, contact_type = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}[kind]
@@ -217,10 +243,7 @@ def plan_mos_array(spec):
 
     # horizontal tracks and side straps
     strap_nets = [net for net in spec.ports if net != ring_net]
-    strap_x = {}
-    for index, net in enumerate(strap_nets):
-        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * mx_space)
-        strap_x[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
+    strap_x = strap_positions(strap_nets, outer, mx_space)
 
     half = TRACK_WIDTH / 2
     for (k, kind, net), y in sorted(tracks.items(), key=lambda item: item[1]):
@@ -244,15 +267,9 @@ def plan_mos_array(spec):
         ys = [y for (k, kind, n), y in tracks.items() if n == net]
         if not ys:
             raise ValueError(f"ports: {net} reaches no unit")
-        y1, y2 = min(ys + [outer.y1]), max(ys + [outer.y2])
-        strap = _rect(x - STRAP_WIDTH / 2, y1 - half, x + STRAP_WIDTH / 2, y2 + half)
-        layout.shapes.append(Shape("metal3", strap))
-        layout.labels.append(Label(net, "metal3", _rect(
-            strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+        draw_port_strap(layout, net, x, ys, outer)
 
-    for index, label in enumerate(sorted(layout.labels, key=lambda lb: spec.ports.index(lb.text))):
-        label.index = index + 1
-    layout.labels.sort(key=lambda lb: lb.index)
+    number_labels(layout.labels, spec.ports)
 
     xs = [s.rect.x1 for s in layout.shapes] + [s.rect.x2 for s in layout.shapes]
     ys = [s.rect.y1 for s in layout.shapes] + [s.rect.y2 for s in layout.shapes]

@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
-from sasprim.layout import (RING_WIDTH, STRAP_WIDTH, TRACK_WIDTH, Instance, Label, Shape,
-                            _rect, draw_guard_ring, snap, snap_up)
+from sasprim.layout import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, _rect,
+                            draw_guard_ring, draw_port_strap, number_labels, snap, snap_up,
+                            strap_positions)
 from sasprim.rppd import RppdUnit, pcell_parameters, unit_cell_name
 from sasprim.rules import rule
 
@@ -97,10 +98,8 @@ def plan_rppd_string(spec, unit_gds):
         by_net.setdefault(net, []).append((col, row, side))
 
     ring_net = tie
-    port_side = {}
     strap_nets = [net for net in spec.ports if net != ring_net]
-    for index, net in enumerate(strap_nets):
-        port_side[net] = "left" if index % 2 == 0 else "right"
+    port_side = {net: "left" if index % 2 == 0 else "right" for index, net in enumerate(strap_nets)}
 
     segments = []
     for net, ends in sorted(by_net.items()):
@@ -253,11 +252,7 @@ def plan_rppd_string(spec, unit_gds):
                                                      x + via_half, y + via_half)))
 
     # port straps outside the ring
-    strap_x = {}
-    for index, net in enumerate(strap_nets):
-        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * mx_space)
-        strap_x[net] = snap(outer.x1 - step) if port_side[net] == "left" else snap(outer.x2 + step)
-    for net, x in strap_x.items():
+    for net, x in strap_positions(strap_nets, outer, mx_space).items():
         parts = [s for s in segments if s.net == net]
         if not parts:
             raise ValueError(f"ports: {net} reaches no unit")
@@ -267,14 +262,7 @@ def plan_rppd_string(spec, unit_gds):
             layout.shapes.append(Shape("metal2", _rect(x1 - half, y - half, x2 + half, y + half)))
             layout.shapes.append(Shape("via2", _rect(x - via_half, y - via_half,
                                                      x + via_half, y + via_half)))
-        ys = [seg_y[id(p)] for p in parts]
-        strap = _rect(x - STRAP_WIDTH / 2, min(ys + [outer.y1]) - half,
-                      x + STRAP_WIDTH / 2, max(ys + [outer.y2]) + half)
-        layout.shapes.append(Shape("metal3", strap))
-        layout.labels.append(Label(net, "metal3", _rect(
-            strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+        draw_port_strap(layout, net, x, [seg_y[id(p)] for p in parts], outer)
 
-    for index, label in enumerate(sorted(layout.labels, key=lambda lb: spec.ports.index(lb.text))):
-        label.index = index + 1
-    layout.labels.sort(key=lambda lb: lb.index)
+    number_labels(layout.labels, spec.ports)
     return layout
