@@ -36,7 +36,7 @@ The plan was reviewed once before design work began. This table keeps the findin
      - Magic writes rppd without EXTBlock, so the kit's deck flags Rppd.d on every unit, and a layer added afterwards passes DRC but not LVS.
      - high
      - rppd units are drawn with the SG13_dev PCell through klayout.db and read into Magic with ``gds readonly true``.
-     - drc, lvs and pex of core_resistors in signoff run (190 devices and 5 ports match), and the unit model test against the PCell (tests/test_string_layout.py).
+     - drc, lvs and pex of core_resistors in signoff run (190 devices and 5 ports match), and the unit model test against the PCell (tests/test_rppd_string.py).
    * - DR6
      - A removed dummy, an opened guard ring or a moved unit leaves DRC, LVS and every simulation unchanged, so a fault entry that names a signoff check can never fail.
      - high

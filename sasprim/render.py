@@ -4,9 +4,9 @@ from pathlib import Path
 
 import jinja2
 
-from sasprim.layout import plan_mos_array
+from sasprim.mos_array import plan_mos_array
 from sasprim.rppd import unit_cell_name
-from sasprim.string_layout import plan_rppd_string
+from sasprim.rppd_string import plan_rppd_string
 from sasprim.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent

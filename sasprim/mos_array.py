@@ -1,46 +1,9 @@
-import math
 from dataclasses import dataclass, field
 
 from sasprim.devices import MAGIC_DEVICES, MosUnit, Rect, generator_rules
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
+                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rules import rule
-
-GRID = 0.005
-TRACK_WIDTH = 0.30
-STRAP_WIDTH = 0.50
-RING_WIDTH = 1.00
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def snap_up(value):
-    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
-
-
-@dataclass
-class Shape:
-    layer: str
-    rect: Rect
-
-
-@dataclass
-class Instance:
-    name: str
-    group: str
-    col: int
-    row: int
-    x: float
-    y: float
-    lower_left: tuple
-
-
-@dataclass
-class Label:
-    text: str
-    layer: str
-    rect: Rect
-    index: int
 
 
 @dataclass
@@ -53,59 +16,6 @@ class MosArrayLayout:
     labels: list = field(default_factory=list)
     pitch: tuple = (0.0, 0.0)
     bbox: Rect = None
-
-
-def _rect(x1, y1, x2, y2):
-    return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
-
-
-def strap_positions(nets, outer, spacing):
-    """Port straps outside the ring, alternating left and right, innermost first."""
-    positions = {}
-    for index, net in enumerate(nets):
-        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * spacing)
-        positions[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
-    return positions
-
-
-def draw_port_strap(layout, net, x, track_ys, outer):
-    """A Metal3 strap over the ring's height and every track of the net, labelled at its top."""
-    half = TRACK_WIDTH / 2
-    strap = _rect(x - STRAP_WIDTH / 2, min(list(track_ys) + [outer.y1]) - half,
-                  x + STRAP_WIDTH / 2, max(list(track_ys) + [outer.y2]) + half)
-    layout.shapes.append(Shape("metal3", strap))
-    layout.labels.append(Label(net, "metal3", _rect(
-        strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
-
-
-def number_labels(labels, ports):
-    """Port indices follow the spec's port order."""
-    labels.sort(key=lambda label: ports.index(label.text))
-    for index, label in enumerate(labels, start=1):
-        label.index = index
-
-
-def draw_guard_ring(shapes, inner, outer, kind):
-    """Tap diffusion and Metal1 between two boxes, with a contact row along the middle line."""
-    diff_type, contact_type = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}[kind]
-    contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
-    sides = [
-        _rect(outer.x1, outer.y1, outer.x2, inner.y1),
-        _rect(outer.x1, inner.y2, outer.x2, outer.y2),
-        _rect(outer.x1, inner.y1, inner.x1, inner.y2),
-        _rect(inner.x2, inner.y1, outer.x2, inner.y2),
-    ]
-    for side in sides:
-        shapes.append(Shape(diff_type, side))
-        shapes.append(Shape("metal1", side))
-    mid_x1 = (outer.x1 + inner.x1) / 2
-    mid_x2 = (outer.x2 + inner.x2) / 2
-    mid_y1 = (outer.y1 + inner.y1) / 2
-    mid_y2 = (outer.y2 + inner.y2) / 2
-    for x1, y1, x2, y2 in ((mid_x1, mid_y1, mid_x2, mid_y1), (mid_x1, mid_y2, mid_x2, mid_y2),
-                           (mid_x1, mid_y1, mid_x1, mid_y2), (mid_x2, mid_y1, mid_x2, mid_y2)):
-        shapes.append(Shape(contact_type, _rect(
-            x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
 
 
 def _unit_name(group, count):
@@ -185,8 +95,8 @@ def plan_mos_array(spec):
     def stub(x, y_from, y_to):
         low, high = min(y_from, y_to), max(y_from, y_to)
         half = TRACK_WIDTH / 2
-        layout.shapes.append(Shape("metal1", _rect(x - half, low - half, x + half, high + half)))
-        layout.shapes.append(Shape("via1", _rect(x - via_half, y_to - via_half,
+        layout.shapes.append(Shape("metal1", rect(x - half, low - half, x + half, high + half)))
+        layout.shapes.append(Shape("via1", rect(x - via_half, y_to - via_half,
                                                  x + via_half, y_to + via_half)))
 
     for inst in layout.instances:
@@ -205,8 +115,8 @@ def plan_mos_array(spec):
     right = (cols - 1) * pitch_x + pitch_x / 2 - (well.x2 - unit.diffusion.x2) + 1.0
     bottom = all_y[0] - TRACK_WIDTH / 2 - margin
     top = all_y[-1] + TRACK_WIDTH / 2 + margin
-    inner = _rect(left, bottom, right, top)
-    outer = _rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
+    inner = rect(left, bottom, right, top)
+    outer = rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
     ring_kind = spec.guard_ring.kind
     ring_net = spec.nets["dummy"]["b"] if "dummy" in spec.nets else spec.nets[spec.groups[0]]["b"]
     if ring_kind != "none":
@@ -214,9 +124,9 @@ def plan_mos_array(spec):
         contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
         if ring_kind == "ntap":
             edge = rule("NW_e") + 0.26
-            layout.shapes.insert(0, Shape("nwell", _rect(
+            layout.shapes.insert(0, Shape("nwell", rect(
                 outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
-        layout.labels.append(Label(ring_net, "metal1", _rect(
+        layout.labels.append(Label(ring_net, "metal1", rect(
             outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
         # well ties between columns keep every diffusion within the LU.a distance of a tie
@@ -226,19 +136,19 @@ def plan_mos_array(spec):
             ring_tracks = [y for (k, kind, net), y in tracks.items() if net == ring_net]
             for col in range(cols - 1):
                 x = (col + 0.5) * pitch_x
-                strip = _rect(x - strip_half, inner.y1 + RING_WIDTH, x + strip_half,
+                strip = rect(x - strip_half, inner.y1 + RING_WIDTH, x + strip_half,
                               inner.y2 - RING_WIDTH)
                 layout.shapes.append(Shape(hv_diff, strip))
                 layout.shapes.append(Shape("metal1", strip))
-                layout.shapes.append(Shape(hv_contact, _rect(
+                layout.shapes.append(Shape(hv_contact, rect(
                     x - contact_half, strip.y1 + 0.1, x + contact_half, strip.y2 - 0.1)))
                 for y in ring_tracks:
                     if not strip.y1 + 0.2 <= y <= strip.y2 - 0.2:
                         continue
-                    layout.shapes.append(Shape("via1", _rect(
+                    layout.shapes.append(Shape("via1", rect(
                         x - via_half, y - via_half, x + via_half, y + via_half)))
     elif spec.device.endswith("pmos"):
-        layout.shapes.insert(0, Shape("nwell", _rect(
+        layout.shapes.insert(0, Shape("nwell", rect(
             -pitch_x / 2, bottom, (cols - 0.5) * pitch_x, top)))
 
     # horizontal tracks and side straps
@@ -250,18 +160,18 @@ def plan_mos_array(spec):
         if net == ring_net and ring_kind != "none":
             x1, x2 = (outer.x1 + inner.x1) / 2, (outer.x2 + inner.x2) / 2
             for x in (x1, x2):
-                layout.shapes.append(Shape("via1", _rect(
+                layout.shapes.append(Shape("via1", rect(
                     x - via_half, y - via_half, x + via_half, y + via_half)))
         elif net in strap_x:
             x1 = min(strap_x[net], -pitch_x / 2)
             x2 = max(strap_x[net], (cols - 0.5) * pitch_x)
-            layout.shapes.append(Shape("via2", _rect(
+            layout.shapes.append(Shape("via2", rect(
                 strap_x[net] - via_half, y - via_half, strap_x[net] + via_half, y + via_half)))
         else:
             raise ValueError(f"nets: {net} has no strap and no ring")
         x1 = min(x1, strap_x.get(net, x1)) - half
         x2 = max(x2, strap_x.get(net, x2)) + half
-        layout.shapes.append(Shape("metal2", _rect(x1, y - half, x2, y + half)))
+        layout.shapes.append(Shape("metal2", rect(x1, y - half, x2, y + half)))
 
     for net, x in strap_x.items():
         ys = [y for (k, kind, n), y in tracks.items() if n == net]

@@ -7,7 +7,7 @@ import pytest
 from sasprim.devices import GeneratorError
 from sasprim.rppd import RppdUnit, pcell_parameters, unit_cell_name, write_unit
 from sasprim.spec import load_spec
-from sasprim.string_layout import chain_order, plan_rppd_string
+from sasprim.rppd_string import chain_order, plan_rppd_string
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "core_resistors.yaml"

@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
-from sasprim.layout import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, _rect,
-                            draw_guard_ring, draw_port_strap, number_labels, snap, snap_up,
-                            strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
+                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rppd import RppdUnit, pcell_parameters, unit_cell_name
 from sasprim.rules import rule
 
@@ -191,8 +190,8 @@ def plan_rppd_string(spec, unit_gds):
 
     def drop(x, y_from, y_to):
         low, high = min(y_from, y_to), max(y_from, y_to)
-        layout.shapes.append(Shape("metal1", _rect(x - half, low - half, x + half, high + half)))
-        layout.shapes.append(Shape("via1", _rect(x - via_half, y_to - via_half,
+        layout.shapes.append(Shape("metal1", rect(x - half, low - half, x + half, high + half)))
+        layout.shapes.append(Shape("via1", rect(x - via_half, y_to - via_half,
                                                  x + via_half, y_to + via_half)))
 
     def terminal_y(row, side):
@@ -204,15 +203,15 @@ def plan_rppd_string(spec, unit_gds):
     bottom_y = track_y(0, "upper", counts[(0, "upper")] - 1) - half - margin
     left = centre_x(0) + extent.x1 - unit.w / 2 - 1.0
     right = centre_x(cols - 1) + extent.x2 - unit.w / 2 + 1.0
-    inner = _rect(left, bottom_y, right, top_y)
-    outer = _rect(left - RING_WIDTH, bottom_y - RING_WIDTH, right + RING_WIDTH, top_y + RING_WIDTH)
+    inner = rect(left, bottom_y, right, top_y)
+    outer = rect(left - RING_WIDTH, bottom_y - RING_WIDTH, right + RING_WIDTH, top_y + RING_WIDTH)
     mid_left = (outer.x1 + inner.x1) / 2
     mid_right = (outer.x2 + inner.x2) / 2
 
     kind = spec.guard_ring.kind
     if kind != "none":
         draw_guard_ring(layout.shapes, inner, outer, kind)
-        layout.labels.append(Label(ring_net, "metal1", _rect(
+        layout.labels.append(Label(ring_net, "metal1", rect(
             outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
     if tie:
@@ -221,10 +220,10 @@ def plan_rppd_string(spec, unit_gds):
                 if (channel == 0 and zone == "lower") or (channel == rows and zone == "upper"):
                     continue
                 y = track_y(channel, zone, 0)
-                layout.shapes.append(Shape("metal2", _rect(
+                layout.shapes.append(Shape("metal2", rect(
                     mid_left - half, y - half, mid_right + half, y + half)))
                 for x in (mid_left, mid_right):
-                    layout.shapes.append(Shape("via1", _rect(
+                    layout.shapes.append(Shape("via1", rect(
                         x - via_half, y - via_half, x + via_half, y + via_half)))
         for (col, row, side), net in terminals.items():
             if net == tie:
@@ -236,7 +235,7 @@ def plan_rppd_string(spec, unit_gds):
     for seg in segments:
         y = track_y(seg.channel, seg.zone, seg.track)
         seg_y[id(seg)] = y
-        layout.shapes.append(Shape("metal2", _rect(seg.x1 - half, y - half, seg.x2 + half, y + half)))
+        layout.shapes.append(Shape("metal2", rect(seg.x1 - half, y - half, seg.x2 + half, y + half)))
     for (col, row, side), net in terminals.items():
         if net == tie:
             continue
@@ -246,9 +245,9 @@ def plan_rppd_string(spec, unit_gds):
 
     for net, x, parts in jumpers:
         ys = [seg_y[id(p)] for p in parts]
-        layout.shapes.append(Shape("metal3", _rect(x - half, min(ys) - half, x + half, max(ys) + half)))
+        layout.shapes.append(Shape("metal3", rect(x - half, min(ys) - half, x + half, max(ys) + half)))
         for y in ys:
-            layout.shapes.append(Shape("via2", _rect(x - via_half, y - via_half,
+            layout.shapes.append(Shape("via2", rect(x - via_half, y - via_half,
                                                      x + via_half, y + via_half)))
 
     # port straps outside the ring
@@ -259,8 +258,8 @@ def plan_rppd_string(spec, unit_gds):
         for part in parts:
             y = seg_y[id(part)]
             x1, x2 = min(part.x1, x), max(part.x2, x)
-            layout.shapes.append(Shape("metal2", _rect(x1 - half, y - half, x2 + half, y + half)))
-            layout.shapes.append(Shape("via2", _rect(x - via_half, y - via_half,
+            layout.shapes.append(Shape("metal2", rect(x1 - half, y - half, x2 + half, y + half)))
+            layout.shapes.append(Shape("via2", rect(x - via_half, y - via_half,
                                                      x + via_half, y + via_half)))
         draw_port_strap(layout, net, x, [seg_y[id(p)] for p in parts], outer)
 

@@ -1,0 +1,96 @@
+import math
+from dataclasses import dataclass
+
+from sasprim.devices import Rect
+from sasprim.rules import rule
+
+GRID = 0.005
+TRACK_WIDTH = 0.30
+STRAP_WIDTH = 0.50
+RING_WIDTH = 1.00
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Instance:
+    name: str
+    group: str
+    col: int
+    row: int
+    x: float
+    y: float
+    lower_left: tuple
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    index: int
+
+
+def rect(x1, y1, x2, y2):
+    return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def strap_positions(nets, outer, spacing):
+    """Port straps outside the ring, alternating left and right, innermost first."""
+    positions = {}
+    for index, net in enumerate(nets):
+        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * spacing)
+        positions[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
+    return positions
+
+
+def draw_port_strap(layout, net, x, track_ys, outer):
+    """A Metal3 strap over the ring's height and every track of the net, labelled at its top."""
+    half = TRACK_WIDTH / 2
+    strap = rect(x - STRAP_WIDTH / 2, min(list(track_ys) + [outer.y1]) - half,
+                  x + STRAP_WIDTH / 2, max(list(track_ys) + [outer.y2]) + half)
+    layout.shapes.append(Shape("metal3", strap))
+    layout.labels.append(Label(net, "metal3", rect(
+        strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+
+
+def number_labels(labels, ports):
+    """Port indices follow the spec's port order."""
+    labels.sort(key=lambda label: ports.index(label.text))
+    for index, label in enumerate(labels, start=1):
+        label.index = index
+
+
+def draw_guard_ring(shapes, inner, outer, kind):
+    """Tap diffusion and Metal1 between two boxes, with a contact row along the middle line."""
+    diff_type, contact_type = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}[kind]
+    contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
+    sides = [
+        rect(outer.x1, outer.y1, outer.x2, inner.y1),
+        rect(outer.x1, inner.y2, outer.x2, outer.y2),
+        rect(outer.x1, inner.y1, inner.x1, inner.y2),
+        rect(inner.x2, inner.y1, outer.x2, inner.y2),
+    ]
+    for side in sides:
+        shapes.append(Shape(diff_type, side))
+        shapes.append(Shape("metal1", side))
+    mid_x1 = (outer.x1 + inner.x1) / 2
+    mid_x2 = (outer.x2 + inner.x2) / 2
+    mid_y1 = (outer.y1 + inner.y1) / 2
+    mid_y2 = (outer.y2 + inner.y2) / 2
+    for x1, y1, x2, y2 in ((mid_x1, mid_y1, mid_x2, mid_y1), (mid_x1, mid_y2, mid_x2, mid_y2),
+                           (mid_x1, mid_y1, mid_x1, mid_y2), (mid_x2, mid_y1, mid_x2, mid_y2)):
+        shapes.append(Shape(contact_type, rect(
+            x1 - contact_half, y1 - contact_half, x2 + contact_half, y2 + contact_half)))
