@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work began. This table keeps the findings DR1 to DR8, the fix taken into the plan, and what now covers each one. A cover that is not built yet is named by its row in signoff/pending, and the finding stays open until that row is gone.
+The plan was reviewed once before design work began, and its changed parts again after the first two cells were drawn. The first table keeps the findings DR1 to DR8, the fix taken into the plan, and what now covers each one. A cover that is not built yet is named by its row in signoff/pending, and the finding stays open until that row is gone.
 
 .. list-table::
    :header-rows: 1
@@ -71,14 +71,49 @@ A second reading of the plan and the specification raised three more cases. Noth
      - On a 100 ms ramp the core starts near 0.8 V and its current turns the whole start-up off, while the bias generator still lacks headroom. REF_OK then rises with the comparator unbiased, and RST_N is undefined. The only start-up bench ramps in 1 ms, where coupling can start the bias generator.
      - high
      - Each start-up path is turned off by the current of its own circuit. REF_OK needs both the core and the bias generator's current. The startup bench adds a 100 ms ramp.
-     - pending: ``sasprim:case:startup_bias_off``
+     - the startup_slow bench and the start-up of the bandgap and bias generator (pending: ``sasprim:bench:startup_slow``, ``sasprim:case:startup_bias_off``).
    * - R2-2
      - REF_OK senses core current, not VREF. With 100 pF on VREF and a 1 ms ramp, RST_N goes high for about 60 us at a 1.5 V rail, and with 1 nF reset stays released through the ramp.
      - high
-     - REF_OK also waits for VREF to pass 0.9 V, and the VREF pin is stated as at most 100 pF. The startup bench runs with 100 pF on VREF.
-     - pending: ``sasprim:case:vref_capacitor``
+     - Superseded by DR9. The first fix (REF_OK also waits for VREF to pass 0.9 V, at most 100 pF on the pin) fails under the ratio-cut fault, so VREF is no longer a port and carries no external capacitor.
+     - DR9
    * - R2-3
      - No bench takes a running chip's rail below 2.0 V and back. In a sag to 0.8 V the gate net, Miller capacitor, VREF and start-up node keep charge, and a start-up that does not re-arm leaves RST_N high below the trip or never releases it.
      - high
-     - The startup bench dips the rail to 0.3, 0.8 and 1.2 V after its hold. RST_N must stay below 0.4 V under the trip and release once after each dip.
-     - pending: ``sasprim:case:deep_brownout``
+     - A brownout bench dips the rail at 1 V/ms to 0.3, 0.8 and 1.2 V after the startup hold. RST_N must stay below 0.4 V under the trip and release once after each dip.
+     - the brownout bench, whose window DR12 sets (pending: ``sasprim:bench:brownout``).
+
+Review of the changed plan
+--------------------------
+
+The shared design review records a further reading of the changed parts of the plan (op-amp loop factor and load, start-up and reference ready, the new primitives, the block router and the new start-up benches), with short runs of the core on kit models and an ideal loop. Its findings DR9 to DR12 and their fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - A fixed VREF threshold of 0.9 V in REF_OK fails both ways. Under the ratio-cut fault VREF is 0.847 to 0.902 V, so REF_OK may never rise and the trip is never printed. With 100 pF on VREF and a rail that stops at 2.5 V, below the trip, RST_N is released for about 60 us.
+     - high
+     - VREF is not a port, so only the block's own wiring loads it and it settles within a microsecond of the core current. REF_OK needs only the core current (threshold 0.2 to 0.45 uA) and the bias current. A hold_below bench ramps the rail to 2.5 V in 50 us and holds it.
+     - the hold_below bench with release_edges = 0 (pending: ``sasprim:bench:hold_below``), and the ratio-cut fault on spec row trip_fall with a printed trip (pending: ``sasprim:fault:ratio_cut``).
+   * - DR10
+     - A router that reads a child's ports as Metal3 straps and draws columns over the child shorts or refuses nets over a block child, such as the op-amp inside the bandgap, which has its own Metal4 and Metal5.
+     - high
+     - Every cell brings its ports out as Metal3 straps ending on its outline. The router draws only in the channels between rows and the margins beside them, and joins channels with Metal5 trunks in a margin.
+     - router tests (a refused crossing, a net over two channels) and LVS of the bandgap with the op-amp block as a child (pending: ``sasprim:router``, ``sasprim:cell:bandgap``).
+   * - DR11
+     - The checker held every cell to every rule. A single device with dummies off has no neighbours, a bias mirror of [1, 1, 2] cannot centre two single-unit groups within 5 nm, and cap_cmim units had no layer.
+     - medium
+     - The neighbour rule applies only where dummies are on, and the centroid rule only to the groups that the spec marks as matched. Matched bias outputs use even counts such as [2, 2, 4]. cap_cmim units are found on the MIM layer.
+     - checker tests for a single device with dummies off and a [2, 2, 4] mirror (tests/test_check.py), and ``make check-layout`` on the six primitives in CI. The cap_cmim case waits for the capacitor primitive (pending: ``sasprim:cell:cap_cmim``).
+   * - DR12
+     - Measured from the moment the rail crosses the trip, the brownout bench's reset_peak_v includes RST_N's own falling edge, so a correct design reads 1.3 to 2.6 V against 0.4 V on every dip.
+     - medium
+     - The dips fall and rise at 1 V/ms. reset_peak_v is measured from 20 us after the rail crosses that run's falling trip until the rail is back above the rising trip. fall_delay_us is printed separately and compared once with a hand estimate.
+     - the brownout bench's project rows (pending: ``sasprim:bench:brownout``).
