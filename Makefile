@@ -1,7 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# signoff's fault copies keep file times, so the stamp spares them a reinstall
+STAMP := $(VENV)/installed
 
 SPECS := $(wildcard specs/*.yaml)
 CELLS := $(patsubst specs/%.yaml,%,$(SPECS))
@@ -10,11 +14,16 @@ CELLS := $(patsubst specs/%.yaml,%,$(SPECS))
 
 all: render units magic
 
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
 # rppd and npn13G2 units come from the kit's PCells
-units:
+units: $(STAMP)
 	$(PYTHON) -m sasprim.units $(SPECS)
 
-render:
+render: $(STAMP)
 	$(PYTHON) -m sasprim.render $(SPECS)
 
 # magic never re-renders, so a patched script in layout/ is drawn as it stands
@@ -31,10 +40,10 @@ magic:
 		fi; \
 	done
 
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-check-layout:
+check-layout: $(STAMP)
 	@status=0; for cell in $(CELLS); do \
 		$(PYTHON) -m sasprim.check $$cell || status=1; \
 	done; exit $$status

@@ -15,14 +15,12 @@ Every other block of the supply monitor is listed in signoff/pending until it is
 
 ## Set-up
 
-The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python 3.11. The Python packages are installed into a virtual environment:
+The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python 3.11 with its venv module. A fresh clone is set up and checked with two commands:
 
-    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-
-Then the two commands of the project are:
-
-    make          # renders cells/ and layout/, and writes build/gds and build/lef
+    make          # creates .venv, renders cells/ and layout/, and writes build/gds and build/lef
     make test     # runs the pytest tests
+
+Every target that runs Python uses .venv/bin/python. make creates .venv and installs the package with its test extras (`pip install -e '.[test]'`) whenever .venv/installed is missing or older than pyproject.toml.
 
 `make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and fails when a group's centroid lies more than 5 nm off the array centre, when a real unit lacks one of its eight neighbours, or when the guard ring's diffusion or Metal1 is not one closed loop or has tap contacts further apart than the spec's pitch.
 
