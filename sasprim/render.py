@@ -73,9 +73,7 @@ def _render_string(spec, source, env):
     return netlist, script
 
 
-def write(spec_path, cells_dir, layout_dir):
-    netlist, script = render(spec_path)
-    name = load_spec(Path(spec_path)).name
+def _save(name, netlist, script, cells_dir, layout_dir):
     cells = Path(cells_dir) / f"{name}.spice"
     tcl = Path(layout_dir) / f"{name}.tcl"
     cells.parent.mkdir(parents=True, exist_ok=True)
@@ -85,19 +83,30 @@ def write(spec_path, cells_dir, layout_dir):
     return cells, tcl
 
 
+def write(spec_path, cells_dir, layout_dir):
+    netlist, script = render(spec_path)
+    return _save(load_spec(Path(spec_path)).name, netlist, script, cells_dir, layout_dir)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sasprim.render")
     parser.add_argument("specs", nargs="+")
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--layout", default=str(ROOT / "layout"))
     args = parser.parse_args(argv)
+
+    # render every spec before writing, so that one bad spec leaves every view as it was
+    views = []
     for spec_path in args.specs:
         try:
-            for path in write(spec_path, args.cells, args.layout):
-                print(f"wrote {path}")
+            views.append((load_spec(Path(spec_path)).name, *render(spec_path)))
         except SpecError as error:
             print(f"{spec_path}: {error}", file=sys.stderr)
             return 1
+
+    for view in views:
+        for path in _save(*view, args.cells, args.layout):
+            print(f"wrote {path}")
     return 0
 
 

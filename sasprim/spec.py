@@ -5,6 +5,7 @@ from pathlib import Path
 
 import yaml
 
+from .bounds import KitRangeError, unit_bounds
 from .patterns import DUMMY, PATTERNS, PatternError
 
 KIT = "ihp-sg13g2"
@@ -28,10 +29,21 @@ TERMINALS = {
 }
 
 RING_KINDS = ("none", "ptap", "ntap")
+
+# the ring ties the body, so only the pmos sits in an ntap ring in its well
+BODY_TAP = {
+    "sg13_hv_nmos": "ptap",
+    "sg13_hv_pmos": "ntap",
+    "npn13G2": "ptap",
+    "rppd": "ptap",
+    "cap_cmim": "ptap",
+}
+
 KEYS = (
     "name", "kit", "device", "unit", "ratio", "groups",
     "pattern", "dummies", "guard_ring", "ports", "nets",
 )
+OPTIONAL_KEYS = ("matched",)
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
@@ -61,6 +73,7 @@ class Spec:
     guard_ring: GuardRing
     ports: tuple
     nets: dict
+    matched: tuple
 
     def placement(self):
         return PATTERNS[self.pattern](self.ratio, self.groups, self.dummies)
@@ -186,7 +199,22 @@ def _unit(value, device):
     kinds = UNIT_KEYS[device]
     _keys(value, "unit", kinds, kinds, f"not a unit key of {device} (use {', '.join(kinds)})")
     check = {"size": _size, "count": _count}
-    return {name: check[kind](value[name], f"unit.{name}") for name, kind in kinds.items()}
+    unit = {name: check[kind](value[name], f"unit.{name}") for name, kind in kinds.items()}
+
+    try:
+        bounds = unit_bounds(device)
+    except KitRangeError as error:
+        raise SpecError("unit", f"the size range of {device} cannot be read: {error}") from None
+    for name, bound in bounds.items():
+        size = unit[name]
+        scale = " um" if kinds[name] == "size" else ""
+        if size < bound.low - 1e-9:
+            raise SpecError(f"unit.{name}", f"{size:g}{scale} is below {bound.low:g}{scale},"
+                                            f" the least for {device} in the kit ({bound.source})")
+        if bound.high is not None and size > bound.high + 1e-9:
+            raise SpecError(f"unit.{name}", f"{size:g}{scale} is above {bound.high:g}{scale},"
+                                            f" the greatest for {device} in the kit ({bound.source})")
+    return unit
 
 
 def _ratio(value):
@@ -215,7 +243,7 @@ def _dummies(value):
     raise SpecError("dummies", f"must be on or off, got {value!r}")
 
 
-def _guard_ring(value):
+def _guard_ring(value, device):
     if value == "none":
         return GuardRing("none")
     value = _table(value, "guard_ring")
@@ -223,6 +251,9 @@ def _guard_ring(value):
     kind = value["kind"]
     if kind not in RING_KINDS:
         raise SpecError("guard_ring.kind", f"must be one of {', '.join(RING_KINDS)}, got {kind!r}")
+    if kind not in ("none", BODY_TAP[device]):
+        raise SpecError("guard_ring.kind", f"a {kind} ring does not tie the body of {device},"
+                                           f" use {BODY_TAP[device]} or none")
     if kind == "none":
         if "pitch" in value:
             _size(value["pitch"], "guard_ring.pitch")
@@ -230,6 +261,18 @@ def _guard_ring(value):
     if "pitch" not in value:
         raise SpecError("guard_ring.pitch", f"missing for a {kind} ring")
     return GuardRing(kind, _size(value["pitch"], "guard_ring.pitch"))
+
+
+def _matched(value, groups):
+    if not isinstance(value, list):
+        raise SpecError("matched", f"must be a list of groups, got {value!r}")
+    for name in value:
+        if name not in groups:
+            raise SpecError("matched", f"{name!r} is not a group (groups: {', '.join(groups)})")
+    repeated = sorted({name for name in value if value.count(name) > 1})
+    if repeated:
+        raise SpecError("matched", f"repeated names {repeated}")
+    return tuple(group for group in groups if group in value)
 
 
 def _nets(value, device, groups, dummies, ports):
@@ -262,7 +305,7 @@ def _nets(value, device, groups, dummies, ports):
 
 def load_spec(source):
     data = _read(source)
-    _keys(data, "", KEYS, KEYS)
+    _keys(data, "", KEYS + OPTIONAL_KEYS, KEYS)
 
     name = _text(data["name"], "name")
     if data["kit"] != KIT:
@@ -283,7 +326,8 @@ def load_spec(source):
     except PatternError as error:
         raise SpecError("ratio", str(error)) from None
 
-    guard_ring = _guard_ring(data["guard_ring"])
+    matched = _matched(data.get("matched", list(groups)), groups)
+    guard_ring = _guard_ring(data["guard_ring"], device)
     ports = _names(data["ports"], "ports")
     nets = _nets(data["nets"], device, groups, dummies, ports)
 
@@ -299,4 +343,5 @@ def load_spec(source):
         guard_ring=guard_ring,
         ports=ports,
         nets=nets,
+        matched=matched,
     )

@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 import yaml
 
 from sasprim.check import CheckError, check_files, check_layout, main
-from sasprim.spec import load_spec
+from sasprim.spec import GuardRing, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "check"
@@ -456,7 +457,8 @@ def test_contacts_without_metal_are_no_taps():
 
 
 def test_ring_of_wrong_kind_fails():
-    spec = spec_of("mirror", guard_ring={"kind": "ptap", "pitch": 2.0})
+    # the loader refuses a ptap ring around a pmos, so the spec is changed after loading
+    spec = dataclasses.replace(spec_of("mirror"), guard_ring=GuardRing("ptap", 2.0))
     sketch, _ = mirror_array()
     report = sketch.check(spec)
     assert any("guard ring ptap diffusion" in failure for failure in report.failures)

@@ -1,9 +1,11 @@
 import copy
+import shutil
 from pathlib import Path
 
 import pytest
 import yaml
 
+from sasprim.bounds import Bound, kit_root, unit_bounds
 from sasprim.patterns import Placement
 from sasprim.spec import GuardRing, Spec, SpecError, load_spec
 
@@ -121,6 +123,9 @@ def test_loading_writes_nothing(tmp_path):
     ("bad_groups.yaml", "groups"),
     ("net_not_port.yaml", "nets.PM6.d"),
     ("missing_net_group.yaml", "nets.PM7"),
+    ("tiny_width.yaml", "unit.w"),
+    ("long_pmos.yaml", "unit.l"),
+    ("ptap_around_pmos.yaml", "guard_ring.kind"),
 ])
 def test_bad_case(case, key):
     assert error_key(CASES / case) == key
@@ -165,9 +170,13 @@ def test_size_not_positive(key, value):
     assert error_key(mirror(**{key: value})) == key.replace("__", ".")
 
 
-@pytest.mark.parametrize("key", ["unit__w", "unit__l", "guard_ring__pitch"])
-def test_tiny_size_passes(key):
-    load_spec(mirror(**{key: 1e-9}))
+def test_tiny_pitch_passes():
+    load_spec(mirror(guard_ring__pitch=1e-9))
+
+
+@pytest.mark.parametrize("key", ["unit__w", "unit__l"])
+def test_tiny_unit_is_refused(key):
+    assert error_key(mirror(**{key: 1e-9})) == key.replace("__", ".")
 
 
 @pytest.mark.parametrize("value", ["4.0", True, None, float("nan"), float("inf")])
@@ -295,3 +304,224 @@ def test_dummy_net_must_be_port():
 def test_unknown_net_group():
     nets = {"d": "D7", "g": "PGATE", "s": "VDD", "b": "VDD"}
     assert error_key(mirror(nets__PM8=nets)) == "nets.PM8"
+
+
+# unit sizes within the kit's stated ranges
+
+BASES = {
+    "sg13_hv_pmos": lambda: mirror(),
+    "sg13_hv_nmos": lambda: mirror(device="sg13_hv_nmos", guard_ring__kind="ptap"),
+    "npn13G2": lambda: yaml.safe_load((CASES / "good_bipolar.yaml").read_text()),
+    "rppd": lambda: yaml.safe_load((CASES / "good_rppd.yaml").read_text()),
+    "cap_cmim": lambda: {**yaml.safe_load((CASES / "good_rppd.yaml").read_text()),
+                         "device": "cap_cmim", "unit": {"w": 5.0, "l": 5.0}},
+}
+
+
+def sized(device, **unit):
+    data = BASES[device]()
+    data["unit"].update(unit)
+    return data
+
+
+def test_kit_bounds_as_read_by_hand():
+    # from the kit's Magic generator defaults and the model headers
+    mos = "ihp-sg13g2-fet.tcl, cornerMOShv.lib"
+    assert unit_bounds("sg13_hv_nmos") == {"w": Bound(0.30, 10.0, mos), "l": Bound(0.45, 10.0, mos)}
+    assert unit_bounds("sg13_hv_pmos") == {"w": Bound(0.30, 10.0, mos), "l": Bound(0.40, 10.0, mos)}
+    assert unit_bounds("npn13G2") == {"Nx": Bound(1, 10, "sg13g2_hbt_mod.lib")}
+    res, cap = "ihp-sg13g2-res.tcl", "ihp-sg13g2-cap.tcl"
+    assert unit_bounds("rppd") == {"w": Bound(0.5, None, res), "l": Bound(0.5, None, res)}
+    assert unit_bounds("cap_cmim") == {"w": Bound(2.0, 30.0, cap), "l": Bound(2.0, 30.0, cap)}
+
+
+@pytest.mark.parametrize("device, key, inside, outside", [
+    ("sg13_hv_pmos", "w", 0.30, 0.295),
+    ("sg13_hv_pmos", "w", 10.0, 10.005),
+    ("sg13_hv_pmos", "l", 0.40, 0.395),
+    ("sg13_hv_pmos", "l", 10.0, 10.005),
+    ("sg13_hv_nmos", "w", 0.30, 0.295),
+    ("sg13_hv_nmos", "w", 10.0, 10.005),
+    ("sg13_hv_nmos", "l", 0.45, 0.445),
+    ("sg13_hv_nmos", "l", 10.0, 10.005),
+    ("npn13G2", "Nx", 10, 11),
+    ("npn13G2", "Nx", 1, 0),
+    ("rppd", "w", 0.5, 0.495),
+    ("rppd", "l", 0.5, 0.495),
+    ("cap_cmim", "w", 2.0, 1.995),
+    ("cap_cmim", "l", 30.0, 30.005),
+])
+def test_unit_size_bound(device, key, inside, outside):
+    assert load_spec(sized(device, **{key: inside})).unit[key] == inside
+    assert error_key(sized(device, **{key: outside})) == f"unit.{key}"
+
+
+def test_rppd_has_no_upper_bound():
+    assert load_spec(sized("rppd", l=500.0)).unit["l"] == 500.0
+
+
+def test_bound_messages():
+    with pytest.raises(SpecError, match=r"^unit\.w: 0\.0001 um is below 0\.3 um, the least for sg13_hv_pmos"):
+        load_spec(CASES / "tiny_width.yaml")
+    with pytest.raises(SpecError, match=r"^unit\.l: 100 um is above 10 um, the greatest for sg13_hv_pmos"
+                                        r" in the kit \(ihp-sg13g2-fet\.tcl, cornerMOShv\.lib\)"):
+        load_spec(CASES / "long_pmos.yaml")
+
+
+@pytest.mark.parametrize("case", ["tiny_width.yaml", "long_pmos.yaml", "ptap_around_pmos.yaml"])
+def test_refused_spec_renders_nothing(tmp_path, case):
+    from sasprim.render import main
+    good = Path(__file__).parent.parent / "specs" / "core_resistors.yaml"
+    args = [str(good), str(CASES / case), "--cells", str(tmp_path / "c"), "--layout", str(tmp_path / "l")]
+    assert main(args) == 1
+    assert not (tmp_path / "c").exists()
+    assert not (tmp_path / "l").exists()
+
+
+# kit files missing or garbled
+
+KIT_FILES = (
+    "magic/ihp-sg13g2-fet.tcl",
+    "magic/ihp-sg13g2-res.tcl",
+    "magic/ihp-sg13g2-cap.tcl",
+    "ngspice/models/cornerMOShv.lib",
+    "ngspice/models/sg13g2_hbt_mod.lib",
+)
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A copy of the kit files that the bounds come from, under a PDK_ROOT of its own."""
+    source = kit_root() / "ihp-sg13g2" / "libs.tech"
+    target = tmp_path / "ihp-sg13g2" / "libs.tech"
+    for name in KIT_FILES:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, target / name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return target
+
+
+def edit(path, old, new):
+    text = path.read_text(encoding="latin-1")
+    assert old in text
+    path.write_text(text.replace(old, new, 1), encoding="latin-1")
+
+
+def kit_error(data):
+    with pytest.raises(SpecError) as info:
+        load_spec(data)
+    assert info.value.key == "unit"
+    return info.value.message
+
+
+def test_kit_copy_gives_the_same_bounds(kit):
+    assert load_spec(mirror()).unit == {"w": 4.0, "l": 10.0, "ng": 1}
+
+
+@pytest.mark.parametrize("name, device", [
+    ("magic/ihp-sg13g2-fet.tcl", "sg13_hv_pmos"),
+    ("ngspice/models/cornerMOShv.lib", "sg13_hv_nmos"),
+    ("ngspice/models/sg13g2_hbt_mod.lib", "npn13G2"),
+    ("magic/ihp-sg13g2-res.tcl", "rppd"),
+    ("magic/ihp-sg13g2-cap.tcl", "cap_cmim"),
+])
+def test_missing_kit_file_fails(kit, name, device):
+    (kit / name).unlink()
+    message = kit_error(sized(device))
+    assert str(kit / name) in message and "cannot be read" in message
+
+
+def test_no_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert "cannot be read" in kit_error(mirror())
+
+
+@pytest.mark.parametrize("name, old, new, device, says", [
+    ("ngspice/models/cornerMOShv.lib", "(0.40 - 10)um   pmos", "(0.40 - ten)um   pmos",
+     "sg13_hv_pmos", "cannot parse the model range"),
+    ("ngspice/models/cornerMOShv.lib", "L = (0.45 - 10)um   nmos", "L = (0.45 - 10)um   nfet",
+     "sg13_hv_nmos", "cannot parse the model range"),
+    ("ngspice/models/cornerMOShv.lib", "Valid range for model:", "Range:",
+     "sg13_hv_pmos", "expected one 'Valid range for model' line, found 0"),
+    ("ngspice/models/cornerMOShv.lib", "W = (0.30 - 10)um", "",
+     "sg13_hv_nmos", "no W range for nmos"),
+    ("ngspice/models/cornerMOShv.lib", "(0.40 - 10)um   pmos", "(10 - 0.40)um   pmos",
+     "sg13_hv_pmos", "empty L range"),
+    ("magic/ihp-sg13g2-fet.tcl", "sg13_hv_pmos_defaults {} {\n    return {w 1.0 l 0.4",
+     "sg13_hv_pmos_defaults {} {\n    return {w 1.0 lmin 0.4x l 0.4",
+     "sg13_hv_pmos", "lmin is given 2 times in sg13g2::sg13_hv_pmos_defaults"),
+    ("magic/ihp-sg13g2-fet.tcl", "topc 1 botc 1 poverlap 0 doverlap 1 lmin 0.45 wmin 0.15",
+     "topc 1 botc 1 poverlap 0 doverlap 1 lmin 0.45 wmin 0,15",
+     "sg13_hv_nmos", "wmin of sg13_hv_nmos is not a positive number: '0,15'"),
+    ("magic/ihp-sg13g2-fet.tcl", "proc sg13g2::sg13_hv_nmos_defaults", "proc sg13g2::sg13_hv_nmos_default",
+     "sg13_hv_nmos", "no sg13g2::sg13_hv_nmos_defaults procedure"),
+    ("ngspice/models/sg13g2_hbt_mod.lib", "NX = 1 - 10", "NX = 1 - ten",
+     "npn13G2", "cannot parse the Nx range"),
+    ("ngspice/models/sg13g2_hbt_mod.lib", "* Valid numbers: NX = 1 - 10", "*",
+     "npn13G2", "expected one 'Valid numbers' line above npn13G2, found 0"),
+    ("magic/ihp-sg13g2-res.tcl", "rppd_defaults {} {\n    return {w 0.50 l 2.00 m 1 nx 1 wmin 0.50 lmin 0.50",
+     "rppd_defaults {} {\n    return {w 0.50 l 2.00 m 1 nx 1 wmin 0.50", "rppd", "no lmin in sg13g2::rppd_defaults"),
+    ("magic/ihp-sg13g2-cap.tcl", "lmax 30.0 wmax 30.0 dc 0 tabwidth 1.0", "lmax 30.0 wmax 30,0 dc 0 tabwidth 1.0",
+     "cap_cmim", "wmax of cap_cmim is not a positive number"),
+])
+def test_garbled_kit_file_fails(kit, name, old, new, device, says):
+    edit(kit / name, old, new)
+    assert says in kit_error(sized(device))
+
+
+# ring kind follows the body
+
+@pytest.mark.parametrize("device, kind, ok", [
+    ("sg13_hv_pmos", "ntap", True),
+    ("sg13_hv_pmos", "ptap", False),
+    ("sg13_hv_nmos", "ptap", True),
+    ("sg13_hv_nmos", "ntap", False),
+    ("npn13G2", "ptap", True),
+    ("npn13G2", "ntap", False),
+    ("rppd", "ptap", True),
+    ("rppd", "ntap", False),
+    ("cap_cmim", "ptap", True),
+    ("cap_cmim", "ntap", False),
+])
+def test_ring_kind_follows_the_body(device, kind, ok):
+    data = sized(device)
+    data["guard_ring"] = {"kind": kind, "pitch": 2.0}
+    if ok:
+        assert load_spec(data).guard_ring == GuardRing(kind, 2.0)
+    else:
+        assert error_key(data) == "guard_ring.kind"
+
+
+@pytest.mark.parametrize("device", list(BASES))
+@pytest.mark.parametrize("ring", ["none", {"kind": "none"}])
+def test_no_ring_is_always_allowed(device, ring):
+    data = sized(device)
+    data["guard_ring"] = ring
+    assert load_spec(data).guard_ring == GuardRing("none")
+
+
+def test_ring_kind_message():
+    with pytest.raises(SpecError, match=r"^guard_ring\.kind: a ptap ring does not tie the body of sg13_hv_pmos"):
+        load_spec(CASES / "ptap_around_pmos.yaml")
+
+
+# groups held to the centroid rule
+
+def test_every_group_matched_by_default():
+    assert load_spec(MIRROR).matched == ("PM5", "PM6", "PM7")
+
+
+@pytest.mark.parametrize("matched, groups", [
+    (["PM7", "PM5"], ("PM5", "PM7")),
+    (["PM6"], ("PM6",)),
+    ([], ()),
+])
+def test_matched_groups(matched, groups):
+    assert load_spec(mirror(matched=matched)).matched == groups
+
+
+@pytest.mark.parametrize("matched", [["PM5", "PM8"], ["dummy"], ["PM5", "PM5"], "PM5", None, {"PM5": 1}])
+def test_bad_matched(matched):
+    data = mirror()
+    data["matched"] = matched
+    assert error_key(data) == "matched"

@@ -22,6 +22,10 @@ The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PD
 
 Every target that runs Python uses .venv/bin/python. make creates .venv and installs the package with its test extras (`pip install -e '.[test]'`) whenever .venv/installed is missing or older than pyproject.toml.
 
+## Spec limits
+
+The spec loader refuses a unit size outside the range that the kit states, and reads that range from the kit's files each time. The lower bound of a MOS unit is the larger of the Magic generator's minimum (ihp-sg13g2-fet.tcl) and the model's valid range (cornerMOShv.lib), and the upper bound is the model's. The npn13G2 Nx range comes from sg13g2_hbt_mod.lib. The rppd and cap_cmim models state no range, so their bounds are the Magic generator's defaults (ihp-sg13g2-res.tcl and ihp-sg13g2-cap.tcl). A guard ring must tie the device's body, so an sg13_hv_pmos array takes an ntap ring and every other device a ptap ring, and `none` is always allowed.
+
 `make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and fails when a group's centroid lies more than 5 nm off the array centre, when a real unit lacks one of its eight neighbours, or when the guard ring's diffusion or Metal1 is not one closed loop or has tap contacts further apart than the spec's pitch.
 
 ## Sign-off
@@ -36,7 +40,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
+| sasprim/ | spec loader, kit size ranges, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
 | benches/ | ngspice decks of the design notes' studies |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
