@@ -64,7 +64,9 @@ class Report:
     worst: tuple | None = None
     missing: list = field(default_factory=list)
     ring: list = field(default_factory=list)
+    matched: tuple = ()
     tap_gap: float | None = None
+    rules: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
     @property
@@ -83,6 +85,7 @@ class Report:
             f"labels: {' '.join(self.labels) or 'none'}",
             f"units: {len(self.units)} ({real} real, {dummies} dummy)",
         ]
+        out += [f"{rule}: {state}" for rule, state in self.rules.items()]
         if self.pitch:
             out.append(f"unit pitch: {self.pitch[0]:.3f} x {self.pitch[1]:.3f} um")
         if self.centre:
@@ -90,7 +93,8 @@ class Report:
         if self.offsets:
             out.append("group   units   dx nm   dy nm")
             for group, (dx, dy) in self.offsets.items():
-                out.append(f"{group:<7} {self.counts[group]:>5} {dx:>7.1f} {dy:>7.1f}")
+                line = f"{group:<7} {self.counts[group]:>5} {dx:>7.1f} {dy:>7.1f}"
+                out.append(line if group in self.matched else f"{line}   not matched")
         if self.worst:
             group, value = self.worst
             out.append(f"worst centroid: {group} at {value:.1f} nm (limit {CENTROID_LIMIT_NM} nm)")
@@ -272,6 +276,8 @@ def _centroids(units, spec, report):
         dx = (Fraction(sum(u.doubled_centre[0] for u in members), len(members)) - box.left - box.right) * nm
         dy = (Fraction(sum(u.doubled_centre[1] for u in members), len(members)) - box.bottom - box.top) * nm
         report.offsets[group] = (float(dx), float(dy))
+        if group not in spec.matched:
+            continue
         size = max(abs(dx), abs(dy))
         if worst is None or size > worst[1]:
             worst = (group, size)
@@ -467,9 +473,24 @@ def check_layout(layout, cell_name, spec):
     else:
         _assign_rppd(units, spec, report)
 
+    # the spec decides which rules apply
+    report.matched = spec.matched
+    loose = [group for group in spec.groups if group not in spec.matched]
+    if not spec.matched:
+        report.rules["centroid"] = "not checked, no group is matched"
+    elif loose:
+        report.rules["centroid"] = (f"checked for {' '.join(spec.matched)},"
+                                    f" not for {' '.join(loose)} (not matched)")
+    else:
+        report.rules["centroid"] = f"checked for {' '.join(spec.matched)}"
+    report.rules["neighbours"] = "checked, dummies are on" if spec.dummies else "not checked, dummies are off"
+    ring = spec.guard_ring.kind in ("ptap", "ntap")
+    report.rules["guard ring"] = f"checked, {spec.guard_ring.kind}" if ring else "not checked, the spec has none"
+
     _centroids(units, spec, report)
-    _neighbours(units, report)
-    if spec.guard_ring.kind in ("ptap", "ntap"):
+    if spec.dummies:
+        _neighbours(units, report)
+    if ring:
         _guard_ring(work, cell, units, spec, report)
     return report
 

@@ -126,6 +126,23 @@ def mirror_array(shifts=None, ring=True, leave_out=(), nets=None, **ring_options
     return sketch, spec
 
 
+def placed_array(spec, shifts=None, ring=True, **ring_options):
+    """Units on the spec's own placement grid, with an ntap ring around them."""
+    grid = spec.placement().grid
+    shifts = shifts or {}
+    sketch = Sketch()
+    pitch_x, pitch_y = 6000, 5000
+    for row, tokens in enumerate(grid):
+        for col, token in enumerate(tokens):
+            dx, dy = shifts.get((col, row), (0, 0))
+            mos_unit(sketch, col * pitch_x + dx, row * pitch_y + dy, spec.nets[token])
+    if ring:
+        cols, rows = len(grid[0]), len(grid)
+        outer = db.Box(-5000, -4500, (cols - 1) * pitch_x + 5000, (rows - 1) * pitch_y + 4500)
+        draw_ring(sketch, outer, "ntap", **ring_options)
+    return sketch
+
+
 def resistor_string(swap=None, drop_link=None):
     """The 22:114 string on its common-centroid grid, each link routed on a private track."""
     spec = spec_of("core_resistors")
@@ -462,6 +479,109 @@ def test_ring_of_wrong_kind_fails():
     sketch, _ = mirror_array()
     report = sketch.check(spec)
     assert any("guard ring ptap diffusion" in failure for failure in report.failures)
+
+
+# rules that the spec selects
+
+def test_single_device_passes_on_the_ring_rule_alone():
+    spec = spec_of("single")
+    report = placed_array(spec).check(spec)
+    assert report.ok, report.failures
+    assert report.rules == {
+        "centroid": "not checked, no group is matched",
+        "neighbours": "not checked, dummies are off",
+        "guard ring": "checked, ntap",
+    }
+    assert report.pitch is None and report.worst is None
+    assert "ring ntap diffusion: closed" in report.ring
+    lines = report.lines()
+    assert "neighbours: not checked, dummies are off" in lines
+    assert "M1          3     0.0     0.0   not matched" in lines
+
+
+@pytest.mark.parametrize("cut", [("activ",), ("metal",)])
+def test_single_device_with_an_open_ring_fails(cut):
+    spec = spec_of("single")
+    report = placed_array(spec, cut=cut).check(spec)
+    assert not report.ok
+    name = "ntap diffusion" if cut == ("activ",) else "Metal1"
+    assert report.failures == [f"guard ring {name} is not one closed loop around the units (open, 1 pieces and no loop)"]
+
+
+def test_single_device_row_is_held_to_neighbours_with_dummies_on():
+    # the same row with dummies on has no pitch in y, which the neighbour rule reports
+    spec = spec_of("single")
+    report = placed_array(spec).check(dataclasses.replace(spec, dummies=True))
+    assert report.rules["neighbours"] == "checked, dummies are on"
+    assert any("unit pitch cannot be found" in failure for failure in report.failures)
+
+
+def test_bias_mirror_passes():
+    spec = spec_of("bias_mirror")
+    report = placed_array(spec).check(spec)
+    assert report.ok, report.failures
+    assert report.counts == {"PM1": 2, "PM2": 2, "PM3": 4}
+    assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
+    assert report.rules == {
+        "centroid": "checked for PM1 PM2 PM3",
+        "neighbours": "checked, dummies are on",
+        "guard ring": "checked, ntap",
+    }
+    assert "neighbours: all present" in report.lines()
+
+
+# PM2 sits at (3, 1) and (2, 2), PM3 at columns 1 and 4 of rows 1 and 2, dummies around
+@pytest.mark.parametrize("unit, shift, offset, ok", [
+    ((3, 1), (0, 12), ("PM2", (0.0, 6.0)), False),
+    ((3, 1), (0, -10), ("PM2", (0.0, -5.0)), True),
+    ((1, 1), (-24, 0), ("PM3", (-6.0, 0.0)), False),
+    ((1, 1), (20, 0), ("PM3", (5.0, 0.0)), True),
+])
+def test_bias_mirror_centroid_limit(unit, shift, offset, ok):
+    # a unit moved by s moves the centroid of a group of n units by s / n
+    spec = spec_of("bias_mirror")
+    report = placed_array(spec, {unit: shift}).check(spec)
+    group, (dx, dy) = offset
+    assert report.offsets[group] == (dx, dy)
+    assert report.ok is ok, report.failures
+
+
+def test_bias_mirror_with_a_moved_unit_fails():
+    spec = spec_of("bias_mirror")
+    report = placed_array(spec, {(3, 1): (0, 400)}).check(spec)
+    assert report.offsets["PM2"] == (0.0, 200.0)
+    assert report.failures == ["centroid of PM2 is (0.0, 200.0) nm from the array centre, limit 5 nm"]
+    assert report.worst == ("PM2", 200.0)
+
+
+def test_group_left_out_of_matched_is_not_held():
+    spec = spec_of("bias_mirror", matched=["PM1", "PM3"])
+    report = placed_array(spec, {(3, 1): (0, 400)}).check(spec)
+    assert report.ok, report.failures
+    assert report.offsets["PM2"] == (0.0, 200.0)
+    assert report.rules["centroid"] == "checked for PM1 PM3, not for PM2 (not matched)"
+    assert report.worst == ("PM1", 0.0)
+    assert "PM2         2     0.0   200.0   not matched" in report.lines()
+
+
+def test_groups_left_in_matched_are_still_held():
+    spec = spec_of("bias_mirror", matched=["PM1", "PM3"])
+    report = placed_array(spec, {(3, 1): (0, 400), (1, 1): (-400, 0)}).check(spec)
+    assert report.failures == ["centroid of PM3 is (-100.0, 0.0) nm from the array centre, limit 5 nm"]
+    assert report.worst == ("PM3", 100.0)
+
+
+def test_report_names_the_rules_applied(capsys, tmp_path):
+    spec = spec_of("single")
+    path = tmp_path / "single.gds"
+    placed_array(spec).layout.write(str(path))
+    assert main(["array", "--gds", str(path), "--spec", str(CASES / "single.yaml")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    for line in ("centroid: not checked, no group is matched",
+                 "neighbours: not checked, dummies are off",
+                 "guard ring: checked, ntap"):
+        assert line in out
+    assert out[-1] == "PASS array"
 
 
 # rppd string

@@ -26,7 +26,17 @@ Every target that runs Python uses .venv/bin/python. make creates .venv and inst
 
 The spec loader refuses a unit size outside the range that the kit states, and reads that range from the kit's files each time. The lower bound of a MOS unit is the larger of the Magic generator's minimum (ihp-sg13g2-fet.tcl) and the model's valid range (cornerMOShv.lib), and the upper bound is the model's. The npn13G2 Nx range comes from sg13g2_hbt_mod.lib. The rppd and cap_cmim models state no range, so their bounds are the Magic generator's defaults (ihp-sg13g2-res.tcl and ihp-sg13g2-cap.tcl). A guard ring must tie the device's body, so an sg13_hv_pmos array takes an ntap ring and every other device a ptap ring, and `none` is always allowed.
 
-`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and fails when a group's centroid lies more than 5 nm off the array centre, when a real unit lacks one of its eight neighbours, or when the guard ring's diffusion or Metal1 is not one closed loop or has tap contacts further apart than the spec's pitch.
+## Layout checker
+
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and applies three rules:
+
+| rule | applied to | fails when |
+|---|---|---|
+| centroid | the groups listed in the spec's optional `matched` key (every group by default) | a group's centroid lies more than 5 nm off the array centre |
+| neighbours | arrays with dummies on | a real unit lacks one of its eight neighbours |
+| guard ring | specs with a ptap or ntap ring | the ring's diffusion or Metal1 is not one closed loop, or tap contacts lie further apart than the spec's pitch |
+
+The report states for each rule whether it was applied and, if not, why (for example `neighbours: not checked, dummies are off`). A single device or an unmatched row has dummies off and `matched: []`, so only the guard ring rule applies to it.
 
 ## Sign-off
 
