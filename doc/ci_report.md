@@ -1,15 +1,14 @@
 # CI run times
 
-CI (.ci/run) was run on a clean clone of commit 9acbea6 with an empty HOME, on 2026-12-25 at 05:30 UTC, on the two-core machine of the project. It ended green with SIGNOFF OPEN, and every failing item was a row of signoff/pending.
+CI (.ci/run) was run on a clean clone of commit 04ccd79 with an empty HOME and PDK_ROOT unset (so /opt/pdk), on 2026-12-25 at 06:21 UTC, with signoff 1.6c. It ended green with SIGNOFF OPEN, and every failing item was a row of signoff/pending. `make` now creates the virtual environment, so CI has no separate step for it.
 
 | step | time (s) |
 |---|---|
-| virtual environment and Python packages | 14 |
-| `make` (render, PCell unit, Magic for both cells) | 4 |
-| `make test` (323 tests) | 12 |
-| `make check-layout` (both cells) | 0 |
-| `signoff run signoff/supply_monitor.toml` | 14 |
-| total | 44 |
+| `make` (virtual environment and Python packages, render, PCell unit, Magic for both cells) | 14 |
+| `make test` (409 tests) | 9 |
+| `make check-layout` (both cells) | 1 |
+| `signoff run signoff/supply_monitor.toml` | 12 |
+| total | 36 |
 
 The sign-off run covers core_mirror and core_resistors. Its checks took the times below, as printed by that run.
 
@@ -18,7 +17,9 @@ The sign-off run covers core_mirror and core_resistors. Its checks took the time
 | drc | 2 of 2 passed | 6 |
 | lvs | 2 of 2 passed | 1 |
 | pex | 2 of 2 passed | 1 |
-| faults | 3 of 3 caught | 7 |
-| lock, spec | 2 of 2 passed, 1 of 9 passed (8 rows open) | 0 |
+| faults | 3 of 3 caught | 6 |
+| spec | 1 of 9 passed (8 rows open) | 0 |
+
+signoff copies the project with its .venv for each fault and keeps the files' times, so the stamp .venv/installed stays newer than pyproject.toml and no fault build reinstalls the packages. `signoff run signoff/supply_monitor.toml --only faults` in the worktree took 5.8 s of wall time before make managed the virtual environment and 6.2 s after it (both on 2026-12-25, signoff 1.6c), and the fault build logs show no venv step.
 
 The 60 minute limit of CI leaves room for the benches of the later blocks, whose run times will be added here as they are built.
