@@ -15,16 +15,28 @@ Every other block of the supply monitor is listed in signoff/pending until it is
 
 ## Set-up
 
-The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python 3.11. The Python packages are installed into a virtual environment:
+The machine needs Magic, Netgen, KLayout, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python 3.11 with its venv module. A fresh clone is set up and checked with two commands:
 
-    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-
-Then the two commands of the project are:
-
-    make          # renders cells/ and layout/, and writes build/gds and build/lef
+    make          # creates .venv, renders cells/ and layout/, and writes build/gds and build/lef
     make test     # runs the pytest tests
 
-`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and fails when a group's centroid lies more than 5 nm off the array centre, when a real unit lacks one of its eight neighbours, or when the guard ring's diffusion or Metal1 is not one closed loop or has tap contacts further apart than the spec's pitch.
+Every target that runs Python uses .venv/bin/python. make creates .venv and installs the package with its test extras (`pip install -e '.[test]'`) whenever .venv/installed is missing or older than pyproject.toml.
+
+## Spec limits
+
+The spec loader refuses a unit size outside the range that the kit states, and reads that range from the kit's files each time. The lower bound of a MOS unit is the larger of the Magic generator's minimum (ihp-sg13g2-fet.tcl) and the model's valid range (cornerMOShv.lib), and the upper bound is the model's. The npn13G2 Nx range comes from sg13g2_hbt_mod.lib. The rppd and cap_cmim models state no range, so their bounds are the Magic generator's defaults (ihp-sg13g2-res.tcl and ihp-sg13g2-cap.tcl). A guard ring must tie the device's body, so an sg13_hv_pmos array takes an ntap ring and every other device a ptap ring, and `none` is always allowed.
+
+## Layout checker
+
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and applies three rules:
+
+| rule | applied to | fails when |
+|---|---|---|
+| centroid | the groups listed in the spec's optional `matched` key (every group by default) | a group's centroid lies more than 5 nm off the array centre |
+| neighbours | arrays with dummies on | a real unit lacks one of its eight neighbours |
+| guard ring | specs with a ptap or ntap ring | the ring's diffusion or Metal1 is not one closed loop, or tap contacts lie further apart than the spec's pitch |
+
+The report states for each rule whether it was applied and, if not, why (for example `neighbours: not checked, dummies are off`). A single device or an unmatched row has dummies off and `matched: []`, so only the guard ring rule applies to it.
 
 ## Sign-off
 
@@ -38,7 +50,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
+| sasprim/ | spec loader, kit size ranges, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
 | benches/ | ngspice decks of the design notes' studies |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
