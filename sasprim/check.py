@@ -14,6 +14,10 @@ from sasprim.spec import SpecError, load_spec
 CENTROID_LIMIT_NM = 5
 NEIGHBOUR_TOLERANCE = 0.1
 MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
+NPN = "npn13G2"
+
+# the collector and base contacts of an npn13G2 lie within this distance (um) of its emitter window
+NPN_REACH = 1.0
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -21,6 +25,7 @@ CONT = (6, 0)
 NSD = (7, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
+EMWIND = (33, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
@@ -178,6 +183,24 @@ def _rppd_units(layout, cell, nets):
     return units
 
 
+def _npn_units(layout, cell, nets):
+    # the collector contact sits on its own Activ, the base contact on none
+    windows = _region(layout, cell, EMWIND).merged()
+    contacts = _region(layout, cell, CONT)
+    activ = _region(layout, cell, ACTIV)
+    cont = nets.l2n.layer_by_name("cont")
+    reach = round(NPN_REACH / layout.dbu)
+    units = []
+    for window in windows.each():
+        box = window.bbox()
+        near = contacts.interacting(db.Region(box.enlarged(reach, reach)))
+        units.append(Unit(box, {
+            "c": {nets.key(cont, contact) for contact in near.interacting(activ).each()},
+            "b": {nets.key(cont, contact) for contact in near.not_interacting(activ).each()},
+        }))
+    return units
+
+
 def _tie_nets(spec):
     return set(spec.nets[DUMMY].values()) if DUMMY in spec.nets else set()
 
@@ -209,6 +232,29 @@ def _assign_mos(units, spec, report):
         elif found:
             report.failures.append(f"{where} matches groups {' and '.join(sorted(found))} ({nets})")
         elif gate | set(diffusion) <= ties:
+            unit.group = DUMMY
+        else:
+            report.failures.append(f"{where} is reached by no group or dummy tie ({nets})")
+
+
+def _assign_npn(units, spec, report):
+    ties = _tie_nets(spec)
+    for unit in units:
+        collector, base = sorted(unit.nets["c"]), sorted(unit.nets["b"])
+        where = f"unit at {report.where(unit)}"
+        nets = f"collector {' '.join(collector) or 'none'}, base {' '.join(base) or 'none'}"
+        if len(collector) != 1 or len(base) != 1:
+            report.failures.append(f"{where} has {nets}")
+            continue
+
+        (c,), (b,) = collector, base
+        found = {group for group in spec.groups
+                 if spec.nets[group]["c"] == c and spec.nets[group]["b"] == b}
+        if len(found) == 1:
+            unit.group = found.pop()
+        elif found:
+            report.failures.append(f"{where} matches groups {' and '.join(sorted(found))} ({nets})")
+        elif {c, b} <= ties:
             unit.group = DUMMY
         else:
             report.failures.append(f"{where} is reached by no group or dummy tie ({nets})")
@@ -343,6 +389,15 @@ def _loop(region, points):
     return loops[0], "closed"
 
 
+def _outermost(region):
+    # a piece inside the hole of another loop is not the guard ring (the merged rings of npn units)
+    holes = db.Region()
+    for polygon in region.each():
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return region.not_inside(holes)
+
+
 def _breaks(region, dbu):
     # close gaps up to 2 um between the pieces on the outline and keep what the closing added
     step = math.ceil(1 / dbu)
@@ -398,9 +453,10 @@ def _guard_ring(layout, cell, units, spec, report):
         bodies.insert(unit.box)
     diffusion = (activ & psd) if kind == "ptap" else (activ - psd)
     diffusion = diffusion.merged().not_interacting(_region(layout, cell, GATPOLY)).not_interacting(bodies)
+    diffusion = _outermost(diffusion)
     contacts = _region(layout, cell, CONT)
     taps = contacts.interacting(diffusion)
-    metal = _region(layout, cell, METAL1).merged().interacting(taps)
+    metal = _outermost(_region(layout, cell, METAL1).merged().interacting(taps))
     points = [unit.box.center() for unit in units]
 
     loop = None
@@ -434,8 +490,10 @@ def _guard_ring(layout, cell, units, spec, report):
 
 def check_layout(layout, cell_name, spec):
     """Measure the layout invariants of one cell against its spec."""
-    if spec.device not in MOS and spec.device != "rppd":
-        raise CheckError(f"no unit rule for {spec.device}: the checker reads MOS and rppd arrays")
+    if spec.device not in MOS and spec.device not in ("rppd", NPN):
+        raise CheckError(f"no unit rule for {spec.device}: the checker reads MOS, rppd and npn13G2 arrays")
+    if spec.device == NPN and spec.unit["Nx"] != 1:
+        raise CheckError(f"no unit rule for npn13G2 with Nx = {spec.unit['Nx']}: one emitter is one unit")
     source = layout.cell(cell_name)
     if source is None:
         names = ", ".join(sorted(cell.name for cell in layout.each_cell())) or "none"
@@ -458,12 +516,15 @@ def check_layout(layout, cell_name, spec):
     for net in circuit.each_net() if circuit else ():
         if "," in (net.name or ""):
             report.failures.append(f"labels {' and '.join(net.name.split(','))} are on one net")
-    units = _mos_units(work, cell, nets) if spec.device in MOS else _rppd_units(work, cell, nets)
+    finders = {"rppd": _rppd_units, NPN: _npn_units}
+    units = _mos_units(work, cell, nets) if spec.device in MOS else finders[spec.device](work, cell, nets)
     if not units:
         raise CheckError(f"no {spec.device} units found in cell {cell_name}")
     report.units = units
     if spec.device in MOS:
         _assign_mos(units, spec, report)
+    elif spec.device == NPN:
+        _assign_npn(units, spec, report)
     else:
         _assign_rppd(units, spec, report)
 

@@ -1,4 +1,5 @@
 # Run inside KLayout: klayout -zz -rd device=rppd -rd w=0.5 -rd l=7 -rd name=CELL -rd out=FILE -r sasprim/pcell_unit.py
+# (npn13G2 takes -rd Nx=1 in place of w and l)
 # with KLAYOUT_PATH pointing at the kit's klayout folder, so that the SG13_dev library is loaded.
 import sys
 
@@ -11,7 +12,10 @@ if library is None:
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
-parameters = {"w": f"{float(w)}u", "l": f"{float(l)}u", "b": "0", "ps": "0.18u"}
+if device == "npn13G2":
+    parameters = {"Nx": int(Nx)}
+else:
+    parameters = {"w": f"{float(w)}u", "l": f"{float(l)}u", "b": "0", "ps": "0.18u"}
 variant = layout.create_cell(device, "SG13_dev", parameters)
 if variant is None or variant.bbox().empty():
     print(f"pcell_unit: SG13_dev drew nothing for {device} {parameters}")
@@ -21,4 +25,4 @@ unit = layout.create_cell(name)
 unit.copy_shapes(variant)
 layout.delete_cell(variant.cell_index())
 layout.write(out)
-print(f"pcell_unit: wrote {out} ({device} w={w} l={l})")
+print(f"pcell_unit: wrote {out} ({device} {parameters})")

@@ -5,6 +5,9 @@ from pathlib import Path
 import jinja2
 
 from sasprim.mos_array import plan_mos_array
+from sasprim.npn_array import DEVICE as NPN
+from sasprim.npn_array import plan_npn_array
+from sasprim.npn_array import unit_cell_name as npn_cell_name
 from sasprim.rppd import unit_cell_name
 from sasprim.rppd_string import plan_rppd_string
 from sasprim.spec import SpecError, load_spec
@@ -41,6 +44,8 @@ def render(spec_path):
     env = _environment()
     if spec.device == "rppd":
         return _render_string(spec, source, env)
+    if spec.device == NPN:
+        return _render_npn(spec, source, env)
     layout = plan_mos_array(spec)
     units = [
         {"name": inst.name, "nets": spec.nets[inst.group]}
@@ -53,6 +58,8 @@ def render(spec_path):
 
 
 def unit_gds_path(spec):
+    if spec.device == NPN:
+        return f"build/units/{npn_cell_name(spec.unit['Nx'])}.gds"
     return f"build/units/{unit_cell_name(spec.device, spec.unit['w'], spec.unit['l'])}.gds"
 
 
@@ -70,6 +77,22 @@ def _render_string(spec, source, env):
         units.append({"name": f"XDUM_{index}", "p": bulk, "m": bulk, "bulk": bulk})
     netlist = env.get_template("rppd_string.spice.j2").render(spec=spec, units=units, source=source)
     script = env.get_template("rppd_string.tcl.j2").render(layout=layout, source=source)
+    return netlist, script
+
+
+def _render_npn(spec, source, env):
+    try:
+        layout = plan_npn_array(spec, unit_gds_path(spec))
+    except ValueError as error:
+        key, _, message = str(error).partition(": ")
+        raise SpecError(key, message) from None
+    bulk = layout.ring_net
+    units = [
+        {"name": inst.name, "bulk": bulk, **spec.nets[inst.group]}
+        for inst in sorted(layout.instances, key=_unit_order)
+    ]
+    netlist = env.get_template("npn_array.spice.j2").render(spec=spec, units=units, source=source)
+    script = env.get_template("npn_array.tcl.j2").render(layout=layout, source=source)
     return netlist, script
 
 

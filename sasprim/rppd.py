@@ -68,7 +68,7 @@ def unit_cell_name(device, w, l):
     return f"{device}_w{w:.2f}_l{l:.2f}".replace(".", "p")
 
 
-def write_unit(device, w, l, out):
+def write_pcell(device, parameters, name, out):
     """Draw one unit with the kit's PCell in a KLayout batch run."""
     if shutil.which("klayout") is None:
         raise GeneratorError("klayout is not on PATH")
@@ -77,10 +77,16 @@ def write_unit(device, w, l, out):
     if out.exists():
         out.unlink()
     env = dict(os.environ, KLAYOUT_PATH=str(klayout_dir()))
-    command = ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"w={w}", "-rd", f"l={l}",
-               "-rd", f"name={unit_cell_name(device, w, l)}", "-rd", f"out={out}",
-               "-r", str(ROOT / "sasprim" / "pcell_unit.py")]
+    command = ["klayout", "-zz", "-rd", f"device={device}"]
+    for key, value in parameters.items():
+        command += ["-rd", f"{key}={value}"]
+    command += ["-rd", f"name={name}", "-rd", f"out={out}",
+                "-r", str(ROOT / "sasprim" / "pcell_unit.py")]
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not out.is_file():
         raise GeneratorError(f"KLayout drew no {device} unit: {result.stdout}{result.stderr}")
     return out
+
+
+def write_unit(device, w, l, out):
+    return write_pcell(device, {"w": w, "l": l}, unit_cell_name(device, w, l), out)

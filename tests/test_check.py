@@ -563,8 +563,8 @@ def test_cell_without_units_fails():
 
 def test_device_without_unit_rule_fails():
     sketch, _ = mirror_array()
-    with pytest.raises(CheckError, match="no unit rule for npn13G2"):
-        sketch.check(load_spec(ROOT / "tests" / "cases" / "good_bipolar.yaml"))
+    with pytest.raises(CheckError, match="no unit rule for cap_cmim"):
+        sketch.check(load_spec(CASES / "capacitor.yaml"))
 
 
 @pytest.mark.parametrize("shift,missing", [(-540, False), (-660, True)])
