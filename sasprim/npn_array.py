@@ -61,6 +61,9 @@ def plan_npn_array(spec, unit_gds):
         raise ValueError(f"unit.Nx: the npn array writer draws Nx = 1 units, got {spec.unit['Nx']}")
     if DUMMY not in spec.nets:
         raise ValueError("dummies: an npn array needs its dummy tie for the substrate net")
+    if spec.guard_ring.kind != "ptap":
+        raise ValueError(f"guard_ring: an npn array sits in the substrate and needs a ptap ring,"
+                         f" got {spec.guard_ring.kind}")
 
     unit = NpnUnit()
     placement = spec.placement()
@@ -135,9 +138,6 @@ def plan_npn_array(spec, unit_gds):
     inner = rect(left_edge - RING_GAP, min(bottom_edge, all_y[0] - half) - RING_GAP,
                  right_edge + RING_GAP, max(top_edge, all_y[-1] + half) + RING_GAP)
     outer = rect(inner.x1 - RING_WIDTH, inner.y1 - RING_WIDTH, inner.x2 + RING_WIDTH, inner.y2 + RING_WIDTH)
-    if spec.guard_ring.kind != "ptap":
-        raise ValueError(f"guard_ring: an npn array sits in the substrate and needs a ptap ring,"
-                         f" got {spec.guard_ring.kind}")
     draw_guard_ring(layout.shapes, inner, outer, "ptap")
     layout.labels.append(Label(ring_net, "metal1", rect(
         outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
@@ -172,7 +172,7 @@ def plan_npn_array(spec, unit_gds):
         stub("metal3", x, y, track)
         via("via2", x, track)
 
-    # tracks, ring and mesh ties, port straps
+    # tracks, tied to the guard ring and the unit rings or to a port strap
     mid_left = (outer.x1 + inner.x1) / 2
     mid_right = (outer.x2 + inner.x2) / 2
     strap_nets = [net for net in spec.ports if net != ring_net]

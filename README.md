@@ -2,7 +2,7 @@
 
 sasprim draws matched analog layout for IHP SG13G2 from short YAML specifications, and assembles a brown-out detector for the 3.3 V I/O rail (the supply monitor) from it. The supply monitor compares a tap of an rppd divider with a bandgap reference in a two-stage comparator, and drives RST_N low through a push-pull buffer while the rail is below 2.60 V, with 100 to 200 mV of hysteresis. Its specification is signoff/supply_monitor.limits.toml.
 
-Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircuit (cells/NAME.spice) and a Magic Tcl script (layout/NAME.tcl), both committed, and runs Magic in batch to write build/gds/NAME.gds and build/lef/NAME.lef. MOS units are drawn with the kit's Magic device generator, and rppd units with the kit's SG13_dev PCell through KLayout, read into Magic with `gds readonly true`. Rule values are read from the kit's technology files when a script is rendered.
+Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircuit (cells/NAME.spice) and a Magic Tcl script (layout/NAME.tcl), both committed, and runs Magic in batch to write build/gds/NAME.gds and build/lef/NAME.lef. MOS units are drawn with the kit's Magic device generator, and rppd and npn13G2 units with the kit's SG13_dev PCells through KLayout, read into Magic with `gds readonly true`. Rule values are read from the kit's technology files when a script is rendered.
 
 ## Cells
 
@@ -10,6 +10,8 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 |---|---|---|---|---|
 | core_mirror | PM5, PM6, PM7: sg13_hv_pmos, 1:1:1, two units each (w 8 um, l 10 um) | 2-D common centroid, dummy ring, ntap guard ring | VDD, PGATE, D5, D6, D7 | doc/core_mirror.md |
 | core_resistors | R1 = 22 and R2 = 114 rppd units (w 0.5 um, l 7.08 um, 3735 ohm) | common centroid 8 x 17, dummy ring, ptap guard ring | B, E2, VREF, E3, VSS | doc/core_resistors.md |
+| bipolar_q1q2 | Q1 = 1 and Q2 = 24 npn13G2 units (Nx = 1), diode-connected | 5 x 5 with Q1 at the centre, dummy ring, ptap guard ring | A, E2, VSS | doc/bipolar_layout.md |
+| bipolar_q3 | Q3 = 9 npn13G2 units (Nx = 1), diode-connected | 3 x 3, dummy ring, ptap guard ring | E3, VSS | doc/bipolar_layout.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
@@ -38,7 +40,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
+| sasprim/ | spec loader, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations |
 | benches/ | ngspice decks of the design notes' studies |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
