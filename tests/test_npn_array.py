@@ -1,9 +1,12 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 import yaml
 
+from sasprim.devices import GeneratorError
 from sasprim.npn_array import NpnUnit, plan_npn_array, unit_cell_name
 from sasprim.render import render
 from sasprim.rppd import write_pcell
@@ -172,3 +175,22 @@ def test_unit_model_matches_pcell(tmp_path):
     hole = db.Polygon(list(loop.each_point_hole(0))).bbox().to_dtype(layout.dbu)
     assert hole.left - UNIT.ring.x1 == pytest.approx(UNIT.ring_width)
     assert UNIT.ring.y2 - hole.top == pytest.approx(UNIT.ring_width)
+
+
+def test_pcell_run_without_its_parameter_fails(tmp_path):
+    with pytest.raises(GeneratorError, match="KLayout drew no npn13G2 unit"):
+        write_pcell("npn13G2", {}, unit_cell_name(1), tmp_path / "unit.gds")
+    assert not (tmp_path / "unit.gds").exists()
+
+
+def test_dummy_removed_fault_applies_to_the_committed_layout(tmp_path):
+    patch = ROOT / "tests" / "faults" / "dummy_removed.patch"
+    assert patch.read_text().startswith("deliberate test bug:")
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "bipolar_q1q2.tcl", tmp_path / "layout")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=30)
+    assert result.returncode == 0, result.stdout + result.stderr
+    script = (tmp_path / "layout" / "bipolar_q1q2.tcl").read_text()
+    assert "identify XDUM_12\n" not in script
+    assert script.count("getcell npn13G2_nx1_tap") == 48

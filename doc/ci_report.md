@@ -22,3 +22,17 @@ The sign-off run covers core_mirror and core_resistors. Its checks took the time
 | lock, spec | 2 of 2 passed, 1 of 9 passed (8 rows open) | 0 |
 
 The 60 minute limit of CI leaves room for the benches of the later blocks, whose run times will be added here as they are built.
+
+## Bipolar arrays
+
+bipolar_q1q2 and bipolar_q3 were timed on their own on 2026-12-25 at 06:27 UTC, on two cores, outside CI. The make steps ran with SPECS set to the two specs and an empty build/units. The sign-off times are those printed by `signoff run --only drc,lvs,pex,faults` (signoff 1.6c) on a copy of signoff/supply_monitor.toml that lists only these two cells and the dummy_removed fault.
+
+| step | time (s) |
+|---|---|
+| `make render` | 0.2 |
+| `make units` (one KLayout run of the npn13G2 PCell) | 3.0 |
+| `make magic` | 0.7 |
+| drc | 9 |
+| lvs | 1 |
+| pex | 1 |
+| faults (dummy_removed) | 5 |
