@@ -1008,7 +1008,7 @@ box values -4.800 -1.740 42.600 -1.440
 paint metal2
 box values 43.850 1.480 44.050 1.680
 paint via2
-box values -3.300 1.430 44.100 1.730
+box values 5.550 1.430 44.100 1.730
 paint metal2
 box values -4.750 2.090 -4.550 2.290
 paint via1
@@ -1046,7 +1046,7 @@ box values -4.800 2.040 42.600 2.340
 paint metal2
 box values 43.850 8.190 44.050 8.390
 paint via2
-box values -3.300 8.140 44.100 8.440
+box values 5.550 8.140 44.100 8.440
 paint metal2
 box values -4.750 8.800 -4.550 9.000
 paint via1
@@ -1084,11 +1084,11 @@ box values -4.800 8.750 42.600 9.050
 paint metal2
 box values -6.250 14.900 -6.050 15.100
 paint via2
-box values -6.300 14.850 41.100 15.150
+box values -6.300 14.850 19.650 15.150
 paint metal2
 box values 43.850 15.510 44.050 15.710
 paint via2
-box values -3.300 15.460 44.100 15.760
+box values 5.550 15.460 44.100 15.760
 paint metal2
 box values -4.750 16.120 -4.550 16.320
 paint via1
@@ -1126,11 +1126,11 @@ box values -4.800 16.070 42.600 16.370
 paint metal2
 box values -6.250 21.610 -6.050 21.810
 paint via2
-box values -6.300 21.560 41.100 21.860
+box values -6.300 21.560 19.650 21.860
 paint metal2
 box values 43.850 22.220 44.050 22.420
 paint via2
-box values -3.300 22.170 44.100 22.470
+box values 5.550 22.170 44.100 22.470
 paint metal2
 box values -4.750 22.830 -4.550 23.030
 paint via1
@@ -1168,7 +1168,7 @@ box values -4.800 22.780 42.600 23.080
 paint metal2
 box values 43.850 28.320 44.050 28.520
 paint via2
-box values -3.300 28.270 44.100 28.570
+box values 5.550 28.270 44.100 28.570
 paint metal2
 box values -4.750 28.930 -4.550 29.130
 paint via1
@@ -1206,7 +1206,7 @@ box values -4.800 28.880 42.600 29.180
 paint metal2
 box values 43.850 35.030 44.050 35.230
 paint via2
-box values -3.300 34.980 44.100 35.280
+box values 5.550 34.980 44.100 35.280
 paint metal2
 box values -4.750 35.640 -4.550 35.840
 paint via1

@@ -544,7 +544,7 @@ box values -4.800 -1.740 30.000 -1.440
 paint metal2
 box values -6.250 1.480 -6.050 1.680
 paint via2
-box values -6.300 1.430 28.500 1.730
+box values -6.300 1.430 19.650 1.730
 paint metal2
 box values -4.750 2.090 -4.550 2.290
 paint via1
@@ -574,7 +574,7 @@ box values -4.800 2.040 30.000 2.340
 paint metal2
 box values -6.250 8.190 -6.050 8.390
 paint via2
-box values -6.300 8.140 28.500 8.440
+box values -6.300 8.140 19.650 8.440
 paint metal2
 box values -4.750 8.800 -4.550 9.000
 paint via1
@@ -604,7 +604,7 @@ box values -4.800 8.750 30.000 9.050
 paint metal2
 box values -6.250 14.900 -6.050 15.100
 paint via2
-box values -6.300 14.850 28.500 15.150
+box values -6.300 14.850 19.650 15.150
 paint metal2
 box values -4.750 15.510 -4.550 15.710
 paint via1
@@ -634,7 +634,7 @@ box values -4.800 15.460 30.000 15.760
 paint metal2
 box values -6.250 21.610 -6.050 21.810
 paint via2
-box values -6.300 21.560 28.500 21.860
+box values -6.300 21.560 19.650 21.860
 paint metal2
 box values -4.750 22.220 -4.550 22.420
 paint via1

@@ -152,10 +152,13 @@ def plan_npn_array(spec, unit_gds):
 
     collector_y = (unit.collector.y1 + unit.collector.y2) / 2
     base_y = (unit.base.y1 + unit.base.y2) / 2
+    reach = {}
     for inst in layout.instances:
         nets = spec.nets[inst.group]
         x, y = inst.x, inst.y
         above, below = inst.row + 1, inst.row
+        for key in ((above, nets["c"]), (below, nets["b"]), (above, nets["e"])):
+            reach.setdefault(key, []).append(x)
 
         track = layout.tracks[(above, nets["c"])]
         stub("metal1", x - STUB_X, y + collector_y, track)
@@ -187,8 +190,8 @@ def plan_npn_array(spec, unit_gds):
                     x - pad_half, y - pad_half, x + pad_half, y + pad_half)))
                 via("via1", x, y)
         elif net in strap_x:
-            x1 = min(strap_x[net], left_edge)
-            x2 = max(strap_x[net], right_edge)
+            x1 = min(strap_x[net], min(reach[(k, net)]) - STUB_X)
+            x2 = max(strap_x[net], max(reach[(k, net)]) + STUB_X)
             via("via2", strap_x[net], y)
         else:
             raise ValueError(f"nets: {net} has no strap and no ring")

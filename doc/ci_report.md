@@ -25,7 +25,7 @@ The 60 minute limit of CI leaves room for the benches of the later blocks, whose
 
 ## Bipolar arrays
 
-bipolar_q1q2 and bipolar_q3 were timed on their own on 2026-12-25 at 06:27 UTC, on two cores, outside CI. The make steps ran with SPECS set to the two specs and an empty build/units. The sign-off times are those printed by `signoff run --only drc,lvs,pex,faults` (signoff 1.6c) on a copy of signoff/supply_monitor.toml that lists only these two cells and the dummy_removed fault.
+bipolar_q1q2 and bipolar_q3 were timed on their own on 2026-12-25 between 06:27 and 06:30 UTC, on two cores, outside CI. The make steps ran with SPECS set to the two specs and an empty build/units. The sign-off times are those printed by `signoff run --only drc,lvs,pex,faults` (signoff 1.6c) on a copy of signoff/supply_monitor.toml that lists only these two cells and the dummy_removed fault.
 
 | step | time (s) |
 |---|---|
@@ -35,4 +35,4 @@ bipolar_q1q2 and bipolar_q3 were timed on their own on 2026-12-25 at 06:27 UTC, 
 | drc | 9 |
 | lvs | 1 |
 | pex | 1 |
-| faults (dummy_removed) | 5 |
+| faults (dummy_removed) | 4 |
