@@ -128,12 +128,17 @@ def test_script_reads_the_pcell_unit():
 
 @pytest.mark.parametrize("changes, key", [
     ({"unit": {"Nx": 2}}, "unit.Nx"),
-    ({"guard_ring": {"kind": "ntap", "pitch": 2.0}}, "guard_ring"),
+    ({"guard_ring": "none"}, "guard_ring"),
 ])
 def test_unsupported_specs_are_refused(changes, key):
     spec = spec_with(Q3, **changes)
     with pytest.raises(ValueError, match=key):
         plan_npn_array(spec, "build/units/unit.gds")
+
+
+def test_ntap_ring_is_refused_by_the_loader():
+    with pytest.raises(SpecError, match="guard_ring.kind"):
+        spec_with(Q3, guard_ring={"kind": "ntap", "pitch": 2.0})
 
 
 def test_array_without_dummies_is_refused(tmp_path):
