@@ -1,0 +1,108 @@
+# bipolar_q1q2
+
+bipolar_q1q2 holds Q1 and Q2 of the bandgap core. Q1 is one npn13G2 unit with its collector and base at node A. Q2 is 24 equal units in parallel with their collectors and bases at E2, the bottom of R1. Every emitter is at VSS. The op-amp holds node B (the top of R1) at node A while the core mirror feeds the same current I0 into both branches, so R1 carries VBE1 - VBE2, which is about VT ln(24). This sets I0 = (VBE1 - VBE2) / R1, and the same difference, multiplied by K = 114/22, is the PTAT part of VREF.
+
+The cell is one instance per unit with no multiplier, and 24 dummy units with every terminal at VSS.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| A | analog | collector and base of Q1, node A at the inverting input of the op-amp |
+| E2 | analog | collectors and bases of the 24 units of Q2, to the bottom of R1 in core_resistors |
+| VSS | ground | emitters and substrate terminals of every unit and dummy |
+
+## Requirements
+
+| item | limit |
+|---|---|
+| ratio of Q2 to Q1 | 24, set by unit count |
+| sigma of VBE1 - VBE2 at 1 uA in each branch, tt, 27 °C | about 2.4 mV, which K turns into 12.4 mV of VREF (mismatch budget) |
+| unit | npn13G2, Nx = 1, one instance each |
+
+## Unit
+
+| device | Nx | emitter (mask) | units |
+|---|---|---|---|
+| npn13G2 | 1 | 0.07 um x 0.90 um | Q1 = 1, Q2 = 24, dummies = 24 |
+
+The header of sg13g2_hbt_mod.lib states the model for a collector current below 3 mA per Nx, VBE of 0.65 to 0.96 V, VCE of 0.4 to 2.0 V and -40 to 125 °C. A diode-connected unit has VCE = VBE. At the core current Q2 runs at 0.50 to 0.62 V and Q1 at 80 °C at 0.595 V, below the stated VBE range (see Results). The forward Gummel data behind the model span VBE of 0.3 to 1.04 V, so these points lie inside the measured range but outside the stated validity. The low-current end of the model is therefore a known risk for I0 and for the drift of VREF.
+
+## Mismatch coefficient
+
+The kit's mismatch model draws the area of every npn13G2 instance. sasprim.bipolar_study reads the draw from subcircuit npn13G2 in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod_mismatch.lib and the ideality nf from the model card of the same subcircuit in sg13g2_hbt_mod.lib, at run time. Neither value is stored in the repository, and the reader fails if the form of the draw differs from the one below.
+
+| kit text | value read | meaning |
+|---|---|---|
+| `.param qarea='agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))'` and `area=qarea` on the transistor | 0.1 | area sigma of 10 % per instance, whatever Nx |
+| `+ nf = 1.018` | 1.018 | forward ideality of the collector current |
+
+Note that the draw does not scale with emitter area. A group of n units averages n independent draws, so a larger Nx in place of several Nx = 1 units would not improve matching.
+
+## Hand calculation
+
+VBIC scales every current with area and every resistance with 1/area, so a change of area at a fixed current moves VBE exactly as the inverse change of current does. A unit therefore moves by -s ln(area), where s = dVBE/dln(I) at its operating point, and its sigma is s times 0.1. Q2 shares its current among 24 units, so its VBE moves by -s2 ln of the mean of 24 areas. For Q1 of one unit and Q2 of N units:
+
+    sigma(VBE1 - VBE2) = 0.1 * sqrt(s1^2 + s2^2 / N)
+
+With s1 = s2 this is s times 0.1 times sqrt(1 + 1/24). The slopes come from the operating point bench, which steps both currents by a factor of 1.01 up and down.
+
+| figure | value |
+|---|---|
+| nf VT at 27 °C, times 0.1 | 2.633 mV |
+| s1, Q1 at 1 uA | 26.50 mV |
+| s2, Q2 at 41.7 nA per unit | 26.47 mV |
+| sigma of VBE1 (one unit) | 2.650 mV |
+| sigma of VBE2 (24 units) | 0.540 mV |
+| sigma of VBE1 - VBE2 | 2.704 mV |
+| K times sigma of VBE1 - VBE2, in VREF | 14.01 mV |
+
+The slope is 0.6 % above nf VT, mostly because the model divides the collector current by a base charge term that grows with VBE through the reverse Early voltage (ver = 5.3 V). A one-off run of a copy of the model card with ver set to 1e6 V gives 26.36 mV for s1 (deck /tmp/h4/vercheck/v.sp, ngspice-45, 2026-12-25). The first-order form leaves out the curvature of ln(area), which would add 1.3 % (the sigma of ln(area) is 0.1013 for a 10 % Gaussian area).
+
+## Testbench
+
+Two decks are rendered by sasprim.bipolar_study into the run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. Both include the cell's subcircuit from its file (cells/bipolar_q1q2.spice by default, `--q1q2` to change it), force 1 uA into A and 1 uA into E2 with ideal current sources, and run at 27 °C with reltol 1e-6.
+
+benches/templates/bipolar_q1q2_op.sp reads `.lib cornerHBT.lib hbt_typ` and prints VBE1 and VBE2 at 1 uA, 1.01 uA and 1 / 1.01 uA, from which the slopes are taken. benches/templates/bipolar_q1q2_mc.sp reads `hbt_typ_mismatch`, which is the same section with the mismatch draws. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. Every sample's VBE1 and VBE2 are printed, and the statistics are computed in Python.
+
+The command exits non-zero if hand and Monte Carlo sigma differ by more than three standard errors of a sigma, 3 / sqrt(2 (n - 1)), which is 4.7 % at 2000 samples.
+
+## Results
+
+Operating point at 1 uA in each branch (nominal tt, 27 °C):
+
+| figure | value |
+|---|---|
+| VBE1 | 0.66535 V |
+| VBE2 | 0.58120 V |
+| VBE1 - VBE2 | 84.14 mV |
+| VT ln(24) | 82.20 mV |
+
+Mismatch Monte Carlo (2000 samples, seed 1):
+
+| figure | mean | Monte Carlo sigma | hand sigma |
+|---|---|---|---|
+| VBE1 | | 2.642 mV | 2.650 mV |
+| VBE2 | | 0.534 mV | 0.540 mV |
+| VBE1 - VBE2 | 84.32 mV | 2.702 mV | 2.704 mV |
+| K (VBE1 - VBE2) in VREF | | 14.00 mV | 14.01 mV |
+
+Hand and simulation agree within 0.1 %, against a standard error of 1.6 % at 2000 samples. The mean difference lies 0.18 mV above the nominal one. The mean of ln(area) is -0.005, which raises VBE1 by 0.13 mV, and the rest lies within the sampling error of the mean (0.06 mV).
+
+These figures come from `python -m sasprim.bipolar_study mismatch --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --samples 2000 --seed 1 --run-dir /tmp/h4/final_mismatch`, run on 2026-12-25 at 06:28 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk (68 s). The cell file was a copy of the subcircuit in the rendered form above (XQ1_1, XQ2_1 to XQ2_24 and XDUM_1 to XDUM_24, npn13G2 with Nx=1 and the kit's default le and we), made before the drawn cell existed. The figures must be re-run on cells/bipolar_q1q2.spice once it is rendered.
+
+Operating point over temperature, with the core closed by an ideal loop around the kit's npn13G2 and the rppd strings of core_resistors (tt, bench in doc/bipolar_q3.md):
+
+| temperature | I0 | VBE1 | VBE2 | VBE1 - VBE2 |
+|---|---|---|---|---|
+| 0 °C | 0.9306 uA | 0.70118 V | 0.62495 V | 76.23 mV |
+| 27 °C | 1.0239 uA | 0.66597 V | 0.58183 V | 84.14 mV |
+| 80 °C | 1.2060 uA | 0.59506 V | 0.49518 V | 99.88 mV |
+
+These come from `python -m sasprim.bipolar_study temperature --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --q3 /tmp/h4/cells/bipolar_q3.spice --run-dir /tmp/h4/final_temperature`, run on 2026-12-25 at 06:28 UTC with ngspice-45, with the same provisional cell files.
+
+## Notes
+
+The kit's VBE1 - VBE2 is 2.4 % above VT ln(24) at 27 °C. In the loop this raises I0 to 1.024 uA against the 1.0003 uA of VT ln(24) / R1 in doc/core_resistors.md, and the two figures agree once the simulated difference is used (84.14 mV / 82.177 kohm = 1.0239 uA).
+
+The simulated sigma of VBE1 - VBE2 is 2.70 mV, 13 % above the 2.4 mV of the mismatch budget, and it puts 14.0 mV (1.34 %) into VREF instead of 12.4 mV. The budget's unit sigma of 2.35 mV came from 60 samples, whose standard error is 9 %. The 3-sigma spread of the trip from this term alone is therefore about 4.0 % instead of 3.6 %. Only a larger Q1 reduces it, because the Q1 term is 96 % of the variance. With Q1 of 4 units and Q2 of 96 units the sigma would halve, at four times the area and with every unit further below the model's stated VBE range.
