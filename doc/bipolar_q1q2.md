@@ -57,7 +57,7 @@ With s1 = s2 this is s times 0.1 times sqrt(1 + 1/24). The slopes come from the 
 | sigma of VBE1 - VBE2 | 2.704 mV |
 | K times sigma of VBE1 - VBE2, in VREF | 14.01 mV |
 
-The slope is 0.6 % above nf VT, mostly because the model divides the collector current by a base charge term that grows with VBE through the reverse Early voltage (ver = 5.3 V). A one-off run of a copy of the model card with ver set to 1e6 V gives 26.36 mV for s1 (deck /tmp/h4/vercheck/v.sp, ngspice-45, 2026-12-25). The first-order form leaves out the curvature of ln(area), which would add 1.3 % (the sigma of ln(area) is 0.1013 for a 10 % Gaussian area).
+The slope is 0.6 % above nf VT, mostly because the model divides the collector current by a base charge term that grows with VBE through the reverse Early voltage (ver = 5.3 V). A one-off run of a copy of the model card with ver set to 1e6 V gives 26.36 mV for s1 (a one-off deck that is not kept in the repository, ngspice-45, 2026-12-25). The first-order form leaves out the curvature of ln(area), which would add 1.3 % (the sigma of ln(area) is 0.1013 for a 10 % Gaussian area).
 
 ## Testbench
 
@@ -89,7 +89,7 @@ Mismatch Monte Carlo (2000 samples, seed 1):
 
 Hand and simulation agree within 0.1 %, against a standard error of 1.6 % at 2000 samples. The mean difference lies 0.18 mV above the nominal one. The mean of ln(area) is -0.005, which raises VBE1 by 0.13 mV, and the rest lies within the sampling error of the mean (0.06 mV).
 
-These figures come from `python -m sasprim.bipolar_study mismatch --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --samples 2000 --seed 1 --run-dir /tmp/h4/final_mismatch`, run on 2026-12-25 at 06:28 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk (68 s). The cell file was a copy of the subcircuit in the rendered form above (XQ1_1, XQ2_1 to XQ2_24 and XDUM_1 to XDUM_24, npn13G2 with Nx=1 and the kit's default le and we), made before the drawn cell existed. The figures must be re-run on cells/bipolar_q1q2.spice once it is rendered.
+These figures come from `python -m sasprim.bipolar_study mismatch --samples 2000 --seed 1 --run-dir /tmp/main_runs/mismatch`, run on 2026-12-25 at 06:32 UTC on the rendered cells/bipolar_q1q2.spice with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk (77 s). An earlier run on a hand-typed copy of the same subcircuit, made before the cell was drawn, gave the same figures.
 
 Operating point over temperature, with the core closed by an ideal loop around the kit's npn13G2 and the rppd strings of core_resistors (tt, bench in doc/bipolar_q3.md):
 
@@ -99,10 +99,40 @@ Operating point over temperature, with the core closed by an ideal loop around t
 | 27 °C | 1.0239 uA | 0.66597 V | 0.58183 V | 84.14 mV |
 | 80 °C | 1.2060 uA | 0.59506 V | 0.49518 V | 99.88 mV |
 
-These come from `python -m sasprim.bipolar_study temperature --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --q3 /tmp/h4/cells/bipolar_q3.spice --run-dir /tmp/h4/final_temperature`, run on 2026-12-25 at 06:28 UTC with ngspice-45, with the same provisional cell files.
+These come from `python -m sasprim.bipolar_study temperature --run-dir /tmp/main_runs/temperature`, run on 2026-12-25 at 06:32 UTC on the rendered cells with ngspice-45.
 
 ## Notes
 
 The kit's VBE1 - VBE2 is 2.4 % above VT ln(24) at 27 °C. In the loop this raises I0 to 1.024 uA against the 1.0003 uA of VT ln(24) / R1 in doc/core_resistors.md, and the two figures agree once the simulated difference is used (84.14 mV / 82.177 kohm = 1.0239 uA).
 
 The simulated sigma of VBE1 - VBE2 is 2.70 mV, 13 % above the 2.4 mV of the mismatch budget, and it puts 14.0 mV (1.34 %) into VREF instead of 12.4 mV. The budget's unit sigma of 2.35 mV came from 60 samples, whose standard error is 9 %. The 3-sigma spread of the trip from this term alone is therefore about 4.0 % instead of 3.6 %. Only a larger Q1 reduces it, because the Q1 term is 96 % of the variance. With Q1 of 4 units and Q2 of 96 units the sigma would halve, at four times the area and with every unit further below the model's stated VBE range.
+
+## Layout
+
+bipolar_q1q2 places Q1 and the 24 units of Q2 in a 5 x 5 core with Q1 at its centre, so both centroids lie exactly on the array centre. bipolar_q3 places the 9 units of Q3 in a 3 x 3 core. Each core is surrounded by one ring of dummy units (7 x 7 and 5 x 5 arrays) and by a ptap guard ring. Every unit is an npn13G2 with Nx = 1, drawn once by the SG13_dev PCell through KLayout (sasprim.pcell_unit, run by `make units`) and read into Magic with `gds readonly true`, so the cell keeps the kit's layers. All units have the same orientation, with the collector above the emitter and the base below it.
+
+The PCell draws its own substrate ring of Activ in pSD, 0.5 um wide and without contacts, and its outline including pSD is 6.7 um by 7.11 um. The units are placed at a pitch of 6.3 um by 6.71 um, which is the outer size of that Activ ring, so the rings of neighbouring units abut and merge into one mesh with 1 um wide strips between the units. The pSD of neighbours overlaps by 0.4 um. Each unit is instanced through a small wrapper cell (npn13G2_nx1_tap) that adds a contact row and a Metal1 strip on the left side of the unit's own ring. The Metal1 strips of a column abut and form one VSS column. Because the contacts belong to the unit, a unit left out takes its contacts with it and leaves no contact on bare substrate or pSD short of the 0.2 um enclosure that the kit's npnG2.c rule requires.
+
+Wiring runs in horizontal channels between the emitters of two rows. A collector is reached by a Metal1 stub from its contact strip up to a Metal2 track in the channel above, and a base by a Metal1 stub down to a track in the channel below. The two stubs sit 0.6 um to either side of the emitter, so a collector stub never meets the base stub of the row above. The emitter's Metal2 plate is reached by Via2 and a Metal3 stub up to a track in the channel above. A channel has one track for each net that it serves, and the tracks keep clear of the emitter plates on Metal2 and of the collector and base strips on Metal1. Metal1 and Metal2 pads under the vias that land on a unit keep them enclosed if that unit is removed. Q1 and Q2 are diode-connected through their tracks, which end on Metal3 straps outside the guard ring, where A, E2 and E3 are labelled. A signal track runs only from its strap to the farthest unit that it serves, to keep the capacitance of node A low. The dummies have collector, base and emitter at VSS, so LVS drops them as shorted devices on both sides.
+
+The guard ring is 1 um wide with a contact row along its whole length, and lies 1 um outside the merged unit rings. It stays a separate loop, so the checker's guard ring rule applies to it unchanged. VSS tracks join the guard ring's Metal1 and every VSS column of the unit rings through Via1, so the unit rings and the guard ring meet only on Metal2. A Metal1 join would give the ring's Metal1 a second hole. VSS is labelled on the guard ring's Metal1.
+
+The subcircuit has one line for each unit, with the kit's four terminals (c, b, e, bn) and bn at VSS:
+
+    XQ2_1 E2 E2 VSS VSS npn13G2 Nx=1
+
+Magic finds the emitter of an npn13G2 unconnected and exchanges le and we, and signoff mends both before the match. Netgen merges parallel units, and signoff compares the number of emitters of each merged device, so Nx must agree. The emitter length and width are not compared (a schematic with le=2u also matched in a trial run), which is why the lines carry only Nx, as the kit's own netlist format does.
+
+Leaving out one dummy next to Q2 (tests/faults/dummy_removed.patch) leaves DRC and LVS clean, and only the checker's neighbour rule reports it.
+
+| figure | bipolar_q1q2 | bipolar_q3 |
+|---|---|---|
+| units (real, dummy) | 25, 24 | 9, 16 |
+| cell area | 2594.3 um² | 1392.1 um² |
+| drc | pass | pass |
+| lvs | pass, 49 devices and 3 ports match | pass, 25 devices and 2 ports match |
+| wiring capacitance (pex) | 86.4 fF | 32.8 fF |
+| of which on A | 13.8 fF (9.2 fF to VSS, 4.6 fF to E2) | |
+| of which on E2 or E3 | 77.2 fF (72.6 fF to VSS) | 32.8 fF, all to VSS |
+
+The figures come from `signoff run signoff/supply_monitor.toml` on 2026-12-25 at 06:29 UTC, and the split of the wiring capacitance from the netlists that it wrote (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).

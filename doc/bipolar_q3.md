@@ -40,7 +40,7 @@ The deck runs a DC sweep of temperature from 0 to 80 °C in steps of 1 °C with 
 
 Each unit carries 114 nA at 27 °C. VBE3 lies below the model's stated 0.65 V at every temperature of the range, so the drift below rests on the low-current end of the model (see doc/bipolar_q1q2.md). VREF peaks at 1.04386 V near 42 °C, and the drift from 0 to 80 °C is 0.382 mV.
 
-These figures come from `python -m sasprim.bipolar_study temperature --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --q3 /tmp/h4/cells/bipolar_q3.spice --run-dir /tmp/h4/final_temperature`, run on 2026-12-25 at 06:28 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk. Both bipolar cell files were copies of the subcircuits in the rendered form (npn13G2 with Nx=1 and the kit's default le and we), made before the drawn cells existed, and core_resistors was cells/core_resistors.spice. The figures must be re-run on the rendered cells.
+These figures come from `python -m sasprim.bipolar_study temperature --run-dir /tmp/main_runs/temperature`, run on 2026-12-25 at 06:32 UTC with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk, on the rendered cells/bipolar_q1q2.spice, cells/bipolar_q3.spice and cells/core_resistors.spice.
 
 ## Size of Q3
 
@@ -70,10 +70,24 @@ At the locked corners, with nine units:
 
 Both lie inside the 1.034 to 1.056 V that the earlier run gave over the corners and crossings.
 
-The sweep and the corners come from `python -m sasprim.bipolar_study sweep --q1q2 /tmp/h4/cells/bipolar_q1q2.spice --q3 /tmp/h4/cells/bipolar_q3.spice --run-dir /tmp/h4/final_sweep`, run on 2026-12-25 at 06:28 UTC with ngspice-45 and the same cell files (17 s). The corners are read from signoff/supply_monitor.limits.toml.
+The sweep and the corners come from `python -m sasprim.bipolar_study sweep --run-dir /tmp/main_runs/sweep`, run on 2026-12-25 at 06:32 UTC with ngspice-45 on the same rendered cells (17 s). The corners are read from signoff/supply_monitor.limits.toml.
 
 ## Notes
 
 The ideal loop leaves out the op-amp's offset and gain and the mismatch of the PMOS mirror, so the final M3 is confirmed on the vref_temp bench with the real loop.
 
 The mismatch of Q3 enters VREF directly. By the per-unit law that the Monte Carlo of bipolar_q1q2 confirms, nine units give a sigma of about 26.5 mV times 0.1 / 3 = 0.88 mV, which adds less than 0.03 mV in quadrature to the 14.0 mV from VBE1 - VBE2.
+
+## Layout
+
+bipolar_q3 is drawn by the same npn array writer as bipolar_q1q2, whose note describes the unit, the abutted substrate rings, the wiring and the guard ring. The nine units of Q3 fill a 3 x 3 core, surrounded by a ring of 16 dummy units (5 x 5) and a ptap guard ring. E3 is labelled on a Metal3 strap outside the ring and VSS on the ring's Metal1.
+
+| figure | value |
+|---|---|
+| units (real, dummy) | 9, 16 |
+| cell area | 1392.1 um² |
+| drc | pass |
+| lvs | pass, 25 devices and 2 ports match |
+| wiring capacitance (pex) | 32.8 fF, all of it from E3 to VSS |
+
+The figures come from `signoff run signoff/supply_monitor.toml` on 2026-12-25 at 06:29 UTC (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).
