@@ -10,8 +10,8 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 |---|---|---|---|---|
 | core_mirror | PM5, PM6, PM7: sg13_hv_pmos, 1:1:1, two units each (w 8 um, l 10 um) | 2-D common centroid, dummy ring, ntap guard ring | VDD, PGATE, D5, D6, D7 | doc/core_mirror.md |
 | core_resistors | R1 = 22 and R2 = 114 rppd units (w 0.5 um, l 7.08 um, 3735 ohm) | common centroid 8 x 17, dummy ring, ptap guard ring | B, E2, VREF, E3, VSS | doc/core_resistors.md |
-| bipolar_q1q2 | Q1 = 1 and Q2 = 24 npn13G2 units (Nx = 1), diode-connected | 5 x 5 with Q1 at the centre, dummy ring, ptap guard ring | A, E2, VSS | doc/bipolar_layout.md |
-| bipolar_q3 | Q3 = 9 npn13G2 units (Nx = 1), diode-connected | 3 x 3, dummy ring, ptap guard ring | E3, VSS | doc/bipolar_layout.md |
+| bipolar_q1q2 | Q1 = 1 and Q2 = 24 npn13G2 units (Nx = 1), diode-connected | 5 x 5 with Q1 at the centre, dummy ring, ptap guard ring | A, E2, VSS | doc/bipolar_q1q2.md |
+| bipolar_q3 | Q3 = 9 npn13G2 units (Nx = 1), diode-connected | 3 x 3, dummy ring, ptap guard ring | E3, VSS | doc/bipolar_q3.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
