@@ -16,7 +16,7 @@ The plan was reviewed once before design work began, and its changed parts again
      - With Q3 as one npn13G2 unit at the PTAT I0 of 1 uA, VREF drifts 16.4 mV from 0 to 80 °C at tt, against a limit of 5 mV.
      - high
      - Q3 is nine parallel units in a 3 x 3 array with dummies, which gives 0.35 mV in the review's run. I0, K and N are unchanged, and the divider is set from the new VREF of 1.044 V.
-     - spec row vref_drift (pending: ``supply_monitor:spec:vref_drift``), and a design note with the sweep of Q3 from 1 to 10 units (pending: ``sasprim:cell:bipolar_q3``).
+     - spec row vref_drift (pending: ``supply_monitor:spec:vref_drift``). The sweep of Q3 from 1 to 10 units in doc/bipolar_q3.md, with an ideal loop around the drawn cells, gives 16.4 mV with one unit and 0.38 mV with nine (``python -m sasprim.bipolar_study sweep``, 2026-12-25).
    * - DR2
      - An op-amp biased from its own output net sees a diode load at DC, and its gain falls to about 50 dB against 60 dB. A bench with unity feedback would hide this.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed once before design work began, and its changed parts again
      - A removed dummy, an opened guard ring or a moved unit leaves DRC, LVS and every simulation unchanged, so a fault entry that names a signoff check can never fail.
      - high
      - These faults are entries whose ``command`` runs the project's checker on the rebuilt cell, with ``says`` giving its message. CI runs the checker on every built primitive.
-     - the faults check of signoff run, with the guard_ring_opened and unit_off_centroid entries, and ``make check-layout`` in CI. The dummy_removed entry waits for the bipolar array (pending: ``sasprim:fault:dummy_removed``).
+     - the faults check of signoff run, with the guard_ring_opened and unit_off_centroid entries, and ``make check-layout`` in CI. The dummy_removed entry on bipolar_q1q2 is caught by the checker's neighbour rule while DRC and LVS stay clean.
    * - DR7
      - With Nh = 4 the hysteresis is 96 to 102 mV against 100 mV, and the comparator delay at 1 V/ms adds 3 to 5 mV to each trip.
      - medium
