@@ -114,3 +114,18 @@ class MosUnit:
         d = self.diffusion
         s = self.rules["sub_surround"]
         return Rect(d.x1 - s, d.y1 - s, d.x2 + s, d.y2 + s)
+
+    @property
+    def poly(self):
+        half = self.poly_height / 2
+        return Rect(-self.l / 2, -half, self.l / 2, half)
+
+    def cell_box(self, device):
+        """Bounding box of the generated cell in Magic, whose lower left corner getcell places.
+
+        An NMOS cell draws no well, so its box is that of diffusion and poly.
+        """
+        if device.endswith("pmos"):
+            return self.well
+        d, p = self.diffusion, self.poly
+        return Rect(min(d.x1, p.x1), min(d.y1, p.y1), max(d.x2, p.x2), max(d.y2, p.y2))

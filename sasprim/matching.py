@@ -183,6 +183,13 @@ def sigma_current(mismatch, width, length, gm_over_id, units=1):
     return math.sqrt(threshold**2 + sigma_delta_beta(mismatch, width, length, units) ** 2)
 
 
+def sigma_offset(mismatch, width, length, gm_over_id, units=1):
+    if not gm_over_id > 0:
+        raise ValueError(f"bad gm/Id {gm_over_id}")
+    beta = sigma_delta_beta(mismatch, width, length, units) / gm_over_id
+    return math.sqrt(sigma_delta_vth(mismatch, width, length) ** 2 + beta**2)
+
+
 def mirror_passes(sigmas, limit=MIRROR_SIGMA_LIMIT):
     sigmas = list(sigmas)
     if not sigmas:

@@ -60,6 +60,7 @@ def plan_mos_array(spec):
     most = max(len(g) + len(s) for g, s in channels)
 
     well = unit.well
+    corner = unit.cell_box(spec.device)
     pitch_x = snap_up(well.x2 - well.x1)
     span_y = unit.gate_strip_top - unit.column_bottom
     pitch_y = snap_up(span_y + 2 * margin + most * track_pitch)
@@ -82,7 +83,7 @@ def plan_mos_array(spec):
             name = _unit_name("DUM" if token == "dummy" else token, counts[token])
             x, y = origin(col, row)
             layout.instances.append(
-                Instance(name, token, col, row, x, y, (snap(x + well.x1), snap(y + well.y1))))
+                Instance(name, token, col, row, x, y, (snap(x + corner.x1), snap(y + corner.y1))))
 
     tracks = {}
     for k, (gates, sides) in enumerate(channels):

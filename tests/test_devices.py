@@ -96,3 +96,32 @@ def test_missing_rule(tmp_path):
     base.write_text(base.read_text().replace("dict set ruleset gate_to_polycont", "# gone", 1))
     with pytest.raises(GeneratorError, match="gate_to_polycont"):
         generator_rules("sg13_hv_pmos", tech_dir=tmp_path)
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_pmos", "sg13_hv_nmos"])
+def test_getcell_places_cell_box_corner(tmp_path, device):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    w, l = 10.0, 3.5
+    unit = MosUnit(w, l, generator_rules(device))
+    corner = unit.cell_box(device)
+    x, y = 20.0, 30.0
+    script = tmp_path / "place.tcl"
+    gds = tmp_path / "place.gds"
+    script.write_text(
+        "drc off\nload top -silent\nbox values 0 0 0 0\n"
+        f"set g [magic::gencell_makecell sg13g2::{device} w {w} l {l} nf 1 m 1 guard 0 "
+        "topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]\n"
+        f"load top\nbox values {x + corner.x1:.3f} {y + corner.y1:.3f} {x + corner.x1:.3f} {y + corner.y1:.3f}\n"
+        f"getcell $g\ngds write {gds}\nquit -noprompt\n")
+    rc = magic_tech_dir() / "ihp-sg13g2.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=120)
+    if not gds.is_file():
+        pytest.fail("magic wrote no GDS")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("top")
+    gate = db.Region(top.begin_shapes_rec(layout.layer(1, 0))) & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    centre = gate.bbox().center()
+    assert (centre.x * layout.dbu, centre.y * layout.dbu) == pytest.approx((x, y + unit.diffusion.y1 + w / 2), abs=1e-6)

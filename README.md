@@ -10,6 +10,8 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 |---|---|---|---|---|
 | core_mirror | PM5, PM6, PM7: sg13_hv_pmos, 1:1:1, two units each (w 8 um, l 10 um) | 2-D common centroid, dummy ring, ntap guard ring | VDD, PGATE, D5, D6, D7 | doc/core_mirror.md |
 | core_resistors | R1 = 22 and R2 = 114 rppd units (w 0.5 um, l 7.08 um, 3735 ohm) | common centroid 8 x 17, dummy ring, ptap guard ring | B, E2, VREF, E3, VSS | doc/core_resistors.md |
+| opamp_pair | P1, P2: sg13_hv_pmos, two units each (w 10 um, l 10 um) | cross-quad, dummy ring, ntap guard ring | INP, INN, D1, D2, TAIL, WELL | doc/opamp_pair.md |
+| comparator_pair | N1, N2: sg13_hv_nmos, two units each (w 10 um, l 3.5 um) | cross-quad, dummy ring, ptap guard ring | INP, INN, D1, D2, TAIL, VSS | doc/comparator_pair.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
@@ -39,7 +41,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 | path | contents |
 |---|---|
 | sasprim/ | spec loader, patterns, kit rules, Magic array and string writers, renderer, layout checker, matching and resistor calculations |
-| benches/ | ngspice decks of the design notes' studies |
+| benches/ | ngspice decks of the design notes' studies (sasprim.mirror_study, sasprim.pair_study) |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |

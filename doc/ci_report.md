@@ -22,3 +22,14 @@ The sign-off run covers core_mirror and core_resistors. Its checks took the time
 | lock, spec | 2 of 2 passed, 1 of 9 passed (8 rows open) | 0 |
 
 The 60 minute limit of CI leaves room for the benches of the later blocks, whose run times will be added here as they are built.
+
+## Input pairs
+
+The two input pairs were timed alone on 2026-12-25 at 06:37 UTC, on the same machine. Magic was run as the Makefile's magic target runs it (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl`), timed with /usr/bin/time. The sign-off checks were run as `signoff run CONFIG --only drc,lvs,pex` (signoff 1.6c) with a configuration in the run folder /tmp/h3 that lists that one cell, and the times are those of its report.json.
+
+| cell | magic (s) | drc (s) | lvs (s) | pex (s) |
+|---|---|---|---|---|
+| opamp_pair | 0.26 | 5.0 | 0.5 | 0.5 |
+| comparator_pair | 0.25 | 4.8 | 0.4 | 0.4 |
+
+The whole `signoff run signoff/supply_monitor.toml` with all four cells took 13 s on the same day, with drc 6 s, lvs 1 s, pex 1 s and faults 7 s.
