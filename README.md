@@ -12,6 +12,8 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 | core_resistors | R1 = 22 and R2 = 114 rppd units (w 0.5 um, l 7.08 um, 3735 ohm) | common centroid 8 x 17, dummy ring, ptap guard ring | B, E2, VREF, E3, VSS | doc/core_resistors.md |
 | bipolar_q1q2 | Q1 = 1 and Q2 = 24 npn13G2 units (Nx = 1), diode-connected | 5 x 5 with Q1 at the centre, dummy ring, ptap guard ring | A, E2, VSS | doc/bipolar_q1q2.md |
 | bipolar_q3 | Q3 = 9 npn13G2 units (Nx = 1), diode-connected | 3 x 3, dummy ring, ptap guard ring | E3, VSS | doc/bipolar_q3.md |
+| opamp_pair | P1, P2: sg13_hv_pmos, two units each (w 10 um, l 10 um) | cross-quad, dummy ring, ntap guard ring | INP, INN, D1, D2, TAIL, WELL | doc/opamp_pair.md |
+| comparator_pair | N1, N2: sg13_hv_nmos, two units each (w 10 um, l 3.5 um) | cross-quad, dummy ring, ptap guard ring | INP, INN, D1, D2, TAIL, VSS | doc/comparator_pair.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
@@ -52,8 +54,8 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations, and the bipolar study |
-| benches/ | ngspice decks of the design notes' studies |
+| sasprim/ | spec loader, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations, and the mirror, pair and bipolar studies |
+| benches/ | ngspice decks of the design notes' studies (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study) |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
