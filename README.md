@@ -40,6 +40,8 @@ The spec loader refuses a unit size outside the range that the kit states, and r
 | neighbours | arrays with dummies on | a real unit lacks one of its eight neighbours |
 | guard ring | specs with a ptap or ntap ring | the ring's diffusion or Metal1 is not one closed loop, or tap contacts lie further apart than the spec's pitch |
 
+Units are found as device bodies: gate over active for MOS, the resistor body for rppd and the emitter window (EmWind) for npn13G2. A MOS unit is grouped by the labelled nets on its terminals, an npn13G2 unit by the labelled nets on its collector and base contacts, and an rppd unit by walking its series chain to the labelled section ends. A ring candidate that lies inside the hole of another loop is not taken for the guard ring, which leaves out the merged substrate rings of the npn13G2 units.
+
 The report states for each rule whether it was applied and, if not, why (for example `neighbours: not checked, dummies are off`). A single device or an unmatched row has dummies off and `matched: []`, so only the guard ring rule applies to it.
 
 ## Sign-off
