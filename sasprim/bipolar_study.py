@@ -1,11 +1,8 @@
 import argparse
 import datetime
 import math
-import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -13,7 +10,9 @@ from pathlib import Path
 
 import jinja2
 
-from sasprim.matching import KitModelError, models_folder, spice_number
+from sasprim import ngspice
+from sasprim.matching import KitModelError, find_subcircuit, models_folder, spice_number
+from sasprim.ngspice import BenchError, finite, logical_lines, pdk_root, read_figures, read_values
 from sasprim.resistor import thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,10 +45,6 @@ CORNERS = ("ss_cold", "ff_hot")
 STARTUP_SHARE = 1e-9
 LOOP_TOLERANCE = 0.5e-3
 SAME_CIRCUIT = 1e-6
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -88,21 +83,6 @@ class AreaDraw:
 
 # cells
 
-def spice_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s*=\s*", "=", raw.split(";", 1)[0].strip())
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation line with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_cell(path, name):
     path = Path(path)
     try:
@@ -113,8 +93,8 @@ def read_cell(path, name):
     ports = None
     body = []
     inside = False
-    for line in spice_lines(text):
-        words = line.split()
+    for line in logical_lines(text):
+        words = re.sub(r"\s*=\s*", "=", line).split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             if ports is not None:
@@ -184,18 +164,9 @@ def kit_text(path):
         raise KitModelError(f"cannot read kit model file {path}: {error.strerror or error}") from None
 
 
-def kit_subcircuit(text, device, path):
-    match = re.search(
-        rf"^\.subckt\s+{re.escape(device)}\s.*?^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL
-    )
-    if not match:
-        raise KitModelError(f"no subcircuit {device} in {path}")
-    return match
-
-
 def read_area_draw(models=None):
     path = Path(models or models_folder()) / MISMATCH_FILE
-    body = kit_subcircuit(kit_text(path), DEVICE, path).group(0)
+    body = find_subcircuit(kit_text(path), DEVICE, path).group(0)
 
     devices = re.findall(r"^Q\S*\s.*$", body, re.IGNORECASE | re.MULTILINE)
     if len(devices) != 1:
@@ -233,7 +204,7 @@ def read_area_draw(models=None):
 def model_body(models=None):
     path = Path(models or models_folder()) / MODEL_FILE
     text = kit_text(path)
-    return path, text, kit_subcircuit(text, DEVICE, path)
+    return path, text, find_subcircuit(text, DEVICE, path)
 
 
 def read_ideality(models=None):
@@ -284,13 +255,6 @@ def read_corners(path=LIMITS, names=CORNERS):
 
 # ngspice
 
-def pdk_root(root=None):
-    root = root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitModelError("PDK_ROOT is not set, so the kit's models cannot be found")
-    return Path(root)
-
-
 def render(template, **values):
     path = TEMPLATES / template
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -298,63 +262,11 @@ def render(template, **values):
 
 
 def run_deck(run_dir, name, text, root=None):
-    root = pdk_root(root)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        shutil.copyfile(root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-    except OSError as error:
-        raise KitModelError(f"cannot copy the kit's .spiceinit: {error.strerror or error}") from None
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
-
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        completed = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=run_dir, env=environment, capture_output=True, text=True
-        )
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    log = completed.stdout + completed.stderr
-    (run_dir / f"{name}.out").write_text(log)
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode}, see {run_dir / (name + '.out')}")
-    return log
-
-
-def ngspice_version():
-    try:
-        completed = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    match = re.search(r"\b(ngspice-\S+)", completed.stdout + completed.stderr)
-    if not match:
-        raise BenchError("ngspice -v printed no version")
-    return match.group(1)
-
-
-def finite(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"ngspice printed {name} = {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"ngspice printed {name} = {text}")
-    return value
-
-
-def read_values(log, name):
-    return [finite(name, text) for text in re.findall(rf"^{re.escape(name)} = (.*?)\s*$", log, re.MULTILINE)]
-
-
-def read_figures(log, names):
-    figures = {}
-    for name in names:
-        values = read_values(log, name)
-        if len(values) != 1:
-            raise BenchError(f"ngspice printed {name} {len(values)} times, not once")
-        figures[name] = values[0]
-    return figures
+    return ngspice.run(deck, root)
 
 
 def read_table(path, names):
@@ -637,7 +549,7 @@ def print_header(arguments, argv, started, names):
     print(f"command = python -m sasprim.bipolar_study {shlex.join(argv)}")
     print(f"date = {started.isoformat(timespec='seconds')}")
     print(f"run_time_s = {(datetime.datetime.now().astimezone() - started).total_seconds():.1f}")
-    print(f"ngspice = {ngspice_version()}")
+    print(f"ngspice = {ngspice.version()}")
     print(f"kit = {models_folder(pdk_root())}")
     for name in names:
         print(f"{name} = {getattr(arguments, name)}")

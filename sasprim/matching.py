@@ -66,12 +66,17 @@ def read_parameters(text):
     return parameters
 
 
-def subcircuit_body(text, device, path):
+def find_subcircuit(text, device, path):
     match = re.search(
         rf"^\.subckt\s+{re.escape(device)}\s.*?^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL
     )
     if not match:
         raise KitModelError(f"no subcircuit {device} in {path}")
+    return match
+
+
+def subcircuit_body(text, device, path):
+    match = find_subcircuit(text, device, path)
 
     # drop the .subckt line and its continuations, which hold the default w and l
     lines = match.group(0).splitlines()

@@ -1,17 +1,12 @@
 import argparse
 import datetime
-import math
-import os
-import re
 import shlex
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import jinja2
 
-from sasprim import matching
+from sasprim import matching, ngspice
 
 TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "templates" / "core_mirror_mc.sp"
 UNITS = 2
@@ -32,44 +27,15 @@ def render(w, l, ng, samples, seed, vdd=3.3, vsd=1.0, temp=27, current_ua=1.0):
     )
 
 
-def read_figures(log, names):
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE):
-        figures[name] = value
-    result = {}
-    for name in names:
-        if name not in figures:
-            raise RuntimeError(f"ngspice printed no {name}")
-        try:
-            value = float(figures[name])
-        except ValueError:
-            raise RuntimeError(f"ngspice printed {name} = {figures[name]!r}") from None
-        if not math.isfinite(value):
-            raise RuntimeError(f"ngspice printed {name} = {value}")
-        result[name] = value
-    return result
-
-
 def run(run_dir, w, l, ng, samples, seed, pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise matching.KitModelError("PDK_ROOT is not set")
+    root = ngspice.pdk_root(pdk_root)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
     deck = run_dir / "core_mirror_mc.sp"
     deck.write_text(render(w, l, ng, samples, seed))
+    log = ngspice.run(deck, root)
 
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    completed = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=run_dir, env=environment, capture_output=True, text=True
-    )
-    log = completed.stdout + completed.stderr
-    (run_dir / "core_mirror_mc.out").write_text(log)
-    if completed.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {completed.returncode}, see {run_dir / 'core_mirror_mc.out'}")
-
-    figures = read_figures(log, OPERATING_POINT + MONTE_CARLO)
+    figures = ngspice.read_figures(log, OPERATING_POINT + MONTE_CARLO)
     if abs(figures["id"] - 1e-6) > 1e-9:
         raise RuntimeError(f"operating point not at 1 uA: id = {figures['id']}")
     if int(figures["samples"]) != samples:

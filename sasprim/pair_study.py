@@ -1,10 +1,8 @@
 import argparse
 import datetime
 import math
-import os
 import shlex
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,8 +10,7 @@ from pathlib import Path
 import jinja2
 import yaml
 
-from sasprim import matching
-from sasprim.mirror_study import read_figures
+from sasprim import matching, ngspice
 from sasprim.render import render as render_cell
 from sasprim.spec import load_spec
 
@@ -54,13 +51,6 @@ def pair_passes(sigma, limit):
     return sigma <= limit
 
 
-def check_log(log, output):
-    complaints = [line for line in log.splitlines()
-                  if line.lstrip().lower().startswith(("error", "warning from checkvalid"))]
-    if complaints:
-        raise RuntimeError(f"ngspice reported {len(complaints)} errors, the first {complaints[0]!r}, see {output}")
-
-
 def render(spec, bias, netlist, subcircuit, samples, seed):
     matching.check_unit(spec.unit["w"], spec.unit["l"])
     if spec.device not in ("sg13_hv_pmos", "sg13_hv_nmos"):
@@ -94,9 +84,7 @@ def resized(cell, run_dir, w, l):
 
 
 def run(cell, run_dir, samples, seed, netlist=None, subcircuit=None, pdk_root=None, unit=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise matching.KitModelError("PDK_ROOT is not set")
+    root = ngspice.pdk_root(pdk_root)
     if cell not in BIAS:
         raise ValueError(f"no bias for cell {cell} (known: {', '.join(BIAS)})")
     run_dir = Path(run_dir)
@@ -111,26 +99,13 @@ def run(cell, run_dir, samples, seed, netlist=None, subcircuit=None, pdk_root=No
     netlist = Path(netlist) if netlist else ROOT / "cells" / f"{cell}.spice"
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} not found")
-    shutil.copyfile(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
     if netlist.resolve() != (run_dir / netlist.name).resolve():
         shutil.copyfile(netlist, run_dir / netlist.name)
     deck = run_dir / f"{cell}_mc.sp"
     deck.write_text(render(spec, bias, netlist.name, subcircuit or cell, samples, seed))
+    log = ngspice.run(deck, root)
 
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    completed = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=run_dir, env=environment, capture_output=True, text=True
-    )
-    log = completed.stdout + completed.stderr
-    output = run_dir / f"{cell}_mc.out"
-    output.write_text(log)
-    if completed.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {completed.returncode}, see {output}")
-
-    # a failed let inside the control loop leaves the sample vector as it was made and still exits 0
-    check_log(log, output)
-
-    figures = read_figures(log, OPERATING_POINT + MONTE_CARLO)
+    figures = ngspice.read_figures(log, OPERATING_POINT + MONTE_CARLO)
     if abs(figures["id"] - bias.current_ua * 1e-6 / UNITS) > 1e-3 * bias.current_ua * 1e-6:
         raise RuntimeError(f"operating point not at {bias.current_ua / UNITS} uA a unit: id = {figures['id']}")
     if int(figures["samples"]) != samples:

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sasprim.matching import KitModelError, models_folder, spice_number
+from sasprim.ngspice import logical_lines
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -93,21 +94,6 @@ def read_text(path):
         raise KitModelError(f"kit model file {path} is not text") from None
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise KitModelError(f"continuation line with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def assignments(text, where):
     pairs = {}
     for item in re.split(r"\s+(?=\w+\s*=(?!=))", text.strip()):
@@ -124,7 +110,7 @@ def corner_sections(models=None):
     path = Path(models or models_folder()) / CORNER_FILE
     sections = {}
     name = None
-    for line in logical_lines(read_text(path)):
+    for line in logical_lines(read_text(path), KitModelError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".lib" and len(words) == 2:
@@ -174,7 +160,7 @@ def load_model(corner="res_typ", models=None):
     parameters = dict(corner_parameters)
     card_lines = []
     instance_lines = []
-    for line in logical_lines(match.group(0)):
+    for line in logical_lines(match.group(0), KitModelError):
         keyword, _, rest = line.partition(" ")
         if keyword.lower() == ".param":
             parameters.update(assignments(rest, f"{path} [{DEVICE}]"))

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from sasprim import matching, mirror_study
+from sasprim import matching, mirror_study, ngspice
 
 
 @pytest.fixture(scope="module")
@@ -128,13 +128,13 @@ def test_unit_accepted(width, length):
 
 def test_figures_missing_or_garbled():
     log = "vsg = 0.86\nvth = 0.69\n"
-    assert mirror_study.read_figures(log, ("vsg", "vth")) == {"vsg": 0.86, "vth": 0.69}
+    assert ngspice.read_figures(log, ("vsg", "vth")) == {"vsg": 0.86, "vth": 0.69}
     with pytest.raises(RuntimeError):
-        mirror_study.read_figures(log, ("vsg", "vdsat"))
+        ngspice.read_figures(log, ("vsg", "vdsat"))
     with pytest.raises(RuntimeError):
-        mirror_study.read_figures("vsg = \nvth = 0.69\n", ("vsg", "vth"))
+        ngspice.read_figures("vsg = \nvth = 0.69\n", ("vsg", "vth"))
     with pytest.raises(RuntimeError):
-        mirror_study.read_figures("vsg = nan\n", ("vsg",))
+        ngspice.read_figures("vsg = nan\n", ("vsg",))
 
 
 def test_short_bench_run(tmp_path):

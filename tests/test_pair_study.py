@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from sasprim import matching, pair_study
-from sasprim.mirror_study import read_figures
+from sasprim.ngspice import check_log, read_figures
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "pair" / "standin.spice"
 
@@ -68,11 +68,11 @@ def test_figures_missing_or_garbled():
 
 
 def test_errors_in_log_fail():
-    pair_study.check_log("Note: Simulation executed from .control section\n", "out")
+    check_log("Note: Simulation executed from .control section\n", "out")
     with pytest.raises(RuntimeError, match="argument out of range"):
-        pair_study.check_log("mean_vos = 9.5\nError: argument out of range for divide\n", "out")
+        check_log("mean_vos = 9.5\nError: argument out of range for divide\n", "out")
     with pytest.raises(RuntimeError):
-        pair_study.check_log("Warning from checkvalid: vector f0 is not available or has zero length.\n", "out")
+        check_log("Warning from checkvalid: vector f0 is not available or has zero length.\n", "out")
 
 
 def test_hand_offset(tmp_path):

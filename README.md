@@ -54,7 +54,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations, and the mirror, pair and bipolar studies |
+| sasprim/ | spec loader, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair and bipolar studies |
 | benches/ | ngspice decks of the design notes' studies (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study) |
 | specs/ | one YAML file for every primitive |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |

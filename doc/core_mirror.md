@@ -66,7 +66,7 @@ With W = 16 um, L = 10 um and n = 2, sigma(dVth) is 0.503 mV and sigma(dbeta) is
 
 benches/templates/core_mirror_mc.sp is rendered by sasprim.mirror_study into a run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. The deck reads `.lib cornerMOShv.lib mos_tt_mismatch`, which is the kit's tt section with the mismatch draws, and runs at 27 °C with VDD = 3.3 V.
 
-The gate voltage for 1 uA is found by a DC sweep of PGATE on a reference device of two units with the drain at VDD - 1 V. That device is instanced with mm_ok=0, which turns the kit's draws off, so it gives the nominal tt operating point. The gate is then held at that voltage for every sample, and D5, D6 and D7 are held at VDD - 1 V by voltage sources, so the three devices see equal Vsd. Each unit is its own instance with its own draw. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence.
+The gate voltage for 1 uA is found by a DC sweep of PGATE on a reference device of two units with the drain at VDD - 1 V. That device is instanced with mm_ok=0, which turns the kit's draws off, so it gives the nominal tt operating point. The gate is then held at that voltage for every sample, and D5, D6 and D7 are held at VDD - 1 V by voltage sources, so the three devices see equal Vsd. Each unit is its own instance with its own draw. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. Each pass of the loop stores its two ratios in the const plot and then destroys the plot of its operating point, so the run time grows only linearly with the sample count, and `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1 --run-dir /tmp/h5/final_w8` (2026-12-25, ngspice-45) took 12 s and reproduced the figures under Results.
 
 ## Results
 
