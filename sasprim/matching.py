@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from sasprim.bounds import unit_bounds
+
 MIRROR_SIGMA_LIMIT = 0.005
-MIN_UNIT_WIDTH = 0.3
 GRID = 0.01
 
 PARAMETER_FILE = "sg13g2_moshv_mismatch.lib"
@@ -205,11 +206,15 @@ def mirror_passes(sigmas, limit=MIRROR_SIGMA_LIMIT):
     return max(sigmas) <= limit
 
 
-def check_unit(width, length):
+def check_unit(width, length, device="sg13_hv_pmos"):
     for name, value in (("w", width), ("l", length)):
         if abs(value / GRID - round(value / GRID)) > 1e-6:
             raise ValueError(f"unit {name} = {value} um is off the {GRID} um grid")
-    if width < MIN_UNIT_WIDTH - 1e-9:
-        raise ValueError(f"unit w = {width} um is below {MIN_UNIT_WIDTH} um")
-    if length <= 0:
-        raise ValueError(f"unit l = {length} um is not positive")
+
+    # the range the kit states, read from its files as the spec loader does
+    for name, value in (("w", width), ("l", length)):
+        bound = unit_bounds(device)[name]
+        if value < bound.low - 1e-9 or (bound.high is not None and value > bound.high + 1e-9):
+            high = f"{bound.high:g}" if bound.high is not None else "any"
+            raise ValueError(f"unit {name} = {value} um is outside {bound.low:g} to {high} um"
+                             f" of {device} ({bound.source})")

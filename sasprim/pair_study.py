@@ -52,7 +52,7 @@ def pair_passes(sigma, limit):
 
 
 def render(spec, bias, netlist, subcircuit, samples, seed):
-    matching.check_unit(spec.unit["w"], spec.unit["l"])
+    matching.check_unit(spec.unit["w"], spec.unit["l"], spec.device)
     if spec.device not in ("sg13_hv_pmos", "sg13_hv_nmos"):
         raise ValueError(f"{spec.name}: no pair bench for {spec.device}")
     if samples < 2:

@@ -115,15 +115,25 @@ def test_limit_bad_input(sigmas):
         matching.mirror_passes(sigmas)
 
 
-@pytest.mark.parametrize("width, length", [(0.29, 1.0), (8.005, 10.0), (8.0, 10.001), (8.0, 0.0)])
+@pytest.mark.parametrize("width, length", [(0.29, 1.0), (8.005, 10.0), (8.0, 10.001), (8.0, 0.0),
+                                           (10.01, 10.0), (8.0, 10.01), (8.0, 0.39)])
 def test_unit_rejected(width, length):
     with pytest.raises(ValueError):
         matching.check_unit(width, length)
 
 
-@pytest.mark.parametrize("width, length", [(0.3, 1.0), (8.0, 10.0)])
+@pytest.mark.parametrize("width, length", [(0.3, 1.0), (8.0, 10.0), (10.0, 0.4)])
 def test_unit_accepted(width, length):
     matching.check_unit(width, length)
+
+
+@pytest.mark.parametrize("length, passes", [(0.44, False), (0.45, True), (10.0, True), (10.01, False)])
+def test_nmos_length_range(length, passes):
+    if passes:
+        matching.check_unit(1.0, length, "sg13_hv_nmos")
+    else:
+        with pytest.raises(ValueError, match="sg13_hv_nmos"):
+            matching.check_unit(1.0, length, "sg13_hv_nmos")
 
 
 def test_figures_missing_or_garbled():
