@@ -33,6 +33,9 @@ class Mismatch:
     values: dict
     files: tuple
 
+    def lines(self):
+        return [f"{name} = {self.values[key]:g}  ({key})" for key, name in self.parameters.items()]
+
 
 def models_folder(pdk_root=None):
     root = pdk_root or os.environ.get("PDK_ROOT")

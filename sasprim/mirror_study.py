@@ -68,10 +68,7 @@ def main(argv=None):
     print(f"command = python -m sasprim.mirror_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"date = {started}")
     print(f"unit = w {arguments.w} um, l {arguments.l} um, ng {arguments.ng}, {UNITS} units per device")
-    for key, name in mismatch.parameters.items():
-        print(f"{name} = {mismatch.values[key]:g}  ({key})")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if not isinstance(value, bool) else f"{name} = {value}")
+    print("\n".join(mismatch.lines() + ngspice.figure_lines(figures)))
     return 0 if figures["mirror_passes"] else 1
 
 

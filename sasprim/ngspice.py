@@ -114,3 +114,8 @@ def read_figures(log, names):
             raise BenchError(f"ngspice printed {name} {len(values)} times, not once")
         figures[name] = values[0]
     return figures
+
+
+def figure_lines(figures):
+    return [f"{name} = {value}" if isinstance(value, bool) else f"{name} = {value:.6g}"
+            for name, value in figures.items()]

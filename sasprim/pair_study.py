@@ -145,10 +145,7 @@ def main(argv=None):
     print(f"unit = {spec.device} w {spec.unit['w']} um, l {spec.unit['l']} um, {UNITS} units per device")
     print(f"bias = {bias.current_ua} uA a side, vcm {bias.vcm} V, drains {bias.vdrain} V, vdd {bias.vdd} V,"
           f" {bias.temp} C")
-    for key, name in mismatch.parameters.items():
-        print(f"{name} = {mismatch.values[key]:g}  ({key})")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if not isinstance(value, bool) else f"{name} = {value}")
+    print("\n".join(mismatch.lines() + ngspice.figure_lines(figures)))
     return 0 if figures["pair_passes"] else 1
 
 

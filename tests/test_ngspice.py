@@ -126,3 +126,8 @@ def test_logical_lines():
 def test_leading_continuation(error):
     with pytest.raises(error, match="continuation"):
         ngspice.logical_lines("* title\n+ r=1k\n", error)
+
+
+def test_figure_lines_keep_order_and_flags():
+    lines = ngspice.figure_lines({"sigma": 0.00123456789, "passes": True, "mean": -2e-6})
+    assert lines == ["sigma = 0.00123457", "passes = True", "mean = -2e-06"]
