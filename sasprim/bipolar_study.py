@@ -192,13 +192,19 @@ def read_area_draw(models=None):
             f"{path}: expected {name} = agauss(1, sigma, (mm_ok != 1 ? 0 : 1)) once in {DEVICE}, "
             f"found {len(draws)} such draws in {len(assigned)} assignments"
         )
-    try:
-        sigma = spice_number(draws[0])
-    except ValueError:
-        raise KitModelError(f"{path}: the area sigma {draws[0]!r} is not a number") from None
-    if not 0 < sigma < 0.5:
-        raise KitModelError(f"{path}: the area sigma {sigma} is not a relative sigma")
+    sigma = kit_value(path, draws[0], "the area sigma", "a relative sigma", 0, 0.5)
     return AreaDraw(sigma, name, str(path))
+
+
+def kit_value(path, text, what, kind, low, high):
+    """A number of the kit's files that must lie strictly between low and high."""
+    try:
+        value = spice_number(text)
+    except ValueError:
+        raise KitModelError(f"{path}: {what} {text!r} is not a number") from None
+    if not low < value < high:
+        raise KitModelError(f"{path}: {what} {value} is not {kind}")
+    return value
 
 
 def model_body(models=None):
@@ -212,13 +218,7 @@ def read_ideality(models=None):
     values = re.findall(r"^\+\s*nf\s*=\s*(\S+)\s*$", match.group(0), re.IGNORECASE | re.MULTILINE)
     if len(values) != 1:
         raise KitModelError(f"{path}: expected one nf in {DEVICE}, found {len(values)}")
-    try:
-        ideality = spice_number(values[0])
-    except ValueError:
-        raise KitModelError(f"{path}: nf = {values[0]!r} is not a number") from None
-    if not 0.5 < ideality < 3:
-        raise KitModelError(f"{path}: nf = {ideality} is not an ideality factor")
-    return ideality
+    return kit_value(path, values[0], "nf =", "an ideality factor", 0.5, 3)
 
 
 def read_vbe_range(models=None):

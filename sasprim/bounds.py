@@ -31,6 +31,14 @@ class Bound:
     high: float | None
     source: str
 
+    def fault(self, value, device, unit=" um"):
+        """Why value lies outside the stated range, or None."""
+        if value < self.low - 1e-9:
+            return f"{value:g}{unit} is below {self.low:g}{unit}, the least for {device} in the kit ({self.source})"
+        if self.high is not None and value > self.high + 1e-9:
+            return f"{value:g}{unit} is above {self.high:g}{unit}, the greatest for {device} in the kit ({self.source})"
+        return None
+
 
 def kit_root():
     return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")

@@ -215,9 +215,8 @@ def check_unit(width, length, device="sg13_hv_pmos"):
             raise ValueError(f"unit {name} = {value} um is off the {GRID} um grid")
 
     # the range the kit states, read from its files as the spec loader does
+    bounds = unit_bounds(device)
     for name, value in (("w", width), ("l", length)):
-        bound = unit_bounds(device)[name]
-        if value < bound.low - 1e-9 or (bound.high is not None and value > bound.high + 1e-9):
-            high = f"{bound.high:g}" if bound.high is not None else "any"
-            raise ValueError(f"unit {name} = {value} um is outside {bound.low:g} to {high} um"
-                             f" of {device} ({bound.source})")
+        fault = bounds[name].fault(value, device)
+        if fault:
+            raise ValueError(f"unit {name}: {fault}")

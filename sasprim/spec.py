@@ -206,14 +206,9 @@ def _unit(value, device):
     except KitRangeError as error:
         raise SpecError("unit", f"the size range of {device} cannot be read: {error}") from None
     for name, bound in bounds.items():
-        size = unit[name]
-        scale = " um" if kinds[name] == "size" else ""
-        if size < bound.low - 1e-9:
-            raise SpecError(f"unit.{name}", f"{size:g}{scale} is below {bound.low:g}{scale},"
-                                            f" the least for {device} in the kit ({bound.source})")
-        if bound.high is not None and size > bound.high + 1e-9:
-            raise SpecError(f"unit.{name}", f"{size:g}{scale} is above {bound.high:g}{scale},"
-                                            f" the greatest for {device} in the kit ({bound.source})")
+        fault = bound.fault(unit[name], device, " um" if kinds[name] == "size" else "")
+        if fault:
+            raise SpecError(f"unit.{name}", fault)
     return unit
 
 

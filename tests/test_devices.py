@@ -9,16 +9,18 @@ from sasprim.devices import GeneratorError, MosUnit, generator_rules, magic_tech
 SIZES = [(4.0, 10.0), (1.5, 2.0)]
 
 
-def magic_unit_gds(tmp_path, w, l):
+def generator_call(device, w, l):
+    return (f"set g [magic::gencell_makecell sg13g2::{device} w {w} l {l} nf 1 m 1 guard 0 "
+            "topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]\n")
+
+
+def magic_gds(tmp_path, name, script_text):
+    """Run a Magic script that ends by writing tmp_path/NAME.gds, and read that GDS."""
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
-    script = tmp_path / "unit.tcl"
-    gds = tmp_path / "unit.gds"
-    script.write_text(
-        "load unit -silent\nbox values 0 0 0 0\n"
-        f"set g [magic::gencell_makecell sg13g2::sg13_hv_pmos w {w} l {l} nf 1 m 1 guard 0 "
-        "topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]\n"
-        f"load $g\ngds write {gds}\nquit -noprompt\n")
+    script = tmp_path / f"{name}.tcl"
+    gds = tmp_path / f"{name}.gds"
+    script.write_text(f"{script_text}gds write {gds}\nquit -noprompt\n")
     rc = magic_tech_dir() / "ihp-sg13g2.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                    cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=120)
@@ -26,6 +28,12 @@ def magic_unit_gds(tmp_path, w, l):
         pytest.fail("magic wrote no GDS")
     layout = db.Layout()
     layout.read(str(gds))
+    return layout
+
+
+def magic_unit_gds(tmp_path, w, l):
+    layout = magic_gds(tmp_path, "unit", "load unit -silent\nbox values 0 0 0 0\n"
+                       + generator_call("sg13_hv_pmos", w, l) + "load $g\n")
     cell = next(c for c in layout.each_cell() if c.name.startswith("sg13_hv_pmos"))
     return layout, cell
 
@@ -100,27 +108,14 @@ def test_missing_rule(tmp_path):
 
 @pytest.mark.parametrize("device", ["sg13_hv_pmos", "sg13_hv_nmos"])
 def test_getcell_places_cell_box_corner(tmp_path, device):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
     w, l = 10.0, 3.5
     unit = MosUnit(w, l, generator_rules(device))
     corner = unit.cell_box(device)
     x, y = 20.0, 30.0
-    script = tmp_path / "place.tcl"
-    gds = tmp_path / "place.gds"
-    script.write_text(
-        "drc off\nload top -silent\nbox values 0 0 0 0\n"
-        f"set g [magic::gencell_makecell sg13g2::{device} w {w} l {l} nf 1 m 1 guard 0 "
-        "topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]\n"
-        f"load top\nbox values {x + corner.x1:.3f} {y + corner.y1:.3f} {x + corner.x1:.3f} {y + corner.y1:.3f}\n"
-        f"getcell $g\ngds write {gds}\nquit -noprompt\n")
-    rc = magic_tech_dir() / "ihp-sg13g2.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=120)
-    if not gds.is_file():
-        pytest.fail("magic wrote no GDS")
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout = magic_gds(tmp_path, "place", "drc off\nload top -silent\nbox values 0 0 0 0\n"
+                       + generator_call(device, w, l)
+                       + f"load top\nbox values {x + corner.x1:.3f} {y + corner.y1:.3f}"
+                       f" {x + corner.x1:.3f} {y + corner.y1:.3f}\ngetcell $g\n")
     top = layout.cell("top")
     gate = db.Region(top.begin_shapes_rec(layout.layer(1, 0))) & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
     centre = gate.bbox().center()
