@@ -1276,20 +1276,34 @@ box values 34.800 41.740 35.000 41.940
 paint via1
 box values -4.800 41.690 42.600 41.990
 paint metal2
-box values -6.400 -5.280 -5.900 45.990
+box values -4.750 -4.730 -4.550 -4.530
+paint via1
+box values -8.300 -4.780 -4.500 -4.480
+paint metal2
+box values -8.250 -4.730 -8.050 -4.530
+paint via2
+box values -4.750 45.240 -4.550 45.440
+paint via1
+box values -8.300 45.190 -4.500 45.490
+paint metal2
+box values -8.250 45.240 -8.050 45.440
+paint via2
+box values -6.400 -5.630 -5.900 46.340
 paint metal3
-box values 43.700 -5.280 44.200 45.990
+box values 43.700 -5.630 44.200 46.340
+paint metal3
+box values -8.400 -5.630 -7.900 46.340
 paint metal3
 
 # ports
-box values -6.400 45.490 -5.900 45.990
+box values -6.400 45.840 -5.900 46.340
 label A c metal3
 port make 1
-box values 43.700 45.490 44.200 45.990
+box values 43.700 45.840 44.200 46.340
 label E2 c metal3
 port make 2
-box values -5.150 -5.130 -4.150 -4.130
-label VSS c metal1
+box values -8.400 45.840 -7.900 46.340
+label VSS c metal3
 port make 3
 
 # views

@@ -688,15 +688,29 @@ box values 22.200 28.320 22.400 28.520
 paint via1
 box values -4.800 28.270 30.000 28.570
 paint metal2
-box values -6.400 -5.280 -5.900 32.570
+box values 29.750 -4.730 29.950 -4.530
+paint via1
+box values 29.700 -4.780 31.500 -4.480
+paint metal2
+box values 31.250 -4.730 31.450 -4.530
+paint via2
+box values 29.750 31.820 29.950 32.020
+paint via1
+box values 29.700 31.770 31.500 32.070
+paint metal2
+box values 31.250 31.820 31.450 32.020
+paint via2
+box values -6.400 -5.630 -5.900 32.920
+paint metal3
+box values 31.100 -5.630 31.600 32.920
 paint metal3
 
 # ports
-box values -6.400 32.070 -5.900 32.570
+box values -6.400 32.420 -5.900 32.920
 label E3 c metal3
 port make 1
-box values -5.150 -5.130 -4.150 -4.130
-label VSS c metal1
+box values 31.100 32.420 31.600 32.920
+label VSS c metal3
 port make 2
 
 # views

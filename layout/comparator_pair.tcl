@@ -3,56 +3,59 @@ drc off
 load comparator_pair -silent
 box values 0 0 0 0
 set unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10.0 l 3.5 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+
+# the generator's random suffix would let two children of a block bring different cells of one name
+cellname rename $unit comparator_pair_unit
 load comparator_pair
 
 # units
 box values -2.090 -5.275 -2.090 -5.275
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_1
 box values 2.710 -5.275 2.710 -5.275
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_2
 box values 7.510 -5.275 7.510 -5.275
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_3
 box values 12.310 -5.275 12.310 -5.275
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_4
 box values -2.090 9.945 -2.090 9.945
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_5
 box values 2.710 9.945 2.710 9.945
-getcell $unit
+getcell comparator_pair_unit
 identify XN1_1
 box values 7.510 9.945 7.510 9.945
-getcell $unit
+getcell comparator_pair_unit
 identify XN2_1
 box values 12.310 9.945 12.310 9.945
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_6
 box values -2.090 25.165 -2.090 25.165
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_7
 box values 2.710 25.165 2.710 25.165
-getcell $unit
+getcell comparator_pair_unit
 identify XN2_2
 box values 7.510 25.165 7.510 25.165
-getcell $unit
+getcell comparator_pair_unit
 identify XN1_2
 box values 12.310 25.165 12.310 25.165
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_8
 box values -2.090 40.385 -2.090 40.385
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_9
 box values 2.710 40.385 2.710 40.385
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_10
 box values 7.510 40.385 7.510 40.385
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_11
 box values 12.310 40.385 12.310 40.385
-getcell $unit
+getcell comparator_pair_unit
 identify XDUM_12
 
 # wiring and guard ring
@@ -284,17 +287,17 @@ box values 17.890 5.770 18.090 5.970
 paint via1
 box values -3.740 5.720 18.140 6.020
 paint metal2
-box values -6.110 6.380 -5.910 6.580
+box values -7.190 6.380 -6.990 6.580
 paint via2
-box values -6.160 6.330 16.950 6.630
+box values -7.240 6.330 16.950 6.630
 paint metal2
-box values 20.310 6.990 20.510 7.190
+box values 21.390 6.990 21.590 7.190
 paint via2
-box values -2.550 6.940 20.560 7.240
+box values -2.550 6.940 21.640 7.240
 paint metal2
-box values -7.030 7.600 -6.830 7.800
+box values -9.190 7.600 -8.990 7.800
 paint via2
-box values -7.080 7.550 16.950 7.850
+box values -9.240 7.550 16.950 7.850
 paint metal2
 box values -3.690 8.210 -3.490 8.410
 paint via1
@@ -316,17 +319,17 @@ box values 17.890 22.210 18.090 22.410
 paint via1
 box values -3.740 22.160 18.140 22.460
 paint metal2
-box values -6.110 22.820 -5.910 23.020
+box values -7.190 22.820 -6.990 23.020
 paint via2
-box values -6.160 22.770 16.950 23.070
+box values -7.240 22.770 16.950 23.070
 paint metal2
-box values 20.310 23.430 20.510 23.630
+box values 21.390 23.430 21.590 23.630
 paint via2
-box values -2.550 23.380 20.560 23.680
+box values -2.550 23.380 21.640 23.680
 paint metal2
-box values -7.030 24.040 -6.830 24.240
+box values -9.190 24.040 -8.990 24.240
 paint via2
-box values -7.080 23.990 16.950 24.290
+box values -9.240 23.990 16.950 24.290
 paint metal2
 box values -3.690 24.650 -3.490 24.850
 paint via1
@@ -360,35 +363,49 @@ box values 17.890 51.430 18.090 51.630
 paint via1
 box values -3.740 51.380 18.140 51.680
 paint metal2
-box values -5.340 -11.010 -4.840 53.190
+box values 17.890 -10.460 18.090 -10.260
+paint via1
+box values 17.840 -10.510 23.640 -10.210
+paint metal2
+box values 23.390 -10.460 23.590 -10.260
+paint via2
+box values 17.890 52.440 18.090 52.640
+paint via1
+box values 17.840 52.390 23.640 52.690
+paint metal2
+box values 23.390 52.440 23.590 52.640
+paint via2
+box values -5.340 -11.360 -4.840 53.540
 paint metal3
-box values 19.240 -11.010 19.740 53.190
+box values 19.240 -11.360 19.740 53.540
 paint metal3
-box values -6.260 -11.010 -5.760 53.190
+box values -7.340 -11.360 -6.840 53.540
 paint metal3
-box values 20.160 -11.010 20.660 53.190
+box values 21.240 -11.360 21.740 53.540
 paint metal3
-box values -7.180 -11.010 -6.680 53.190
+box values -9.340 -11.360 -8.840 53.540
+paint metal3
+box values 23.240 -11.360 23.740 53.540
 paint metal3
 
 # ports
-box values -5.340 52.690 -4.840 53.190
+box values -5.340 53.040 -4.840 53.540
 label INP c metal3
 port make 1
-box values 19.240 52.690 19.740 53.190
+box values 19.240 53.040 19.740 53.540
 label INN c metal3
 port make 2
-box values -6.260 52.690 -5.760 53.190
+box values -7.340 53.040 -6.840 53.540
 label D1 c metal3
 port make 3
-box values 20.160 52.690 20.660 53.190
+box values 21.240 53.040 21.740 53.540
 label D2 c metal3
 port make 4
-box values -7.180 52.690 -6.680 53.190
+box values -9.340 53.040 -8.840 53.540
 label TAIL c metal3
 port make 5
-box values -4.090 -10.860 -3.090 -9.860
-label VSS c metal1
+box values 23.240 53.040 23.740 53.540
+label VSS c metal3
 port make 6
 
 # views

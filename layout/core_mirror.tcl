@@ -3,68 +3,71 @@ drc off
 load core_mirror -silent
 box values 0 0 0 0
 set unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8.0 l 10.0 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+
+# the generator's random suffix would let two children of a block bring different cells of one name
+cellname rename $unit core_mirror_unit
 load core_mirror
 
 # units
 box values -5.960 -4.715 -5.960 -4.715
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_1
 box values 5.960 -4.715 5.960 -4.715
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_2
 box values 17.880 -4.715 17.880 -4.715
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_3
 box values 29.800 -4.715 29.800 -4.715
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_4
 box values 41.720 -4.715 41.720 -4.715
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_5
 box values -5.960 7.895 -5.960 7.895
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_6
 box values 5.960 7.895 5.960 7.895
-getcell $unit
+getcell core_mirror_unit
 identify XPM5_1
 box values 17.880 7.895 17.880 7.895
-getcell $unit
+getcell core_mirror_unit
 identify XPM6_1
 box values 29.800 7.895 29.800 7.895
-getcell $unit
+getcell core_mirror_unit
 identify XPM7_1
 box values 41.720 7.895 41.720 7.895
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_7
 box values -5.960 20.505 -5.960 20.505
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_8
 box values 5.960 20.505 5.960 20.505
-getcell $unit
+getcell core_mirror_unit
 identify XPM7_2
 box values 17.880 20.505 17.880 20.505
-getcell $unit
+getcell core_mirror_unit
 identify XPM6_2
 box values 29.800 20.505 29.800 20.505
-getcell $unit
+getcell core_mirror_unit
 identify XPM5_2
 box values 41.720 20.505 41.720 20.505
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_9
 box values -5.960 33.115 -5.960 33.115
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_10
 box values 5.960 33.115 5.960 33.115
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_11
 box values 17.880 33.115 17.880 33.115
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_12
 box values 29.800 33.115 29.800 33.115
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_13
 box values 41.720 33.115 41.720 33.115
-getcell $unit
+getcell core_mirror_unit
 identify XDUM_14
 
 # wiring and guard ring
@@ -424,17 +427,17 @@ box values 54.420 5.380 54.620 5.580
 paint via1
 box values -6.990 5.330 54.670 5.630
 paint metal2
-box values 55.920 5.990 56.120 6.190
+box values -10.440 5.990 -10.240 6.190
 paint via2
-box values -6.110 5.940 56.170 6.240
+box values -10.490 5.940 53.790 6.240
 paint metal2
-box values -9.360 6.600 -9.160 6.800
+box values 57.920 6.600 58.120 6.800
 paint via2
-box values -9.410 6.550 53.790 6.850
+box values -6.110 6.550 58.170 6.850
 paint metal2
-box values 56.840 7.210 57.040 7.410
+box values -12.440 7.210 -12.240 7.410
 paint via2
-box values -6.110 7.160 57.090 7.460
+box values -12.490 7.160 53.790 7.460
 paint metal2
 box values -6.940 17.380 -6.740 17.580
 paint via1
@@ -442,9 +445,9 @@ box values 54.420 17.380 54.620 17.580
 paint via1
 box values -6.990 17.330 54.670 17.630
 paint metal2
-box values -8.440 17.990 -8.240 18.190
+box values 55.920 17.990 56.120 18.190
 paint via2
-box values -8.490 17.940 53.790 18.240
+box values -6.110 17.940 56.170 18.240
 paint metal2
 box values -6.940 18.600 -6.740 18.800
 paint via1
@@ -452,17 +455,17 @@ box values 54.420 18.600 54.620 18.800
 paint via1
 box values -6.990 18.550 54.670 18.850
 paint metal2
-box values 55.920 19.210 56.120 19.410
+box values -10.440 19.210 -10.240 19.410
 paint via2
-box values -6.110 19.160 56.170 19.460
+box values -10.490 19.160 53.790 19.460
 paint metal2
-box values -9.360 19.820 -9.160 20.020
+box values 57.920 19.820 58.120 20.020
 paint via2
-box values -9.410 19.770 53.790 20.070
+box values -6.110 19.770 58.170 20.070
 paint metal2
-box values 56.840 20.430 57.040 20.630
+box values -12.440 20.430 -12.240 20.630
 paint via2
-box values -6.110 20.380 57.090 20.680
+box values -12.490 20.380 53.790 20.680
 paint metal2
 box values -6.940 29.990 -6.740 30.190
 paint via1
@@ -470,9 +473,9 @@ box values 54.420 29.990 54.620 30.190
 paint via1
 box values -6.990 29.940 54.670 30.240
 paint metal2
-box values -8.440 30.600 -8.240 30.800
+box values 55.920 30.600 56.120 30.800
 paint via2
-box values -8.490 30.550 53.790 30.850
+box values -6.110 30.550 56.170 30.850
 paint metal2
 box values -6.940 31.210 -6.740 31.410
 paint via1
@@ -486,29 +489,43 @@ box values 54.420 42.600 54.620 42.800
 paint via1
 box values -6.990 42.550 54.670 42.850
 paint metal2
-box values -8.590 -9.400 -8.090 44.360
+box values -6.940 -8.850 -6.740 -8.650
+paint via1
+box values -8.490 -8.900 -6.690 -8.600
+paint metal2
+box values -8.440 -8.850 -8.240 -8.650
+paint via2
+box values -6.940 43.610 -6.740 43.810
+paint via1
+box values -8.490 43.560 -6.690 43.860
+paint metal2
+box values -8.440 43.610 -8.240 43.810
+paint via2
+box values -8.590 -10.250 -8.090 45.210
 paint metal3
-box values 55.770 -9.400 56.270 44.360
+box values 55.770 -10.250 56.270 45.210
 paint metal3
-box values -9.510 -9.400 -9.010 44.360
+box values -10.590 -10.250 -10.090 45.210
 paint metal3
-box values 56.690 -9.400 57.190 44.360
+box values 57.770 -10.250 58.270 45.210
+paint metal3
+box values -12.590 -10.250 -12.090 45.210
 paint metal3
 
 # ports
-box values -7.340 -9.250 -6.340 -8.250
-label VDD c metal1
+box values -8.590 44.710 -8.090 45.210
+label VDD c metal3
 port make 1
-box values -8.590 43.860 -8.090 44.360
+box values 55.770 44.710 56.270 45.210
 label PGATE c metal3
 port make 2
-box values 55.770 43.860 56.270 44.360
+box values -10.590 44.710 -10.090 45.210
 label D5 c metal3
 port make 3
-box values -9.510 43.860 -9.010 44.360
+box values 57.770 44.710 58.270 45.210
 label D6 c metal3
 port make 4
-box values 56.690 43.860 57.190 44.360
+box values -12.590 44.710 -12.090 45.210
 label D7 c metal3
 port make 5
 

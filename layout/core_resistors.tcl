@@ -2633,42 +2633,56 @@ box values -3.600 7.105 26.070 7.405
 paint metal2
 box values -3.550 7.155 -3.350 7.355
 paint via2
-box values -3.700 -6.475 -3.200 120.595
-paint metal3
 box values 22.530 107.325 32.760 107.625
 paint metal2
 box values 32.510 107.375 32.710 107.575
 paint via2
-box values 32.360 -6.475 32.860 120.595
-paint metal3
-box values -4.520 6.495 27.690 6.795
+box values -5.600 6.495 27.690 6.795
 paint metal2
-box values -4.470 6.545 -4.270 6.745
+box values -5.550 6.545 -5.350 6.745
 paint via2
-box values -4.620 -6.475 -4.120 120.595
-paint metal3
-box values 27.390 95.865 33.680 96.165
+box values 27.390 95.865 34.760 96.165
 paint metal2
-box values 33.430 95.915 33.630 96.115
+box values 34.510 95.915 34.710 96.115
 paint via2
-box values 33.280 -6.475 33.780 120.595
+box values -2.050 -5.925 -1.850 -5.725
+paint via1
+box values -7.600 -5.975 -1.800 -5.675
+paint metal2
+box values -7.550 -5.925 -7.350 -5.725
+paint via2
+box values -2.050 119.845 -1.850 120.045
+paint via1
+box values -7.600 119.795 -1.800 120.095
+paint metal2
+box values -7.550 119.845 -7.350 120.045
+paint via2
+box values -3.700 -6.825 -3.200 120.945
+paint metal3
+box values 32.360 -6.825 32.860 120.945
+paint metal3
+box values -5.700 -6.825 -5.200 120.945
+paint metal3
+box values 34.360 -6.825 34.860 120.945
+paint metal3
+box values -7.700 -6.825 -7.200 120.945
 paint metal3
 
 # ports
-box values -3.700 120.095 -3.200 120.595
+box values -3.700 120.445 -3.200 120.945
 label B c metal3
 port make 1
-box values 32.360 120.095 32.860 120.595
+box values 32.360 120.445 32.860 120.945
 label E2 c metal3
 port make 2
-box values -4.620 120.095 -4.120 120.595
+box values -5.700 120.445 -5.200 120.945
 label VREF c metal3
 port make 3
-box values 33.280 120.095 33.780 120.595
+box values 34.360 120.445 34.860 120.945
 label E3 c metal3
 port make 4
-box values -2.450 -6.325 -1.450 -5.325
-label VSS c metal1
+box values -7.700 120.445 -7.200 120.945
+label VSS c metal3
 port make 5
 
 # views

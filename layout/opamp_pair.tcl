@@ -3,56 +3,59 @@ drc off
 load opamp_pair -silent
 box values 0 0 0 0
 set unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10.0 l 10.0 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+
+# the generator's random suffix would let two children of a block bring different cells of one name
+cellname rename $unit opamp_pair_unit
 load opamp_pair
 
 # units
 box values -5.960 -5.715 -5.960 -5.715
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_1
 box values 5.960 -5.715 5.960 -5.715
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_2
 box values 17.880 -5.715 17.880 -5.715
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_3
 box values 29.800 -5.715 29.800 -5.715
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_4
 box values -5.960 9.505 -5.960 9.505
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_5
 box values 5.960 9.505 5.960 9.505
-getcell $unit
+getcell opamp_pair_unit
 identify XP1_1
 box values 17.880 9.505 17.880 9.505
-getcell $unit
+getcell opamp_pair_unit
 identify XP2_1
 box values 29.800 9.505 29.800 9.505
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_6
 box values -5.960 24.725 -5.960 24.725
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_7
 box values 5.960 24.725 5.960 24.725
-getcell $unit
+getcell opamp_pair_unit
 identify XP2_2
 box values 17.880 24.725 17.880 24.725
-getcell $unit
+getcell opamp_pair_unit
 identify XP1_2
 box values 29.800 24.725 29.800 24.725
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_8
 box values -5.960 39.945 -5.960 39.945
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_9
 box values 5.960 39.945 5.960 39.945
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_10
 box values 17.880 39.945 17.880 39.945
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_11
 box values 29.800 39.945 29.800 39.945
-getcell $unit
+getcell opamp_pair_unit
 identify XDUM_12
 
 # wiring and guard ring
@@ -340,17 +343,17 @@ box values 42.500 5.770 42.700 5.970
 paint via1
 box values -6.990 5.720 42.750 6.020
 paint metal2
-box values -9.360 6.380 -9.160 6.580
+box values -10.440 6.380 -10.240 6.580
 paint via2
-box values -9.410 6.330 41.870 6.630
+box values -10.490 6.330 41.870 6.630
 paint metal2
-box values 44.920 6.990 45.120 7.190
+box values 46.000 6.990 46.200 7.190
 paint via2
-box values -6.110 6.940 45.170 7.240
+box values -6.110 6.940 46.250 7.240
 paint metal2
-box values -10.280 7.600 -10.080 7.800
+box values -12.440 7.600 -12.240 7.800
 paint via2
-box values -10.330 7.550 41.870 7.850
+box values -12.490 7.550 41.870 7.850
 paint metal2
 box values -6.940 8.210 -6.740 8.410
 paint via1
@@ -372,17 +375,17 @@ box values 42.500 22.210 42.700 22.410
 paint via1
 box values -6.990 22.160 42.750 22.460
 paint metal2
-box values -9.360 22.820 -9.160 23.020
+box values -10.440 22.820 -10.240 23.020
 paint via2
-box values -9.410 22.770 41.870 23.070
+box values -10.490 22.770 41.870 23.070
 paint metal2
-box values 44.920 23.430 45.120 23.630
+box values 46.000 23.430 46.200 23.630
 paint via2
-box values -6.110 23.380 45.170 23.680
+box values -6.110 23.380 46.250 23.680
 paint metal2
-box values -10.280 24.040 -10.080 24.240
+box values -12.440 24.040 -12.240 24.240
 paint via2
-box values -10.330 23.990 41.870 24.290
+box values -12.490 23.990 41.870 24.290
 paint metal2
 box values -6.940 24.650 -6.740 24.850
 paint via1
@@ -416,35 +419,49 @@ box values 42.500 51.430 42.700 51.630
 paint via1
 box values -6.990 51.380 42.750 51.680
 paint metal2
-box values -8.590 -11.010 -8.090 53.190
+box values 42.500 -10.460 42.700 -10.260
+paint via1
+box values 42.450 -10.510 48.250 -10.210
+paint metal2
+box values 48.000 -10.460 48.200 -10.260
+paint via2
+box values 42.500 52.440 42.700 52.640
+paint via1
+box values 42.450 52.390 48.250 52.690
+paint metal2
+box values 48.000 52.440 48.200 52.640
+paint via2
+box values -8.590 -11.860 -8.090 54.040
 paint metal3
-box values 43.850 -11.010 44.350 53.190
+box values 43.850 -11.860 44.350 54.040
 paint metal3
-box values -9.510 -11.010 -9.010 53.190
+box values -10.590 -11.860 -10.090 54.040
 paint metal3
-box values 44.770 -11.010 45.270 53.190
+box values 45.850 -11.860 46.350 54.040
 paint metal3
-box values -10.430 -11.010 -9.930 53.190
+box values -12.590 -11.860 -12.090 54.040
+paint metal3
+box values 47.850 -11.860 48.350 54.040
 paint metal3
 
 # ports
-box values -8.590 52.690 -8.090 53.190
+box values -8.590 53.540 -8.090 54.040
 label INP c metal3
 port make 1
-box values 43.850 52.690 44.350 53.190
+box values 43.850 53.540 44.350 54.040
 label INN c metal3
 port make 2
-box values -9.510 52.690 -9.010 53.190
+box values -10.590 53.540 -10.090 54.040
 label D1 c metal3
 port make 3
-box values 44.770 52.690 45.270 53.190
+box values 45.850 53.540 46.350 54.040
 label D2 c metal3
 port make 4
-box values -10.430 52.690 -9.930 53.190
+box values -12.590 53.540 -12.090 54.040
 label TAIL c metal3
 port make 5
-box values -7.340 -10.860 -6.340 -9.860
-label WELL c metal1
+box values 47.850 53.540 48.350 54.040
+label WELL c metal3
 port make 6
 
 # views

@@ -7,7 +7,11 @@ from sasprim.rules import rule
 GRID = 0.005
 TRACK_WIDTH = 0.30
 STRAP_WIDTH = 0.50
+STRAP_PITCH = 2.00
 RING_WIDTH = 1.00
+
+# straps run this far past every other shape, so they alone meet the top and bottom edges
+STRAP_OVERRUN = 0.50
 
 
 def snap(value):
@@ -33,6 +37,7 @@ class Instance:
     x: float
     y: float
     lower_left: tuple
+    box: Rect = None
 
 
 @dataclass
@@ -47,23 +52,41 @@ def rect(x1, y1, x2, y2):
     return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
-def strap_positions(nets, outer, spacing):
+def strap_positions(nets, outer):
     """Port straps outside the ring, alternating left and right, innermost first."""
+    if STRAP_PITCH - STRAP_WIDTH < max(rule("Mn_b"), 0.6):
+        raise ValueError("strap pitch leaves too little Metal3 spacing")
     positions = {}
     for index, net in enumerate(nets):
-        step = 1.0 + (index // 2) * (STRAP_WIDTH + 2 * spacing)
+        step = 1.0 + (index // 2) * STRAP_PITCH
         positions[net] = snap(outer.x1 - step) if index % 2 == 0 else snap(outer.x2 + step)
     return positions
 
 
-def draw_port_strap(layout, net, x, track_ys, outer):
-    """A Metal3 strap over the ring's height and every track of the net, labelled at its top."""
+def join_ring_to_strap(layout, x, inner, outer):
+    """Via1, Metal2 and Via2 from the ring's centre line out to a strap, on the bottom and top sides."""
     half = TRACK_WIDTH / 2
-    strap = rect(x - STRAP_WIDTH / 2, min(list(track_ys) + [outer.y1]) - half,
-                  x + STRAP_WIDTH / 2, max(list(track_ys) + [outer.y2]) + half)
-    layout.shapes.append(Shape("metal3", strap))
-    layout.labels.append(Label(net, "metal3", rect(
-        strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
+    via_half = snap_up(rule("Vn_a") / 2 + 0.005)
+    ring_x = (outer.x1 + inner.x1) / 2 if x < outer.x1 else (outer.x2 + inner.x2) / 2
+    for y in ((outer.y1 + inner.y1) / 2, (outer.y2 + inner.y2) / 2):
+        layout.shapes.append(Shape("via1", rect(
+            ring_x - via_half, y - via_half, ring_x + via_half, y + via_half)))
+        layout.shapes.append(Shape("metal2", rect(
+            min(x, ring_x) - half, y - half, max(x, ring_x) + half, y + half)))
+        layout.shapes.append(Shape("via2", rect(x - via_half, y - via_half, x + via_half, y + via_half)))
+
+
+def draw_port_straps(layout, strap_x):
+    """Metal3 straps from below every other shape to above it, each labelled at its top."""
+    boxes = [shape.rect for shape in layout.shapes]
+    boxes += [inst.box for inst in layout.instances if inst.box is not None]
+    bottom = min(box.y1 for box in boxes) - STRAP_OVERRUN
+    top = max(box.y2 for box in boxes) + STRAP_OVERRUN
+    for net, x in strap_x.items():
+        strap = rect(x - STRAP_WIDTH / 2, bottom, x + STRAP_WIDTH / 2, top)
+        layout.shapes.append(Shape("metal3", strap))
+        layout.labels.append(Label(net, "metal3", rect(
+            strap.x1, strap.y2 - STRAP_WIDTH, strap.x2, strap.y2), 0))
 
 
 def number_labels(labels, ports):

@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from sasprim.devices import MAGIC_DEVICES, MosUnit, Rect, generator_rules
-from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
-                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Shape, draw_guard_ring, draw_port_straps,
+                             join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rules import rule
 
 
@@ -11,6 +11,7 @@ class MosArrayLayout:
     name: str
     magic_device: str
     unit_parameters: dict
+    unit_cell: str = ""
     instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
@@ -69,6 +70,7 @@ def plan_mos_array(spec):
         name=spec.name,
         magic_device=MAGIC_DEVICES[spec.device],
         unit_parameters={"w": spec.unit["w"], "l": spec.unit["l"], "nf": spec.unit["ng"]},
+        unit_cell=f"{spec.name}_unit",
     )
     layout.pitch = (pitch_x, pitch_y)
 
@@ -82,8 +84,8 @@ def plan_mos_array(spec):
             counts[token] = counts.get(token, 0) + 1
             name = _unit_name("DUM" if token == "dummy" else token, counts[token])
             x, y = origin(col, row)
-            layout.instances.append(
-                Instance(name, token, col, row, x, y, (snap(x + corner.x1), snap(y + corner.y1))))
+            box = rect(x + corner.x1, y + corner.y1, x + corner.x2, y + corner.y2)
+            layout.instances.append(Instance(name, token, col, row, x, y, (box.x1, box.y1), box))
 
     tracks = {}
     for k, (gates, sides) in enumerate(channels):
@@ -127,8 +129,6 @@ def plan_mos_array(spec):
             edge = rule("NW_e") + 0.26
             layout.shapes.insert(0, Shape("nwell", rect(
                 outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
-        layout.labels.append(Label(ring_net, "metal1", rect(
-            outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
         # well ties between columns keep every diffusion within the LU.a distance of a tie
         strip_half = snap_up(contact_half + rule("Cnt_c"))
@@ -153,12 +153,12 @@ def plan_mos_array(spec):
             -pitch_x / 2, bottom, (cols - 0.5) * pitch_x, top)))
 
     # horizontal tracks and side straps
-    strap_nets = [net for net in spec.ports if net != ring_net]
-    strap_x = strap_positions(strap_nets, outer, mx_space)
+    strap_x = strap_positions(spec.ports, outer)
+    ringed = ring_kind != "none"
 
     half = TRACK_WIDTH / 2
     for (k, kind, net), y in sorted(tracks.items(), key=lambda item: item[1]):
-        if net == ring_net and ring_kind != "none":
+        if net == ring_net and ringed:
             x1, x2 = (outer.x1 + inner.x1) / 2, (outer.x2 + inner.x2) / 2
             for x in (x1, x2):
                 layout.shapes.append(Shape("via1", rect(
@@ -170,15 +170,15 @@ def plan_mos_array(spec):
                 strap_x[net] - via_half, y - via_half, strap_x[net] + via_half, y + via_half)))
         else:
             raise ValueError(f"nets: {net} has no strap and no ring")
-        x1 = min(x1, strap_x.get(net, x1)) - half
-        x2 = max(x2, strap_x.get(net, x2)) + half
-        layout.shapes.append(Shape("metal2", rect(x1, y - half, x2, y + half)))
+        layout.shapes.append(Shape("metal2", rect(x1 - half, y - half, x2 + half, y + half)))
 
-    for net, x in strap_x.items():
-        ys = [y for (k, kind, n), y in tracks.items() if n == net]
-        if not ys:
+    track_nets = {net for (k, kind, net) in tracks}
+    for net in strap_x:
+        if net not in track_nets:
             raise ValueError(f"ports: {net} reaches no unit")
-        draw_port_strap(layout, net, x, ys, outer)
+    if ringed:
+        join_ring_to_strap(layout, strap_x[ring_net], inner, outer)
+    draw_port_straps(layout, strap_x)
 
     number_labels(layout.labels, spec.ports)
 

@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass, field
 
 from sasprim.devices import Rect
-from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
-                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Shape, draw_guard_ring, draw_port_straps,
+                             join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.patterns import DUMMY
 from sasprim.rules import rule
 
@@ -116,7 +116,8 @@ def plan_npn_array(spec, unit_gds):
             group = "DUM" if token == DUMMY else token
             counts[group] = counts.get(group, 0) + 1
             x, y = snap(col * pitch_x), snap(row * pitch_y)
-            layout.instances.append(Instance(f"X{group}_{counts[group]}", token, col, row, x, y, (x, y)))
+            box = rect(x + unit.extent.x1, y + unit.extent.y1, x + unit.extent.x2, y + unit.extent.y2)
+            layout.instances.append(Instance(f"X{group}_{counts[group]}", token, col, row, x, y, (x, y), box))
 
     # each unit carries a contact row on the left side of its own substrate ring, so that a
     # unit left out takes its contacts with it and leaves no cut on bare substrate
@@ -139,8 +140,6 @@ def plan_npn_array(spec, unit_gds):
                  right_edge + RING_GAP, max(top_edge, all_y[-1] + half) + RING_GAP)
     outer = rect(inner.x1 - RING_WIDTH, inner.y1 - RING_WIDTH, inner.x2 + RING_WIDTH, inner.y2 + RING_WIDTH)
     draw_guard_ring(layout.shapes, inner, outer, "ptap")
-    layout.labels.append(Label(ring_net, "metal1", rect(
-        outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
     # terminal stubs
     def via(layer, x, y):
@@ -178,8 +177,7 @@ def plan_npn_array(spec, unit_gds):
     # tracks, tied to the guard ring and the unit rings or to a port strap
     mid_left = (outer.x1 + inner.x1) / 2
     mid_right = (outer.x2 + inner.x2) / 2
-    strap_nets = [net for net in spec.ports if net != ring_net]
-    strap_x = strap_positions(strap_nets, outer, mx_space)
+    strap_x = strap_positions(spec.ports, outer)
     for (k, net), y in sorted(layout.tracks.items(), key=lambda item: item[1]):
         if net == ring_net:
             x1, x2 = mid_left, mid_right
@@ -197,11 +195,12 @@ def plan_npn_array(spec, unit_gds):
             raise ValueError(f"nets: {net} has no strap and no ring")
         layout.shapes.append(Shape("metal2", rect(x1 - half, y - half, x2 + half, y + half)))
 
-    for net, x in strap_x.items():
-        ys = [y for (k, n), y in layout.tracks.items() if n == net]
-        if not ys:
+    track_nets = {net for (k, net) in layout.tracks}
+    for net in strap_x:
+        if net not in track_nets:
             raise ValueError(f"ports: {net} reaches no unit")
-        draw_port_strap(layout, net, x, ys, outer)
+    join_ring_to_strap(layout, strap_x[ring_net], inner, outer)
+    draw_port_straps(layout, strap_x)
 
     number_labels(layout.labels, spec.ports)
     return layout

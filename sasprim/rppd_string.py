@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
-from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
-                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Shape, draw_guard_ring, draw_port_straps,
+                             join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rppd import RppdUnit, pcell_parameters, unit_cell_name
 from sasprim.rules import rule
 
@@ -97,8 +97,7 @@ def plan_rppd_string(spec, unit_gds):
         by_net.setdefault(net, []).append((col, row, side))
 
     ring_net = tie
-    strap_nets = [net for net in spec.ports if net != ring_net]
-    port_side = {net: "left" if index % 2 == 0 else "right" for index, net in enumerate(strap_nets)}
+    port_side = {net: "left" if index % 2 == 0 else "right" for index, net in enumerate(spec.ports)}
 
     segments = []
     for net, ends in sorted(by_net.items()):
@@ -183,8 +182,9 @@ def plan_rppd_string(spec, unit_gds):
             group = "DUM" if token == "dummy" else token
             counters[group] = counters.get(group, 0) + 1
             x, y = origin(col, row)
+            box = rect(x + extent.x1, y + extent.y1, x + extent.x2, y + extent.y2)
             layout.instances.append(Instance(
-                f"X{group}_{counters[group]}", token, col, row, x, y, (x, y)))
+                f"X{group}_{counters[group]}", token, col, row, x, y, (x, y), box))
 
     half = TRACK_WIDTH / 2
 
@@ -211,8 +211,6 @@ def plan_rppd_string(spec, unit_gds):
     kind = spec.guard_ring.kind
     if kind != "none":
         draw_guard_ring(layout.shapes, inner, outer, kind)
-        layout.labels.append(Label(ring_net, "metal1", rect(
-            outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
     if tie:
         for channel in range(rows + 1):
@@ -251,7 +249,13 @@ def plan_rppd_string(spec, unit_gds):
                                                      x + via_half, y + via_half)))
 
     # port straps outside the ring
-    for net, x in strap_positions(strap_nets, outer, mx_space).items():
+    strap_x = strap_positions(spec.ports, outer)
+    for net, x in strap_x.items():
+        if net == ring_net:
+            if kind == "none":
+                raise ValueError(f"guard_ring: the tie net {net} reaches its strap only through the ring")
+            join_ring_to_strap(layout, x, inner, outer)
+            continue
         parts = [s for s in segments if s.net == net]
         if not parts:
             raise ValueError(f"ports: {net} reaches no unit")
@@ -261,7 +265,7 @@ def plan_rppd_string(spec, unit_gds):
             layout.shapes.append(Shape("metal2", rect(x1 - half, y - half, x2 + half, y + half)))
             layout.shapes.append(Shape("via2", rect(x - via_half, y - via_half,
                                                      x + via_half, y + via_half)))
-        draw_port_strap(layout, net, x, [seg_y[id(p)] for p in parts], outer)
+    draw_port_straps(layout, strap_x)
 
     number_labels(layout.labels, spec.ports)
     return layout

@@ -86,12 +86,23 @@ def test_tracks_clear_the_unit_metal(plan):
         assert y + half <= above + UNIT.base.y1 - 0.18 + 1e-9
 
 
-def test_every_port_labelled_and_vss_on_the_ring(plan):
+def test_every_port_labelled_on_a_strap(plan):
     labels = {label.text: label for label in plan.labels}
     assert sorted(labels) == ["A", "E2", "VSS"]
-    assert labels["VSS"].layer == "metal1"
-    assert labels["A"].layer == labels["E2"].layer == "metal3"
+    assert {label.layer for label in plan.labels} == {"metal3"}
     assert sorted(label.index for label in plan.labels) == [1, 2, 3]
+
+
+def test_vss_strap_joins_the_ring(plan):
+    # VSS is the third port, so its strap is the second on the left, with one via stack
+    # to the ring below the units and one above them
+    (label,) = [label for label in plan.labels if label.text == "VSS"]
+    strap = next(s.rect for s in plan.shapes if s.layer == "metal3" and s.rect.x1 == label.rect.x1)
+    assert strap.x2 < 0
+    x = (strap.x1 + strap.x2) / 2
+    stacks = [s.rect for s in plan.shapes if s.layer == "via2"
+              and s.rect.x1 < x < s.rect.x2 and strap.y1 < s.rect.y1]
+    assert len(stacks) == 2
 
 
 def test_substrate_contacts_belong_to_the_unit(plan):
