@@ -188,6 +188,17 @@ def _cross_quad(counts, groups):
     return ((first, second), (second, first))
 
 
+def row(ratio, groups, dummies=False):
+    # groups left to right in spec order, for devices that nothing is matched to
+    ratio, groups = _check_inputs(ratio, groups)
+    if dummies:
+        raise PatternError("a row places no dummies, so it needs dummies off")
+    tokens = tuple(name for name, count in zip(groups, ratio) for _ in range(count))
+    if len(tokens) > MAX_UNITS:
+        raise PatternError(f"a row of {len(tokens)} units exceeds {MAX_UNITS}")
+    return Placement((tokens,), groups, ratio, 1, False)
+
+
 def interdigitated(ratio, groups, dummies=True):
     return _search(ratio, groups, dummies, _interdigitated)
 
@@ -204,4 +215,5 @@ PATTERNS = {
     "common_centroid": common_centroid,
     "interdigitated": interdigitated,
     "cross_quad": cross_quad,
+    "row": row,
 }

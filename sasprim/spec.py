@@ -316,12 +316,17 @@ def load_spec(source):
     if not isinstance(pattern, str) or pattern not in PATTERNS:
         raise SpecError("pattern", f"must be one of {', '.join(PATTERNS)}, got {pattern!r}")
     dummies = _dummies(data["dummies"])
+    if pattern == "row" and dummies:
+        raise SpecError("pattern", "a row places no dummies, so it needs dummies off")
     try:
         PATTERNS[pattern](ratio, groups, dummies)
     except PatternError as error:
         raise SpecError("ratio", str(error)) from None
 
-    matched = _matched(data.get("matched", list(groups)), groups)
+    # nothing in a row is placed for matching, so it may list no matched group
+    matched = _matched(data.get("matched", [] if pattern == "row" else list(groups)), groups)
+    if pattern == "row" and matched:
+        raise SpecError("matched", f"a row places no group for matching, got {list(matched)}")
     guard_ring = _guard_ring(data["guard_ring"], device)
     ports = _names(data["ports"], "ports")
     nets = _nets(data["nets"], device, groups, dummies, ports)

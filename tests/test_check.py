@@ -584,6 +584,56 @@ def test_report_names_the_rules_applied(capsys, tmp_path):
     assert out[-1] == "PASS array"
 
 
+def test_row_passes_on_the_ring_rule_alone():
+    spec = spec_of("startup_row")
+    report = placed_array(spec).check(spec)
+    assert report.ok, report.failures
+    assert report.rules == {
+        "centroid": "not checked, no group is matched",
+        "neighbours": "not checked, dummies are off",
+        "guard ring": "checked, ntap",
+    }
+    assert report.offsets == {"S1": (-9000.0, 0.0), "S2": (-3000.0, 0.0), "S3": (3000.0, 0.0), "S4": (9000.0, 0.0)}
+
+
+def test_row_with_a_moved_unit_still_passes():
+    spec = spec_of("startup_row")
+    report = placed_array(spec, {(1, 0): (0, 400)}).check(spec)
+    assert report.ok, report.failures
+    assert report.worst is None
+
+
+@pytest.mark.parametrize("cut", [("activ",), ("metal",)])
+def test_row_with_an_open_ring_fails(cut):
+    spec = spec_of("startup_row")
+    report = placed_array(spec, cut=cut).check(spec)
+    assert not report.ok
+    assert len(report.failures) == 1 and report.failures[0].startswith("guard ring")
+
+
+def test_odd_mirror_passes_with_its_odd_group_at_the_centre():
+    spec = spec_of("odd_mirror")
+    sketch = placed_array(spec)
+    report = sketch.check(spec)
+    assert report.ok, report.failures
+    assert report.counts == {"PA": 2, "PB": 2, "OT": 2, "OL": 4, "RD": 1}
+    assert report.offsets["RD"] == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("unit, shift, group, ok", [
+    ((3, 2), (0, 400), "RD", True),
+    ((2, 2), (12, 0), "OT", False),
+    ((2, 2), (10, 0), "OT", True),
+])
+def test_odd_mirror_holds_only_matched_groups(unit, shift, group, ok):
+    # RD is one unit at (3, 2) and not matched, OT has units at (2, 2) and (4, 2)
+    spec = spec_of("odd_mirror")
+    report = placed_array(spec, {unit: shift}).check(spec)
+    count = report.counts[group]
+    assert report.offsets[group] == (shift[0] / count, shift[1] / count)
+    assert report.ok is ok, report.failures
+
+
 # rppd string
 
 def test_resistor_string_passes():

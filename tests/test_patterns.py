@@ -9,6 +9,7 @@ from sasprim.patterns import (
     common_centroid,
     cross_quad,
     interdigitated,
+    row,
 )
 
 
@@ -42,6 +43,7 @@ def test_registry():
         "common_centroid": common_centroid,
         "interdigitated": interdigitated,
         "cross_quad": cross_quad,
+        "row": row,
     }
 
 
@@ -125,6 +127,53 @@ def test_common_centroid_other_ratios(ratio):
     assert point_symmetric(placement.grid)
 
 
+@pytest.mark.parametrize("ratio, groups, odd", [
+    ([2, 8, 4, 4, 2, 1], ["N1", "N2", "CT", "CL", "SC", "SI"], "SI"),
+    ([2, 2, 2, 4, 1], ["PA", "PB", "OT", "OL", "RD"], "RD"),
+    ([1, 2, 2, 4], ["RD", "PA", "PB", "OL"], "RD"),
+])
+@pytest.mark.parametrize("dummies", [True, False])
+def test_common_centroid_odd_group_at_centre(ratio, groups, odd, dummies):
+    placement = common_centroid(ratio, groups, dummies)
+    check(placement, ratio, groups)
+    assert placement.multiplier == 1
+    grid = core(placement)
+    assert len(grid) % 2 == 1 and len(grid[0]) % 2 == 1
+    assert grid[len(grid) // 2][len(grid[0]) // 2] == odd
+    assert point_symmetric(grid)
+
+
+def test_common_centroid_bias_nmirror():
+    ratio, groups = [2, 8, 4, 4, 2, 2], ["N1", "N2", "CT", "CL", "SC", "SI"]
+    placement = common_centroid(ratio, groups)
+    check(placement, ratio, groups)
+    assert placement.multiplier == 1
+    grid = core(placement)
+    assert (len(grid), len(grid[0])) == (4, 6)
+    assert point_symmetric(grid)
+    assert sum(token == "dummy" for tokens in grid for token in tokens) == 2
+
+
+# row
+
+def test_row_keeps_spec_order():
+    placement = row([1, 1, 1, 1], ["S1", "S2", "S3", "S4"])
+    assert placement.grid == (("S1", "S2", "S3", "S4"),)
+    assert (placement.rows, placement.cols, placement.multiplier) == (1, 4, 1)
+    assert placement.dummies is False
+
+
+def test_row_places_each_group_side_by_side():
+    placement = row([2, 1, 3], ["B", "A", "C"])
+    assert placement.grid == (("B", "B", "A", "C", "C", "C"),)
+    assert placement.centroid("C") == (4, 0)
+
+
+def test_row_refuses_dummies():
+    with pytest.raises(PatternError, match="dummies off"):
+        row([1, 1], ["A", "B"], dummies=True)
+
+
 # cross-quad
 
 @pytest.mark.parametrize("dummies", [True, False])
@@ -143,7 +192,7 @@ def test_cross_quad_refuses(ratio):
 
 # bad inputs
 
-@pytest.mark.parametrize("function", [common_centroid, interdigitated, cross_quad])
+@pytest.mark.parametrize("function", [common_centroid, interdigitated, cross_quad, row])
 @pytest.mark.parametrize("ratio, groups", [
     ([], []),
     ([1, 0], ["A", "B"]),

@@ -525,3 +525,32 @@ def test_bad_matched(matched):
     data = mirror()
     data["matched"] = matched
     assert error_key(data) == "matched"
+
+
+# rows of unmatched devices
+
+def startup_row(**changes):
+    data = mirror(pattern="row", dummies=False, nets__dummy=None, **changes)
+    return data
+
+
+def test_row_loads_with_nothing_matched():
+    spec = load_spec(startup_row())
+    assert spec.pattern == "row"
+    assert spec.matched == ()
+    assert spec.placement().grid == (("PM5", "PM6", "PM7"),)
+
+
+def test_row_with_an_empty_matched_list_loads():
+    assert load_spec(startup_row(matched=[])).matched == ()
+
+
+def test_row_with_dummies_is_refused():
+    with pytest.raises(SpecError, match=r"^pattern: .*dummies off"):
+        load_spec(mirror(pattern="row"))
+
+
+@pytest.mark.parametrize("matched", [["PM5"], ["PM5", "PM6", "PM7"]])
+def test_row_with_matched_groups_is_refused(matched):
+    with pytest.raises(SpecError, match=r"^matched: a row places no group for matching"):
+        load_spec(startup_row(matched=matched))
