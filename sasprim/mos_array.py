@@ -23,6 +23,25 @@ def _unit_name(group, count):
     return f"X{group}_{count}"
 
 
+def _ring_sides(unit, pitch_x, cols):
+    margin = pitch_x / 2 - (unit.well.x2 - unit.diffusion.x2)
+    return -margin - 1.0, (cols - 1) * pitch_x + margin + 1.0
+
+
+def _farthest_from_ring(unit, pitch_x, pitch_y, rows, cols, bottom, top):
+    """Largest distance from any diffusion to the ring's inner edge, for a ring without inner ties."""
+    left, right = _ring_sides(unit, pitch_x, cols)
+    centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+    farthest = 0.0
+    d = unit.diffusion
+    for row in range(rows):
+        for col in range(cols):
+            x = min(max(centre_x, col * pitch_x + d.x1), col * pitch_x + d.x2)
+            y = min(max(centre_y, row * pitch_y + d.y1), row * pitch_y + d.y2)
+            farthest = max(farthest, min(x - left, right - x, y - bottom, top - y))
+    return farthest
+
+
 def plan_mos_array(spec):
     """Place the units of a MOS spec on its pattern grid and route them on Metal1 to Metal3."""
     if spec.device not in MAGIC_DEVICES:
@@ -62,9 +81,34 @@ def plan_mos_array(spec):
 
     well = unit.well
     corner = unit.cell_box(spec.device)
-    pitch_x = snap_up(well.x2 - well.x1)
     span_y = unit.gate_strip_top - unit.column_bottom
     pitch_y = snap_up(span_y + 2 * margin + most * track_pitch)
+
+    tracks = {}
+    for k, (gates, sides) in enumerate(channels):
+        base = (k - 1) * pitch_y + unit.gate_strip_top + margin + track_pitch / 2
+        for j, net in enumerate(gates + sides):
+            y = snap(base + j * track_pitch)
+            kind = "g" if j < len(gates) else "sd"
+            tracks[(k, kind, net)] = y
+    all_y = sorted(tracks.values())
+    bottom = all_y[0] - TRACK_WIDTH / 2 - margin
+    top = all_y[-1] + TRACK_WIDTH / 2 + margin
+
+    ring_kind = spec.guard_ring.kind
+    contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
+    strip_half = snap_up(contact_half + rule("Cnt_c"))
+    pitch_x = snap_up(well.x2 - well.x1)
+    column_ties = ring_kind == "ntap" and cols > 1
+
+    # an nmos array too wide and tall for its ring to tie every diffusion within the LU.b
+    # distance gets ptap strips between columns, on a pitch widened to hold them
+    if ring_kind == "ptap" and cols > 1:
+        if _farthest_from_ring(unit, pitch_x, pitch_y, rows, cols, bottom, top) > rule("LU_b"):
+            column_ties = True
+            clearance = max(rule("pSD_c") + rule("pSD_d"), rule("M1_b"), rule("Act_b"))
+            edge = max(unit.diffusion.x2, unit.source_x + TRACK_WIDTH / 2)
+            pitch_x = max(pitch_x, snap_up(2 * (edge + clearance + strip_half)))
 
     layout = MosArrayLayout(
         name=spec.name,
@@ -87,14 +131,6 @@ def plan_mos_array(spec):
             box = rect(x + corner.x1, y + corner.y1, x + corner.x2, y + corner.y2)
             layout.instances.append(Instance(name, token, col, row, x, y, (box.x1, box.y1), box))
 
-    tracks = {}
-    for k, (gates, sides) in enumerate(channels):
-        base = (k - 1) * pitch_y + unit.gate_strip_top + margin + track_pitch / 2
-        for j, net in enumerate(gates + sides):
-            y = snap(base + j * track_pitch)
-            kind = "g" if j < len(gates) else "sd"
-            tracks[(k, kind, net)] = y
-
     def stub(x, y_from, y_to):
         low, high = min(y_from, y_to), max(y_from, y_to)
         half = TRACK_WIDTH / 2
@@ -109,31 +145,26 @@ def plan_mos_array(spec):
         stub(x, y + unit.gate_contact_y, gate_y)
         source_y = tracks[(inst.row, "sd", nets["s"])]
         drain_y = tracks[(inst.row, "sd", nets["d"])]
-        stub(x - unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, source_y)
-        stub(x + unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, drain_y)
+        # a narrow unit's column is shorter than a track is wide, so the stub stops at its top
+        column_y = y + min(unit.column_bottom + TRACK_WIDTH / 2, unit.column_top - TRACK_WIDTH / 2)
+        stub(x - unit.source_x, column_y, source_y)
+        stub(x + unit.source_x, column_y, drain_y)
 
     # guard ring
-    all_y = sorted(tracks.values())
-    left = -pitch_x / 2 + (well.x2 - unit.diffusion.x2) - 1.0
-    right = (cols - 1) * pitch_x + pitch_x / 2 - (well.x2 - unit.diffusion.x2) + 1.0
-    bottom = all_y[0] - TRACK_WIDTH / 2 - margin
-    top = all_y[-1] + TRACK_WIDTH / 2 + margin
+    left, right = _ring_sides(unit, pitch_x, cols)
     inner = rect(left, bottom, right, top)
     outer = rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    ring_kind = spec.guard_ring.kind
     ring_net = spec.nets["dummy"]["b"] if "dummy" in spec.nets else spec.nets[spec.groups[0]]["b"]
     if ring_kind != "none":
         draw_guard_ring(layout.shapes, inner, outer, ring_kind)
-        contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
         if ring_kind == "ntap":
             edge = rule("NW_e") + 0.26
             layout.shapes.insert(0, Shape("nwell", rect(
                 outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
 
-        # well ties between columns keep every diffusion within the LU.a distance of a tie
-        strip_half = snap_up(contact_half + rule("Cnt_c"))
-        if ring_kind == "ntap" and cols > 1:
-            hv_diff, hv_contact = "hvnsd", "hvnsc"
+        # ties between columns keep every diffusion within the latch-up distance of a tie
+        if column_ties:
+            hv_diff, hv_contact = ("hvnsd", "hvnsc") if ring_kind == "ntap" else ("hvpsd", "hvpsc")
             ring_tracks = [y for (k, kind, net), y in tracks.items() if net == ring_net]
             for col in range(cols - 1):
                 x = (col + 0.5) * pitch_x

@@ -292,6 +292,48 @@ def test_built_core_resistors_passes():
     assert report.offsets == {"R1": (0.0, 0.0), "R2": (0.0, 0.0)}
 
 
+def test_built_bias_pmirror_passes():
+    layout, spec = built("bias_pmirror")
+    report = check_layout(layout, "bias_pmirror", spec)
+    assert report.ok, report.failures
+    assert report.counts == {"PA": 2, "PB": 2, "OT": 2, "OL": 4, "RD": 1}
+    assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
+    assert report.rules["centroid"] == "checked for PA PB OT OL, not for RD (not matched)"
+    assert sum(unit.group == "dummy" for unit in report.units) == 24
+
+
+def test_built_bias_nmirror_passes():
+    layout, spec = built("bias_nmirror")
+    report = check_layout(layout, "bias_nmirror", spec)
+    assert report.ok, report.failures
+    assert report.counts == {"N1": 2, "N2": 8, "CT": 4, "CL": 4, "SC": 2, "SI": 2}
+    assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
+    assert report.rules["guard ring"] == "checked, ptap"
+    assert sum(unit.group == "dummy" for unit in report.units) == 26
+
+
+def test_built_bias_resistor_passes():
+    layout, spec = built("bias_resistor")
+    report = check_layout(layout, "bias_resistor", spec)
+    assert report.ok, report.failures
+    assert report.counts == {"RS": 22}
+    assert report.offsets == {"RS": (0.0, 0.0)}
+
+
+def test_built_bias_startup_passes_on_the_ring_rule_alone():
+    layout, spec = built("bias_startup")
+    report = check_layout(layout, "bias_startup", spec)
+    assert report.ok, report.failures
+    assert report.counts == {"S1": 1, "S2": 1, "S3": 1, "S4": 1}
+    assert report.rules == {
+        "centroid": "not checked, no group is matched",
+        "neighbours": "not checked, dummies are off",
+        "guard ring": "checked, ntap",
+    }
+    xs = [report.offsets[group][0] for group in spec.groups]
+    assert xs == sorted(xs)
+
+
 # centroid
 
 def test_synthetic_mirror_passes():

@@ -115,7 +115,7 @@ The PCell draws its own substrate ring of Activ in pSD, 0.5 um wide and without 
 
 Wiring runs in horizontal channels between the emitters of two rows. A collector is reached by a Metal1 stub from its contact strip up to a Metal2 track in the channel above, and a base by a Metal1 stub down to a track in the channel below. The two stubs sit 0.6 um to either side of the emitter, so a collector stub never meets the base stub of the row above. The emitter's Metal2 plate is reached by Via2 and a Metal3 stub up to a track in the channel above. A channel has one track for each net that it serves, and the tracks keep clear of the emitter plates on Metal2 and of the collector and base strips on Metal1. Metal1 and Metal2 pads under the vias that land on a unit keep them enclosed if that unit is removed. Q1 and Q2 are diode-connected through their tracks, which end on Metal3 straps outside the guard ring, where A, E2 and E3 are labelled. A signal track runs only from its strap to the farthest unit that it serves, to keep the capacitance of node A low. The dummies have collector, base and emitter at VSS, so LVS drops them as shorted devices on both sides.
 
-The guard ring is 1 um wide with a contact row along its whole length, and lies 1 um outside the merged unit rings. It stays a separate loop, so the checker's guard ring rule applies to it unchanged. VSS tracks join the guard ring's Metal1 and every VSS column of the unit rings through Via1, so the unit rings and the guard ring meet only on Metal2. A Metal1 join would give the ring's Metal1 a second hole. VSS is labelled on the guard ring's Metal1.
+The guard ring is 1 um wide with a contact row along its whole length, and lies 1 um outside the merged unit rings. It stays a separate loop, so the checker's guard ring rule applies to it unchanged. VSS tracks join the guard ring's Metal1 and every VSS column of the unit rings through Via1, so the unit rings and the guard ring meet only on Metal2. A Metal1 join would give the ring's Metal1 a second hole. VSS has its own Metal3 strap, joined to the guard ring's Metal1 through a via stack (doc/port_straps.md).
 
 The subcircuit has one line for each unit, with the kit's four terminals (c, b, e, bn) and bn at VSS:
 
@@ -128,11 +128,11 @@ Leaving out one dummy next to Q2 (tests/faults/dummy_removed.patch) leaves DRC a
 | figure | bipolar_q1q2 | bipolar_q3 |
 |---|---|---|
 | units (real, dummy) | 25, 24 | 9, 16 |
-| cell area | 2594.3 um² | 1392.1 um² |
+| cell area | 2733.6 um² | 1464.9 um² |
 | drc | pass | pass |
 | lvs | pass, 49 devices and 3 ports match | pass, 25 devices and 2 ports match |
-| wiring capacitance (pex) | 86.4 fF | 32.8 fF |
-| of which on A | 13.8 fF (9.2 fF to VSS, 4.6 fF to E2) | |
-| of which on E2 or E3 | 77.2 fF (72.6 fF to VSS) | 32.8 fF, all to VSS |
+| wiring capacitance (pex) | 86.7 fF | 32.9 fF |
+| of which on A | 14.0 fF (9.4 fF to VSS, 4.6 fF to E2) | |
+| of which on E2 or E3 | 77.2 fF (72.7 fF to VSS) | 32.9 fF, all to VSS |
 
-The figures come from `signoff run signoff/supply_monitor.toml` on 2026-12-25 at 06:29 UTC, and the split of the wiring capacitance from the netlists that it wrote (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).
+The figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 at 07:21 UTC, and the split of the wiring capacitance from the netlists that it wrote (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).

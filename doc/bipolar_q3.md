@@ -80,14 +80,14 @@ The mismatch of Q3 enters VREF directly. By the per-unit law that the Monte Carl
 
 ## Layout
 
-bipolar_q3 is drawn by the same npn array writer as bipolar_q1q2, whose note describes the unit, the abutted substrate rings, the wiring and the guard ring. The nine units of Q3 fill a 3 x 3 core, surrounded by a ring of 16 dummy units (5 x 5) and a ptap guard ring. E3 is labelled on a Metal3 strap outside the ring and VSS on the ring's Metal1.
+bipolar_q3 is drawn by the same npn array writer as bipolar_q1q2, whose note describes the unit, the abutted substrate rings, the wiring and the guard ring. The nine units of Q3 fill a 3 x 3 core, surrounded by a ring of 16 dummy units (5 x 5) and a ptap guard ring. E3 and VSS are labelled on Metal3 straps outside the ring, and the VSS strap joins the ring through a via stack.
 
 | figure | value |
 |---|---|
 | units (real, dummy) | 9, 16 |
-| cell area | 1392.1 um² |
+| cell area | 1464.9 um² |
 | drc | pass |
 | lvs | pass, 25 devices and 2 ports match |
-| wiring capacitance (pex) | 32.8 fF, all of it from E3 to VSS |
+| wiring capacitance (pex) | 32.9 fF, all of it from E3 to VSS |
 
-The figures come from `signoff run signoff/supply_monitor.toml` on 2026-12-25 at 06:29 UTC (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).
+The figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 at 07:21 UTC (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).

@@ -106,13 +106,13 @@ The drains at 2.4 V give a Vds of 2.0 V, within the 3.3 V rating of the device.
 
 ## Layout
 
-N1 and N2 are placed as a cross-quad (N1 N2 in the lower row, N2 N1 in the upper row), so both centroids lie exactly on the array centre. A ring of 12 dummy units surrounds the core, which gives a 4 x 4 array at a pitch of 4.80 um by 15.22 um. Every unit is drawn by the kit's Magic device generator with its gate contact on top. The NMOS cell of the generator has no well, so Magic places it by the corner of its diffusion and poly, not by the corner of its substrate margin as for PMOS, and the array writer offsets each unit by that corner. Wiring follows core_mirror, with Metal3 straps for INP, INN, D1, D2 and TAIL outside the ring. The dummies have drain, gate and source on VSS, and VSS is labelled on the ring's Metal1.
+N1 and N2 are placed as a cross-quad (N1 N2 in the lower row, N2 N1 in the upper row), so both centroids lie exactly on the array centre. A ring of 12 dummy units surrounds the core, which gives a 4 x 4 array at a pitch of 4.80 um by 15.22 um. Every unit is drawn by the kit's Magic device generator with its gate contact on top. The NMOS cell of the generator has no well, so Magic places it by the corner of its diffusion and poly, not by the corner of its substrate margin as for PMOS, and the array writer offsets each unit by that corner. Wiring follows core_mirror, with Metal3 straps for INP, INN, D1, D2 and TAIL outside the ring. The dummies have drain, gate and source on VSS, and VSS has its own strap, joined to the ring through a via stack.
 
 The ptap guard ring is 1 um wide with a contact row along its whole length. No ties are drawn between the columns, because every diffusion lies within 10.3 um of the ring's sides.
 
 | figure | value | run |
 |---|---|---|
-| cell area | 1787.3 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
+| cell area | 2146.9 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
 | drc, lvs | pass, 16 devices and 6 ports match | same run |
-| wiring capacitance (pex) | 99.1 fF, of which 27.2 fF on INP and 32.2 fF on INN | same run, summed from build/signoff/supply_monitor/netlists/comparator_pair.spice |
+| wiring capacitance (pex) | 87.9 fF, of which 22.9 fF on INP and 27.9 fF on INN | same run, summed from build/signoff/supply_monitor/netlists/comparator_pair.spice |
 | layout checker | pass, both centroids 0.0 nm off, all neighbours present, largest tap gap 0.35 um | `python -m sasprim.check comparator_pair`, same day |

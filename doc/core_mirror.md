@@ -105,12 +105,12 @@ The length lies at the top of the model's stated range, and the kit's draw of l 
 
 The units are placed in a 2 x 3 core (PM5 PM6 PM7 in the lower row, PM7 PM6 PM5 in the upper row), so every device's centroid lies exactly on the array centre. A ring of 14 dummy units surrounds the core, which gives a 4 x 5 array. Every unit is drawn by the kit's Magic device generator with its gate contact on top, and all units have the same orientation, with the source on the left.
 
-Wiring runs in horizontal channels between the rows. Metal1 stubs drop from each gate contact and from each source and drain column to Metal2 tracks in the channel, one track per net. The tracks of PGATE and D5 to D7 end on vertical Metal3 straps outside the guard ring, where the ports are labelled. VDD tracks end on the ring. The dummies have drain, gate and source at VDD, so LVS drops them as shorted devices on both sides.
+Wiring runs in horizontal channels between the rows. Metal1 stubs drop from each gate contact and from each source and drain column to Metal2 tracks in the channel, one track per net. The tracks of PGATE and D5 to D7 end on vertical Metal3 straps outside the guard ring. VDD tracks end on the ring, and the VDD strap joins the ring through a via stack. Every port is labelled on its strap (doc/port_straps.md). The dummies have drain, gate and source at VDD, so LVS drops them as shorted devices on both sides.
 
 The ntap guard ring is 1 um wide, with a contact row along its whole length. Four further ntap strips run between the unit columns and are joined to the VDD tracks. They are needed because the units of 8 um width make the array tall enough that the centre units lie more than 20 um from the ring, which fails LU.a.
 
 | figure | value | run |
 |---|---|---|
-| cell area | 3632.5 um² | `signoff run signoff/supply_monitor.toml`, 2026-12-25 |
+| cell area | 3929.9 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
 | drc, lvs | pass, 20 devices and 5 ports match | same run |
-| wiring capacitance (pex) | 189.7 fF | same run |
+| wiring capacitance (pex) | 184.1 fF | same run |

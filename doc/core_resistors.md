@@ -71,10 +71,10 @@ Every figure above comes from `python -m sasprim.resistor --run-dir /tmp/helper-
 
 The units are placed common-centroid in an 8 x 17 core with a dummy ring of 54 units (a 10 x 19 array), inside a ptap guard ring. R1's 22 units and R2's 114 units are both point-symmetric about the array centre, so both centroids lie exactly on it. One unit is drawn with the SG13_dev PCell through KLayout (sasprim.pcell_unit, run by `make units`) and read into Magic with `gds readonly true`, which keeps EXTBlock and the other layers of the PCell. Every unit is an instance of that cell.
 
-Each group is joined in series row by row from the bottom, in alternating direction, starting at its first port (B or VREF). Each link runs in the channel between two rows, on a Metal2 track reached by Metal1 drops from the unit ends. A channel has a lower zone for the top ends of the row below and an upper zone for the bottom ends of the row above, so two drops never meet in one column. A link between zones or channels (a change of row) is joined by a vertical Metal3 jumper in a gap between unit columns. The chain ends run to Metal3 straps outside the ring, where B, E2, VREF and E3 are labelled. Both ends of every dummy are tied to VSS tracks, which end on the ring.
+Each group is joined in series row by row from the bottom, in alternating direction, starting at its first port (B or VREF). Each link runs in the channel between two rows, on a Metal2 track reached by Metal1 drops from the unit ends. A channel has a lower zone for the top ends of the row below and an upper zone for the bottom ends of the row above, so two drops never meet in one column. A link between zones or channels (a change of row) is joined by a vertical Metal3 jumper in a gap between unit columns. The chain ends run to Metal3 straps outside the ring, where B, E2, VREF and E3 are labelled. Both ends of every dummy are tied to VSS tracks, which end on the ring, and the VSS strap joins the ring through a via stack (doc/port_straps.md).
 
 | figure | value | run |
 |---|---|---|
-| cell area | 4879.5 um² | `signoff run signoff/supply_monitor.toml`, 2026-12-25 |
+| cell area | 5437.9 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
 | drc, lvs | pass, 190 devices and 5 ports match | same run |
-| wiring capacitance (pex) | 386.1 fF | same run |
+| wiring capacitance (pex) | 370.5 fF | same run |

@@ -112,15 +112,15 @@ The offset above is that of the pair with its drains held equal. The load mirror
 
 ## Layout
 
-P1 and P2 are placed as a cross-quad (P1 P2 in the lower row, P2 P1 in the upper row), so both centroids lie exactly on the array centre. A ring of 12 dummy units surrounds the core, which gives a 4 x 4 array at a pitch of 11.92 um by 15.22 um. Every unit is drawn by the kit's Magic device generator with its gate contact on top, and all units have the same orientation. Wiring follows core_mirror, with Metal2 tracks in the channels between rows and Metal3 straps for INP, INN, D1, D2 and TAIL outside the ring. The dummies have drain, gate and source on WELL, and WELL is labelled on the ring's Metal1.
+P1 and P2 are placed as a cross-quad (P1 P2 in the lower row, P2 P1 in the upper row), so both centroids lie exactly on the array centre. A ring of 12 dummy units surrounds the core, which gives a 4 x 4 array at a pitch of 11.92 um by 15.22 um. Every unit is drawn by the kit's Magic device generator with its gate contact on top, and all units have the same orientation. Wiring follows core_mirror, with Metal2 tracks in the channels between rows and Metal3 straps for INP, INN, D1, D2 and TAIL outside the ring. The dummies have drain, gate and source on WELL, and WELL has its own strap, joined to the ring through a via stack.
 
 The ntap guard ring is 1 um wide with a contact row along its whole length. Three ntap strips run between the unit columns and are joined to the WELL tracks. Without them the inner diffusions would lie about 24 um from the ring, which fails LU.a (20 um).
 
 | figure | value | run |
 |---|---|---|
-| cell area | 3614.9 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
+| cell area | 4015.9 um² | `signoff run signoff/supply_monitor.toml --only drc,lvs,pex`, 2026-12-25, signoff 1.6c |
 | drc, lvs | pass, 16 devices and 6 ports match | same run |
-| wiring capacitance (pex) | 188.0 fF, of which 52.9 fF on INP and 64.7 fF on INN | same run, summed from build/signoff/supply_monitor/netlists/opamp_pair.spice |
+| wiring capacitance (pex) | 177.1 fF, of which 48.6 fF on INP and 60.5 fF on INN | same run, summed from build/signoff/supply_monitor/netlists/opamp_pair.spice |
 | layout checker | pass, both centroids 0.0 nm off, all neighbours present, largest tap gap 0.35 um | `python -m sasprim.check opamp_pair`, same day |
 
 INN carries 12 fF more wiring than INP, most of it to WELL. This does not move the DC offset, but it unbalances the two inputs in the AC.

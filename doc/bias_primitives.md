@@ -1,0 +1,69 @@
+# Bias generator primitives
+
+The beta-multiplier bias generator is built from four primitives: a PMOS mirror (bias_pmirror), an NMOS mirror (bias_nmirror), the rppd resistor (bias_resistor) and the start-up diodes (bias_startup). Their sizes are values in the specs and may still change with the circuit work, and the writers take any size inside the kit's range. Every device is a thick-oxide device (sg13_hv_pmos, sg13_hv_nmos) or an rppd unit, and every port is brought out as a Metal3 strap as described in doc/port_straps.md.
+
+The sizes lie inside the ranges that the spec loader reads from the kit. The start-up width of 0.3 um is the lower bound of both the Magic generator and the model (0.30 um), the length of 10 um is the upper bound of the model's range, and the rppd length of 20 um lies inside the Magic generator's defaults, which give only a lower bound (0.5 um). No size was refused.
+
+## bias_pmirror
+
+| group | units | drain | gate | source, body | matched |
+|---|---|---|---|---|---|
+| PA | 2 | PG | PG | VDD | yes |
+| PB | 2 | NG | PG | VDD | yes |
+| OT | 2 | OT | PG | VDD | yes |
+| OL | 4 | OL | PG | VDD | yes |
+| RD | 1 | RD | PG | VDD | no |
+| dummy | 24 | VDD | VDD | VDD | |
+
+The unit is an sg13_hv_pmos of w 2 um, l 10 um and one finger. The eleven units fill a 3 x 5 core with four filler dummies, and RD, the only odd group, sits at its centre. The core is point-symmetric, so every group's centroid lies on the array centre, and the checker holds the four matched groups to it. A ring of dummies gives a 5 x 7 array at a pitch of 11.92 um by 6.61 um, inside an ntap guard ring with six ntap strips between the columns (LU.a).
+
+## bias_nmirror
+
+| group | units | drain | gate | source | matched |
+|---|---|---|---|---|---|
+| N1 | 2 | NG | NG | VSS | yes |
+| N2 | 8 | PG | NG | RS | yes |
+| CT | 4 | CT | NG | VSS | yes |
+| CL | 4 | CL | NG | VSS | yes |
+| SC | 2 | SU | NG | VSS | no |
+| SI | 2 | PG | SU | VSS | no |
+| dummy | 26 | VSS | VSS | VSS | |
+
+Every body is VSS. The unit is an sg13_hv_nmos of w 1 um, l 10 um and one finger. The 22 units fill a 4 x 6 core with two filler dummies, point-symmetric about the centre, and a ring of dummies gives a 6 x 8 array inside a ptap guard ring.
+
+The array is about 90 um wide and 40 um tall, so the ring alone leaves the inner diffusions more than 20 um from a substrate tie, which fails LU.b (a first build without ties showed four LU.b errors near the centre). The array writer therefore places a ptap strip (hvpsd) between every two columns, joined to the VSS tracks, whenever an nmos array is too large for its ring. The strips need 0.36 um of clearance to the n+ diffusion (pSD.c and pSD.d), which widens the column pitch from 11.30 um to 11.84 um. The row pitch is 7.44 um.
+
+## bias_resistor
+
+| group | units | p | m | matched |
+|---|---|---|---|---|
+| RS | 22 | RS | VSS | yes |
+| dummy | 26 | VSS | VSS | |
+
+The unit is an SG13_dev rppd of w 0.5 um and l 20 um, drawn through KLayout and read into Magic like the units of core_resistors. The 22 units are joined in series from RS to VSS. They fill a 4 x 6 core with two filler dummies, and a ring of dummies gives a 6 x 8 array at a pitch of 1.62 um by 24.38 um, inside a ptap guard ring. The chain's last unit ends on a VSS track, so VSS reaches the string through the ring.
+
+## bias_startup
+
+| group | units | drain | gate | source | matched |
+|---|---|---|---|---|---|
+| S1 | 1 | M1 | A | VDD | no |
+| S2 | 1 | A | A | M1 | no |
+| S3 | 1 | M2 | SU | A | no |
+| S4 | 1 | SU | SU | M2 | no |
+
+Every body is VDD. S1 and S2 form one diode from VDD to A and S3 and S4 a second one from A to SU, each of two devices in series. The unit is an sg13_hv_pmos of w 0.3 um, l 10 um and one finger. The units are placed with the row pattern, S1 to S4 from left to right at a pitch of 11.92 um, without dummies and with nothing matched, so only the checker's guard ring rule applies. An ntap guard ring surrounds the row, with three ntap strips between the units.
+
+At w 0.3 um the generator's source and drain columns are 0.16 um tall, shorter than a 0.3 um track is wide. The Metal1 stub from a column to its track therefore stops at the column's top edge, because a stub that rose above it lay 0.09 um from the gate contact strip and failed M1.b.
+
+## Figures
+
+| cell | units (real, dummy) | area (um²) | wiring (fF) | largest tap gap (um) |
+|---|---|---|---|---|
+| bias_pmirror | 11, 24 | 3681.4 | 278.2 | 0.375 |
+| bias_nmirror | 22, 26 | 5381.8 | 587.5 | 0.390 |
+| bias_resistor | 22, 26 | 2782.3 | 156.5 | 0.320 |
+| bias_startup | 4, 0 | 585.3 | 66.4 | 0.415 |
+
+Area and wiring capacitance are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` (signoff 1.6c, 2026-12-25), in which DRC, LVS and extraction of all four cells pass. Each area equals the bounding box that the array writer computes for the cell (for example 58.94 um by 9.93 um for bias_startup). The tap gaps come from `python -m sasprim.check CELL` on the same day, which passes on all four cells with every matched centroid 0.0 nm off the array centre.
+
+Most of the wiring capacitance of bias_nmirror lies between neighbouring Metal2 tracks that run the width of the array. PG carries 131.6 fF in bias_nmirror (55.9 fF of it to RS) and 185.1 fF in bias_pmirror (154.7 fF of it to VDD), and NG carries 253.3 fF in bias_nmirror (189.6 fF of it to VSS), all summed from the extracted netlists in build/signoff/supply_monitor/netlists of that run.
