@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from sasprim.devices import MAGIC_DEVICES, MosUnit, Rect, generator_rules
-from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Label, Shape, draw_guard_ring,
-                             draw_port_strap, number_labels, rect, snap, snap_up, strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Shape, draw_guard_ring, draw_port_straps,
+                             join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rules import rule
 
 
@@ -11,6 +11,7 @@ class MosArrayLayout:
     name: str
     magic_device: str
     unit_parameters: dict
+    unit_cell: str = ""
     instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
@@ -20,6 +21,25 @@ class MosArrayLayout:
 
 def _unit_name(group, count):
     return f"X{group}_{count}"
+
+
+def _ring_sides(unit, pitch_x, cols):
+    margin = pitch_x / 2 - (unit.well.x2 - unit.diffusion.x2)
+    return -margin - 1.0, (cols - 1) * pitch_x + margin + 1.0
+
+
+def _farthest_from_ring(unit, pitch_x, pitch_y, rows, cols, bottom, top):
+    """Largest distance from any diffusion to the ring's inner edge, for a ring without inner ties."""
+    left, right = _ring_sides(unit, pitch_x, cols)
+    centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+    farthest = 0.0
+    d = unit.diffusion
+    for row in range(rows):
+        for col in range(cols):
+            x = min(max(centre_x, col * pitch_x + d.x1), col * pitch_x + d.x2)
+            y = min(max(centre_y, row * pitch_y + d.y1), row * pitch_y + d.y2)
+            farthest = max(farthest, min(x - left, right - x, y - bottom, top - y))
+    return farthest
 
 
 def plan_mos_array(spec):
@@ -61,14 +81,40 @@ def plan_mos_array(spec):
 
     well = unit.well
     corner = unit.cell_box(spec.device)
-    pitch_x = snap_up(well.x2 - well.x1)
     span_y = unit.gate_strip_top - unit.column_bottom
     pitch_y = snap_up(span_y + 2 * margin + most * track_pitch)
+
+    tracks = {}
+    for k, (gates, sides) in enumerate(channels):
+        base = (k - 1) * pitch_y + unit.gate_strip_top + margin + track_pitch / 2
+        for j, net in enumerate(gates + sides):
+            y = snap(base + j * track_pitch)
+            kind = "g" if j < len(gates) else "sd"
+            tracks[(k, kind, net)] = y
+    all_y = sorted(tracks.values())
+    bottom = all_y[0] - TRACK_WIDTH / 2 - margin
+    top = all_y[-1] + TRACK_WIDTH / 2 + margin
+
+    ring_kind = spec.guard_ring.kind
+    contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
+    strip_half = snap_up(contact_half + rule("Cnt_c"))
+    pitch_x = snap_up(well.x2 - well.x1)
+    column_ties = ring_kind == "ntap" and cols > 1
+
+    # an nmos array too wide and tall for its ring to tie every diffusion within the LU.b
+    # distance gets ptap strips between columns, on a pitch widened to hold them
+    if ring_kind == "ptap" and cols > 1:
+        if _farthest_from_ring(unit, pitch_x, pitch_y, rows, cols, bottom, top) > rule("LU_b"):
+            column_ties = True
+            clearance = max(rule("pSD_c") + rule("pSD_d"), rule("M1_b"), rule("Act_b"))
+            edge = max(unit.diffusion.x2, unit.source_x + TRACK_WIDTH / 2)
+            pitch_x = max(pitch_x, snap_up(2 * (edge + clearance + strip_half)))
 
     layout = MosArrayLayout(
         name=spec.name,
         magic_device=MAGIC_DEVICES[spec.device],
         unit_parameters={"w": spec.unit["w"], "l": spec.unit["l"], "nf": spec.unit["ng"]},
+        unit_cell=f"{spec.name}_unit",
     )
     layout.pitch = (pitch_x, pitch_y)
 
@@ -82,16 +128,8 @@ def plan_mos_array(spec):
             counts[token] = counts.get(token, 0) + 1
             name = _unit_name("DUM" if token == "dummy" else token, counts[token])
             x, y = origin(col, row)
-            layout.instances.append(
-                Instance(name, token, col, row, x, y, (snap(x + corner.x1), snap(y + corner.y1))))
-
-    tracks = {}
-    for k, (gates, sides) in enumerate(channels):
-        base = (k - 1) * pitch_y + unit.gate_strip_top + margin + track_pitch / 2
-        for j, net in enumerate(gates + sides):
-            y = snap(base + j * track_pitch)
-            kind = "g" if j < len(gates) else "sd"
-            tracks[(k, kind, net)] = y
+            box = rect(x + corner.x1, y + corner.y1, x + corner.x2, y + corner.y2)
+            layout.instances.append(Instance(name, token, col, row, x, y, (box.x1, box.y1), box))
 
     def stub(x, y_from, y_to):
         low, high = min(y_from, y_to), max(y_from, y_to)
@@ -107,33 +145,26 @@ def plan_mos_array(spec):
         stub(x, y + unit.gate_contact_y, gate_y)
         source_y = tracks[(inst.row, "sd", nets["s"])]
         drain_y = tracks[(inst.row, "sd", nets["d"])]
-        stub(x - unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, source_y)
-        stub(x + unit.source_x, y + unit.column_bottom + TRACK_WIDTH / 2, drain_y)
+        # a narrow unit's column is shorter than a track is wide, so the stub stops at its top
+        column_y = y + min(unit.column_bottom + TRACK_WIDTH / 2, unit.column_top - TRACK_WIDTH / 2)
+        stub(x - unit.source_x, column_y, source_y)
+        stub(x + unit.source_x, column_y, drain_y)
 
     # guard ring
-    all_y = sorted(tracks.values())
-    left = -pitch_x / 2 + (well.x2 - unit.diffusion.x2) - 1.0
-    right = (cols - 1) * pitch_x + pitch_x / 2 - (well.x2 - unit.diffusion.x2) + 1.0
-    bottom = all_y[0] - TRACK_WIDTH / 2 - margin
-    top = all_y[-1] + TRACK_WIDTH / 2 + margin
+    left, right = _ring_sides(unit, pitch_x, cols)
     inner = rect(left, bottom, right, top)
     outer = rect(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    ring_kind = spec.guard_ring.kind
     ring_net = spec.nets["dummy"]["b"] if "dummy" in spec.nets else spec.nets[spec.groups[0]]["b"]
     if ring_kind != "none":
         draw_guard_ring(layout.shapes, inner, outer, ring_kind)
-        contact_half = snap_up(rule("Cnt_a") / 2 + rule("Cnt_c"))
         if ring_kind == "ntap":
             edge = rule("NW_e") + 0.26
             layout.shapes.insert(0, Shape("nwell", rect(
                 outer.x1 - edge, outer.y1 - edge, outer.x2 + edge, outer.y2 + edge)))
-        layout.labels.append(Label(ring_net, "metal1", rect(
-            outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH), 0))
 
-        # well ties between columns keep every diffusion within the LU.a distance of a tie
-        strip_half = snap_up(contact_half + rule("Cnt_c"))
-        if ring_kind == "ntap" and cols > 1:
-            hv_diff, hv_contact = "hvnsd", "hvnsc"
+        # ties between columns keep every diffusion within the latch-up distance of a tie
+        if column_ties:
+            hv_diff, hv_contact = ("hvnsd", "hvnsc") if ring_kind == "ntap" else ("hvpsd", "hvpsc")
             ring_tracks = [y for (k, kind, net), y in tracks.items() if net == ring_net]
             for col in range(cols - 1):
                 x = (col + 0.5) * pitch_x
@@ -153,12 +184,12 @@ def plan_mos_array(spec):
             -pitch_x / 2, bottom, (cols - 0.5) * pitch_x, top)))
 
     # horizontal tracks and side straps
-    strap_nets = [net for net in spec.ports if net != ring_net]
-    strap_x = strap_positions(strap_nets, outer, mx_space)
+    strap_x = strap_positions(spec.ports, outer)
+    ringed = ring_kind != "none"
 
     half = TRACK_WIDTH / 2
     for (k, kind, net), y in sorted(tracks.items(), key=lambda item: item[1]):
-        if net == ring_net and ring_kind != "none":
+        if net == ring_net and ringed:
             x1, x2 = (outer.x1 + inner.x1) / 2, (outer.x2 + inner.x2) / 2
             for x in (x1, x2):
                 layout.shapes.append(Shape("via1", rect(
@@ -170,15 +201,15 @@ def plan_mos_array(spec):
                 strap_x[net] - via_half, y - via_half, strap_x[net] + via_half, y + via_half)))
         else:
             raise ValueError(f"nets: {net} has no strap and no ring")
-        x1 = min(x1, strap_x.get(net, x1)) - half
-        x2 = max(x2, strap_x.get(net, x2)) + half
-        layout.shapes.append(Shape("metal2", rect(x1, y - half, x2, y + half)))
+        layout.shapes.append(Shape("metal2", rect(x1 - half, y - half, x2 + half, y + half)))
 
-    for net, x in strap_x.items():
-        ys = [y for (k, kind, n), y in tracks.items() if n == net]
-        if not ys:
+    track_nets = {net for (k, kind, net) in tracks}
+    for net in strap_x:
+        if net not in track_nets:
             raise ValueError(f"ports: {net} reaches no unit")
-        draw_port_strap(layout, net, x, ys, outer)
+    if ringed:
+        join_ring_to_strap(layout, strap_x[ring_net], inner, outer)
+    draw_port_straps(layout, strap_x)
 
     number_labels(layout.labels, spec.ports)
 
