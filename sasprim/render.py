@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from sasprim.block import is_block, load_any, load_block
 from sasprim.mos_array import plan_mos_array
 from sasprim.npn_array import DEVICE as NPN
 from sasprim.npn_array import plan_npn_array
@@ -39,9 +40,11 @@ def _unit_order(inst):
 
 def render(spec_path):
     """Return the subcircuit and the Magic script of one spec as text."""
-    spec = load_spec(Path(spec_path))
     source = _source_name(spec_path)
     env = _environment()
+    if is_block(Path(spec_path)):
+        return _render_block(load_block(Path(spec_path)), source, env)
+    spec = load_spec(Path(spec_path))
     if spec.device == "rppd":
         return _render_string(spec, source, env)
     if spec.device == NPN:
@@ -96,6 +99,20 @@ def _render_npn(spec, source, env):
     return netlist, script
 
 
+def block_netlist(block, source, env=None):
+    env = env or _environment()
+    instances = [
+        {"name": name, "cell": cell, "nets": block.connections(name)}
+        for name, cell in block.instances.items()
+    ]
+    return env.get_template("block.spice.j2").render(
+        block=block, instances=instances, source=source)
+
+
+def _render_block(block, source, env):
+    return block_netlist(block, source, env), None
+
+
 def _save(name, netlist, script, cells_dir, layout_dir):
     cells = Path(cells_dir) / f"{name}.spice"
     tcl = Path(layout_dir) / f"{name}.tcl"
@@ -108,7 +125,7 @@ def _save(name, netlist, script, cells_dir, layout_dir):
 
 def write(spec_path, cells_dir, layout_dir):
     netlist, script = render(spec_path)
-    return _save(load_spec(Path(spec_path)).name, netlist, script, cells_dir, layout_dir)
+    return _save(load_any(Path(spec_path)).name, netlist, script, cells_dir, layout_dir)
 
 
 def main(argv=None):
@@ -122,7 +139,7 @@ def main(argv=None):
     views = []
     for spec_path in args.specs:
         try:
-            views.append((load_spec(Path(spec_path)).name, *render(spec_path)))
+            views.append((load_any(Path(spec_path)).name, *render(spec_path)))
         except SpecError as error:
             print(f"{spec_path}: {error}", file=sys.stderr)
             return 1

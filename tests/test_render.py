@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from sasprim.render import render
-from sasprim.spec import SpecError, load_spec
+from sasprim.block import load_any
+from sasprim.spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = sorted((ROOT / "specs").glob("*.yaml"))
@@ -12,7 +13,7 @@ SPECS = sorted((ROOT / "specs").glob("*.yaml"))
 @pytest.mark.parametrize("spec_path", SPECS, ids=lambda p: p.stem)
 def test_committed_views_equal_fresh_render(spec_path):
     netlist, script = render(spec_path)
-    name = load_spec(spec_path).name
+    name = load_any(spec_path).name
     assert (ROOT / "cells" / f"{name}.spice").read_text() == netlist
     assert (ROOT / "layout" / f"{name}.tcl").read_text() == script
 
@@ -20,7 +21,7 @@ def test_committed_views_equal_fresh_render(spec_path):
 def test_every_spec_is_rendered():
     assert SPECS
     for spec_path in SPECS:
-        name = load_spec(spec_path).name
+        name = load_any(spec_path).name
         assert (ROOT / "cells" / f"{name}.spice").is_file()
         assert (ROOT / "layout" / f"{name}.tcl").is_file()
 
