@@ -9,12 +9,14 @@ from sasprim.mos_array import plan_mos_array
 from sasprim.npn_array import DEVICE as NPN
 from sasprim.npn_array import plan_npn_array
 from sasprim.npn_array import unit_cell_name as npn_cell_name
+from sasprim.router import RouteError, plan_block
 from sasprim.rppd import unit_cell_name
 from sasprim.rppd_string import plan_rppd_string
 from sasprim.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
+GDS = ROOT / "build" / "gds"
 
 
 def _environment():
@@ -38,12 +40,12 @@ def _unit_order(inst):
     return (inst.group == "dummy", group, int(count))
 
 
-def render(spec_path):
+def render(spec_path, gds_dir=GDS):
     """Return the subcircuit and the Magic script of one spec as text."""
     source = _source_name(spec_path)
     env = _environment()
     if is_block(Path(spec_path)):
-        return _render_block(load_block(Path(spec_path)), source, env)
+        return _render_block(load_block(Path(spec_path)), source, env, gds_dir)
     spec = load_spec(Path(spec_path))
     if spec.device == "rppd":
         return _render_string(spec, source, env)
@@ -109,8 +111,18 @@ def block_netlist(block, source, env=None):
         block=block, instances=instances, source=source)
 
 
-def _render_block(block, source, env):
-    return block_netlist(block, source, env), None
+def block_script(layout, source, env=None):
+    env = env or _environment()
+    metals = [shape for shape in layout.shapes if shape.layer.startswith("metal")]
+    vias = [shape for shape in layout.shapes if not shape.layer.startswith("metal")]
+    return env.get_template("block.tcl.j2").render(
+        layout=layout, metals=metals, vias=vias, source=source)
+
+
+def _render_block(block, source, env, gds_dir):
+    # the router reads the children's straps, so a block is rendered after its children are built
+    layout = plan_block(block, gds_dir)
+    return block_netlist(block, source, env), block_script(layout, source, env)
 
 
 def _save(name, netlist, script, cells_dir, layout_dir):
@@ -123,8 +135,8 @@ def _save(name, netlist, script, cells_dir, layout_dir):
     return cells, tcl
 
 
-def write(spec_path, cells_dir, layout_dir):
-    netlist, script = render(spec_path)
+def write(spec_path, cells_dir, layout_dir, gds_dir=GDS):
+    netlist, script = render(spec_path, gds_dir)
     return _save(load_any(Path(spec_path)).name, netlist, script, cells_dir, layout_dir)
 
 
@@ -133,14 +145,15 @@ def main(argv=None):
     parser.add_argument("specs", nargs="+")
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--layout", default=str(ROOT / "layout"))
+    parser.add_argument("--gds", default=str(GDS), help="built children of block specs")
     args = parser.parse_args(argv)
 
     # render every spec before writing, so that one bad spec leaves every view as it was
     views = []
     for spec_path in args.specs:
         try:
-            views.append((load_any(Path(spec_path)).name, *render(spec_path)))
-        except SpecError as error:
+            views.append((load_any(Path(spec_path)).name, *render(spec_path, args.gds)))
+        except (SpecError, RouteError) as error:
             print(f"{spec_path}: {error}", file=sys.stderr)
             return 1
 
