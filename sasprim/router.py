@@ -135,6 +135,7 @@ class RouteRules:
     via_space: float
     via_border: float
     via_end: float
+    wide_spacing: float
 
     @classmethod
     def from_kit(cls, path=None):
@@ -148,6 +149,7 @@ class RouteRules:
                 via_space=rule("Vn_b", path),
                 via_border=rule("Vn_c", path),
                 via_end=rule("Vn_c1", path),
+                wide_spacing=rule("Mn_f", path),
             )
         except RulesError as error:
             raise RouteError(f"kit rules: {error}") from None
@@ -425,8 +427,10 @@ def plan_block(block, gds_dir, rules=None):
                    for net in block.nets}
 
     # margins: one slot for each net with a trunk or a block port
+    # a trunk runs beside whole rows, so it keeps the spacing of wide metal (Mn_f) from them
     slots = {}
-    edges = {"left": -clear, "right": snap(width + clear)}
+    margin = rules.wide_spacing
+    edges = {"left": -margin, "right": snap(width + margin)}
     for net in block.nets:
         if len(channels_of[net]) < 2 and net not in block.ports:
             continue

@@ -154,7 +154,7 @@ def test_net_in_two_channels_gets_a_trunk(two_rows):
     assert len(trunks) == 1
     trunk = trunks[0].box
     assert trunk.y1 <= low.box.y1 and high.box.y2 <= trunk.y2
-    assert all(trunk.x2 <= p.box.x1 or trunk.x1 >= p.box.x2 for p in layout.placements)
+    assert all(trunk.gap(p.box) >= RULES.wide_spacing for p in layout.placements)
     for track in (low, high):
         assert track.box.x1 <= trunk.x1 and trunk.x2 <= track.box.x2
         joins = [s for s in shapes_of(layout, "N", "via4")
@@ -176,20 +176,18 @@ def test_block_port_is_a_strap_to_the_bottom_edge(two_rows):
     assert [s for s in shapes_of(layout, "OUT", "metal5") if s.owner == "trunk of OUT"]
 
 
-def test_block_can_be_a_child(two_rows, tmp_path):
-    layout = plan_block(block({"VSS": ["XA.VSS", "XB.VSS"], "OUT": ["XB.Q1"],
-                               "N1": ["XA.P1", "XB.Q3"]}, ROWS, INSTANCES,
-                              ports=["VSS", "OUT"], name="built"), two_rows)
-    out = tmp_path / "as_child"
-    out.mkdir()
+LAYERS = {"metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+          "metal5": (67, 0)}
+
+
+def write_block(layout, folder):
+    """The router's shapes and labels as a GDS, with each child as an outline."""
     written = db.Layout()
     written.dbu = 0.001
-    top = written.create_cell("built")
-    numbers = {"metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "via3": (49, 0),
-               "via4": (66, 0)}
+    top = written.create_cell(layout.name)
     for shape in layout.shapes:
         box = shape.box
-        top.shapes(written.layer(*numbers[shape.layer])).insert(
+        top.shapes(written.layer(*LAYERS[shape.layer])).insert(
             db.DBox(box.x1, box.y1, box.x2, box.y2))
     for child in layout.placements:
         box = child.box
@@ -199,11 +197,67 @@ def test_block_can_be_a_child(two_rows, tmp_path):
         top.shapes(written.layer(30, 25)).insert(
             db.DText(label.text, db.DTrans(db.DVector((box.x1 + box.x2) / 2,
                                                       (box.y1 + box.y2) / 2))))
-    written.write(str(out / "built.gds"))
-    view = read_child(out / "built.gds", "built")
+    path = Path(folder) / f"{layout.name}.gds"
+    written.write(str(path))
+    return path, written
+
+
+def test_block_can_be_a_child(two_rows, tmp_path):
+    layout = plan_block(block({"VSS": ["XA.VSS", "XB.VSS"], "OUT": ["XB.Q1"],
+                               "N1": ["XA.P1", "XB.Q3"]}, ROWS, INSTANCES,
+                              ports=["VSS", "OUT"], name="built"), two_rows)
+    out = tmp_path / "as_child"
+    out.mkdir()
+    path, _ = write_block(layout, out)
+    view = read_child(path, "built")
     assert sorted(view.straps) == ["OUT", "VSS"]
     for (strap,) in view.straps.values():
         assert strap.bottom and not strap.top
+
+
+def test_shapes_join_each_net_and_nothing_else(two_rows, tmp_path):
+    nets = {"VSS": ["XA.VSS", "XB.VSS"], "N1": ["XA.P1", "XB.Q1"], "N2": ["XA.P2", "XB.Q2"],
+            "N3": ["XA.P3", "XB.Q3"]}
+    layout = plan_block(block(nets, ROWS, INSTANCES, ports=["VSS", "N3"]), two_rows)
+    out = tmp_path / "joined"
+    out.mkdir()
+    _, written = write_block(layout, out)
+    top = written.top_cell()
+
+    # the children's straps are drawn into the same top cell
+    for child in layout.placements:
+        view = read_child(two_rows / f"{child.cell}.gds", child.cell)
+        for (strap,) in view.straps.values():
+            box = strap.box.moved(*child.origin)
+            top.shapes(written.layer(30, 0)).insert(db.DBox(box.x1, box.y1, box.x2, box.y2))
+
+    extracted = db.LayoutToNetlist(db.RecursiveShapeIterator(written, top, []))
+    layers = {name: extracted.make_layer(written.layer(*pair), name)
+              for name, pair in LAYERS.items()}
+    for lower, upper in (("metal3", "via3"), ("via3", "metal4"), ("metal4", "via4"),
+                         ("via4", "metal5")):
+        extracted.connect(layers[lower], layers[upper])
+    for layer in layers.values():
+        extracted.connect(layer)
+    extracted.extract_netlist()
+
+    def probe(x, y):
+        net = extracted.probe_net(layers["metal3"], db.DPoint(x, y))
+        assert net is not None, (x, y)
+        return net.cluster_id
+
+    found = {}
+    for net, members in nets.items():
+        for member in members:
+            instance, port = member.split(".")
+            child = next(p for p in layout.placements if p.instance == instance)
+            (strap,) = read_child(two_rows / f"{child.cell}.gds", child.cell).straps[port]
+            box = strap.box.moved(*child.origin)
+            found.setdefault(net, set()).add(probe((box.x1 + box.x2) / 2, (box.y1 + box.y2) / 2))
+    for label in layout.labels:
+        found[label.text].add(probe((label.box.x1 + label.box.x2) / 2, label.box.y1 + 0.01))
+    assert all(len(ids) == 1 for ids in found.values()), found
+    assert len({next(iter(ids)) for ids in found.values()}) == len(nets)
 
 
 # refusals
