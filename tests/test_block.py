@@ -50,6 +50,12 @@ def test_sources_agree():
     assert load_any(PROOF) == from_path
 
 
+def test_proof_without_vss_loads():
+    block = load_block(CASES / "proof_novss.yaml")
+    assert "XM VSS" not in block_netlist(block, "x.yaml")
+    assert "XM XM_VSS IN MID proof_mirror" in block_netlist(block, "x.yaml").splitlines()
+
+
 def test_primitive_is_no_block():
     assert error_of(CASES / "proof_mirror.yaml").key == "instances"
 

@@ -1,0 +1,76 @@
+# Blocks and the router
+
+A block is a cell assembled from other cells. Its spec lists the children as instances, the nets that join their ports, and a floorplan of rows. sasprim.block reads the spec, and sasprim.router places the children and routes the nets on Metal3 to Metal5, reading each child's ports from its built GDS. The renderer writes the block's subcircuit to cells/NAME.spice and a Magic script to layout/NAME.tcl, and Magic writes build/gds/NAME.gds and build/lef/NAME.lef from the script.
+
+## Spec
+
+A block spec is a YAML file in specs/ and is told apart from a primitive spec by its `instances` key.
+
+| key | value |
+|---|---|
+| name | cell name, equal to the file's name |
+| kit | ihp-sg13g2 |
+| ports | the block's ports, in the order of its subcircuit |
+| instances | instance name (starting with X) to cell name, where the cell has its own spec in the same folder |
+| nets | net name to a list of INSTANCE.PORT entries |
+| rows | rows from bottom to top, each a list of instance names from left to right |
+
+A net named after a block port is that port, and the port counts as one of its members. An instance port that no net names is a node inside that child, and it is netlisted as the local net INSTANCE_PORT and not routed.
+
+The loader refuses the spec, naming the key, when a cell has no spec, an entry names a port that its instance lacks, a net joins one port only, an instance port is on two nets, a block port is no net, an instance is in no row or in two, a block contains itself directly or through a child block, or a local net has the name of a named net. Garbled YAML, unknown or missing keys and a wrong kit are refused as for primitives.
+
+## Subcircuit
+
+The subcircuit holds one X line for each instance, with the child's ports in the child's own port order and no multiplier. The children's subcircuits are not copied, because signoff's LVS finds them in the other cells.
+
+## Child contract
+
+Every cell brings each port out as a vertical Metal3 strap (GDS 30/0) carrying a Metal3 text (30/25) with the port name in its top cell. The strap must reach the top edge, the bottom edge or both edges of the cell's bounding box over all layers. The router takes the strap under each text, and where a wider pad sits on the strap, the narrowest part sets the strap's width. A routed port without a strap, a strap that reaches neither edge, two different straps with one name, and a missing or unreadable GDS are errors. Two children that hold different subcells of one name are refused too, because Magic would keep only one of them.
+
+Children may use any layer inside their box, so the router never draws over a child.
+
+## Placement
+
+Children of a row are placed left to right with a gap of 2.0 um and aligned at their bottom edges. Rows are stacked from bottom to top with a channel below the bottom row, one between every two rows and one above the top row. Margins lie left and right of all rows. Every channel and margin is as large as the tracks and trunks that it holds, and a channel between two rows is at least 2.0 um high. The gap is larger than NW_b1 (1.8 um), the largest spacing between the wells of two children.
+
+## Routing
+
+A child port is reached in the channel at its strap's end. The strap is extended on Metal3 into the channel where needed, and a via stack (Via3 and Via4 with Metal3 and Metal4 pads) is placed at a fixed distance from the child's edge. A Metal5 column runs from the stack to the net's Metal4 track in that channel. A strap that reaches both edges goes to a channel that the net already uses (the lower one first), or else to the channel that most of the net's open ports can reach.
+
+Each net has one horizontal Metal4 track in every channel that it uses. Tracks that overlap in x (with spacing) are placed at different heights by the constrained left-edge method. A column that rises from the row below must end on a track lower than that of a column of another net that falls from the row above at the same x, so such pairs order the heights. When the order has a loop, or two columns of different nets from the same row would meet, the router stops with a RouteError naming both ports (for example `XA.P1 and XB.Q2 would meet in channel 1`). A final check refuses any two router shapes of different nets that would come closer than the spacing, and any router shape over a child.
+
+A net in more than one channel gets a vertical Metal5 trunk in the margin nearer to its ports, and each of its tracks is extended to the trunk and joined by Via4. Every block port is a Metal3 strap from its net's track in the bottom channel to the block's bottom edge, placed in the same margin slot and labelled in the top cell, so a block can be the child of another block. A port net gets a track in the bottom channel even when no child port uses that channel.
+
+## Rules
+
+Widths and spacings are read from the kit's KLayout deck (sg13g2_tech_default.json) through sasprim.rules when a block is rendered.
+
+| quantity | value (um) | source |
+|---|---|---|
+| spacing of router shapes of different nets, and of a pad or track to a child | 0.24 | Mn_e, the wide-metal spacing of Metal2 to Metal5, used for every width |
+| spacing of a trunk to a row of children | 0.60 | Mn_f, because a child may hold wide metal at its edge |
+| via spacing | 0.22 | Vn_b |
+| Magic contact of one via | 0.20 | Vn_a (0.19) with Vn_c (0.005) on each side |
+| track, column and trunk width of a signal | 0.29 | the contact with Vn_c1 less Vn_c (0.045) on each side, above Mn_a (0.20) |
+| pad of a via stack | 0.38 x 0.38 | the square root of Mn_d (0.144 um²) |
+| track and trunk width of VDD and VSS | 1.00 | chosen for lower resistance, below the Mn_f width of 10 um |
+
+Vias are painted over the overlap of their two metals, shrunk by 0.045 um on each side, so Magic fills a wide overlap with an array of cuts.
+
+## Build order
+
+`make` renders and builds every primitive first. It then takes the block specs in dependency order (`python -m sasprim.block order SPEC...`), and renders and builds each block after its children. `make magic` runs Magic on the committed scripts in the same order without rendering, so a patched script is drawn as it stands. `make check-layout` runs the layout checker on primitives only, because it has no rules for blocks yet.
+
+The committed layout/NAME.tcl of a block depends on the children's built GDS, so the render test of a block needs `make` first and fails without it.
+
+## Results
+
+The proof block tests/cases/block/proof_novss.yaml joins the primitives proof_mirror and proof_switch of the same folder on their Metal3 straps. It was built on 2026-12-25 with Magic 8.3.629 and klayout 0.30.14, and checked with `signoff run build/proof/proof.toml --only drc,lvs,pex` (signoff 1.6c, with the three cells listed in [library] and their subcircuits rendered into build/proof/cells).
+
+| cell | drc | lvs | pex |
+|---|---|---|---|
+| proof_mirror | pass | pass | pass |
+| proof_switch | pass | pass | pass |
+| proof_novss | pass | fail | pass |
+
+The LVS failure of proof_novss is expected. The primitives of main bring their ring net (VSS) out on Metal1 only, so VSS cannot be routed and stays a local net of each child in the subcircuit, while in the layout both ptap rings meet in the substrate. Every routed net (IN, MID, OUT and EN) matched.
