@@ -30,1136 +30,1012 @@ identify XDUM_6
 box values 65.700 -0.775 65.700 -0.775
 getcell bias_nmirror_unit
 identify XDUM_7
-box values 77.540 -0.775 77.540 -0.775
+box values -5.340 6.055 -5.340 6.055
 getcell bias_nmirror_unit
 identify XDUM_8
-box values -5.340 6.665 -5.340 6.665
-getcell bias_nmirror_unit
-identify XDUM_9
-box values 6.500 6.665 6.500 6.665
-getcell bias_nmirror_unit
-identify XDUM_10
-box values 18.340 6.665 18.340 6.665
+box values 6.500 6.055 6.500 6.055
 getcell bias_nmirror_unit
 identify XN2_1
-box values 30.180 6.665 30.180 6.665
+box values 18.340 6.055 18.340 6.055
 getcell bias_nmirror_unit
 identify XCT_1
-box values 42.020 6.665 42.020 6.665
+box values 30.180 6.055 30.180 6.055
 getcell bias_nmirror_unit
 identify XCL_1
-box values 53.860 6.665 53.860 6.665
+box values 42.020 6.055 42.020 6.055
 getcell bias_nmirror_unit
 identify XN2_2
-box values 65.700 6.665 65.700 6.665
+box values 53.860 6.055 53.860 6.055
 getcell bias_nmirror_unit
 identify XN1_1
-box values 77.540 6.665 77.540 6.665
+box values 65.700 6.055 65.700 6.055
 getcell bias_nmirror_unit
-identify XDUM_11
-box values -5.340 14.105 -5.340 14.105
+identify XDUM_9
+box values -5.340 12.885 -5.340 12.885
 getcell bias_nmirror_unit
-identify XDUM_12
-box values 6.500 14.105 6.500 14.105
+identify XDUM_10
+box values 6.500 12.885 6.500 12.885
 getcell bias_nmirror_unit
 identify XN2_3
-box values 18.340 14.105 18.340 14.105
+box values 18.340 12.885 18.340 12.885
 getcell bias_nmirror_unit
 identify XCL_2
-box values 30.180 14.105 30.180 14.105
+box values 30.180 12.885 30.180 12.885
 getcell bias_nmirror_unit
 identify XCT_2
-box values 42.020 14.105 42.020 14.105
+box values 42.020 12.885 42.020 12.885
 getcell bias_nmirror_unit
 identify XN2_4
-box values 53.860 14.105 53.860 14.105
-getcell bias_nmirror_unit
-identify XSI_1
-box values 65.700 14.105 65.700 14.105
+box values 53.860 12.885 53.860 12.885
 getcell bias_nmirror_unit
 identify XSC_1
-box values 77.540 14.105 77.540 14.105
+box values 65.700 12.885 65.700 12.885
 getcell bias_nmirror_unit
-identify XDUM_13
-box values -5.340 21.545 -5.340 21.545
+identify XDUM_11
+box values -5.340 19.715 -5.340 19.715
 getcell bias_nmirror_unit
-identify XDUM_14
-box values 6.500 21.545 6.500 21.545
+identify XDUM_12
+box values 6.500 19.715 6.500 19.715
 getcell bias_nmirror_unit
 identify XSC_2
-box values 18.340 21.545 18.340 21.545
-getcell bias_nmirror_unit
-identify XSI_2
-box values 30.180 21.545 30.180 21.545
+box values 18.340 19.715 18.340 19.715
 getcell bias_nmirror_unit
 identify XN2_5
-box values 42.020 21.545 42.020 21.545
+box values 30.180 19.715 30.180 19.715
 getcell bias_nmirror_unit
 identify XCT_3
-box values 53.860 21.545 53.860 21.545
+box values 42.020 19.715 42.020 19.715
 getcell bias_nmirror_unit
 identify XCL_3
-box values 65.700 21.545 65.700 21.545
+box values 53.860 19.715 53.860 19.715
 getcell bias_nmirror_unit
 identify XN2_6
-box values 77.540 21.545 77.540 21.545
+box values 65.700 19.715 65.700 19.715
 getcell bias_nmirror_unit
-identify XDUM_15
-box values -5.340 28.985 -5.340 28.985
+identify XDUM_13
+box values -5.340 26.545 -5.340 26.545
 getcell bias_nmirror_unit
-identify XDUM_16
-box values 6.500 28.985 6.500 28.985
+identify XDUM_14
+box values 6.500 26.545 6.500 26.545
 getcell bias_nmirror_unit
 identify XN1_2
-box values 18.340 28.985 18.340 28.985
+box values 18.340 26.545 18.340 26.545
 getcell bias_nmirror_unit
 identify XN2_7
-box values 30.180 28.985 30.180 28.985
+box values 30.180 26.545 30.180 26.545
 getcell bias_nmirror_unit
 identify XCL_4
-box values 42.020 28.985 42.020 28.985
+box values 42.020 26.545 42.020 26.545
 getcell bias_nmirror_unit
 identify XCT_4
-box values 53.860 28.985 53.860 28.985
+box values 53.860 26.545 53.860 26.545
 getcell bias_nmirror_unit
 identify XN2_8
-box values 65.700 28.985 65.700 28.985
+box values 65.700 26.545 65.700 26.545
+getcell bias_nmirror_unit
+identify XDUM_15
+box values -5.340 33.375 -5.340 33.375
+getcell bias_nmirror_unit
+identify XDUM_16
+box values 6.500 33.375 6.500 33.375
 getcell bias_nmirror_unit
 identify XDUM_17
-box values 77.540 28.985 77.540 28.985
+box values 18.340 33.375 18.340 33.375
 getcell bias_nmirror_unit
 identify XDUM_18
-box values -5.340 36.425 -5.340 36.425
+box values 30.180 33.375 30.180 33.375
 getcell bias_nmirror_unit
 identify XDUM_19
-box values 6.500 36.425 6.500 36.425
+box values 42.020 33.375 42.020 33.375
 getcell bias_nmirror_unit
 identify XDUM_20
-box values 18.340 36.425 18.340 36.425
+box values 53.860 33.375 53.860 33.375
 getcell bias_nmirror_unit
 identify XDUM_21
-box values 30.180 36.425 30.180 36.425
+box values 65.700 33.375 65.700 33.375
 getcell bias_nmirror_unit
 identify XDUM_22
-box values 42.020 36.425 42.020 36.425
-getcell bias_nmirror_unit
-identify XDUM_23
-box values 53.860 36.425 53.860 36.425
-getcell bias_nmirror_unit
-identify XDUM_24
-box values 65.700 36.425 65.700 36.425
-getcell bias_nmirror_unit
-identify XDUM_25
-box values 77.540 36.425 77.540 36.425
-getcell bias_nmirror_unit
-identify XDUM_26
 
 # wiring and guard ring
 box values -0.150 0.475 0.150 1.520
 paint metal1
 box values -0.100 1.270 0.100 1.470
 paint via1
-box values -5.340 -6.220 -5.040 -0.225
+box values -5.340 -5.610 -5.040 -0.225
 paint metal1
-box values -5.290 -6.170 -5.090 -5.970
+box values -5.290 -5.560 -5.090 -5.360
 paint via1
-box values 5.040 -6.220 5.340 -0.225
+box values 5.040 -5.610 5.340 -0.225
 paint metal1
-box values 5.090 -6.170 5.290 -5.970
+box values 5.090 -5.560 5.290 -5.360
 paint via1
 box values 11.690 0.475 11.990 1.520
 paint metal1
 box values 11.740 1.270 11.940 1.470
 paint via1
-box values 6.500 -6.220 6.800 -0.225
+box values 6.500 -5.610 6.800 -0.225
 paint metal1
-box values 6.550 -6.170 6.750 -5.970
+box values 6.550 -5.560 6.750 -5.360
 paint via1
-box values 16.880 -6.220 17.180 -0.225
+box values 16.880 -5.610 17.180 -0.225
 paint metal1
-box values 16.930 -6.170 17.130 -5.970
+box values 16.930 -5.560 17.130 -5.360
 paint via1
 box values 23.530 0.475 23.830 1.520
 paint metal1
 box values 23.580 1.270 23.780 1.470
 paint via1
-box values 18.340 -6.220 18.640 -0.225
+box values 18.340 -5.610 18.640 -0.225
 paint metal1
-box values 18.390 -6.170 18.590 -5.970
+box values 18.390 -5.560 18.590 -5.360
 paint via1
-box values 28.720 -6.220 29.020 -0.225
+box values 28.720 -5.610 29.020 -0.225
 paint metal1
-box values 28.770 -6.170 28.970 -5.970
+box values 28.770 -5.560 28.970 -5.360
 paint via1
 box values 35.370 0.475 35.670 1.520
 paint metal1
 box values 35.420 1.270 35.620 1.470
 paint via1
-box values 30.180 -6.220 30.480 -0.225
+box values 30.180 -5.610 30.480 -0.225
 paint metal1
-box values 30.230 -6.170 30.430 -5.970
+box values 30.230 -5.560 30.430 -5.360
 paint via1
-box values 40.560 -6.220 40.860 -0.225
+box values 40.560 -5.610 40.860 -0.225
 paint metal1
-box values 40.610 -6.170 40.810 -5.970
+box values 40.610 -5.560 40.810 -5.360
 paint via1
 box values 47.210 0.475 47.510 1.520
 paint metal1
 box values 47.260 1.270 47.460 1.470
 paint via1
-box values 42.020 -6.220 42.320 -0.225
+box values 42.020 -5.610 42.320 -0.225
 paint metal1
-box values 42.070 -6.170 42.270 -5.970
+box values 42.070 -5.560 42.270 -5.360
 paint via1
-box values 52.400 -6.220 52.700 -0.225
+box values 52.400 -5.610 52.700 -0.225
 paint metal1
-box values 52.450 -6.170 52.650 -5.970
+box values 52.450 -5.560 52.650 -5.360
 paint via1
 box values 59.050 0.475 59.350 1.520
 paint metal1
 box values 59.100 1.270 59.300 1.470
 paint via1
-box values 53.860 -6.220 54.160 -0.225
+box values 53.860 -5.610 54.160 -0.225
 paint metal1
-box values 53.910 -6.170 54.110 -5.970
+box values 53.910 -5.560 54.110 -5.360
 paint via1
-box values 64.240 -6.220 64.540 -0.225
+box values 64.240 -5.610 64.540 -0.225
 paint metal1
-box values 64.290 -6.170 64.490 -5.970
+box values 64.290 -5.560 64.490 -5.360
 paint via1
 box values 70.890 0.475 71.190 1.520
 paint metal1
 box values 70.940 1.270 71.140 1.470
 paint via1
-box values 65.700 -6.220 66.000 -0.225
+box values 65.700 -5.610 66.000 -0.225
 paint metal1
-box values 65.750 -6.170 65.950 -5.970
+box values 65.750 -5.560 65.950 -5.360
 paint via1
-box values 76.080 -6.220 76.380 -0.225
+box values 76.080 -5.610 76.380 -0.225
 paint metal1
-box values 76.130 -6.170 76.330 -5.970
+box values 76.130 -5.560 76.330 -5.360
 paint via1
-box values 82.730 0.475 83.030 1.520
+box values -0.150 7.305 0.150 8.350
 paint metal1
-box values 82.780 1.270 82.980 1.470
+box values -0.100 8.100 0.100 8.300
 paint via1
-box values 77.540 -6.220 77.840 -0.225
-paint metal1
-box values 77.590 -6.170 77.790 -5.970
-paint via1
-box values 87.920 -6.220 88.220 -0.225
-paint metal1
-box values 87.970 -6.170 88.170 -5.970
-paint via1
-box values -0.150 7.915 0.150 8.960
-paint metal1
-box values -0.100 8.710 0.100 8.910
-paint via1
-box values -5.340 1.830 -5.040 7.215
+box values -5.340 1.830 -5.040 6.605
 paint metal1
 box values -5.290 1.880 -5.090 2.080
 paint via1
-box values 5.040 1.830 5.340 7.215
+box values 5.040 1.830 5.340 6.605
 paint metal1
 box values 5.090 1.880 5.290 2.080
 paint via1
-box values 11.690 7.915 11.990 8.960
+box values 11.690 7.305 11.990 8.960
 paint metal1
 box values 11.740 8.710 11.940 8.910
 paint via1
-box values 6.500 1.830 6.800 7.215
+box values 6.500 3.660 6.800 6.605
 paint metal1
-box values 6.550 1.880 6.750 2.080
+box values 6.550 3.710 6.750 3.910
 paint via1
-box values 16.880 1.830 17.180 7.215
+box values 16.880 3.050 17.180 6.605
 paint metal1
-box values 16.930 1.880 17.130 2.080
+box values 16.930 3.100 17.130 3.300
 paint via1
-box values 23.530 7.915 23.830 9.570
+box values 23.530 7.305 23.830 8.960
 paint metal1
-box values 23.580 9.320 23.780 9.520
+box values 23.580 8.710 23.780 8.910
 paint via1
-box values 18.340 3.660 18.640 7.215
+box values 18.340 1.830 18.640 6.605
 paint metal1
-box values 18.390 3.710 18.590 3.910
+box values 18.390 1.880 18.590 2.080
 paint via1
-box values 28.720 3.050 29.020 7.215
+box values 28.720 4.270 29.020 6.605
 paint metal1
-box values 28.770 3.100 28.970 3.300
+box values 28.770 4.320 28.970 4.520
 paint via1
-box values 35.370 7.915 35.670 9.570
+box values 35.370 7.305 35.670 8.960
 paint metal1
-box values 35.420 9.320 35.620 9.520
+box values 35.420 8.710 35.620 8.910
 paint via1
-box values 30.180 1.830 30.480 7.215
+box values 30.180 1.830 30.480 6.605
 paint metal1
 box values 30.230 1.880 30.430 2.080
 paint via1
-box values 40.560 4.270 40.860 7.215
+box values 40.560 4.880 40.860 6.605
 paint metal1
-box values 40.610 4.320 40.810 4.520
+box values 40.610 4.930 40.810 5.130
 paint via1
-box values 47.210 7.915 47.510 9.570
+box values 47.210 7.305 47.510 8.960
 paint metal1
-box values 47.260 9.320 47.460 9.520
+box values 47.260 8.710 47.460 8.910
 paint via1
-box values 42.020 1.830 42.320 7.215
+box values 42.020 3.660 42.320 6.605
 paint metal1
-box values 42.070 1.880 42.270 2.080
+box values 42.070 3.710 42.270 3.910
 paint via1
-box values 52.400 4.880 52.700 7.215
+box values 52.400 3.050 52.700 6.605
 paint metal1
-box values 52.450 4.930 52.650 5.130
+box values 52.450 3.100 52.650 3.300
 paint via1
-box values 59.050 7.915 59.350 9.570
+box values 59.050 7.305 59.350 8.960
 paint metal1
-box values 59.100 9.320 59.300 9.520
+box values 59.100 8.710 59.300 8.910
 paint via1
-box values 53.860 3.660 54.160 7.215
+box values 53.860 1.830 54.160 6.605
 paint metal1
-box values 53.910 3.710 54.110 3.910
+box values 53.910 1.880 54.110 2.080
 paint via1
-box values 64.240 3.050 64.540 7.215
+box values 64.240 2.440 64.540 6.605
 paint metal1
-box values 64.290 3.100 64.490 3.300
+box values 64.290 2.490 64.490 2.690
 paint via1
-box values 70.890 7.915 71.190 9.570
+box values 70.890 7.305 71.190 8.350
 paint metal1
-box values 70.940 9.320 71.140 9.520
+box values 70.940 8.100 71.140 8.300
 paint via1
-box values 65.700 1.830 66.000 7.215
+box values 65.700 1.830 66.000 6.605
 paint metal1
 box values 65.750 1.880 65.950 2.080
 paint via1
-box values 76.080 2.440 76.380 7.215
+box values 76.080 1.830 76.380 6.605
 paint metal1
-box values 76.130 2.490 76.330 2.690
+box values 76.130 1.880 76.330 2.080
 paint via1
-box values 82.730 7.915 83.030 8.960
+box values -0.150 14.135 0.150 15.180
 paint metal1
-box values 82.780 8.710 82.980 8.910
+box values -0.100 14.930 0.100 15.130
 paint via1
-box values 77.540 1.830 77.840 7.215
+box values -5.340 9.270 -5.040 13.435
 paint metal1
-box values 77.590 1.880 77.790 2.080
+box values -5.290 9.320 -5.090 9.520
 paint via1
-box values 87.920 1.830 88.220 7.215
+box values 5.040 9.270 5.340 13.435
 paint metal1
-box values 87.970 1.880 88.170 2.080
+box values 5.090 9.320 5.290 9.520
 paint via1
-box values -0.150 15.355 0.150 16.400
+box values 11.690 14.135 11.990 15.790
 paint metal1
-box values -0.100 16.150 0.100 16.350
+box values 11.740 15.540 11.940 15.740
 paint via1
-box values -5.340 9.880 -5.040 14.655
+box values 6.500 10.490 6.800 13.435
 paint metal1
-box values -5.290 9.930 -5.090 10.130
+box values 6.550 10.540 6.750 10.740
 paint via1
-box values 5.040 9.880 5.340 14.655
+box values 16.880 9.880 17.180 13.435
 paint metal1
-box values 5.090 9.930 5.290 10.130
+box values 16.930 9.930 17.130 10.130
 paint via1
-box values 11.690 15.355 11.990 17.010
+box values 23.530 14.135 23.830 15.790
 paint metal1
-box values 11.740 16.760 11.940 16.960
+box values 23.580 15.540 23.780 15.740
 paint via1
-box values 6.500 11.100 6.800 14.655
+box values 18.340 9.270 18.640 13.435
 paint metal1
-box values 6.550 11.150 6.750 11.350
+box values 18.390 9.320 18.590 9.520
 paint via1
-box values 16.880 10.490 17.180 14.655
+box values 28.720 11.710 29.020 13.435
 paint metal1
-box values 16.930 10.540 17.130 10.740
+box values 28.770 11.760 28.970 11.960
 paint via1
-box values 23.530 15.355 23.830 17.010
+box values 35.370 14.135 35.670 15.790
 paint metal1
-box values 23.580 16.760 23.780 16.960
+box values 35.420 15.540 35.620 15.740
 paint via1
-box values 18.340 9.880 18.640 14.655
+box values 30.180 9.270 30.480 13.435
 paint metal1
-box values 18.390 9.930 18.590 10.130
+box values 30.230 9.320 30.430 9.520
 paint via1
-box values 28.720 12.320 29.020 14.655
+box values 40.560 11.100 40.860 13.435
 paint metal1
-box values 28.770 12.370 28.970 12.570
+box values 40.610 11.150 40.810 11.350
 paint via1
-box values 35.370 15.355 35.670 17.010
+box values 47.210 14.135 47.510 15.790
 paint metal1
-box values 35.420 16.760 35.620 16.960
+box values 47.260 15.540 47.460 15.740
 paint via1
-box values 30.180 9.880 30.480 14.655
+box values 42.020 10.490 42.320 13.435
 paint metal1
-box values 30.230 9.930 30.430 10.130
+box values 42.070 10.540 42.270 10.740
 paint via1
-box values 40.560 11.710 40.860 14.655
+box values 52.400 9.880 52.700 13.435
 paint metal1
-box values 40.610 11.760 40.810 11.960
+box values 52.450 9.930 52.650 10.130
 paint via1
-box values 47.210 15.355 47.510 17.010
+box values 59.050 14.135 59.350 15.790
 paint metal1
-box values 47.260 16.760 47.460 16.960
+box values 59.100 15.540 59.300 15.740
 paint via1
-box values 42.020 11.100 42.320 14.655
+box values 53.860 9.270 54.160 13.435
 paint metal1
-box values 42.070 11.150 42.270 11.350
+box values 53.910 9.320 54.110 9.520
 paint via1
-box values 52.400 10.490 52.700 14.655
+box values 64.240 12.320 64.540 13.435
 paint metal1
-box values 52.450 10.540 52.650 10.740
+box values 64.290 12.370 64.490 12.570
 paint via1
-box values 59.050 15.355 59.350 17.620
+box values 70.890 14.135 71.190 15.180
 paint metal1
-box values 59.100 17.370 59.300 17.570
+box values 70.940 14.930 71.140 15.130
 paint via1
-box values 53.860 9.880 54.160 14.655
+box values 65.700 9.270 66.000 13.435
 paint metal1
-box values 53.910 9.930 54.110 10.130
+box values 65.750 9.320 65.950 9.520
 paint via1
-box values 64.240 10.490 64.540 14.655
+box values 76.080 9.270 76.380 13.435
 paint metal1
-box values 64.290 10.540 64.490 10.740
+box values 76.130 9.320 76.330 9.520
 paint via1
-box values 70.890 15.355 71.190 17.010
+box values -0.150 20.965 0.150 22.010
 paint metal1
-box values 70.940 16.760 71.140 16.960
+box values -0.100 21.760 0.100 21.960
 paint via1
-box values 65.700 9.880 66.000 14.655
+box values -5.340 16.100 -5.040 20.265
 paint metal1
-box values 65.750 9.930 65.950 10.130
+box values -5.290 16.150 -5.090 16.350
 paint via1
-box values 76.080 12.930 76.380 14.655
+box values 5.040 16.100 5.340 20.265
 paint metal1
-box values 76.130 12.980 76.330 13.180
+box values 5.090 16.150 5.290 16.350
 paint via1
-box values 82.730 15.355 83.030 16.400
+box values 11.690 20.965 11.990 22.620
 paint metal1
-box values 82.780 16.150 82.980 16.350
+box values 11.740 22.370 11.940 22.570
 paint via1
-box values 77.540 9.880 77.840 14.655
+box values 6.500 16.100 6.800 20.265
 paint metal1
-box values 77.590 9.930 77.790 10.130
+box values 6.550 16.150 6.750 16.350
 paint via1
-box values 87.920 9.880 88.220 14.655
+box values 16.880 19.150 17.180 20.265
 paint metal1
-box values 87.970 9.930 88.170 10.130
+box values 16.930 19.200 17.130 19.400
 paint via1
-box values -0.150 22.795 0.150 23.840
+box values 23.530 20.965 23.830 22.620
 paint metal1
-box values -0.100 23.590 0.100 23.790
+box values 23.580 22.370 23.780 22.570
 paint via1
-box values -5.340 17.930 -5.040 22.095
+box values 18.340 17.320 18.640 20.265
 paint metal1
-box values -5.290 17.980 -5.090 18.180
+box values 18.390 17.370 18.590 17.570
 paint via1
-box values 5.040 17.930 5.340 22.095
+box values 28.720 16.710 29.020 20.265
 paint metal1
-box values 5.090 17.980 5.290 18.180
+box values 28.770 16.760 28.970 16.960
 paint via1
-box values 11.690 22.795 11.990 24.450
+box values 35.370 20.965 35.670 22.620
 paint metal1
-box values 11.740 24.200 11.940 24.400
+box values 35.420 22.370 35.620 22.570
 paint via1
-box values 6.500 17.930 6.800 22.095
+box values 30.180 16.100 30.480 20.265
 paint metal1
-box values 6.550 17.980 6.750 18.180
+box values 30.230 16.150 30.430 16.350
 paint via1
-box values 16.880 20.980 17.180 22.095
+box values 40.560 17.930 40.860 20.265
 paint metal1
-box values 16.930 21.030 17.130 21.230
+box values 40.610 17.980 40.810 18.180
 paint via1
-box values 23.530 22.795 23.830 25.060
+box values 47.210 20.965 47.510 22.620
 paint metal1
-box values 23.580 24.810 23.780 25.010
+box values 47.260 22.370 47.460 22.570
 paint via1
-box values 18.340 17.930 18.640 22.095
+box values 42.020 16.100 42.320 20.265
 paint metal1
-box values 18.390 17.980 18.590 18.180
+box values 42.070 16.150 42.270 16.350
 paint via1
-box values 28.720 18.540 29.020 22.095
+box values 52.400 18.540 52.700 20.265
 paint metal1
-box values 28.770 18.590 28.970 18.790
+box values 52.450 18.590 52.650 18.790
 paint via1
-box values 35.370 22.795 35.670 24.450
+box values 59.050 20.965 59.350 22.620
 paint metal1
-box values 35.420 24.200 35.620 24.400
+box values 59.100 22.370 59.300 22.570
 paint via1
-box values 30.180 19.150 30.480 22.095
+box values 53.860 17.320 54.160 20.265
 paint metal1
-box values 30.230 19.200 30.430 19.400
+box values 53.910 17.370 54.110 17.570
 paint via1
-box values 40.560 18.540 40.860 22.095
+box values 64.240 16.710 64.540 20.265
 paint metal1
-box values 40.610 18.590 40.810 18.790
+box values 64.290 16.760 64.490 16.960
 paint via1
-box values 47.210 22.795 47.510 24.450
+box values 70.890 20.965 71.190 22.010
 paint metal1
-box values 47.260 24.200 47.460 24.400
+box values 70.940 21.760 71.140 21.960
 paint via1
-box values 42.020 17.930 42.320 22.095
+box values 65.700 16.100 66.000 20.265
 paint metal1
-box values 42.070 17.980 42.270 18.180
+box values 65.750 16.150 65.950 16.350
 paint via1
-box values 52.400 19.760 52.700 22.095
+box values 76.080 16.100 76.380 20.265
 paint metal1
-box values 52.450 19.810 52.650 20.010
+box values 76.130 16.150 76.330 16.350
 paint via1
-box values 59.050 22.795 59.350 24.450
+box values -0.150 27.795 0.150 28.840
 paint metal1
-box values 59.100 24.200 59.300 24.400
+box values -0.100 28.590 0.100 28.790
 paint via1
-box values 53.860 17.930 54.160 22.095
+box values -5.340 22.930 -5.040 27.095
 paint metal1
-box values 53.910 17.980 54.110 18.180
+box values -5.290 22.980 -5.090 23.180
 paint via1
-box values 64.240 20.370 64.540 22.095
+box values 5.040 22.930 5.340 27.095
 paint metal1
-box values 64.290 20.420 64.490 20.620
+box values 5.090 22.980 5.290 23.180
 paint via1
-box values 70.890 22.795 71.190 24.450
+box values 11.690 27.795 11.990 29.450
 paint metal1
-box values 70.940 24.200 71.140 24.400
+box values 11.740 29.200 11.940 29.400
 paint via1
-box values 65.700 19.150 66.000 22.095
+box values 6.500 22.930 6.800 27.095
 paint metal1
-box values 65.750 19.200 65.950 19.400
+box values 6.550 22.980 6.750 23.180
 paint via1
-box values 76.080 18.540 76.380 22.095
+box values 16.880 23.540 17.180 27.095
 paint metal1
-box values 76.130 18.590 76.330 18.790
+box values 16.930 23.590 17.130 23.790
 paint via1
-box values 82.730 22.795 83.030 23.840
+box values 23.530 27.795 23.830 29.450
 paint metal1
-box values 82.780 23.590 82.980 23.790
+box values 23.580 29.200 23.780 29.400
 paint via1
-box values 77.540 17.930 77.840 22.095
+box values 18.340 24.760 18.640 27.095
 paint metal1
-box values 77.590 17.980 77.790 18.180
+box values 18.390 24.810 18.590 25.010
 paint via1
-box values 87.920 17.930 88.220 22.095
+box values 28.720 24.150 29.020 27.095
 paint metal1
-box values 87.970 17.980 88.170 18.180
+box values 28.770 24.200 28.970 24.400
 paint via1
-box values -0.150 30.235 0.150 31.280
+box values 35.370 27.795 35.670 29.450
 paint metal1
-box values -0.100 31.030 0.100 31.230
+box values 35.420 29.200 35.620 29.400
 paint via1
-box values -5.340 25.370 -5.040 29.535
+box values 30.180 22.930 30.480 27.095
 paint metal1
-box values -5.290 25.420 -5.090 25.620
+box values 30.230 22.980 30.430 23.180
 paint via1
-box values 5.040 25.370 5.340 29.535
+box values 40.560 25.980 40.860 27.095
 paint metal1
-box values 5.090 25.420 5.290 25.620
+box values 40.610 26.030 40.810 26.230
 paint via1
-box values 11.690 30.235 11.990 31.890
+box values 47.210 27.795 47.510 29.450
 paint metal1
-box values 11.740 31.640 11.940 31.840
+box values 47.260 29.200 47.460 29.400
 paint via1
-box values 6.500 25.370 6.800 29.535
+box values 42.020 22.930 42.320 27.095
 paint metal1
-box values 6.550 25.420 6.750 25.620
+box values 42.070 22.980 42.270 23.180
 paint via1
-box values 16.880 25.980 17.180 29.535
+box values 52.400 25.370 52.700 27.095
 paint metal1
-box values 16.930 26.030 17.130 26.230
+box values 52.450 25.420 52.650 25.620
 paint via1
-box values 23.530 30.235 23.830 31.890
+box values 59.050 27.795 59.350 29.450
 paint metal1
-box values 23.580 31.640 23.780 31.840
+box values 59.100 29.200 59.300 29.400
 paint via1
-box values 18.340 27.200 18.640 29.535
+box values 53.860 24.760 54.160 27.095
 paint metal1
-box values 18.390 27.250 18.590 27.450
+box values 53.910 24.810 54.110 25.010
 paint via1
-box values 28.720 26.590 29.020 29.535
+box values 64.240 24.150 64.540 27.095
 paint metal1
-box values 28.770 26.640 28.970 26.840
+box values 64.290 24.200 64.490 24.400
 paint via1
-box values 35.370 30.235 35.670 31.890
+box values 70.890 27.795 71.190 28.840
 paint metal1
-box values 35.420 31.640 35.620 31.840
+box values 70.940 28.590 71.140 28.790
 paint via1
-box values 30.180 25.370 30.480 29.535
+box values 65.700 22.930 66.000 27.095
 paint metal1
-box values 30.230 25.420 30.430 25.620
+box values 65.750 22.980 65.950 23.180
 paint via1
-box values 40.560 28.420 40.860 29.535
+box values 76.080 22.930 76.380 27.095
 paint metal1
-box values 40.610 28.470 40.810 28.670
+box values 76.130 22.980 76.330 23.180
 paint via1
-box values 47.210 30.235 47.510 31.890
+box values -0.150 34.625 0.150 35.670
 paint metal1
-box values 47.260 31.640 47.460 31.840
+box values -0.100 35.420 0.100 35.620
 paint via1
-box values 42.020 25.370 42.320 29.535
+box values -5.340 29.760 -5.040 33.925
 paint metal1
-box values 42.070 25.420 42.270 25.620
+box values -5.290 29.810 -5.090 30.010
 paint via1
-box values 52.400 27.810 52.700 29.535
+box values 5.040 29.760 5.340 33.925
 paint metal1
-box values 52.450 27.860 52.650 28.060
+box values 5.090 29.810 5.290 30.010
 paint via1
-box values 59.050 30.235 59.350 31.890
+box values 11.690 34.625 11.990 35.670
 paint metal1
-box values 59.100 31.640 59.300 31.840
+box values 11.740 35.420 11.940 35.620
 paint via1
-box values 53.860 27.200 54.160 29.535
+box values 6.500 29.760 6.800 33.925
 paint metal1
-box values 53.910 27.250 54.110 27.450
+box values 6.550 29.810 6.750 30.010
 paint via1
-box values 64.240 26.590 64.540 29.535
+box values 16.880 29.760 17.180 33.925
 paint metal1
-box values 64.290 26.640 64.490 26.840
+box values 16.930 29.810 17.130 30.010
 paint via1
-box values 70.890 30.235 71.190 31.280
+box values 23.530 34.625 23.830 35.670
 paint metal1
-box values 70.940 31.030 71.140 31.230
+box values 23.580 35.420 23.780 35.620
 paint via1
-box values 65.700 25.370 66.000 29.535
+box values 18.340 29.760 18.640 33.925
 paint metal1
-box values 65.750 25.420 65.950 25.620
+box values 18.390 29.810 18.590 30.010
 paint via1
-box values 76.080 25.370 76.380 29.535
+box values 28.720 29.760 29.020 33.925
 paint metal1
-box values 76.130 25.420 76.330 25.620
+box values 28.770 29.810 28.970 30.010
 paint via1
-box values 82.730 30.235 83.030 31.280
+box values 35.370 34.625 35.670 35.670
 paint metal1
-box values 82.780 31.030 82.980 31.230
+box values 35.420 35.420 35.620 35.620
 paint via1
-box values 77.540 25.370 77.840 29.535
+box values 30.180 29.760 30.480 33.925
 paint metal1
-box values 77.590 25.420 77.790 25.620
+box values 30.230 29.810 30.430 30.010
 paint via1
-box values 87.920 25.370 88.220 29.535
+box values 40.560 29.760 40.860 33.925
 paint metal1
-box values 87.970 25.420 88.170 25.620
+box values 40.610 29.810 40.810 30.010
 paint via1
-box values -0.150 37.675 0.150 38.720
+box values 47.210 34.625 47.510 35.670
 paint metal1
-box values -0.100 38.470 0.100 38.670
+box values 47.260 35.420 47.460 35.620
 paint via1
-box values -5.340 32.200 -5.040 36.975
+box values 42.020 29.760 42.320 33.925
 paint metal1
-box values -5.290 32.250 -5.090 32.450
+box values 42.070 29.810 42.270 30.010
 paint via1
-box values 5.040 32.200 5.340 36.975
+box values 52.400 29.760 52.700 33.925
 paint metal1
-box values 5.090 32.250 5.290 32.450
+box values 52.450 29.810 52.650 30.010
 paint via1
-box values 11.690 37.675 11.990 38.720
+box values 59.050 34.625 59.350 35.670
 paint metal1
-box values 11.740 38.470 11.940 38.670
+box values 59.100 35.420 59.300 35.620
 paint via1
-box values 6.500 32.200 6.800 36.975
+box values 53.860 29.760 54.160 33.925
 paint metal1
-box values 6.550 32.250 6.750 32.450
+box values 53.910 29.810 54.110 30.010
 paint via1
-box values 16.880 32.200 17.180 36.975
+box values 64.240 29.760 64.540 33.925
 paint metal1
-box values 16.930 32.250 17.130 32.450
+box values 64.290 29.810 64.490 30.010
 paint via1
-box values 23.530 37.675 23.830 38.720
+box values 70.890 34.625 71.190 35.670
 paint metal1
-box values 23.580 38.470 23.780 38.670
+box values 70.940 35.420 71.140 35.620
 paint via1
-box values 18.340 32.200 18.640 36.975
+box values 65.700 29.760 66.000 33.925
 paint metal1
-box values 18.390 32.250 18.590 32.450
+box values 65.750 29.810 65.950 30.010
 paint via1
-box values 28.720 32.200 29.020 36.975
+box values 76.080 29.760 76.380 33.925
 paint metal1
-box values 28.770 32.250 28.970 32.450
+box values 76.130 29.810 76.330 30.010
 paint via1
-box values 35.370 37.675 35.670 38.720
-paint metal1
-box values 35.420 38.470 35.620 38.670
-paint via1
-box values 30.180 32.200 30.480 36.975
-paint metal1
-box values 30.230 32.250 30.430 32.450
-paint via1
-box values 40.560 32.200 40.860 36.975
-paint metal1
-box values 40.610 32.250 40.810 32.450
-paint via1
-box values 47.210 37.675 47.510 38.720
-paint metal1
-box values 47.260 38.470 47.460 38.670
-paint via1
-box values 42.020 32.200 42.320 36.975
-paint metal1
-box values 42.070 32.250 42.270 32.450
-paint via1
-box values 52.400 32.200 52.700 36.975
-paint metal1
-box values 52.450 32.250 52.650 32.450
-paint via1
-box values 59.050 37.675 59.350 38.720
-paint metal1
-box values 59.100 38.470 59.300 38.670
-paint via1
-box values 53.860 32.200 54.160 36.975
-paint metal1
-box values 53.910 32.250 54.110 32.450
-paint via1
-box values 64.240 32.200 64.540 36.975
-paint metal1
-box values 64.290 32.250 64.490 32.450
-paint via1
-box values 70.890 37.675 71.190 38.720
-paint metal1
-box values 70.940 38.470 71.140 38.670
-paint via1
-box values 65.700 32.200 66.000 36.975
-paint metal1
-box values 65.750 32.250 65.950 32.450
-paint via1
-box values 76.080 32.200 76.380 36.975
-paint metal1
-box values 76.130 32.250 76.330 32.450
-paint via1
-box values 82.730 37.675 83.030 38.720
-paint metal1
-box values 82.780 38.470 82.980 38.670
-paint via1
-box values 77.540 32.200 77.840 36.975
-paint metal1
-box values 77.590 32.250 77.790 32.450
-paint via1
-box values 87.920 32.200 88.220 36.975
-paint metal1
-box values 87.970 32.250 88.170 32.450
-paint via1
-box values -7.610 -7.580 90.490 -6.580
+box values -7.610 -6.970 78.650 -5.970
 paint psd
-box values -7.610 -7.580 90.490 -6.580
+box values -7.610 -6.970 78.650 -5.970
 paint metal1
-box values -7.610 39.080 90.490 40.080
+box values -7.610 36.030 78.650 37.030
 paint psd
-box values -7.610 39.080 90.490 40.080
+box values -7.610 36.030 78.650 37.030
 paint metal1
-box values -7.610 -6.580 -6.610 39.080
+box values -7.610 -5.970 -6.610 36.030
 paint psd
-box values -7.610 -6.580 -6.610 39.080
+box values -7.610 -5.970 -6.610 36.030
 paint metal1
-box values 89.490 -6.580 90.490 39.080
+box values 77.650 -5.970 78.650 36.030
 paint psd
-box values 89.490 -6.580 90.490 39.080
+box values 77.650 -5.970 78.650 36.030
 paint metal1
-box values -7.260 -7.230 90.140 -6.930
+box values -7.260 -6.620 78.300 -6.320
 paint psc
-box values -7.260 39.430 90.140 39.730
+box values -7.260 36.380 78.300 36.680
 paint psc
-box values -7.260 -7.230 -6.960 39.730
+box values -7.260 -6.620 -6.960 36.680
 paint psc
-box values 89.840 -7.230 90.140 39.730
+box values 78.000 -6.620 78.300 36.680
 paint psc
-box values 5.700 -5.580 6.140 38.080
+box values 5.700 -4.970 6.140 35.030
 paint hvpsd
-box values 5.700 -5.580 6.140 38.080
+box values 5.700 -4.970 6.140 35.030
 paint metal1
-box values 5.770 -5.480 6.070 37.980
+box values 5.770 -4.870 6.070 34.930
 paint hvpsc
 box values 5.820 1.270 6.020 1.470
 paint via1
 box values 5.820 1.880 6.020 2.080
 paint via1
-box values 5.820 8.710 6.020 8.910
+box values 5.820 8.100 6.020 8.300
 paint via1
-box values 5.820 9.930 6.020 10.130
+box values 5.820 9.320 6.020 9.520
+paint via1
+box values 5.820 14.930 6.020 15.130
 paint via1
 box values 5.820 16.150 6.020 16.350
 paint via1
-box values 5.820 17.980 6.020 18.180
+box values 5.820 21.760 6.020 21.960
 paint via1
-box values 5.820 23.590 6.020 23.790
+box values 5.820 22.980 6.020 23.180
 paint via1
-box values 5.820 25.420 6.020 25.620
+box values 5.820 28.590 6.020 28.790
 paint via1
-box values 5.820 31.030 6.020 31.230
+box values 5.820 29.810 6.020 30.010
 paint via1
-box values 5.820 32.250 6.020 32.450
-paint via1
-box values 17.540 -5.580 17.980 38.080
+box values 17.540 -4.970 17.980 35.030
 paint hvpsd
-box values 17.540 -5.580 17.980 38.080
+box values 17.540 -4.970 17.980 35.030
 paint metal1
-box values 17.610 -5.480 17.910 37.980
+box values 17.610 -4.870 17.910 34.930
 paint hvpsc
 box values 17.660 1.270 17.860 1.470
 paint via1
 box values 17.660 1.880 17.860 2.080
 paint via1
-box values 17.660 8.710 17.860 8.910
+box values 17.660 8.100 17.860 8.300
 paint via1
-box values 17.660 9.930 17.860 10.130
+box values 17.660 9.320 17.860 9.520
+paint via1
+box values 17.660 14.930 17.860 15.130
 paint via1
 box values 17.660 16.150 17.860 16.350
 paint via1
-box values 17.660 17.980 17.860 18.180
+box values 17.660 21.760 17.860 21.960
 paint via1
-box values 17.660 23.590 17.860 23.790
+box values 17.660 22.980 17.860 23.180
 paint via1
-box values 17.660 25.420 17.860 25.620
+box values 17.660 28.590 17.860 28.790
 paint via1
-box values 17.660 31.030 17.860 31.230
+box values 17.660 29.810 17.860 30.010
 paint via1
-box values 17.660 32.250 17.860 32.450
-paint via1
-box values 29.380 -5.580 29.820 38.080
+box values 29.380 -4.970 29.820 35.030
 paint hvpsd
-box values 29.380 -5.580 29.820 38.080
+box values 29.380 -4.970 29.820 35.030
 paint metal1
-box values 29.450 -5.480 29.750 37.980
+box values 29.450 -4.870 29.750 34.930
 paint hvpsc
 box values 29.500 1.270 29.700 1.470
 paint via1
 box values 29.500 1.880 29.700 2.080
 paint via1
-box values 29.500 8.710 29.700 8.910
+box values 29.500 8.100 29.700 8.300
 paint via1
-box values 29.500 9.930 29.700 10.130
+box values 29.500 9.320 29.700 9.520
+paint via1
+box values 29.500 14.930 29.700 15.130
 paint via1
 box values 29.500 16.150 29.700 16.350
 paint via1
-box values 29.500 17.980 29.700 18.180
+box values 29.500 21.760 29.700 21.960
 paint via1
-box values 29.500 23.590 29.700 23.790
+box values 29.500 22.980 29.700 23.180
 paint via1
-box values 29.500 25.420 29.700 25.620
+box values 29.500 28.590 29.700 28.790
 paint via1
-box values 29.500 31.030 29.700 31.230
+box values 29.500 29.810 29.700 30.010
 paint via1
-box values 29.500 32.250 29.700 32.450
-paint via1
-box values 41.220 -5.580 41.660 38.080
+box values 41.220 -4.970 41.660 35.030
 paint hvpsd
-box values 41.220 -5.580 41.660 38.080
+box values 41.220 -4.970 41.660 35.030
 paint metal1
-box values 41.290 -5.480 41.590 37.980
+box values 41.290 -4.870 41.590 34.930
 paint hvpsc
 box values 41.340 1.270 41.540 1.470
 paint via1
 box values 41.340 1.880 41.540 2.080
 paint via1
-box values 41.340 8.710 41.540 8.910
+box values 41.340 8.100 41.540 8.300
 paint via1
-box values 41.340 9.930 41.540 10.130
+box values 41.340 9.320 41.540 9.520
+paint via1
+box values 41.340 14.930 41.540 15.130
 paint via1
 box values 41.340 16.150 41.540 16.350
 paint via1
-box values 41.340 17.980 41.540 18.180
+box values 41.340 21.760 41.540 21.960
 paint via1
-box values 41.340 23.590 41.540 23.790
+box values 41.340 22.980 41.540 23.180
 paint via1
-box values 41.340 25.420 41.540 25.620
+box values 41.340 28.590 41.540 28.790
 paint via1
-box values 41.340 31.030 41.540 31.230
+box values 41.340 29.810 41.540 30.010
 paint via1
-box values 41.340 32.250 41.540 32.450
-paint via1
-box values 53.060 -5.580 53.500 38.080
+box values 53.060 -4.970 53.500 35.030
 paint hvpsd
-box values 53.060 -5.580 53.500 38.080
+box values 53.060 -4.970 53.500 35.030
 paint metal1
-box values 53.130 -5.480 53.430 37.980
+box values 53.130 -4.870 53.430 34.930
 paint hvpsc
 box values 53.180 1.270 53.380 1.470
 paint via1
 box values 53.180 1.880 53.380 2.080
 paint via1
-box values 53.180 8.710 53.380 8.910
+box values 53.180 8.100 53.380 8.300
 paint via1
-box values 53.180 9.930 53.380 10.130
+box values 53.180 9.320 53.380 9.520
+paint via1
+box values 53.180 14.930 53.380 15.130
 paint via1
 box values 53.180 16.150 53.380 16.350
 paint via1
-box values 53.180 17.980 53.380 18.180
+box values 53.180 21.760 53.380 21.960
 paint via1
-box values 53.180 23.590 53.380 23.790
+box values 53.180 22.980 53.380 23.180
 paint via1
-box values 53.180 25.420 53.380 25.620
+box values 53.180 28.590 53.380 28.790
 paint via1
-box values 53.180 31.030 53.380 31.230
+box values 53.180 29.810 53.380 30.010
 paint via1
-box values 53.180 32.250 53.380 32.450
-paint via1
-box values 64.900 -5.580 65.340 38.080
+box values 64.900 -4.970 65.340 35.030
 paint hvpsd
-box values 64.900 -5.580 65.340 38.080
+box values 64.900 -4.970 65.340 35.030
 paint metal1
-box values 64.970 -5.480 65.270 37.980
+box values 64.970 -4.870 65.270 34.930
 paint hvpsc
 box values 65.020 1.270 65.220 1.470
 paint via1
 box values 65.020 1.880 65.220 2.080
 paint via1
-box values 65.020 8.710 65.220 8.910
+box values 65.020 8.100 65.220 8.300
 paint via1
-box values 65.020 9.930 65.220 10.130
+box values 65.020 9.320 65.220 9.520
+paint via1
+box values 65.020 14.930 65.220 15.130
 paint via1
 box values 65.020 16.150 65.220 16.350
 paint via1
-box values 65.020 17.980 65.220 18.180
+box values 65.020 21.760 65.220 21.960
 paint via1
-box values 65.020 23.590 65.220 23.790
+box values 65.020 22.980 65.220 23.180
 paint via1
-box values 65.020 25.420 65.220 25.620
+box values 65.020 28.590 65.220 28.790
 paint via1
-box values 65.020 31.030 65.220 31.230
+box values 65.020 29.810 65.220 30.010
 paint via1
-box values 65.020 32.250 65.220 32.450
+box values -7.210 -5.560 -7.010 -5.360
 paint via1
-box values 76.740 -5.580 77.180 38.080
-paint hvpsd
-box values 76.740 -5.580 77.180 38.080
-paint metal1
-box values 76.810 -5.480 77.110 37.980
-paint hvpsc
-box values 76.860 1.270 77.060 1.470
+box values 78.050 -5.560 78.250 -5.360
 paint via1
-box values 76.860 1.880 77.060 2.080
-paint via1
-box values 76.860 8.710 77.060 8.910
-paint via1
-box values 76.860 9.930 77.060 10.130
-paint via1
-box values 76.860 16.150 77.060 16.350
-paint via1
-box values 76.860 17.980 77.060 18.180
-paint via1
-box values 76.860 23.590 77.060 23.790
-paint via1
-box values 76.860 25.420 77.060 25.620
-paint via1
-box values 76.860 31.030 77.060 31.230
-paint via1
-box values 76.860 32.250 77.060 32.450
-paint via1
-box values -7.210 -6.170 -7.010 -5.970
-paint via1
-box values 89.890 -6.170 90.090 -5.970
-paint via1
-box values -7.260 -6.220 90.140 -5.920
+box values -7.260 -5.610 78.300 -5.310
 paint metal2
 box values -7.210 1.270 -7.010 1.470
 paint via1
-box values 89.890 1.270 90.090 1.470
+box values 78.050 1.270 78.250 1.470
 paint via1
-box values -7.260 1.220 90.140 1.520
+box values -7.260 1.220 78.300 1.520
 paint metal2
 box values -7.210 1.880 -7.010 2.080
 paint via1
-box values 89.890 1.880 90.090 2.080
+box values 78.050 1.880 78.250 2.080
 paint via1
-box values -7.260 1.830 90.140 2.130
+box values -7.260 1.830 78.300 2.130
 paint metal2
-box values 91.390 2.490 91.590 2.690
+box values 79.550 2.490 79.750 2.690
 paint via2
-box values -6.070 2.440 91.640 2.740
+box values -6.070 2.440 79.800 2.740
 paint metal2
 box values -10.710 3.100 -10.510 3.300
 paint via2
-box values -10.760 3.050 88.950 3.350
+box values -10.760 3.050 77.110 3.350
 paint metal2
-box values 93.390 3.710 93.590 3.910
+box values 81.550 3.710 81.750 3.910
 paint via2
-box values -6.070 3.660 93.640 3.960
+box values -6.070 3.660 81.800 3.960
 paint metal2
 box values -12.710 4.320 -12.510 4.520
 paint via2
-box values -12.760 4.270 88.950 4.570
+box values -12.760 4.270 77.110 4.570
 paint metal2
-box values 95.390 4.930 95.590 5.130
+box values 83.550 4.930 83.750 5.130
 paint via2
-box values -6.070 4.880 95.640 5.180
+box values -6.070 4.880 83.800 5.180
 paint metal2
-box values -7.210 8.710 -7.010 8.910
+box values -7.210 8.100 -7.010 8.300
 paint via1
-box values 89.890 8.710 90.090 8.910
+box values 78.050 8.100 78.250 8.300
 paint via1
-box values -7.260 8.660 90.140 8.960
+box values -7.260 8.050 78.300 8.350
 paint metal2
-box values 91.390 9.320 91.590 9.520
+box values 79.550 8.710 79.750 8.910
 paint via2
-box values -6.070 9.270 91.640 9.570
+box values -6.070 8.660 79.800 8.960
 paint metal2
-box values -7.210 9.930 -7.010 10.130
+box values -7.210 9.320 -7.010 9.520
 paint via1
-box values 89.890 9.930 90.090 10.130
+box values 78.050 9.320 78.250 9.520
 paint via1
-box values -7.260 9.880 90.140 10.180
+box values -7.260 9.270 78.300 9.570
 paint metal2
-box values -10.710 10.540 -10.510 10.740
+box values -10.710 9.930 -10.510 10.130
 paint via2
-box values -10.760 10.490 88.950 10.790
+box values -10.760 9.880 77.110 10.180
 paint metal2
-box values 93.390 11.150 93.590 11.350
+box values 81.550 10.540 81.750 10.740
 paint via2
-box values -6.070 11.100 93.640 11.400
+box values -6.070 10.490 81.800 10.790
 paint metal2
-box values -12.710 11.760 -12.510 11.960
+box values -12.710 11.150 -12.510 11.350
 paint via2
-box values -12.760 11.710 88.950 12.010
+box values -12.760 11.100 77.110 11.400
 paint metal2
-box values 95.390 12.370 95.590 12.570
+box values 83.550 11.760 83.750 11.960
 paint via2
-box values -6.070 12.320 95.640 12.620
+box values -6.070 11.710 83.800 12.010
 paint metal2
-box values -14.710 12.980 -14.510 13.180
+box values -14.710 12.370 -14.510 12.570
 paint via2
-box values -14.760 12.930 88.950 13.230
+box values -14.760 12.320 77.110 12.620
+paint metal2
+box values -7.210 14.930 -7.010 15.130
+paint via1
+box values 78.050 14.930 78.250 15.130
+paint via1
+box values -7.260 14.880 78.300 15.180
+paint metal2
+box values 79.550 15.540 79.750 15.740
+paint via2
+box values -6.070 15.490 79.800 15.790
 paint metal2
 box values -7.210 16.150 -7.010 16.350
 paint via1
-box values 89.890 16.150 90.090 16.350
+box values 78.050 16.150 78.250 16.350
 paint via1
-box values -7.260 16.100 90.140 16.400
+box values -7.260 16.100 78.300 16.400
 paint metal2
-box values 91.390 16.760 91.590 16.960
+box values -10.710 16.760 -10.510 16.960
 paint via2
-box values -6.070 16.710 91.640 17.010
+box values -10.760 16.710 77.110 17.010
 paint metal2
-box values -14.710 17.370 -14.510 17.570
+box values 81.550 17.370 81.750 17.570
 paint via2
-box values -14.760 17.320 88.950 17.620
+box values -6.070 17.320 81.800 17.620
 paint metal2
-box values -7.210 17.980 -7.010 18.180
+box values -12.710 17.980 -12.510 18.180
+paint via2
+box values -12.760 17.930 77.110 18.230
+paint metal2
+box values 83.550 18.590 83.750 18.790
+paint via2
+box values -6.070 18.540 83.800 18.840
+paint metal2
+box values -14.710 19.200 -14.510 19.400
+paint via2
+box values -14.760 19.150 77.110 19.450
+paint metal2
+box values -7.210 21.760 -7.010 21.960
 paint via1
-box values 89.890 17.980 90.090 18.180
+box values 78.050 21.760 78.250 21.960
 paint via1
-box values -7.260 17.930 90.140 18.230
+box values -7.260 21.710 78.300 22.010
 paint metal2
-box values -10.710 18.590 -10.510 18.790
+box values 79.550 22.370 79.750 22.570
 paint via2
-box values -10.760 18.540 88.950 18.840
+box values -6.070 22.320 79.800 22.620
 paint metal2
-box values 93.390 19.200 93.590 19.400
-paint via2
-box values -6.070 19.150 93.640 19.450
-paint metal2
-box values -12.710 19.810 -12.510 20.010
-paint via2
-box values -12.760 19.760 88.950 20.060
-paint metal2
-box values 95.390 20.420 95.590 20.620
-paint via2
-box values -6.070 20.370 95.640 20.670
-paint metal2
-box values -14.710 21.030 -14.510 21.230
-paint via2
-box values -14.760 20.980 88.950 21.280
-paint metal2
-box values -7.210 23.590 -7.010 23.790
+box values -7.210 22.980 -7.010 23.180
 paint via1
-box values 89.890 23.590 90.090 23.790
+box values 78.050 22.980 78.250 23.180
 paint via1
-box values -7.260 23.540 90.140 23.840
+box values -7.260 22.930 78.300 23.230
 paint metal2
-box values 91.390 24.200 91.590 24.400
+box values 79.550 23.590 79.750 23.790
 paint via2
-box values -6.070 24.150 91.640 24.450
+box values -6.070 23.540 79.800 23.840
 paint metal2
-box values -14.710 24.810 -14.510 25.010
+box values -10.710 24.200 -10.510 24.400
 paint via2
-box values -14.760 24.760 88.950 25.060
+box values -10.760 24.150 77.110 24.450
 paint metal2
-box values -7.210 25.420 -7.010 25.620
-paint via1
-box values 89.890 25.420 90.090 25.620
-paint via1
-box values -7.260 25.370 90.140 25.670
-paint metal2
-box values 91.390 26.030 91.590 26.230
+box values 81.550 24.810 81.750 25.010
 paint via2
-box values -6.070 25.980 91.640 26.280
+box values -6.070 24.760 81.800 25.060
 paint metal2
-box values -10.710 26.640 -10.510 26.840
+box values -12.710 25.420 -12.510 25.620
 paint via2
-box values -10.760 26.590 88.950 26.890
+box values -12.760 25.370 77.110 25.670
 paint metal2
-box values 93.390 27.250 93.590 27.450
+box values 83.550 26.030 83.750 26.230
 paint via2
-box values -6.070 27.200 93.640 27.500
+box values -6.070 25.980 83.800 26.280
 paint metal2
-box values -12.710 27.860 -12.510 28.060
+box values -7.210 28.590 -7.010 28.790
+paint via1
+box values 78.050 28.590 78.250 28.790
+paint via1
+box values -7.260 28.540 78.300 28.840
+paint metal2
+box values 79.550 29.200 79.750 29.400
 paint via2
-box values -12.760 27.810 88.950 28.110
+box values -6.070 29.150 79.800 29.450
 paint metal2
-box values 95.390 28.470 95.590 28.670
+box values -7.210 29.810 -7.010 30.010
+paint via1
+box values 78.050 29.810 78.250 30.010
+paint via1
+box values -7.260 29.760 78.300 30.060
+paint metal2
+box values -7.210 35.420 -7.010 35.620
+paint via1
+box values 78.050 35.420 78.250 35.620
+paint via1
+box values -7.260 35.370 78.300 35.670
+paint metal2
+box values -7.210 -6.570 -7.010 -6.370
+paint via1
+box values -8.760 -6.620 -6.960 -6.320
+paint metal2
+box values -8.710 -6.570 -8.510 -6.370
 paint via2
-box values -6.070 28.420 95.640 28.720
-paint metal2
-box values -7.210 31.030 -7.010 31.230
+box values -7.210 36.430 -7.010 36.630
 paint via1
-box values 89.890 31.030 90.090 31.230
-paint via1
-box values -7.260 30.980 90.140 31.280
+box values -8.760 36.380 -6.960 36.680
 paint metal2
-box values 91.390 31.640 91.590 31.840
+box values -8.710 36.430 -8.510 36.630
 paint via2
-box values -6.070 31.590 91.640 31.890
-paint metal2
-box values -7.210 32.250 -7.010 32.450
-paint via1
-box values 89.890 32.250 90.090 32.450
-paint via1
-box values -7.260 32.200 90.140 32.500
-paint metal2
-box values -7.210 38.470 -7.010 38.670
-paint via1
-box values 89.890 38.470 90.090 38.670
-paint via1
-box values -7.260 38.420 90.140 38.720
-paint metal2
-box values -7.210 -7.180 -7.010 -6.980
-paint via1
-box values -8.760 -7.230 -6.960 -6.930
-paint metal2
-box values -8.710 -7.180 -8.510 -6.980
-paint via2
-box values -7.210 39.480 -7.010 39.680
-paint via1
-box values -8.760 39.430 -6.960 39.730
-paint metal2
-box values -8.710 39.480 -8.510 39.680
-paint via2
-box values -8.860 -8.080 -8.360 40.580
+box values -8.860 -7.470 -8.360 37.530
 paint metal3
-box values 91.240 -8.080 91.740 40.580
+box values 79.400 -7.470 79.900 37.530
 paint metal3
-box values -10.860 -8.080 -10.360 40.580
+box values -10.860 -7.470 -10.360 37.530
 paint metal3
-box values 93.240 -8.080 93.740 40.580
+box values 81.400 -7.470 81.900 37.530
 paint metal3
-box values -12.860 -8.080 -12.360 40.580
+box values -12.860 -7.470 -12.360 37.530
 paint metal3
-box values 95.240 -8.080 95.740 40.580
+box values 83.400 -7.470 83.900 37.530
 paint metal3
-box values -14.860 -8.080 -14.360 40.580
+box values -14.860 -7.470 -14.360 37.530
 paint metal3
 
 # ports
-box values -8.860 40.080 -8.360 40.580
+box values -8.860 37.030 -8.360 37.530
 label VSS c metal3
 port make 1
-box values 91.240 40.080 91.740 40.580
+box values 79.400 37.030 79.900 37.530
 label NG c metal3
 port make 2
-box values -10.860 40.080 -10.360 40.580
+box values -10.860 37.030 -10.360 37.530
 label PG c metal3
 port make 3
-box values 93.240 40.080 93.740 40.580
+box values 81.400 37.030 81.900 37.530
 label RS c metal3
 port make 4
-box values -12.860 40.080 -12.360 40.580
+box values -12.860 37.030 -12.360 37.530
 label CT c metal3
 port make 5
-box values 95.240 40.080 95.740 40.580
+box values 83.400 37.030 83.900 37.530
 label CL c metal3
 port make 6
-box values -14.860 40.080 -14.360 40.580
+box values -14.860 37.030 -14.360 37.530
 label SU c metal3
 port make 7
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sasprim.drawing import STRAP_PITCH
 from sasprim.rules import RulesError, rule
 
 GRID = 0.005
@@ -428,21 +429,25 @@ def plan_block(block, gds_dir, rules=None):
 
     # margins: one slot for each net with a trunk or a block port
     # a trunk runs beside whole rows, so it keeps the spacing of wide metal (Mn_f) from them
+    # slots keep the primitives' strap pitch, so a parent's via pads fit on this block's port straps
     slots = {}
     margin = rules.wide_spacing
     edges = {"left": -margin, "right": snap(width + margin)}
+    last = {}
     for net in block.nets:
         if len(channels_of[net]) < 2 and net not in block.ports:
             continue
         xs = [c.x for c in columns if c.net == net]
         side = "left" if sum(xs) / len(xs) <= width / 2 else "right"
         net_width = rules.track_width(net)
-        if side == "left":
-            slots[net] = snap(edges[side] - net_width / 2)
-            edges[side] = snap(edges[side] - net_width - spacing)
+        sign = -1 if side == "left" else 1
+        if side in last:
+            centre, previous = last[side]
+            step = max((previous + net_width) / 2 + spacing, STRAP_PITCH)
+            slots[net] = snap(centre + sign * step)
         else:
-            slots[net] = snap(edges[side] + net_width / 2)
-            edges[side] = snap(edges[side] + net_width + spacing)
+            slots[net] = snap(edges[side] + sign * net_width / 2)
+        last[side] = (slots[net], net_width)
 
     # tracks and their heights
     extents = {}

@@ -306,10 +306,10 @@ def test_built_bias_nmirror_passes():
     layout, spec = built("bias_nmirror")
     report = check_layout(layout, "bias_nmirror", spec)
     assert report.ok, report.failures
-    assert report.counts == {"N1": 2, "N2": 8, "CT": 4, "CL": 4, "SC": 2, "SI": 2}
+    assert report.counts == {"N1": 2, "N2": 8, "CT": 4, "CL": 4, "SC": 2}
     assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
     assert report.rules["guard ring"] == "checked, ptap"
-    assert sum(unit.group == "dummy" for unit in report.units) == 26
+    assert sum(unit.group == "dummy" for unit in report.units) == 22
 
 
 def test_built_bias_resistor_passes():

@@ -36,7 +36,7 @@ def strips(layout, layer):
 def test_wide_nmos_array_gets_ties_between_columns():
     layout = plan("bias_nmirror")
     ties = strips(layout, "hvpsd")
-    assert len(ties) == 7
+    assert len(ties) == 6
     unit = MosUnit(1.0, 10.0, generator_rules("sg13_hv_nmos"))
     assert layout.pitch[0] > unit.well.x2 - unit.well.x1
     limit = rule("LU_b")

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sasprim.spec import load_spec
+from sasprim.block import is_block, load_any
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = sorted((ROOT / "specs").glob("*.yaml"))
@@ -24,8 +24,11 @@ def built(name):
     return layout
 
 
-def strap_problems(layout, cell_name, ports):
-    """Every way the cell breaks the port strap contract that the block router reads."""
+def strap_problems(layout, cell_name, ports, both_edges=True):
+    """Every way the cell breaks the port strap contract that the block router reads.
+
+    Primitives reach both edges, and a block's own straps end on its bottom edge only.
+    """
     problems = []
     top = layout.cell(cell_name)
     dbu = layout.dbu
@@ -49,7 +52,8 @@ def strap_problems(layout, cell_name, ports):
         box = piece.bbox()
         if not piece.is_box() or box.height() <= box.width():
             problems.append(f"{port}: strap is no vertical rectangle ({box.to_s()})")
-        if box.bottom != bbox.bottom or box.top != bbox.top:
+        reaches = (box.bottom == bbox.bottom, box.top == bbox.top)
+        if not (all(reaches) if both_edges else any(reaches)):
             problems.append(f"{port}: strap spans {box.bottom * dbu:.3f} to {box.top * dbu:.3f},"
                             f" the cell {bbox.bottom * dbu:.3f} to {bbox.top * dbu:.3f}")
         for other, other_box in straps.items():
@@ -77,6 +81,8 @@ def strap_problems(layout, cell_name, ports):
             box = shape.bbox()
             if box.top < bbox.top and box.bottom > bbox.bottom:
                 continue
+            if not both_edges and box.bottom > bbox.bottom:
+                continue
             if flat.get_info(index).layer == METAL3[0] and strap_region.interacting(db.Region(box)).count():
                 if any(strap.contains(box.p1) and strap.contains(box.p2) for strap in straps.values()):
                     continue
@@ -89,9 +95,9 @@ def strap_problems(layout, cell_name, ports):
 
 @pytest.mark.parametrize("spec_path", SPECS, ids=lambda path: path.stem)
 def test_built_cell_meets_the_strap_contract(spec_path):
-    spec = load_spec(spec_path)
+    spec = load_any(spec_path)
     layout = built(spec.name)
-    assert strap_problems(layout, spec.name, spec.ports) == []
+    assert strap_problems(layout, spec.name, spec.ports, both_edges=not is_block(spec_path)) == []
 
 
 def test_mos_unit_cell_has_a_fixed_name():
