@@ -1,0 +1,162 @@
+import argparse
+import datetime
+import math
+import shlex
+import sys
+from pathlib import Path
+
+import jinja2
+import numpy
+
+from sasprim import ngspice
+from sasprim.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "templates" / "bias_hand.sp"
+CELLS = ("bias_pmirror", "bias_nmirror", "bias_resistor", "bias_startup", "bias_injector", "bias_generator")
+CORNERS = {"tt": ("tt", "typ", 3.3, 27), "ss_cold": ("ss", "wcs", 3.0, 0), "ff_hot": ("ff", "bcs", 3.6, 80)}
+
+UNIT_CURRENTS = tuple(float(f"{10 ** (exponent / 20):.4g}") * 1e-8 for exponent in range(0, 41))
+SOURCE_VOLTAGES = (0.0, 0.04, 0.08, 0.12, 0.16, 0.20)
+RESISTOR_VOLTS = 0.1
+BISECTIONS = 60
+
+
+class HandError(ValueError):
+    pass
+
+
+def mirror_units(spec=None):
+    """Units of N1 and N2, and the CT output over the branch current."""
+    spec = spec or load_spec(ROOT / "specs" / "bias_nmirror.yaml")
+    counts = dict(zip(spec.groups, spec.ratio))
+    return counts["N1"], counts["N2"], counts["CT"] / counts["N1"], spec.unit
+
+
+def gate_curve(currents, voltages):
+    """VGS of one unit against its current, interpolated in log current."""
+    currents = numpy.asarray(currents, dtype=float)
+    voltages = numpy.asarray(voltages, dtype=float)
+    if currents.shape != voltages.shape or len(currents) < 2:
+        raise HandError("the unit table needs two or more currents, each with one VGS")
+    if not numpy.all(numpy.isfinite(voltages)) or numpy.any(currents <= 0):
+        raise HandError("the unit table holds a current that is not positive or a VGS that is not finite")
+    if numpy.any(numpy.diff(currents) <= 0) or numpy.any(numpy.diff(voltages) <= 0):
+        raise HandError("VGS of the unit must rise with its current")
+    logs = numpy.log(currents)
+
+    def vgs(current):
+        if not currents[0] <= current <= currents[-1]:
+            raise HandError(f"unit current {current:.4g} A is outside the table,"
+                            f" {currents[0]:.4g} to {currents[-1]:.4g} A")
+        return float(numpy.interp(math.log(current), logs, voltages))
+
+    vgs.range = (float(currents[0]), float(currents[-1]))
+    return vgs
+
+
+def body_curve(source_voltages, thresholds):
+    """Threshold shift of the unit against its source voltage, from the table's first entry."""
+    source_voltages = numpy.asarray(source_voltages, dtype=float)
+    thresholds = numpy.asarray(thresholds, dtype=float)
+    if source_voltages.shape != thresholds.shape or len(source_voltages) < 2 or source_voltages[0] != 0:
+        raise HandError("the body table needs source voltages from 0 V, each with one threshold")
+    if numpy.any(numpy.diff(source_voltages) <= 0) or not numpy.all(numpy.isfinite(thresholds)):
+        raise HandError("the body table is not in rising source voltage, or holds a threshold that is not finite")
+
+    def shift(vsb):
+        if not 0 <= vsb <= source_voltages[-1]:
+            raise HandError(f"source voltage {vsb:.4g} V is outside the body table")
+        return float(numpy.interp(vsb, source_voltages, thresholds) - thresholds[0])
+
+    shift.range = (0.0, float(source_voltages[-1]))
+    return shift
+
+
+def branch_current(vgs, shift, resistance, n1_units, n2_units):
+    """The branch current I at which VGS(I/N1) = VGS(I/N2) + shift(I R) + I R, by bisection."""
+    if resistance <= 0:
+        raise HandError(f"resistance must be positive, got {resistance}")
+    low = vgs.range[0] * n2_units
+    high = min(vgs.range[1] * n1_units, shift.range[1] / resistance)
+
+    def excess(current):
+        drop = current * resistance
+        return vgs(current / n1_units) - vgs(current / n2_units) - shift(drop) - drop
+
+    if not low < high or excess(low) <= 0 or excess(high) >= 0:
+        raise HandError(f"no branch current between {low:.4g} and {high:.4g} A closes the loop")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def render(corner, cells_dir):
+    mos, res, vdd, temp = CORNERS[corner]
+    n1_units, n2_units, ct_over_branch, unit = mirror_units()
+    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
+                               keep_trailing_newline=True)
+    return template.render(
+        corner=corner, mos=mos, res=res, vdd=vdd, temp=temp,
+        cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in CELLS],
+        currents=[f"{current:.4g}" for current in UNIT_CURRENTS],
+        source_voltages=SOURCE_VOLTAGES, n2_current="62.5n", resistor_volts=RESISTOR_VOLTS,
+        w=unit["w"], l=unit["l"], ct_over_branch=ct_over_branch)
+
+
+def run(run_dir, corner="tt", cells_dir=ROOT / "cells", pdk_root=None):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"bias_hand_{corner}.sp"
+    deck.write_text(render(corner, cells_dir))
+    log = ngspice.run(deck, pdk_root)
+
+    names = [f"vgs_{index}" for index in range(1, len(UNIT_CURRENTS) + 1)]
+    names += [f"vth_{index}" for index in range(1, len(SOURCE_VOLTAGES) + 1)]
+    names += ["r_string", "i_branch", "v_rs", "v_ng"]
+    figures = ngspice.read_figures(log, names)
+
+    n1_units, n2_units, _, _ = mirror_units()
+    vgs = gate_curve(UNIT_CURRENTS, [figures[f"vgs_{index}"] for index in range(1, len(UNIT_CURRENTS) + 1)])
+    shift = body_curve(SOURCE_VOLTAGES, [figures[f"vth_{index}"] for index in range(1, len(SOURCE_VOLTAGES) + 1)])
+    hand = branch_current(vgs, shift, figures["r_string"], n1_units, n2_units)
+    return {
+        "r_string_kohm": figures["r_string"] / 1e3,
+        "hand_branch_ua": hand * 1e6,
+        "hand_vgs_n1": vgs(hand / n1_units),
+        "hand_vgs_n2": vgs(hand / n2_units),
+        "hand_body_shift_mv": shift(hand * figures["r_string"]) * 1e3,
+        "hand_v_rs": hand * figures["r_string"],
+        "sim_branch_ua": figures["i_branch"] * 1e6,
+        "sim_v_rs": figures["v_rs"],
+        "sim_v_ng": figures["v_ng"],
+        "hand_over_simulated": hand / figures["i_branch"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sasprim.bias_study")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--run-dir", default="build/bias_study")
+    parser.add_argument("--tolerance", type=float, default=0.05,
+                        help="largest accepted relative gap between hand and ngspice")
+    args = parser.parse_args(argv)
+
+    figures = run(args.run_dir, args.corner)
+    print(f"# python -m sasprim.bias_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"# {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, {ngspice.version()}")
+    for line in ngspice.figure_lines(figures):
+        print(line)
+    gap = abs(figures["hand_over_simulated"] - 1)
+    if gap > args.tolerance:
+        print(f"hand and ngspice differ by {gap:.1%}, more than {args.tolerance:.0%}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
