@@ -106,12 +106,12 @@ The shared design review records a further reading of the changed parts of the p
      - A router that reads a child's ports as Metal3 straps and draws columns over the child shorts or refuses nets over a block child, such as the op-amp inside the bandgap, which has its own Metal4 and Metal5.
      - high
      - Every cell brings its ports out as Metal3 straps ending on its outline. The router draws only in the channels between rows and the margins beside them, and joins channels with Metal5 trunks in a margin.
-     - router tests (a refused crossing, a net over two channels) and LVS of the bandgap with the op-amp block as a child (pending: ``sasprim:router``, ``sasprim:cell:bandgap``).
+     - router tests in tests/test_router.py (a refused crossing with both ports named, a net over two channels with its trunk, no shape over a child, and a parent routed beside a block child with its own Metal4 and Metal5), and LVS of the bias_generator block in ``signoff run``. LVS of the bandgap with the op-amp block as a child waits for both (pending: ``sasprim:cell:bandgap``, ``sasprim:cell:bandgap_opamp``).
    * - DR11
      - The checker held every cell to every rule. A single device with dummies off has no neighbours, a bias mirror of [1, 1, 2] cannot centre two single-unit groups within 5 nm, and cap_cmim units had no layer.
      - medium
      - The neighbour rule applies only where dummies are on, and the centroid rule only to the groups that the spec marks as matched. Matched bias outputs use even counts such as [2, 2, 4]. cap_cmim units are found on the MIM layer.
-     - checker tests for a single device with dummies off and a [2, 2, 4] mirror (tests/test_check.py), and ``make check-layout`` on the six primitives in CI. The cap_cmim case waits for the capacitor primitive (pending: ``sasprim:cell:cap_cmim``).
+     - checker tests for a single device with dummies off, a row and a [2, 2, 4] mirror (tests/test_check.py), and ``make check-layout`` in CI on the eleven primitives, among them the bias mirrors with unmatched groups (bias_pmirror, bias_nmirror) and the single-device rows (bias_startup, bias_injector). The cap_cmim case waits for the capacitor primitive (pending: ``sasprim:cell:cap_cmim``).
    * - DR12
      - Measured from the moment the rail crosses the trip, the brownout bench's reset_peak_v includes RST_N's own falling edge, so a correct design reads 1.3 to 2.6 V against 0.4 V on every dip.
      - medium

@@ -117,7 +117,7 @@ def run(run_dir, corner="tt", cells_dir=ROOT / "cells", pdk_root=None):
 
     names = [f"vgs_{index}" for index in range(1, len(UNIT_CURRENTS) + 1)]
     names += [f"vth_{index}" for index in range(1, len(SOURCE_VOLTAGES) + 1)]
-    names += ["r_string", "i_branch", "v_rs", "v_ng"]
+    names += ["r_string", "i_branch", "v_rs", "v_ng", "v_pg", "v_su", "i_startup"]
     figures = ngspice.read_figures(log, names)
 
     n1_units, n2_units, _, _ = mirror_units()
@@ -134,6 +134,9 @@ def run(run_dir, corner="tt", cells_dir=ROOT / "cells", pdk_root=None):
         "sim_branch_ua": figures["i_branch"] * 1e6,
         "sim_v_rs": figures["v_rs"],
         "sim_v_ng": figures["v_ng"],
+        "sim_v_pg": figures["v_pg"],
+        "sim_v_su": figures["v_su"],
+        "sim_startup_ua": figures["i_startup"] * 1e6,
         "hand_over_simulated": hand / figures["i_branch"],
     }
 

@@ -215,6 +215,23 @@ def test_block_can_be_a_child(two_rows, tmp_path):
         assert strap.bottom and not strap.top
 
 
+def test_parent_never_draws_over_a_block_child(two_rows):
+    # the child block's own Metal4 tracks and Metal5 columns fill its box
+    child = plan_block(block({"VSS": ["XA.VSS", "XB.VSS"], "OUT": ["XB.Q1"], "IN": ["XA.P3"],
+                              "N1": ["XA.P1", "XB.Q3"]}, ROWS, INSTANCES,
+                             ports=["VSS", "OUT", "IN"], name="inner"), two_rows)
+    write_block(child, two_rows)
+    draw_child(two_rows, "beside", 8, 4, [("A", 1, "both"), ("B", 5, "both"), ("VSS", 3, "both")])
+    parent = plan_block(block({"VSS": ["XI.VSS", "XS.VSS"], "N4": ["XI.OUT", "XS.A"],
+                               "N5": ["XI.IN", "XS.B"]}, [["XI", "XS"]],
+                              {"XI": "inner", "XS": "beside"}, ports=["VSS"], name="outer"),
+                        two_rows)
+    inner = next(child for child in parent.placements if child.instance == "XI")
+    assert any(s.layer in ("metal4", "metal5") for s in child.shapes)
+    for shape in parent.shapes:
+        assert not shape.box.overlaps(inner.box), shape
+
+
 def test_shapes_join_each_net_and_nothing_else(two_rows, tmp_path):
     nets = {"VSS": ["XA.VSS", "XB.VSS"], "N1": ["XA.P1", "XB.Q1"], "N2": ["XA.P2", "XB.Q2"],
             "N3": ["XA.P3", "XB.Q3"]}

@@ -2,7 +2,7 @@
 
 sasprim draws matched analog layout for IHP SG13G2 from short YAML specifications, and assembles a brown-out detector for the 3.3 V I/O rail (the supply monitor) from it. The supply monitor compares a tap of an rppd divider with a bandgap reference in a two-stage comparator, and drives RST_N low through a push-pull buffer while the rail is below 2.60 V, with 100 to 200 mV of hysteresis. Its specification is signoff/supply_monitor.limits.toml.
 
-Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircuit (cells/NAME.spice) and a Magic Tcl script (layout/NAME.tcl), both committed, and runs Magic in batch to write build/gds/NAME.gds and build/lef/NAME.lef. MOS units are drawn with the kit's Magic device generator, and rppd and npn13G2 units with the kit's SG13_dev PCells through KLayout, read into Magic with `gds readonly true`. Rule values are read from the kit's technology files when a script is rendered.
+Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircuit (cells/NAME.spice) and a Magic Tcl script (layout/NAME.tcl), both committed, and runs Magic in batch to write build/gds/NAME.gds and build/lef/NAME.lef. MOS units are drawn with the kit's Magic device generator, and rppd and npn13G2 units with the kit's SG13_dev PCells through KLayout, read into Magic with `gds readonly true`. Rule values are read from the kit's technology files when a script is rendered. Every cell brings each port out as a labelled Metal3 strap to its outline (doc/port_straps.md). A block is a YAML file in specs/ with instances, nets and rows of children, and `make` builds it after its children, placing them and routing the nets on Metal3 to Metal5 in the channels between rows (doc/blocks.md).
 
 ## Cells
 
@@ -14,6 +14,17 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 | bipolar_q3 | Q3 = 9 npn13G2 units (Nx = 1), diode-connected | 3 x 3, dummy ring, ptap guard ring | E3, VSS | doc/bipolar_q3.md |
 | opamp_pair | P1, P2: sg13_hv_pmos, two units each (w 10 um, l 10 um) | cross-quad, dummy ring, ntap guard ring | INP, INN, D1, D2, TAIL, WELL | doc/opamp_pair.md |
 | comparator_pair | N1, N2: sg13_hv_nmos, two units each (w 10 um, l 3.5 um) | cross-quad, dummy ring, ptap guard ring | INP, INN, D1, D2, TAIL, VSS | doc/comparator_pair.md |
+| bias_pmirror | PA, PB, OT = 2, OL = 4, RD = 1: sg13_hv_pmos (w 2 um, l 10 um) | common centroid with RD at the centre, dummy ring, ntap guard ring | VDD, PG, NG, OT, OL, RD | doc/bias_primitives.md |
+| bias_nmirror | N1 = 2, N2 = 8, CT = 4, CL = 4, SC = 2: sg13_hv_nmos (w 1 um, l 10 um) | common centroid, dummy ring, ptap guard ring with ties between columns | VSS, NG, PG, RS, CT, CL, SU | doc/bias_primitives.md |
+| bias_resistor | RS = 22 rppd units in series (w 0.5 um, l 20 um) | common centroid, dummy ring, ptap guard ring | RS, VSS | doc/bias_primitives.md |
+| bias_startup | S1 to S4: sg13_hv_pmos (w 0.3 um, l 10 um), two series diodes | row, no dummies, ntap guard ring | VDD, M1, A, M2, SU | doc/bias_primitives.md |
+| bias_injector | SI: one sg13_hv_nmos (w 1 um, l 1 um) | row, no dummies, ptap guard ring | PG, SU, VSS | doc/bias_primitives.md |
+
+Blocks are assembled from these cells by the router (doc/blocks.md):
+
+| block | children | ports | notes |
+|---|---|---|---|
+| bias_generator | bias_nmirror, bias_resistor, bias_injector; bias_pmirror, bias_startup | VDD, VSS, OT, OL, CT, CL, RD | beta multiplier with its own start-up, doc/bias_generator.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
@@ -32,7 +43,7 @@ The spec loader refuses a unit size outside the range that the kit states, and r
 
 ## Layout checker
 
-`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built cell. It reads the GDS and the spec, and applies three rules:
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built primitive. It has no rules for blocks. It reads the GDS and the spec, and applies three rules:
 
 | rule | applied to | fails when |
 |---|---|---|
@@ -50,15 +61,15 @@ Sign-off needs the `signoff` command, which is installed on the machine and is n
 
     signoff run signoff/supply_monitor.toml
 
-It runs DRC, LVS and extraction of every listed cell, the specification's benches at every corner, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
+It runs DRC, LVS and extraction of every listed cell, the specification's benches and the project's own rows (the bias and bias_start benches of the bias generator) at every corner on the extracted netlists, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sasprim/ | spec loader, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair and bipolar studies |
-| benches/ | ngspice decks of the design notes' studies (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study) |
-| specs/ | one YAML file for every primitive |
+| sasprim/ | spec and block loaders, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, block router, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar and bias studies |
+| benches/ | the sign-off benches (bias.sp, bias_start.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study) |
+| specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
 | signoff/ | sign-off configuration, the copy of the locked limits, and pending |

@@ -1,6 +1,6 @@
 # Bias generator primitives
 
-The beta-multiplier bias generator is built from four primitives: a PMOS mirror (bias_pmirror), an NMOS mirror (bias_nmirror), the rppd resistor (bias_resistor) and the start-up diodes (bias_startup). Their sizes are values in the specs and may still change with the circuit work, and the writers take any size inside the kit's range. Every device is a thick-oxide device (sg13_hv_pmos, sg13_hv_nmos) or an rppd unit, and every port is brought out as a Metal3 strap as described in doc/port_straps.md.
+The beta-multiplier bias generator (doc/bias_generator.md) is built from five primitives: a PMOS mirror (bias_pmirror), an NMOS mirror (bias_nmirror), the rppd resistor (bias_resistor), the start-up diodes (bias_startup) and the start-up injector (bias_injector). Their sizes are values in the specs and may still change with the circuit work, and the writers take any size inside the kit's range. Every device is a thick-oxide device (sg13_hv_pmos, sg13_hv_nmos) or an rppd unit, and every port is brought out as a Metal3 strap as described in doc/port_straps.md.
 
 The sizes lie inside the ranges that the spec loader reads from the kit. The start-up width of 0.3 um is the lower bound of both the Magic generator and the model (0.30 um), the length of 10 um is the upper bound of the model's range, and the rppd length of 20 um lies inside the Magic generator's defaults, which give only a lower bound (0.5 um). No size was refused.
 
@@ -26,12 +26,11 @@ The unit is an sg13_hv_pmos of w 2 um, l 10 um and one finger. The eleven units 
 | CT | 4 | CT | NG | VSS | yes |
 | CL | 4 | CL | NG | VSS | yes |
 | SC | 2 | SU | NG | VSS | no |
-| SI | 2 | PG | SU | VSS | no |
-| dummy | 26 | VSS | VSS | VSS | |
+| dummy | 22 | VSS | VSS | VSS | |
 
-Every body is VSS. The unit is an sg13_hv_nmos of w 1 um, l 10 um and one finger. The 22 units fill a 4 x 6 core with two filler dummies, point-symmetric about the centre, and a ring of dummies gives a 6 x 8 array inside a ptap guard ring.
+Every body is VSS. The unit is an sg13_hv_nmos of w 1 um, l 10 um and one finger. The 20 units fill a 4 x 5 core, point-symmetric about the centre, and a ring of dummies gives a 6 x 7 array inside a ptap guard ring.
 
-The array is about 90 um wide and 40 um tall, so the ring alone leaves the inner diffusions more than 20 um from a substrate tie, which fails LU.b (a first build without ties showed four LU.b errors near the centre). The array writer therefore places a ptap strip (hvpsd) between every two columns, joined to the VSS tracks, whenever an nmos array is too large for its ring. The strips need 0.36 um of clearance to the n+ diffusion (pSD.c and pSD.d), which widens the column pitch from 11.30 um to 11.84 um. The row pitch is 7.44 um.
+The ring alone leaves the inner diffusions of an array this wide more than 20 um from a substrate tie, which fails LU.b (a first build of a 6 x 8 array without ties showed four LU.b errors near the centre). The array writer therefore places a ptap strip (hvpsd) between every two columns, joined to the VSS tracks, whenever an nmos array is too large for its ring. The strips need 0.36 um of clearance to the n+ diffusion (pSD.c and pSD.d), which widens the column pitch from 11.30 um to 11.84 um. The row pitch is 7.44 um.
 
 ## bias_resistor
 
@@ -55,15 +54,24 @@ Every body is VDD. S1 and S2 form one diode from VDD to A and S3 and S4 a second
 
 At w 0.3 um the generator's source and drain columns are 0.16 um tall, shorter than a 0.3 um track is wide. The Metal1 stub from a column to its track therefore stops at the column's top edge, because a stub that rose above it lay 0.09 um from the gate contact strip and failed M1.b.
 
+## bias_injector
+
+| group | units | drain | gate | source, body | matched |
+|---|---|---|---|---|---|
+| SI | 1 | PG | SU | VSS | no |
+
+The injector is one sg13_hv_nmos of w 1 um and l 1 um in a ptap guard ring, placed with the row pattern and no dummies. It is kept out of bias_nmirror because its gate is the start-up node SU, which must charge fast on a 1 ms ramp. Two 10 um long injector units in the mirror loaded SU with enough gate capacitance to delay the start to 1.84 V at ss_cold on a flat schematic (doc/bias_generator.md).
+
 ## Figures
 
 | cell | units (real, dummy) | area (um²) | wiring (fF) | largest tap gap (um) |
 |---|---|---|---|---|
 | bias_pmirror | 11, 24 | 3681.4 | 278.2 | 0.375 |
-| bias_nmirror | 22, 26 | 5381.8 | 587.5 | 0.390 |
+| bias_nmirror | 20, 22 | 4444.2 | 490.6 | 0.310 |
 | bias_resistor | 22, 26 | 2782.3 | 156.5 | 0.320 |
 | bias_startup | 4, 0 | 585.3 | 66.4 | 0.415 |
+| bias_injector | 1, 0 | 73.2 | 3.5 | 0.395 |
 
-Area and wiring capacitance are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` (signoff 1.6c, 2026-12-25), in which DRC, LVS and extraction of all four cells pass. Each area equals the bounding box that the array writer computes for the cell (for example 58.94 um by 9.93 um for bias_startup). The tap gaps come from `python -m sasprim.check CELL` on the same day, which passes on all four cells with every matched centroid 0.0 nm off the array centre.
+Area and wiring capacitance are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/supply_monitor.toml` (signoff 1.6c, 2026-12-25), in which DRC, LVS and extraction of all five cells pass. Each area equals the bounding box that the array writer computes for the cell (for example 58.94 um by 9.93 um for bias_startup). The tap gaps come from `python -m sasprim.check CELL` on the same day, which passes on all five cells with every matched centroid 0.0 nm off the array centre.
 
-Most of the wiring capacitance of bias_nmirror lies between neighbouring Metal2 tracks that run the width of the array. PG carries 131.6 fF in bias_nmirror (55.9 fF of it to RS) and 185.1 fF in bias_pmirror (154.7 fF of it to VDD), and NG carries 253.3 fF in bias_nmirror (189.6 fF of it to VSS), all summed from the extracted netlists in build/signoff/supply_monitor/netlists of that run.
+Most of the wiring capacitance of the two mirrors lies between neighbouring Metal2 tracks that run the width of the array. In the 22-unit NMOS mirror of the first build, PG carried 131.6 fF in bias_nmirror (55.9 fF of it to RS) and 185.1 fF in bias_pmirror (154.7 fF of it to VDD), and NG carried 253.3 fF in bias_nmirror (189.6 fF of it to VSS), summed from the extracted netlists of that run. These loads slow the start-up only, and the bias_start bench runs on the extracted block.

@@ -39,7 +39,7 @@ A child port is reached in the channel at its strap's end. The strap is extended
 
 Each net has one horizontal Metal4 track in every channel that it uses. Tracks that overlap in x (with spacing) are placed at different heights by the constrained left-edge method. A column that rises from the row below must end on a track lower than that of a column of another net that falls from the row above at the same x, so such pairs order the heights. When the order has a loop, or two columns of different nets from the same row would meet, the router stops with a RouteError naming both ports (for example `XA.P1 and XB.Q2 would meet in channel 1`). A final check refuses any two router shapes of different nets that would come closer than the spacing, and any router shape over a child.
 
-A net in more than one channel gets a vertical Metal5 trunk in the margin nearer to its ports, and each of its tracks is extended to the trunk and joined by Via4. Every block port is a Metal3 strap from its net's track in the bottom channel to the block's bottom edge, placed in the same margin slot and labelled in the top cell, so a block can be the child of another block. A port net gets a track in the bottom channel even when no child port uses that channel.
+A net in more than one channel gets a vertical Metal5 trunk in the margin nearer to its ports, and each of its tracks is extended to the trunk and joined by Via4. Every block port is a Metal3 strap from its net's track in the bottom channel to the block's bottom edge, placed in the same margin slot and labelled in the top cell, so a block can be the child of another block. Margin slots are at least 2 um apart, the pitch of the primitives' straps, so that a parent's via pads fit on the block's port straps. A port net gets a track in the bottom channel even when no child port uses that channel.
 
 ## Rules
 
@@ -65,12 +65,6 @@ The committed layout/NAME.tcl of a block depends on the children's built GDS, so
 
 ## Results
 
-The proof block tests/cases/block/proof_novss.yaml joins the primitives proof_mirror and proof_switch of the same folder on their Metal3 straps. It was built on 2026-12-25 with Magic 8.3.629 and klayout 0.30.14, and checked with `signoff run build/proof/proof.toml --only drc,lvs,pex` (signoff 1.6c, with the three cells listed in [library] and their subcircuits rendered into build/proof/cells).
+The first block is the bias generator (specs/bias_generator.yaml, doc/bias_generator.md). Its five children are placed in two rows, bias_nmirror, bias_resistor and bias_injector at the bottom and bias_pmirror and bias_startup above. The router joins its eleven nets, and the three nodes inside bias_startup (M1, A and M2) stay local nets of that child. `signoff run signoff/supply_monitor.toml` on 2026-12-25 (signoff 1.6c, Magic 8.3.629) passes DRC, LVS and extraction of the block and of its five children, and gives an area of 33,344 um² and 1149 fF of wiring. The bias and bias_start benches run on the extracted block at every corner.
 
-| cell | drc | lvs | pex |
-|---|---|---|---|
-| proof_mirror | pass | pass | pass |
-| proof_switch | pass | pass | pass |
-| proof_novss | pass | fail | pass |
-
-The LVS failure of proof_novss is expected. The primitives of main bring their ring net (VSS) out on Metal1 only, so VSS cannot be routed and stays a local net of each child in the subcircuit, while in the layout both ptap rings meet in the substrate. Every routed net (IN, MID, OUT and EN) matched.
+The proof specs in tests/cases/block (proof_mirror, proof_switch, proof_block and proof_novss) are loader and renderer inputs of the tests. Before the primitives had straps on their ring nets, proof_novss passed DRC and extraction but failed LVS, because its two ptap rings met in the substrate while VSS could not be routed. That run used a configuration in build/proof that is not committed.

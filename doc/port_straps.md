@@ -15,3 +15,5 @@ The ring nets (VDD, VSS or WELL) have a strap like every other port, placed amon
 Magic's device generator names a MOS unit cell with a random suffix (sg13_hv_pmos_JC34EY), so two children read into one block could bring two different cells of one name. The MOS array script renames the unit cell after the primitive (core_mirror_unit). The rppd and npn13G2 unit cells are named by their size (rppd_w0p50_l20p00, npn13G2_nx1 and its wrapper npn13G2_nx1_tap), and are the same wherever they appear.
 
 tests/test_straps.py reads the GDS of every built primitive and checks that each spec port has exactly one Metal3 label, on a strap that is a vertical rectangle reaching both edges of the bounding box, that straps keep the spacing and pitch above, and that no other shape reaches the top or bottom edge within 1 um of a strap in x. The same test fails on copies with a shortened strap, a doubled or missing label, a shape at the edge 0.99 um from a strap, and crowded straps.
+
+A block brings its own ports out in the same form, but each strap runs from the net's track in the bottom channel to the block's bottom edge only, and the straps keep the same 2 um pitch in the margins (doc/blocks.md). The same test checks the built blocks with the bottom edge alone.

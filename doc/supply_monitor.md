@@ -32,3 +32,12 @@ REF_OK falls again whenever either current collapses, so a brown-out deeper than
 | supply | operating point at 3.3 V | idd_ua |
 
 The 100 ms ramp is the case where capacitive coupling cannot start the bias generator, and the dips start from charged internal nodes (gate net, Miller capacitor, VREF and the start-up sense node) instead of a discharged circuit. The brownout window starts 20 us after the trip so that RST_N's own falling edge is not counted (design review DR12), and fall_delay_us is compared once with a hand estimate of the comparator and buffer delay.
+
+## Testbenches of the blocks
+
+| bench | cell | stimulus | figures |
+|---|---|---|---|
+| bias | bias_generator | operating point at {vdd} and at 0, 27 and 80 °C, outputs held at their in-circuit levels | i_ot_ua, i_ol_ua, i_ct_ua, i_cl_ua, i_rd_ua, idd_ua |
+| bias_start | bias_generator | rail from 0 V to {vdd} in 1 ms and in 100 ms, then held as long | v_on_v, i_top_ua, on_ratio |
+
+Their limits are project rows in signoff/supply_monitor.toml, given in doc/bias_generator.md.
