@@ -18,8 +18,12 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-def snap_up(value):
-    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+def snap_up(value, step=GRID):
+    return round(math.ceil(round(value / step, 6)) * step, 3)
+
+
+def snap_down(value, step=GRID):
+    return round(math.floor(round(value / step, 6)) * step, 3)
 
 
 @dataclass

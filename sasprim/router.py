@@ -4,10 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sasprim.drawing import STRAP_PITCH
+from sasprim.drawing import STRAP_PITCH, snap, snap_down, snap_up
 from sasprim.rules import RulesError, rule
 
-GRID = 0.005
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
 POWER_NETS = ("VDD", "VSS")
@@ -19,18 +18,6 @@ ROW_GAP = 2.0
 
 class RouteError(ValueError):
     pass
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def snap_up(value, step=GRID):
-    return round(math.ceil(round(value / step, 6)) * step, 3)
-
-
-def snap_down(value, step=GRID):
-    return round(math.floor(round(value / step, 6)) * step, 3)
 
 
 @dataclass(frozen=True)
