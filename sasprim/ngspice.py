@@ -101,7 +101,7 @@ def finite(name, text):
 
 
 def read_values(log, name):
-    return [finite(name, text) for text in re.findall(rf"^{re.escape(name)} = (.*?)\s*$", log, re.MULTILINE)]
+    return [finite(name, text) for text in re.findall(rf"^{re.escape(name)}\s+=\s+(.*?)\s*$", log, re.MULTILINE)]
 
 
 def read_figures(log, names):

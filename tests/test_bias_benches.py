@@ -1,46 +1,17 @@
-import tomllib
-from pathlib import Path
-
 import pytest
 
 from sasprim import ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bias"
+from bench_stage import failed, rows, staged
+
 BIAS = ("i_ot_ua", "i_ol_ua", "i_ct_ua", "i_cl_ua", "i_rd_ua", "idd_ua")
 START = ("v_on_v", "on_ratio", "i_top_ua")
-
-
-def rows(bench):
-    config = tomllib.loads((ROOT / "signoff" / "supply_monitor.toml").read_text())
-    return {row["name"]: row for row in config["spec"] if row["figure"].startswith(f"{bench}.")}
-
-
-def failed(bench, figures):
-    """Names of the project's rows on this bench that the figures break."""
-    broken = []
-    for name, row in rows(bench).items():
-        value = figures[row["figure"].split(".", 1)[1]]
-        if value < row.get("min", value) or value > row.get("max", value):
-            broken.append(name)
-    return sorted(broken)
-
-
-def staged(tmp_path, bench, stand_in, vdd=3.3, temp=27, **params):
-    """The bench as signoff runs it, with a stand-in in place of the cell."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = [f"* {bench} on {stand_in}", f".temp {temp}", f".param vdd={vdd}"]
-    header += [f".param {name}={value}" for name, value in params.items()]
-    header.append(f".include {CASES / stand_in}")
-    deck = tmp_path / f"{bench}.sp"
-    deck.write_text("\n".join(header + lines[1:]) + "\n")
-    return ngspice.run(deck)
 
 
 # bias
 
 def test_bias_reads_every_current_with_its_sense(tmp_path):
-    figures = ngspice.read_figures(staged(tmp_path, "bias", "turns_on.spice"), BIAS)
+    figures = ngspice.read_figures(staged(tmp_path, "bias", "bias/turns_on.spice"), BIAS)
     assert figures == {
         "i_ot_ua": pytest.approx(0.5, rel=1e-3),
         "i_ol_ua": pytest.approx(1.0, rel=1e-3),
@@ -62,7 +33,7 @@ def test_rows_catch_a_current_just_past_each_limit():
 
 
 def test_bias_below_the_turn_on_rail_reads_nothing(tmp_path):
-    figures = ngspice.read_figures(staged(tmp_path, "bias", "turns_on.spice", vdd=1.4), BIAS)
+    figures = ngspice.read_figures(staged(tmp_path, "bias", "bias/turns_on.spice", vdd=1.4), BIAS)
     assert all(abs(value) < 1e-3 for value in figures.values())
 
 
@@ -70,7 +41,7 @@ def test_bias_below_the_turn_on_rail_reads_nothing(tmp_path):
 
 @pytest.mark.parametrize("ramp", ["1m", "100m"])
 def test_start_rail_read_back(tmp_path, ramp):
-    figures = ngspice.read_figures(staged(tmp_path, "bias_start", "turns_on.spice", ramp=ramp), START)
+    figures = ngspice.read_figures(staged(tmp_path, "bias_start", "bias/turns_on.spice", ramp=ramp), START)
     assert figures["v_on_v"] == pytest.approx(1.50, abs=0.010)
     assert figures["on_ratio"] == pytest.approx(1.0, abs=1e-3)
     assert figures["i_top_ua"] == pytest.approx(1.0, rel=1e-3)
@@ -80,21 +51,21 @@ def test_start_rail_read_back(tmp_path, ramp):
 @pytest.mark.parametrize("vdd", [3.0, 3.6])
 def test_start_rail_does_not_follow_the_final_rail(tmp_path, vdd):
     figures = ngspice.read_figures(
-        staged(tmp_path, "bias_start", "turns_on.spice", vdd=vdd, ramp="1m"), START)
+        staged(tmp_path, "bias_start", "bias/turns_on.spice", vdd=vdd, ramp="1m"), START)
     assert figures["v_on_v"] == pytest.approx(1.50, abs=0.010)
 
 
 @pytest.mark.parametrize("ramp", ["1m", "100m"])
 def test_turning_off_after_the_ramp_fails_stays_on(tmp_path, ramp):
-    figures = ngspice.read_figures(staged(tmp_path, "bias_start", "turns_off.spice", ramp=ramp), START)
+    figures = ngspice.read_figures(staged(tmp_path, "bias_start", "bias/turns_off.spice", ramp=ramp), START)
     assert failed("bias_start", figures) == ["bias_stays_on"]
 
 
 def test_a_generator_that_never_starts_fails_its_current(tmp_path):
-    log = staged(tmp_path, "bias_start", "never_on.spice", ramp="1m")
+    log = staged(tmp_path, "bias_start", "bias/never_on.spice", ramp="1m")
     assert failed("bias_start", ngspice.read_figures(log, START)) == ["bias_start_current"]
 
 
 def test_missing_stand_in_fails(tmp_path):
     with pytest.raises(ngspice.BenchError):
-        staged(tmp_path, "bias", "no_such_stand_in.spice")
+        staged(tmp_path, "bias", "bias/no_such_stand_in.spice")

@@ -115,6 +115,11 @@ def test_values():
         ngspice.read_values(log + "sample = x\n", "sample")
 
 
+def test_values_as_meas_prints_them():
+    log = "gain_db             =  6.600000e+01\ngain_dbx = 1\n"
+    assert ngspice.read_values(log, "gain_db") == [66.0]
+
+
 # spice text
 
 def test_logical_lines():
