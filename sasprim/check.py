@@ -15,6 +15,7 @@ CENTROID_LIMIT_NM = 5
 NEIGHBOUR_TOLERANCE = 0.1
 MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
 NPN = "npn13G2"
+CAP = "cap_cmim"
 
 # the collector and base contacts of an npn13G2 lie within this distance (um) of its emitter window
 NPN_REACH = 1.0
@@ -24,11 +25,15 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
 METAL1 = (8, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 PSD = (14, 0)
 EMWIND = (33, 0)
+MIM = (36, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
+VMIM = (129, 0)
 
 # each metal with the via above it, Metal1 to TopMetal2
 METALS = ((8, 19), (10, 29), (30, 49), (50, 66), (67, 125), (126, 133), (134, None))
@@ -205,6 +210,23 @@ def _npn_units(layout, cell, nets):
     return units
 
 
+def _cap_units(layout, cell, nets):
+    # the top plate reaches TopMetal1 through the Vmim cuts under it, the bottom plate is the Metal5 under the MIM
+    mims = _region(layout, cell, MIM).merged()
+    cuts = _region(layout, cell, VMIM) & _region(layout, cell, TOPMETAL1)
+    metal5 = _region(layout, cell, METAL5)
+    top_layer = nets.l2n.layer_by_name(f"metal{TOPMETAL1[0]}")
+    bottom_layer = nets.l2n.layer_by_name(f"metal{METAL5[0]}")
+    units = []
+    for mim in mims.each():
+        own = db.Region(mim)
+        units.append(Unit(mim.bbox(), {
+            "p": {nets.key(top_layer, cut) for cut in cuts.interacting(own).each()},
+            "m": {nets.key(bottom_layer, piece) for piece in (metal5 & own).each()},
+        }))
+    return units
+
+
 def _tie_nets(spec):
     return set(spec.nets[DUMMY].values()) if DUMMY in spec.nets else set()
 
@@ -241,24 +263,25 @@ def _assign_mos(units, spec, report):
             report.failures.append(f"{where} is reached by no group or dummy tie ({nets})")
 
 
-def _assign_npn(units, spec, report):
+def _assign_by_terminals(units, spec, report, names):
+    """Group units that each reach exactly one net on every terminal that names lists."""
     ties = _tie_nets(spec)
     for unit in units:
-        collector, base = sorted(unit.nets["c"]), sorted(unit.nets["b"])
+        found_nets = {terminal: sorted(unit.nets[terminal]) for terminal in names}
         where = f"unit at {report.where(unit)}"
-        nets = f"collector {' '.join(collector) or 'none'}, base {' '.join(base) or 'none'}"
-        if len(collector) != 1 or len(base) != 1:
+        nets = ", ".join(f"{name} {' '.join(found_nets[terminal]) or 'none'}" for terminal, name in names.items())
+        if any(len(values) != 1 for values in found_nets.values()):
             report.failures.append(f"{where} has {nets}")
             continue
 
-        (c,), (b,) = collector, base
+        reached = {terminal: values[0] for terminal, values in found_nets.items()}
         found = {group for group in spec.groups
-                 if spec.nets[group]["c"] == c and spec.nets[group]["b"] == b}
+                 if all(spec.nets[group][terminal] == net for terminal, net in reached.items())}
         if len(found) == 1:
             unit.group = found.pop()
         elif found:
             report.failures.append(f"{where} matches groups {' and '.join(sorted(found))} ({nets})")
-        elif {c, b} <= ties:
+        elif set(reached.values()) <= ties:
             unit.group = DUMMY
         else:
             report.failures.append(f"{where} is reached by no group or dummy tie ({nets})")
@@ -496,8 +519,8 @@ def _guard_ring(layout, cell, units, spec, report):
 
 def check_layout(layout, cell_name, spec):
     """Measure the layout invariants of one cell against its spec."""
-    if spec.device not in MOS and spec.device not in ("rppd", NPN):
-        raise CheckError(f"no unit rule for {spec.device}: the checker reads MOS, rppd and npn13G2 arrays")
+    if spec.device not in MOS and spec.device not in ("rppd", NPN, CAP):
+        raise CheckError(f"no unit rule for {spec.device}: the checker reads MOS, rppd, npn13G2 and cap_cmim arrays")
     if spec.device == NPN and spec.unit["Nx"] != 1:
         raise CheckError(f"no unit rule for npn13G2 with Nx = {spec.unit['Nx']}: one emitter is one unit")
     source = layout.cell(cell_name)
@@ -522,7 +545,7 @@ def check_layout(layout, cell_name, spec):
     for net in circuit.each_net() if circuit else ():
         if "," in (net.name or ""):
             report.failures.append(f"labels {' and '.join(net.name.split(','))} are on one net")
-    finders = {"rppd": _rppd_units, NPN: _npn_units}
+    finders = {"rppd": _rppd_units, NPN: _npn_units, CAP: _cap_units}
     units = _mos_units(work, cell, nets) if spec.device in MOS else finders[spec.device](work, cell, nets)
     if not units:
         raise CheckError(f"no {spec.device} units found in cell {cell_name}")
@@ -530,7 +553,9 @@ def check_layout(layout, cell_name, spec):
     if spec.device in MOS:
         _assign_mos(units, spec, report)
     elif spec.device == NPN:
-        _assign_npn(units, spec, report)
+        _assign_by_terminals(units, spec, report, {"c": "collector", "b": "base"})
+    elif spec.device == CAP:
+        _assign_by_terminals(units, spec, report, {"p": "top plate", "m": "bottom plate"})
     else:
         _assign_rppd(units, spec, report)
 

@@ -5,6 +5,8 @@ from pathlib import Path
 import jinja2
 
 from sasprim.block import is_block, load_any, load_block
+from sasprim.cap_row import DEVICE as CAP
+from sasprim.cap_row import plan_cap_row
 from sasprim.mos_array import plan_mos_array
 from sasprim.npn_array import DEVICE as NPN
 from sasprim.npn_array import plan_npn_array
@@ -51,6 +53,8 @@ def render(spec_path, gds_dir=GDS):
         return _render_string(spec, source, env)
     if spec.device == NPN:
         return _render_npn(spec, source, env)
+    if spec.device == CAP:
+        return _render_caps(spec, source, env)
     layout = plan_mos_array(spec)
     units = [
         {"name": inst.name, "nets": spec.nets[inst.group]}
@@ -98,6 +102,17 @@ def _render_npn(spec, source, env):
     ]
     netlist = env.get_template("npn_array.spice.j2").render(spec=spec, units=units, source=source)
     script = env.get_template("npn_array.tcl.j2").render(layout=layout, source=source)
+    return netlist, script
+
+
+def _render_caps(spec, source, env):
+    layout = plan_cap_row(spec)
+    units = [
+        {"name": inst.name, **spec.nets[inst.group]}
+        for inst in sorted(layout.instances, key=_unit_order)
+    ]
+    netlist = env.get_template("cap_row.spice.j2").render(spec=spec, units=units, source=source)
+    script = env.get_template("cap_row.tcl.j2").render(layout=layout, source=source)
     return netlist, script
 
 

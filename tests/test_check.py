@@ -776,9 +776,11 @@ def test_cell_without_units_fails():
 
 
 def test_device_without_unit_rule_fails():
+    # the loader refuses cap_rfcmim, so the spec is changed after loading
     sketch, _ = mirror_array()
-    with pytest.raises(CheckError, match="no unit rule for cap_cmim"):
-        sketch.check(load_spec(CASES / "capacitor.yaml"))
+    spec = dataclasses.replace(load_spec(CASES / "capacitor.yaml"), device="cap_rfcmim")
+    with pytest.raises(CheckError, match="no unit rule for cap_rfcmim"):
+        sketch.check(spec)
 
 
 @pytest.mark.parametrize("shift,missing", [(-540, False), (-660, True)])
