@@ -21,29 +21,56 @@ vsense d5 ax 0
 vd6 d6 ax 0
 vd7 d7 0 1.04
 
-* slow servo on the input difference, holding PM5 at the core current
-* its time constant puts the servo loop's crossover far below the lowest frequency of the sweep
+* the input difference, set by a search that holds PM5 at 1 uA
+* a servo inside the circuit left Newton on false solutions at some corners, so the search sweeps instead
 vinn inn a 0
+vdiff hold a 0
 vinp inp hold 0 ac 1
-bhold hold a v = 0.05 * tanh(v(servo) / 0.05)
-bservo 0 servo i = i(vsense) - 1u
-cservo servo 0 1e9
-rservo servo 0 1e15
 
 .control
 set num_threads=1
+setplot const
+let centre = 0
+let found = 0
+
+* four sweeps, each 300 steps across six steps of the one before
+* PM5's current falls as the input difference raises the output, and crosses 1 uA once
+set spans = ( 100m 3m 30u 300n )
+foreach span $spans
+  let start = centre - $span / 2
+  let stop = centre + $span / 2
+  let step = $span / 300
+  set start = "$&start"
+  set stop = "$&stop"
+  set step = "$&step"
+  dc vdiff $start $stop $step
+  let sense = i(vsense)
+  meas dc crossing when sense=1u fall=1
+  let const.centre[0] = crossing
+  let const.found[0] = found + 1
+  setplot const
+  destroy all
+end
+
+set centre = "$&centre"
+alter vdiff dc = $centre
 op
+let settle_na = abs(i(vsense) - 1u) * 1e9
+if settle_na lt 10
 
 * offset as a source in series with the non-inverting input
-let out_v = v(out)
-let offset_mv = (v(inn) - v(inp)) * 1e3
-echo "out_v = $&out_v"
-echo "offset_mv = $&offset_mv"
+  let out_v = v(out)
+  let offset_mv = (v(inn) - v(inp)) * 1e3
+  echo "out_v = $&out_v"
+  echo "offset_mv = $&offset_mv"
 
-ac dec 20 1m 100meg
-let gain_db = db(v(out) / (v(inp) - v(inn)))
-meas ac dc_gain_db find gain_db at=1m
-meas ac unity_gain_hz when gain_db=0 fall=1
+  ac dec 20 1m 100meg
+  let gain_db = db(v(out) / (v(inp) - v(inn)))
+  meas ac dc_gain_db find gain_db at=1m
+  meas ac unity_gain_hz when gain_db=0 fall=1
+else
+  echo "no figures: PM5 ends $&settle_na nA off 1 uA"
+end
 .endc
 
 .end

@@ -21,7 +21,7 @@ The plan was reviewed once before design work began, and its changed parts again
      - An op-amp biased from its own output net sees a diode load at DC, and its gain falls to about 50 dB against 60 dB. A bench with unity feedback would hide this.
      - high
      - A separate beta-multiplier bias generator feeds the op-amp and the comparator. The opamp bench holds the output near VDD minus VSG of PM5 with a slow servo on the input difference.
-     - spec row opamp_gain at every corner (pending: ``supply_monitor:spec:opamp_gain``, ``sasprim:cell:bias_generator``).
+     - spec row opamp_gain at every corner on the extracted bandgap_opamp, biased by the extracted bias_generator and loaded by core_mirror's gates (benches/opamp.sp). The bench sets the input difference by a search of four DC sweeps that holds PM5 at 1 uA, because an integrating servo inside the circuit let Newton settle on false solutions at ss_cold and in two mismatch samples. The comparison of out_v with the bandgap's in-circuit OPOUT waits for the vref_temp bench (pending: ``supply_monitor:spec:vref_drift``).
    * - DR3
      - In a series rppd string only the end units touch a labelled net, so a checker that groups units by label leaves most of R1 and R2 without a group. With odd counts no point-symmetric array centres both groups.
      - high
@@ -111,7 +111,7 @@ The shared design review records a further reading of the changed parts of the p
      - The checker held every cell to every rule. A single device with dummies off has no neighbours, a bias mirror of [1, 1, 2] cannot centre two single-unit groups within 5 nm, and cap_cmim units had no layer.
      - medium
      - The neighbour rule applies only where dummies are on, and the centroid rule only to the groups that the spec marks as matched. Matched bias outputs use even counts such as [2, 2, 4]. cap_cmim units are found on the MIM layer.
-     - checker tests for a single device with dummies off, a row and a [2, 2, 4] mirror (tests/test_check.py), and ``make check-layout`` in CI on the eleven primitives, among them the bias mirrors with unmatched groups (bias_pmirror, bias_nmirror) and the single-device rows (bias_startup, bias_injector). The cap_cmim case waits for the capacitor primitive (pending: ``sasprim:cell:cap_cmim``).
+     - checker tests for a single device with dummies off, a row and a [2, 2, 4] mirror (tests/test_check.py), and ``make check-layout`` in CI on the fifteen primitives, among them the bias mirrors with unmatched groups (bias_pmirror, bias_nmirror), the single-device rows (bias_startup, bias_injector, opamp_cs) and the capacitor row opamp_cap. The cap_cmim cases are in tests/test_check_cap.py: the built row passes with its units counted on the MIM layer, a plate on no labelled net fails, an unmatched row with a unit moved passes, a matched pair off its centroid fails just past 5 nm, and a layout without MIM fails.
    * - DR12
      - Measured from the moment the rail crosses the trip, the brownout bench's reset_peak_v includes RST_N's own falling edge, so a correct design reads 1.3 to 2.6 V against 0.4 V on every dip.
      - medium

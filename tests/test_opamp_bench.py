@@ -62,3 +62,8 @@ def test_offset_row_is_a_sigma_over_thirty_samples():
 def test_stand_in_without_its_offset_fails(tmp_path):
     with pytest.raises(ngspice.BenchError):
         staged(tmp_path, "opamp", "opamp/two_pole.spice")
+
+
+def test_offset_beyond_the_search_gives_no_figures(tmp_path):
+    with pytest.raises(ngspice.BenchError):
+        ngspice.read_figures(staged(tmp_path, "opamp", "opamp/two_pole.spice", standin_vos="80m"), FIGURES)

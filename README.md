@@ -19,12 +19,17 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 | bias_resistor | RS = 22 rppd units in series (w 0.5 um, l 20 um) | common centroid, dummy ring, ptap guard ring | RS, VSS | doc/bias_primitives.md |
 | bias_startup | S1 to S4: sg13_hv_pmos (w 0.3 um, l 10 um), two series diodes | row, no dummies, ntap guard ring | VDD, M1, A, M2, SU | doc/bias_primitives.md |
 | bias_injector | SI: one sg13_hv_nmos (w 1 um, l 1 um) | row, no dummies, ptap guard ring | PG, SU, VSS | doc/bias_primitives.md |
+| opamp_load | MA1 to MA8 and MB1 to MB8: sg13_hv_nmos (w 1 um, l 10 um), two units a level, two stacks of eight levels | common centroid, dummy ring, ptap guard ring | VSS, D1, D2, NA1 to NA7, NB1 to NB7 | doc/bandgap_opamp.md |
+| opamp_cs | CS: four sg13_hv_nmos (w 4 um, l 2 um) | row, no dummies, ptap guard ring | OUT, IN, VSS | doc/bandgap_opamp.md |
+| opamp_zero | RZ = 20 rppd units in series (w 0.5 um, l 20 um) | common centroid, dummy ring, ptap guard ring | A, B, VSS | doc/bandgap_opamp.md |
+| opamp_cap | CC = 4 cap_cmim units (w 10 um, l 10 um) | row, no dummies, no ring | TOP, BOT | doc/opamp_cap.md |
 
 Blocks are assembled from these cells by the router (doc/blocks.md):
 
 | block | children | ports | notes |
 |---|---|---|---|
 | bias_generator | bias_nmirror, bias_resistor, bias_injector; bias_pmirror, bias_startup | VDD, VSS, OT, OL, CT, CL, RD | beta multiplier with its own start-up, doc/bias_generator.md |
+| bandgap_opamp | opamp_load; opamp_pair, opamp_zero, opamp_cs, opamp_cap | VDD, VSS, INP, INN, OUT, TAIL | two-stage op-amp of the bandgap, tail and load from the bias generator, doc/bandgap_opamp.md |
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
 
@@ -51,7 +56,7 @@ The spec loader refuses a unit size outside the range that the kit states, and r
 | neighbours | arrays with dummies on | a real unit lacks one of its eight neighbours |
 | guard ring | specs with a ptap or ntap ring | the ring's diffusion or Metal1 is not one closed loop, or tap contacts lie further apart than the spec's pitch |
 
-Units are found as device bodies: gate over active for MOS, the resistor body for rppd and the emitter window (EmWind) for npn13G2. A MOS unit is grouped by the labelled nets on its terminals, an npn13G2 unit by the labelled nets on its collector and base contacts, and an rppd unit by walking its series chain to the labelled section ends. A ring candidate that lies inside the hole of another loop is not taken for the guard ring, which leaves out the merged substrate rings of the npn13G2 units.
+Units are found as device bodies: gate over active for MOS, the resistor body for rppd, the emitter window (EmWind) for npn13G2 and the MIM layer for cap_cmim. A MOS unit is grouped by the labelled nets on its terminals, an npn13G2 unit by the labelled nets on its collector and base contacts, a cap_cmim unit by the labelled nets of its TopMetal1 and Metal5 plates, and an rppd unit by walking its series chain to the labelled section ends. A ring candidate that lies inside the hole of another loop is not taken for the guard ring, which leaves out the merged substrate rings of the npn13G2 units.
 
 The report states for each rule whether it was applied and, if not, why (for example `neighbours: not checked, dummies are off`). A single device or an unmatched row has dummies off and `matched: []`, so only the guard ring rule applies to it.
 
@@ -61,14 +66,14 @@ Sign-off needs the `signoff` command, which is installed on the machine and is n
 
     signoff run signoff/supply_monitor.toml
 
-It runs DRC, LVS and extraction of every listed cell, the specification's benches and the project's own rows (the bias and bias_start benches of the bias generator) at every corner on the extracted netlists, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
+It runs DRC, LVS and extraction of every listed cell, the specification's benches and the project's own rows (the bias and bias_start benches of the bias generator, and the op-amp's input offset over 30 mismatch samples at tt on the opamp bench) at every corner on the extracted netlists, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sasprim/ | spec and block loaders, kit size ranges, patterns, kit rules, MOS array, rppd string and npn array writers, block router, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar and bias studies |
-| benches/ | the sign-off benches (bias.sp, bias_start.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study) |
+| sasprim/ | spec and block loaders, kit size ranges, patterns, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar and bias studies |
+| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study) |
 | specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
