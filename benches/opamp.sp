@@ -45,8 +45,8 @@ foreach span $spans
   set step = "$&step"
   dc vdiff $start $stop $step
   let sense = i(vsense)
-  meas dc crossing when sense=1u fall=1
-  let const.centre[0] = crossing
+  meas dc held_difference_v when sense=1u fall=1
+  let const.centre[0] = held_difference_v
   let const.found[0] = found + 1
   setplot const
   destroy all
@@ -68,6 +68,14 @@ if settle_na lt 10
   let gain_db = db(v(out) / (v(inp) - v(inn)))
   meas ac dc_gain_db find gain_db at=1m
   meas ac unity_gain_hz when gain_db=0 fall=1
+
+* crossover and phase margin with the bandgap loop's feedback factor of 0.68
+  let loop_db = gain_db + db(0.68)
+  let phase_deg = 180 / pi * cph(v(out) / (v(inp) - v(inn)))
+  meas ac crossover_068_hz when loop_db=0 fall=1
+  meas ac phase_068_deg find phase_deg when loop_db=0 fall=1
+  let margin_068_deg = 180 + phase_068_deg
+  echo "margin_068_deg = $&margin_068_deg"
 else
   echo "no figures: PM5 ends $&settle_na nA off 1 uA"
 end

@@ -6,17 +6,17 @@ from sasprim import ngspice
 
 from bench_stage import failed, rows, staged
 
-FIGURES = ("out_v", "offset_mv", "dc_gain_db", "unity_gain_hz")
+FIGURES = ("out_v", "offset_mv", "dc_gain_db", "unity_gain_hz", "crossover_068_hz", "margin_068_deg")
 
 # the stand-in's gain and poles, as written in tests/cases/opamp/two_pole.spice
 GAIN = 1995.262
 POLES_HZ = (100.0, 2e6)
 
 
-def unity_hz():
-    """Where the two-pole gain falls to one, by bisection on a log scale."""
+def unity_hz(factor=1.0):
+    """Where the two-pole gain times the feedback factor falls to one, by bisection on a log scale."""
     def magnitude(f):
-        return GAIN / math.sqrt((1 + (f / POLES_HZ[0]) ** 2) * (1 + (f / POLES_HZ[1]) ** 2))
+        return factor * GAIN / math.sqrt((1 + (f / POLES_HZ[0]) ** 2) * (1 + (f / POLES_HZ[1]) ** 2))
 
     low, high = 1.0, 1e9
     for _ in range(200):
@@ -34,6 +34,10 @@ def test_two_pole_stand_in_reads_back(tmp_path):
     assert read["dc_gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.5)
     assert read["unity_gain_hz"] == pytest.approx(unity_hz(), rel=0.05)
     assert read["out_v"] == pytest.approx(3.3 - 0.86, abs=1e-3)
+    crossover = unity_hz(0.68)
+    margin = 180 - math.degrees(math.atan(crossover / POLES_HZ[0]) + math.atan(crossover / POLES_HZ[1]))
+    assert read["crossover_068_hz"] == pytest.approx(crossover, rel=0.05)
+    assert read["margin_068_deg"] == pytest.approx(margin, abs=1.0)
     assert failed("opamp", read) == []
 
 
@@ -44,10 +48,12 @@ def test_offset_reads_with_its_sign(tmp_path, offset, expected):
 
 def test_unity_gain_is_the_stand_ins_not_its_first_pole():
     assert 150e3 < unity_hz() < 250e3
+    assert unity_hz(0.68) == pytest.approx(0.68 * unity_hz(), rel=0.02)
 
 
 def test_gain_row_catches_a_gain_just_under_its_limit():
-    good = {"out_v": 2.44, "offset_mv": 0.0, "dc_gain_db": 90.0, "unity_gain_hz": 5e5}
+    good = {"out_v": 2.44, "offset_mv": 0.0, "dc_gain_db": 90.0, "unity_gain_hz": 5e5,
+            "crossover_068_hz": 4e5, "margin_068_deg": 65.0}
     assert failed("opamp", good) == []
     limit = rows("opamp")["opamp_gain"]["min"]
     assert failed("opamp", dict(good, dc_gain_db=limit - 1e-3)) == ["opamp_gain"]

@@ -67,4 +67,6 @@ The committed layout/NAME.tcl of a block depends on the children's built GDS, so
 
 The first block is the bias generator (specs/bias_generator.yaml, doc/bias_generator.md). Its five children are placed in two rows, bias_nmirror, bias_resistor and bias_injector at the bottom and bias_pmirror and bias_startup above. The router joins its eleven nets, and the three nodes inside bias_startup (M1, A and M2) stay local nets of that child. `signoff run signoff/supply_monitor.toml` on 2026-12-25 (signoff 1.6c, Magic 8.3.629) passes DRC, LVS and extraction of the block and of its five children, and gives an area of 33,344 um² and 1149 fF of wiring. The bias and bias_start benches run on the extracted block at every corner.
 
+The second block is the bandgap op-amp (specs/bandgap_opamp.yaml, doc/bandgap_opamp.md). opamp_load fills the bottom row alone, and opamp_pair, opamp_zero, opamp_cs and opamp_cap stand above it. The fourteen nodes inside the load's two stacks (NA1 to NA7 and NB1 to NB7) stay local nets of that child, so the router joins nine nets. The block is 167.2 um by 214.0 um (35,777 um²) with 1455 fF of wiring, and its children fill 46 % of it, because the 148 um tall nulling resistor sets the height of the top row. `signoff run signoff/supply_monitor.toml --only drc,lvs,pex,spec` on 2026-12-25 (signoff 1.6c, Magic 8.3.629) passes DRC, LVS (126 devices and 6 ports) and extraction of the block and of its five children, and the opamp bench runs on the extracted block at every corner.
+
 The proof specs in tests/cases/block (proof_mirror, proof_switch, proof_block and proof_novss) are loader and renderer inputs of the tests. Before the primitives had straps on their ring nets, proof_novss passed DRC and extraction but failed LVS, because its two ptap rings met in the substrate while VSS could not be routed. That run used a configuration in build/proof that is not committed.
