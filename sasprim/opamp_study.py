@@ -337,7 +337,9 @@ def cap_array(spec_path=CAP_SPEC, default=CAP_DEFAULT):
     spec = load_spec(path)
     if spec.device != "cap_cmim":
         raise HandError(f"{path}: the Miller capacitor is {spec.device}, not cap_cmim")
-    return check_cap((sum(spec.ratio), float(spec.unit["w"]), float(spec.unit["l"])))
+    placement = spec.placement()
+    units = sum(placement.count(group) for group in spec.groups)
+    return check_cap((units, float(spec.unit["w"]), float(spec.unit["l"])))
 
 
 def device_table(specs_dir=ROOT / "specs"):

@@ -261,8 +261,26 @@ def test_render_refuses(arguments, message):
         opamp_study.render(arguments.pop("corner"), opamp_study.device_table(), **arguments)
 
 
+CAP_SPEC = """name: opamp_cap
+kit: ihp-sg13g2
+device: cap_cmim
+unit: {w: 8.0, l: 9.0}
+ratio: [6]
+groups: [CC]
+matched: []
+pattern: row
+dummies: off
+guard_ring: {kind: none}
+ports: [Z, OUT]
+nets:
+  CC: {p: Z, m: OUT}
+"""
+
+
 def test_cap_array_from_a_spec(tmp_path):
     assert opamp_study.cap_array(tmp_path / "absent.yaml") == (4, 10.0, 10.0)
+    (tmp_path / "opamp_cap.yaml").write_text(CAP_SPEC)
+    assert opamp_study.cap_array(tmp_path / "opamp_cap.yaml") == (6, 8.0, 9.0)
     with pytest.raises(HandError, match="not cap_cmim"):
         opamp_study.cap_array(ROOT / "specs" / "opamp_cs.yaml")
     with pytest.raises(ValueError):
