@@ -229,12 +229,14 @@ def test_every_probe_names_a_unit_of_the_cells():
         assert f"\n{unit} " in text, unit
 
 
-def test_nominal_deck_keeps_the_bench_servo():
+def test_nominal_deck_holds_the_bench_point():
     deck = opamp_study.render("tt", opamp_study.device_table())
     bench = (ROOT / "benches" / "opamp.sp").read_text()
-    for line in ("bhold hold a v = 0.05 * tanh(v(servo) / 0.05)", "bservo 0 servo i = i(vsense) - 1u",
-                 "cservo servo 0 1e9", "rservo servo 0 1e15", "vinp inp hold 0 ac 1", "ea ax 0 a 0 1"):
+    for line in ("vinp inp hold 0 ac 1", "ea ax 0 a 0 1", "vsense d5 ax 0", "vd7 d7 0 1.04", "iq1 vdd a 1u"):
         assert line in bench and line in deck
+    for line in ("bhold hold a v = 0.05 * tanh(v(servo) / 0.05)", "bservo 0 servo i = i(vsense) - 1u",
+                 "cservo servo 0 1e9", "rservo servo 0 1e15"):
+        assert line in deck
     assert deck.count(" cap_cmim w=10.0u l=10.0u") == 8
     assert ".lib cornerMOShv.lib mos_tt\n" in deck
 
