@@ -1,10 +1,11 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from sasprim.devices import GeneratorError, Rect, magic_tech_dir
-from sasprim.drawing import Instance, Shape, draw_port_straps, number_labels, rect, snap, snap_up, strap_positions
+from sasprim.drawing import (GeneratedLayout, Instance, Shape, draw_port_straps, number_labels, rect, snap, snap_up,
+                             strap_positions)
 from sasprim.rules import rule
 from sasprim.spec import SpecError
 
@@ -69,16 +70,8 @@ class CapUnit:
 
 
 @dataclass
-class CapRowLayout:
-    name: str
-    magic_device: str
-    unit_parameters: dict
-    unit_cell: str = ""
-    instances: list = field(default_factory=list)
-    shapes: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
+class CapRowLayout(GeneratedLayout):
     pitch: float = 0.0
-    bbox: Rect = None
 
 
 def _refuse_unsupported(spec):

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from sasprim.devices import Rect
 from sasprim.rules import rule
@@ -50,6 +50,19 @@ class Label:
     layer: str
     rect: Rect
     index: int
+
+
+@dataclass
+class GeneratedLayout:
+    """A cell of units from Magic's device generator, with the shapes drawn around them."""
+    name: str
+    magic_device: str
+    unit_parameters: dict
+    unit_cell: str = ""
+    instances: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    bbox: Rect = None
 
 
 def rect(x1, y1, x2, y2):

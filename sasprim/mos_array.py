@@ -1,22 +1,14 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from sasprim.devices import MAGIC_DEVICES, MosUnit, Rect, generator_rules
-from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, Instance, Shape, draw_guard_ring, draw_port_straps,
-                             join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
+from sasprim.drawing import (RING_WIDTH, TRACK_WIDTH, GeneratedLayout, Instance, Shape, draw_guard_ring,
+                             draw_port_straps, join_ring_to_strap, number_labels, rect, snap, snap_up, strap_positions)
 from sasprim.rules import rule
 
 
 @dataclass
-class MosArrayLayout:
-    name: str
-    magic_device: str
-    unit_parameters: dict
-    unit_cell: str = ""
-    instances: list = field(default_factory=list)
-    shapes: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
+class MosArrayLayout(GeneratedLayout):
     pitch: tuple = (0.0, 0.0)
-    bbox: Rect = None
 
 
 def _unit_name(group, count):
