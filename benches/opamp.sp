@@ -31,9 +31,8 @@ vinp inp hold 0 ac 1
 set num_threads=1
 setplot const
 let centre = 0
-let found = 0
 
-* four sweeps, each 300 steps across six steps of the one before
+* four sweeps of 300 steps, each centred on the crossing of the one before and three or more of its steps wide
 * PM5's current falls as the input difference raises the output, and crosses 1 uA once
 set spans = ( 100m 3m 30u 300n )
 foreach span $spans
@@ -47,7 +46,6 @@ foreach span $spans
   let sense = i(vsense)
   meas dc held_difference_v when sense=1u fall=1
   let const.centre[0] = held_difference_v
-  let const.found[0] = found + 1
   setplot const
   destroy all
 end

@@ -199,7 +199,7 @@ The study prints a table of hand against ngspice and exits with 1 when a figure 
 
 ## Opamp bench
 
-benches/opamp.sp holds the extracted op-amp with the extracted bias generator, whose OT feeds TAIL and whose OL feeds OUT. core_mirror's gates load OUT, with the drains of PM5 and PM6 held at node A and PM7's at 1.04 V, and INN sits at VBE1 of bipolar_q1q2's Q1 at 1 uA. The input difference is set by a search that holds PM5 at 1 uA, so OUT sits at VDD minus VSG of PM5, and the AC sweep then sees the op-amp open-loop at that point. The search is four DC sweeps of the input difference, each of 300 steps and each across six steps of the sweep before it, the first from −50 to 50 mV. A search that finds no crossing, or leaves PM5 more than 10 nA away from 1 uA, prints no figure, so its rows fail.
+benches/opamp.sp holds the extracted op-amp with the extracted bias generator, whose OT feeds TAIL and whose OL feeds OUT. core_mirror's gates load OUT, with the drains of PM5 and PM6 held at node A and PM7's at 1.04 V, and INN sits at VBE1 of bipolar_q1q2's Q1 at 1 uA. The input difference is set by a search that holds PM5 at 1 uA, so OUT sits at VDD minus VSG of PM5, and the AC sweep then sees the op-amp open-loop at that point. The search is four DC sweeps of the input difference, each of 300 steps, over spans of 100 mV, 3 mV, 30 uV and 300 nV. Each sweep is centred on the crossing that the one before found, and spans at least three of its steps, so the crossing always lies inside it. A search that finds no crossing, or leaves PM5 more than 10 nA away from 1 uA, prints no figure, so its rows fail.
 
 The plan asks for a slow servo on the input difference. An integrating servo inside the circuit (a current-controlled source into a large capacitor) was tried first. At ss_cold and in two mismatch samples Newton either failed or stopped on false solutions, with the servo's clamp at its limit and the output at a rail, and with the integrator's resistor at 1e15 ohm it ended 0.37 mV away from the true offset in one sample while reporting PM5 at 1 uA. The search reaches the same steady state as a servo and keeps every step a plain DC sweep.
 
