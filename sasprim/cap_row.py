@@ -1,9 +1,8 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from sasprim.devices import GeneratorError, Rect, magic_tech_dir
+from sasprim.devices import GeneratorError, Rect, draw_rules, magic_tech_dir
 from sasprim.drawing import (GeneratedLayout, Instance, Shape, draw_port_straps, number_labels, rect, snap, snap_up,
                              strap_positions)
 from sasprim.rules import rule
@@ -26,16 +25,7 @@ def generator_rules(tech_dir=None):
         text = path.read_text()
     except OSError as error:
         raise GeneratorError(f"Magic generator file {path} cannot be read: {error.strerror}") from None
-    body = re.search(r"proc sg13g2::cap_cmim_draw \{parameters\} \{(.*?)\n\}", text, re.S)
-    if body is None:
-        raise GeneratorError(f"{path.name}: no draw procedure for {DEVICE}")
-
-    rules = {}
-    for name, value in re.findall(r"^\s*(\w+)\s+([0-9.]+)\s*\\?$", body.group(1), re.M):
-        try:
-            rules[name] = float(value)
-        except ValueError:
-            raise GeneratorError(f"{path.name}: {name} of {DEVICE} is not a number: {value!r}") from None
+    rules = draw_rules(text, DEVICE, path.name)
     needed = ("bot_surround", "cap_surround", "top_surround", "top_width", "cap_spacing")
     missing = [name for name in needed if name not in rules]
     if missing:

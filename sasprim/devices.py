@@ -26,6 +26,15 @@ def _number(text, what):
         raise GeneratorError(f"{what}: not a number: {text!r}") from None
 
 
+def draw_rules(text, device, file_name):
+    """Numeric values that the generator's draw procedure for device sets, one a line."""
+    body = re.search(r"proc sg13g2::%s_draw \{parameters\} \{(.*?)\n\}" % re.escape(device), text, re.S)
+    if body is None:
+        raise GeneratorError(f"{file_name}: no draw procedure for {device}")
+    return {name: _number(value, f"{file_name}: {name}")
+            for name, value in re.findall(r"^\s*(\w+)\s+([0-9.]+)\s*\\?$", body.group(1), re.M)}
+
+
 def generator_rules(device, tech_dir=None):
     """Ruleset of the kit's Magic device generator, merged with the device's own values."""
     tech_dir = Path(tech_dir) if tech_dir else magic_tech_dir()
@@ -39,12 +48,7 @@ def generator_rules(device, tech_dir=None):
     for name, value in re.findall(r"dict set ruleset\s+(\w+)\s+(\S+)", base.read_text()):
         rules[name] = _number(value, f"{base.name}: {name}")
 
-    body = re.search(r"proc sg13g2::%s_draw \{parameters\} \{(.*?)\n\}" % re.escape(device),
-                     fet.read_text(), re.S)
-    if body is None:
-        raise GeneratorError(f"{fet.name}: no draw procedure for {device}")
-    for name, value in re.findall(r"^\s*(\w+)\s+([0-9.]+)\s*\\?$", body.group(1), re.M):
-        rules[name] = _number(value, f"{fet.name}: {name}")
+    rules.update(draw_rules(fet.read_text(), device, fet.name))
 
     needed = ("gate_to_diffcont", "gate_to_polycont", "gate_extension", "contact_size",
               "poly_surround", "diff_surround", "sub_surround")
