@@ -372,6 +372,38 @@ def _cycle(below, remaining, reason):
         path.append(lower)
 
 
+@dataclass
+class _Plan:
+    block: object
+    rules: RouteRules
+    views: dict
+    rows: dict
+    x_of: dict = field(default_factory=dict)
+    y_of: dict = field(default_factory=dict)
+    width: float = 0.0
+    columns: list = field(default_factory=list)
+    channels_of: dict = field(default_factory=dict)
+    slots: dict = field(default_factory=dict)
+    extents: dict = field(default_factory=dict)
+    levels_of: list = field(default_factory=list)
+    heights: list = field(default_factory=list)
+    base: list = field(default_factory=list)
+    top: float = 0.0
+    track_y: dict = field(default_factory=dict)
+
+    @property
+    def count(self):
+        return len(self.block.rows)
+
+    @property
+    def zone(self):
+        # a via stack's pad between the channel's edge and its tracks
+        return snap(self.rules.spacing + self.rules.pad + self.rules.spacing)
+
+    def view(self, instance):
+        return self.views[self.block.instances[instance]]
+
+
 def plan_block(block, gds_dir, rules=None):
     """Place the children of a block in rows and route its nets in the channels and margins."""
     rules = rules or RouteRules.from_kit()
@@ -379,188 +411,200 @@ def plan_block(block, gds_dir, rules=None):
     cells = list(dict.fromkeys(block.instances.values()))
     views = {cell: read_child(gds_dir / f"{cell}.gds", cell) for cell in cells}
     _check_subcells([views[cell] for cell in cells])
-
-    spacing = rules.spacing
-    pad = rules.pad
-    column = rules.signal_width
-    clear = spacing
-    zone = snap(clear + pad + spacing)
     rows = {instance: index for index, row in enumerate(block.rows) for instance in row}
-    count = len(block.rows)
+    plan = _Plan(block, rules, views, rows)
 
-    # x placement
-    x_of = {}
-    width = 0.0
-    for row in block.rows:
+    _place_columns(plan)
+    _find_columns(plan)
+    _assign_margin_slots(plan)
+    _size_tracks(plan)
+    _size_channels(plan)
+    _place_rows(plan)
+
+    layout = BlockLayout(block.name, cells, _placements(plan))
+    _draw_port_columns(plan, layout.shapes)
+    for (net, channel), extent in plan.extents.items():
+        track = _track_box(extent, plan.track_y[(net, channel)], rules.track_width(net))
+        layout.shapes.append(Shape("metal4", track, net, f"track of {net} in channel {channel}"))
+    _draw_margins(plan, layout)
+    layout.labels.sort(key=lambda label: label.index)
+
+    _check(layout, rules)
+    everything = [s.box for s in layout.shapes] + [p.box for p in layout.placements]
+    layout.box = Box(min(b.x1 for b in everything), 0.0, max(b.x2 for b in everything),
+                     max(plan.top, max(b.y2 for b in everything)))
+    return layout
+
+
+def _place_columns(plan):
+    for row in plan.block.rows:
         x = 0.0
         for instance in row:
-            box = views[block.instances[instance]].box
-            x_of[instance] = snap(x - box.x1)
+            box = plan.view(instance).box
+            plan.x_of[instance] = snap(x - box.x1)
             x = snap(x + box.width + ROW_GAP)
-        width = max(width, snap(x - ROW_GAP))
+        plan.width = max(plan.width, snap(x - ROW_GAP))
 
-    # columns
-    chosen = _channels(block, views, rows)
-    columns = []
+
+def _find_columns(plan):
+    block = plan.block
+    chosen = _channels(block, plan.views, plan.rows)
     for net, members in block.nets.items():
         for instance, port in members:
-            strap = _strap(views[block.instances[instance]], instance, port)
-            box = strap.box.moved(x_of[instance], 0)
+            strap = _strap(plan.view(instance), instance, port)
+            box = strap.box.moved(plan.x_of[instance], 0)
             channel = chosen[(instance, port)]
-            columns.append(_Column(net, f"{instance}.{port}", snap((box.x1 + box.x2) / 2),
-                                   channel, channel == rows[instance] + 1, box))
+            plan.columns.append(_Column(net, f"{instance}.{port}", snap((box.x1 + box.x2) / 2),
+                                        channel, channel == plan.rows[instance] + 1, box))
 
-    channels_of = {net: sorted({c.channel for c in columns if c.net == net}
-                               | ({0} if net in block.ports else set()))
-                   for net in block.nets}
+    plan.channels_of = {net: sorted({c.channel for c in plan.columns if c.net == net}
+                                    | ({0} if net in block.ports else set()))
+                        for net in block.nets}
 
-    # margins: one slot for each net with a trunk or a block port
+
+def _assign_margin_slots(plan):
+    # one slot for each net with a trunk or a block port
     # a trunk runs beside whole rows, so it keeps the spacing of wide metal (Mn_f) from them
     # slots keep the primitives' strap pitch, so a parent's via pads fit on this block's port straps
-    slots = {}
+    block, rules = plan.block, plan.rules
     margin = rules.wide_spacing
-    edges = {"left": -margin, "right": snap(width + margin)}
+    edges = {"left": -margin, "right": snap(plan.width + margin)}
     last = {}
     for net in block.nets:
-        if len(channels_of[net]) < 2 and net not in block.ports:
+        if len(plan.channels_of[net]) < 2 and net not in block.ports:
             continue
-        xs = [c.x for c in columns if c.net == net]
-        side = "left" if sum(xs) / len(xs) <= width / 2 else "right"
+        xs = [c.x for c in plan.columns if c.net == net]
+        side = "left" if sum(xs) / len(xs) <= plan.width / 2 else "right"
         net_width = rules.track_width(net)
         sign = -1 if side == "left" else 1
         if side in last:
             centre, previous = last[side]
-            step = max((previous + net_width) / 2 + spacing, STRAP_PITCH)
-            slots[net] = snap(centre + sign * step)
+            step = max((previous + net_width) / 2 + rules.spacing, STRAP_PITCH)
+            plan.slots[net] = snap(centre + sign * step)
         else:
-            slots[net] = snap(edges[side] + sign * net_width / 2)
-        last[side] = (slots[net], net_width)
+            plan.slots[net] = snap(edges[side] + sign * net_width / 2)
+        last[side] = (plan.slots[net], net_width)
 
-    # tracks and their heights
-    extents = {}
-    for net in block.nets:
-        for channel in channels_of[net]:
-            xs = [c.x for c in columns if c.net == net and c.channel == channel]
-            if net in slots:
-                xs.append(slots[net])
+
+def _size_tracks(plan):
+    rules = plan.rules
+    for net in plan.block.nets:
+        for channel in plan.channels_of[net]:
+            xs = [c.x for c in plan.columns if c.net == net and c.channel == channel]
+            if net in plan.slots:
+                xs.append(plan.slots[net])
             net_width = rules.track_width(net)
             x1, x2 = min(xs) - net_width / 2, max(xs) + net_width / 2
             shortfall = rules.area / net_width - (x2 - x1)
             if shortfall > 0:
                 x1, x2 = x1 - shortfall / 2, x2 + shortfall / 2
-            extents[(net, channel)] = (snap_down(x1), snap_up(x2))
+            plan.extents[(net, channel)] = (snap_down(x1), snap_up(x2))
 
-    heights = []
-    levels_of = []
-    for channel in range(count + 1):
-        tracks = {net: extents[(net, c)] for (net, c) in extents if c == channel}
-        levels = _levels(channel, tracks, [c for c in columns if c.channel == channel],
-                         spacing, column)
-        levels_of.append(levels)
+
+def _size_channels(plan):
+    rules = plan.rules
+    for channel in range(plan.count + 1):
+        tracks = {net: plan.extents[(net, c)] for (net, c) in plan.extents if c == channel}
+        levels = _levels(channel, tracks, [c for c in plan.columns if c.channel == channel],
+                         rules.spacing, rules.signal_width)
+        plan.levels_of.append(levels)
         if levels:
             stack = sum(max(rules.track_width(net) for net in level) for level in levels)
-            height = snap(2 * zone + stack + spacing * (len(levels) - 1))
+            height = snap(2 * plan.zone + stack + rules.spacing * (len(levels) - 1))
         else:
             height = 0.0
-        if 0 < channel < count:
+        if 0 < channel < plan.count:
             height = max(height, ROW_GAP)
-        heights.append(height)
+        plan.heights.append(height)
 
-    # y placement
-    base = []
+
+def _place_rows(plan):
+    rules = plan.rules
     y = 0.0
-    row_top = []
-    for channel in range(count + 1):
-        base.append(y)
-        y = snap(y + heights[channel])
-        if channel < count:
-            row = block.rows[channel]
-            tallest = max(views[block.instances[i]].box.height for i in row)
-            row_top.append(snap(y + tallest))
-            y = row_top[-1]
-    top = y
+    for channel in range(plan.count + 1):
+        plan.base.append(y)
+        y = snap(y + plan.heights[channel])
+        if channel < plan.count:
+            tallest = max(plan.view(i).box.height for i in plan.block.rows[channel])
+            y = snap(y + tallest)
+    plan.top = y
 
-    track_y = {}
-    for channel, levels in enumerate(levels_of):
-        y = base[channel] + zone
+    for channel, levels in enumerate(plan.levels_of):
+        y = plan.base[channel] + plan.zone
         for level in levels:
             level_width = max(rules.track_width(net) for net in level)
             for net in level:
-                track_y[(net, channel)] = snap(y + level_width / 2)
-            y += level_width + spacing
+                plan.track_y[(net, channel)] = snap(y + level_width / 2)
+            y += level_width + rules.spacing
 
+
+def _placements(plan):
     placements = []
-    y_of = {}
-    for index, row in enumerate(block.rows):
-        row_base = snap(base[index] + heights[index])
+    for index, row in enumerate(plan.block.rows):
+        row_base = snap(plan.base[index] + plan.heights[index])
         for instance in row:
-            cell = block.instances[instance]
-            box = views[cell].box
-            y_of[instance] = snap(row_base - box.y1)
-            placements.append(Placement(instance, cell, (x_of[instance], y_of[instance]),
-                                        box.moved(x_of[instance], y_of[instance]), index))
+            cell = plan.block.instances[instance]
+            box = plan.views[cell].box
+            plan.y_of[instance] = snap(row_base - box.y1)
+            origin = (plan.x_of[instance], plan.y_of[instance])
+            placements.append(Placement(instance, cell, origin, box.moved(*origin), index))
+    return placements
 
-    layout = BlockLayout(block.name, cells, placements)
-    shapes = layout.shapes
 
-    def via(layer, first, second, net, owner):
-        common = Box(max(first.x1, second.x1), max(first.y1, second.y1),
-                     min(first.x2, second.x2), min(first.y2, second.y2))
-        shapes.append(Shape(layer, common.shrunk(rules.via_margin), net, owner))
+def _via(shapes, rules, layer, first, second, net, owner):
+    common = Box(max(first.x1, second.x1), max(first.y1, second.y1),
+                 min(first.x2, second.x2), min(first.y2, second.y2))
+    shapes.append(Shape(layer, common.shrunk(rules.via_margin), net, owner))
 
-    # child ports: strap extension, via stack, column and the via onto the track
-    for c in columns:
-        strap = c.strap.moved(0, y_of[c.owner.split(".")[0]])
+
+def _draw_port_columns(plan, shapes):
+    # strap extension, via stack, column and the via onto the track
+    rules = plan.rules
+    pad, column, clear = rules.pad, rules.signal_width, rules.spacing
+    for c in plan.columns:
+        strap = c.strap.moved(0, plan.y_of[c.owner.split(".")[0]])
         if c.rises:
-            pad_y = snap(base[c.channel] + clear + pad / 2)
+            pad_y = snap(plan.base[c.channel] + clear + pad / 2)
             reach = Box(strap.x1, strap.y2, strap.x2, pad_y)
         else:
-            pad_y = snap(base[c.channel] + heights[c.channel] - clear - pad / 2)
+            pad_y = snap(plan.base[c.channel] + plan.heights[c.channel] - clear - pad / 2)
             reach = Box(strap.x1, pad_y, strap.x2, strap.y1)
         if reach.height > 0:
             shapes.append(Shape("metal3", reach, c.net, c.owner))
         metal3 = Box.around(c.x, pad_y, pad, pad)
         metal4 = Box.around(c.x, pad_y, pad, pad)
-        target = track_y[(c.net, c.channel)]
+        target = plan.track_y[(c.net, c.channel)]
         metal5 = Box(snap(c.x - column / 2), snap(min(pad_y, target) - column / 2),
                      snap(c.x + column / 2), snap(max(pad_y, target) + column / 2))
-        track = _track_box(extents[(c.net, c.channel)], target, rules.track_width(c.net))
+        track = _track_box(plan.extents[(c.net, c.channel)], target, rules.track_width(c.net))
         shapes.append(Shape("metal3", metal3, c.net, c.owner))
         shapes.append(Shape("metal4", metal4, c.net, c.owner))
         shapes.append(Shape("metal5", metal5, c.net, c.owner))
-        via("via3", metal3, metal4, c.net, c.owner)
-        via("via4", metal4, metal5, c.net, c.owner)
-        via("via4", track, metal5, c.net, c.owner)
+        _via(shapes, rules, "via3", metal3, metal4, c.net, c.owner)
+        _via(shapes, rules, "via4", metal4, metal5, c.net, c.owner)
+        _via(shapes, rules, "via4", track, metal5, c.net, c.owner)
 
-    for (net, channel), extent in extents.items():
-        track = _track_box(extent, track_y[(net, channel)], rules.track_width(net))
-        shapes.append(Shape("metal4", track, net, f"track of {net} in channel {channel}"))
 
-    # trunks and block ports in the margins
-    for net, x in slots.items():
+def _draw_margins(plan, layout):
+    # trunks and block ports
+    block, rules, shapes = plan.block, plan.rules, layout.shapes
+    for net, x in plan.slots.items():
         net_width = rules.track_width(net)
         owner = f"trunk of {net}"
-        tracks = [_track_box(extents[(net, channel)], track_y[(net, channel)], net_width)
-                  for channel in channels_of[net]]
+        tracks = [_track_box(plan.extents[(net, channel)], plan.track_y[(net, channel)], net_width)
+                  for channel in plan.channels_of[net]]
         if len(tracks) > 1:
             trunk = Box(snap(x - net_width / 2), tracks[0].y1, snap(x + net_width / 2),
                         tracks[-1].y2)
             shapes.append(Shape("metal5", trunk, net, owner))
             for track in tracks:
-                via("via4", track, trunk, net, owner)
+                _via(shapes, rules, "via4", track, trunk, net, owner)
         if net in block.ports:
             strap = Box(snap(x - net_width / 2), 0.0, snap(x + net_width / 2), tracks[0].y2)
             shapes.append(Shape("metal3", strap, net, f"port {net}"))
-            via("via3", tracks[0], strap, net, f"port {net}")
+            _via(shapes, rules, "via3", tracks[0], strap, net, f"port {net}")
             layout.labels.append(Label(net, "metal3", Box(strap.x1, 0.0, strap.x2, net_width),
                                        block.ports.index(net) + 1))
-    layout.labels.sort(key=lambda label: label.index)
-
-    _check(layout, rules)
-    everything = [s.box for s in shapes] + [p.box for p in placements]
-    layout.box = Box(min(b.x1 for b in everything), 0.0, max(b.x2 for b in everything),
-                     max(top, max(b.y2 for b in everything)))
-    return layout
 
 
 def _track_box(extent, y, width):
