@@ -104,13 +104,13 @@ def _ring(core):
     return (edge,) + tuple((DUMMY,) + row + (DUMMY,) for row in core) + (edge,)
 
 
-def _search(ratio, groups, dummies, build):
+def _search(ratio, groups, dummies, build, **options):
     ratio, groups = _check_inputs(ratio, groups)
     for multiplier in range(1, MAX_MULTIPLIER + 1):
         counts = [entry * multiplier for entry in ratio]
         if sum(counts) > MAX_UNITS:
             break
-        core = build(counts, groups)
+        core = build(counts, groups, **options)
         if core is None:
             continue
         grid = _ring(core) if dummies else core
@@ -120,7 +120,8 @@ def _search(ratio, groups, dummies, build):
             return placement
     raise PatternError(
         f"{build.__name__.strip('_')} cannot centre ratio {list(ratio)}"
-        f" with a multiplier up to {MAX_MULTIPLIER}"
+        + "".join(f" in {value} core rows" for value in options.values() if value is not None)
+        + f" with a multiplier up to {MAX_MULTIPLIER}"
     )
 
 
@@ -140,7 +141,9 @@ def _interdigitated(counts, groups):
     return (tuple(half + middle + half[::-1]),)
 
 
-def _core_shape(total, needs_centre):
+def _core_shape(total, needs_centre, rows=None):
+    if rows is not None:
+        return _forced_shape(total, needs_centre, rows)
     best = None
     for rows in range(1, isqrt(total) + 2):
         cols = max(rows, -(-total // rows))
@@ -156,12 +159,27 @@ def _core_shape(total, needs_centre):
     return best[1], best[2]
 
 
-def _common_centroid(counts, groups):
+def _forced_shape(total, needs_centre, rows):
+    # a core of the rows asked for, whatever its aspect
+    if needs_centre and rows % 2 == 0:
+        return None
+    cols = -(-total // rows)
+    if needs_centre:
+        cols += 1 - cols % 2
+    if rows * cols - total >= cols:
+        return None
+    return rows, cols
+
+
+def _common_centroid(counts, groups, rows=None):
     odd, ok = _odd_group(counts)
     if not ok:
         return None
+    shape = _core_shape(sum(counts), odd is not None, rows)
+    if shape is None:
+        return None
     total = sum(counts)
-    rows, cols = _core_shape(total, odd is not None)
+    rows, cols = shape
     size = rows * cols
     filler = size - total
 
@@ -203,8 +221,10 @@ def interdigitated(ratio, groups, dummies=True):
     return _search(ratio, groups, dummies, _interdigitated)
 
 
-def common_centroid(ratio, groups, dummies=True):
-    return _search(ratio, groups, dummies, _common_centroid)
+def common_centroid(ratio, groups, dummies=True, rows=None):
+    if rows is not None and (isinstance(rows, bool) or not isinstance(rows, int) or rows < 1):
+        raise PatternError(f"core rows must be a positive integer, got {rows!r}")
+    return _search(ratio, groups, dummies, _common_centroid, rows=rows)
 
 
 def cross_quad(ratio, groups, dummies=True):

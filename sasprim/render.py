@@ -11,6 +11,7 @@ from sasprim.mos_array import plan_mos_array
 from sasprim.npn_array import DEVICE as NPN
 from sasprim.npn_array import plan_npn_array
 from sasprim.npn_array import unit_cell_name as npn_cell_name
+from sasprim.outline import fit
 from sasprim.router import RouteError, plan_block
 from sasprim.rppd import unit_cell_name
 from sasprim.rppd_string import plan_rppd_string
@@ -49,6 +50,7 @@ def render(spec_path, gds_dir=GDS):
     if is_block(Path(spec_path)):
         return _render_block(load_block(Path(spec_path)), source, env, gds_dir)
     spec = load_spec(Path(spec_path))
+    spec = fit(spec, planner(spec))
     if spec.device == "rppd":
         return _render_string(spec, source, env)
     if spec.device == NPN:
@@ -64,6 +66,17 @@ def render(spec_path, gds_dir=GDS):
         spec=spec, instances=units, source=source)
     script = env.get_template("mos_array.tcl.j2").render(layout=layout, source=source)
     return netlist, script
+
+
+def planner(spec):
+    """The writer's planner of a spec's device, taking a spec and returning its layout."""
+    if spec.device == "rppd":
+        return lambda fitted: plan_rppd_string(fitted, unit_gds_path(fitted))
+    if spec.device == NPN:
+        return lambda fitted: plan_npn_array(fitted, unit_gds_path(fitted))
+    if spec.device == CAP:
+        return plan_cap_row
+    return plan_mos_array
 
 
 def unit_gds_path(spec):

@@ -43,7 +43,8 @@ KEYS = (
     "name", "kit", "device", "unit", "ratio", "groups",
     "pattern", "dummies", "guard_ring", "ports", "nets",
 )
-OPTIONAL_KEYS = ("matched",)
+OPTIONAL_KEYS = ("matched", "outline")
+OUTLINE_AIMS = ("height", "width", "aspect")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
@@ -74,9 +75,13 @@ class Spec:
     ports: tuple
     nets: dict
     matched: tuple
+    outline: dict | None = None
+    core_rows: int | None = None
 
     def placement(self):
-        return PATTERNS[self.pattern](self.ratio, self.groups, self.dummies)
+        if self.core_rows is None:
+            return PATTERNS[self.pattern](self.ratio, self.groups, self.dummies)
+        return PATTERNS[self.pattern](self.ratio, self.groups, self.dummies, rows=self.core_rows)
 
 
 class _Loader(yaml.SafeLoader):
@@ -270,6 +275,17 @@ def _matched(value, groups):
     return tuple(group for group in groups if group in value)
 
 
+def _outline(value, pattern):
+    value = _table(value, "outline")
+    _keys(value, "outline", OUTLINE_AIMS, (), "not an aim (use one of height, width, aspect)")
+    if len(value) != 1:
+        raise SpecError("outline", f"takes one aim of {', '.join(OUTLINE_AIMS)}, got {len(value)}")
+    if pattern != "common_centroid":
+        raise SpecError("outline", f"the {pattern} pattern has a fixed shape, only common_centroid takes an aim")
+    (aim, number), = value.items()
+    return {aim: _size(number, f"outline.{aim}")}
+
+
 def _nets(value, device, groups, dummies, ports):
     value = _table(value, "nets")
     expected = groups + ((DUMMY,) if dummies else ())
@@ -330,6 +346,7 @@ def load_spec(source):
     guard_ring = _guard_ring(data["guard_ring"], device)
     ports = _names(data["ports"], "ports")
     nets = _nets(data["nets"], device, groups, dummies, ports)
+    outline = _outline(data["outline"], pattern) if "outline" in data else None
 
     return Spec(
         name=name,
@@ -344,4 +361,5 @@ def load_spec(source):
         ports=ports,
         nets=nets,
         matched=matched,
+        outline=outline,
     )
