@@ -141,6 +141,20 @@ def _nets(value, ports, instances, children):
     return nets
 
 
+def _slot(entry, index, instances):
+    # a slot holds one child, or a stack of two, bottom first
+    if isinstance(entry, list):
+        if len(entry) != 2:
+            raise SpecError("rows", f"row {index}: a stack holds two children, bottom and top, got {entry!r}")
+        members = tuple(entry)
+    else:
+        members = (entry,)
+    for instance in members:
+        if not isinstance(instance, str) or instance not in instances:
+            raise SpecError("rows", f"row {index}: no instance {instance!r}")
+    return members if len(members) > 1 else members[0]
+
+
 def _rows(value, instances):
     if not isinstance(value, list) or not value:
         raise SpecError("rows", f"must be a non-empty list of rows, got {value!r}")
@@ -149,17 +163,21 @@ def _rows(value, instances):
     for index, row in enumerate(value):
         if not isinstance(row, list) or not row:
             raise SpecError("rows", f"row {index} must be a non-empty list, got {row!r}")
-        for instance in row:
-            if instance not in instances:
-                raise SpecError("rows", f"row {index}: no instance {instance!r}")
+        slots = tuple(_slot(entry, index, instances) for entry in row)
+        for instance in (name for slot in slots for name in stacked(slot)):
             if instance in seen:
                 raise SpecError("rows", f"{instance} is placed twice")
             seen.add(instance)
-        rows.append(tuple(row))
+        rows.append(slots)
     for instance in instances:
         if instance not in seen:
             raise SpecError("rows", f"{instance} is in no row")
     return tuple(rows)
+
+
+def stacked(slot):
+    """Children of a row slot, bottom first."""
+    return slot if isinstance(slot, tuple) else (slot,)
 
 
 def _load(data, specs_dir, chain):

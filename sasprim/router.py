@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sasprim.block import stacked
 from sasprim.drawing import STRAP_PITCH, snap, snap_down, snap_up
 from sasprim.rules import RulesError, rule
 
@@ -281,15 +282,26 @@ class _Column:
     strap: Box
 
 
-def _channels(block, views, rows):
+def _channel_options(strap, row, level, where):
+    # the lower child of a stack reaches only the channel below it, the upper only the one above
+    reach = {None: ((row, strap.bottom), (row + 1, strap.top)),
+             "bottom": ((row, strap.bottom),),
+             "top": ((row + 1, strap.top),)}[level]
+    options = tuple(channel for channel, ok in reach if ok)
+    if not options:
+        edge = "bottom" if level == "bottom" else "top"
+        raise RouteError(f"{where}: the {level} child of a stack must bring its strap to its {edge} edge")
+    return options
+
+
+def _channels(block, views, rows, levels):
     """Channel of every routed child port: straps on both edges join a channel the net uses."""
     options = {}
     for net, members in block.nets.items():
         for instance, port in members:
             strap = _strap(views[block.instances[instance]], instance, port)
-            row = rows[instance]
-            options[(instance, port)] = tuple(
-                channel for channel, ok in ((row, strap.bottom), (row + 1, strap.top)) if ok)
+            options[(instance, port)] = _channel_options(strap, rows[instance], levels[instance],
+                                                         f"{instance}.{port}")
 
     chosen = {}
     for net, members in block.nets.items():
@@ -378,6 +390,7 @@ class _Plan:
     rules: RouteRules
     views: dict
     rows: dict
+    levels: dict
     x_of: dict = field(default_factory=dict)
     y_of: dict = field(default_factory=dict)
     width: float = 0.0
@@ -403,6 +416,10 @@ class _Plan:
     def view(self, instance):
         return self.views[self.block.instances[instance]]
 
+    def slot_height(self, slot):
+        children = stacked(slot)
+        return snap(sum(self.view(i).box.height for i in children) + ROW_GAP * (len(children) - 1))
+
 
 def plan_block(block, gds_dir, rules=None):
     """Place the children of a block in rows and route its nets in the channels and margins."""
@@ -411,8 +428,14 @@ def plan_block(block, gds_dir, rules=None):
     cells = list(dict.fromkeys(block.instances.values()))
     views = {cell: read_child(gds_dir / f"{cell}.gds", cell) for cell in cells}
     _check_subcells([views[cell] for cell in cells])
-    rows = {instance: index for index, row in enumerate(block.rows) for instance in row}
-    plan = _Plan(block, rules, views, rows)
+    rows, levels = {}, {}
+    for index, row in enumerate(block.rows):
+        for slot in row:
+            children = stacked(slot)
+            for place, instance in enumerate(children):
+                rows[instance] = index
+                levels[instance] = None if len(children) == 1 else ("bottom", "top")[place]
+    plan = _Plan(block, rules, views, rows, levels)
 
     _place_columns(plan)
     _find_columns(plan)
@@ -439,16 +462,16 @@ def plan_block(block, gds_dir, rules=None):
 def _place_columns(plan):
     for row in plan.block.rows:
         x = 0.0
-        for instance in row:
-            box = plan.view(instance).box
-            plan.x_of[instance] = snap(x - box.x1)
-            x = snap(x + box.width + ROW_GAP)
+        for slot in row:
+            for instance in stacked(slot):
+                plan.x_of[instance] = snap(x - plan.view(instance).box.x1)
+            x = snap(x + max(plan.view(i).box.width for i in stacked(slot)) + ROW_GAP)
         plan.width = max(plan.width, snap(x - ROW_GAP))
 
 
 def _find_columns(plan):
     block = plan.block
-    chosen = _channels(block, plan.views, plan.rows)
+    chosen = _channels(block, plan.views, plan.rows, plan.levels)
     for net, members in block.nets.items():
         for instance, port in members:
             strap = _strap(plan.view(instance), instance, port)
@@ -525,7 +548,7 @@ def _place_rows(plan):
         plan.base.append(y)
         y = snap(y + plan.heights[channel])
         if channel < plan.count:
-            tallest = max(plan.view(i).box.height for i in plan.block.rows[channel])
+            tallest = max(plan.slot_height(slot) for slot in plan.block.rows[channel])
             y = snap(y + tallest)
     plan.top = y
 
@@ -542,12 +565,15 @@ def _placements(plan):
     placements = []
     for index, row in enumerate(plan.block.rows):
         row_base = snap(plan.base[index] + plan.heights[index])
-        for instance in row:
-            cell = plan.block.instances[instance]
-            box = plan.views[cell].box
-            plan.y_of[instance] = snap(row_base - box.y1)
-            origin = (plan.x_of[instance], plan.y_of[instance])
-            placements.append(Placement(instance, cell, origin, box.moved(*origin), index))
+        for slot in row:
+            bottom = row_base
+            for instance in stacked(slot):
+                cell = plan.block.instances[instance]
+                box = plan.views[cell].box
+                plan.y_of[instance] = snap(bottom - box.y1)
+                origin = (plan.x_of[instance], plan.y_of[instance])
+                placements.append(Placement(instance, cell, origin, box.moved(*origin), index))
+                bottom = snap(bottom + box.height + ROW_GAP)
     return placements
 
 
