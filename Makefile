@@ -57,10 +57,13 @@ magic: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
+# blocks have no layout rules of the checker, only the least fill of their outline
 check-layout: $(STAMP)
 	@status=0; for cell in $(PRIMITIVES); do \
 		$(PYTHON) -m sasprim.check $$cell || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m sasprim.fill --min 60 $(BLOCK_SPECS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
