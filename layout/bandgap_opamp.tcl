@@ -9,30 +9,30 @@ gds read build/gds/opamp_cap.gds
 load bandgap_opamp -silent
 
 # instances
-box values 24.860 13.260 24.860 13.260
-getcell opamp_load child 0 0 parent 24.860 13.260
+box values 24.860 12.040 24.860 12.040
+getcell opamp_load child 0 0 parent 24.860 12.040
 identify XL
-box values 12.590 77.350 12.590 77.350
-getcell opamp_pair child 0 0 parent 12.590 77.350
+box values 12.590 92.350 12.590 92.350
+getcell opamp_pair child 0 0 parent 12.590 92.350
 identify XP
-box values 68.640 78.775 68.640 78.775
-getcell opamp_zero child 0 0 parent 68.640 78.775
-identify XZ
-box values 90.650 70.800 90.650 70.800
-getcell opamp_cs child 0 0 parent 90.650 70.800
-identify XS
-box values 114.560 71.590 114.560 71.590
-getcell opamp_cap child 0 0 parent 114.560 71.590
+box values 7.420 154.490 7.420 154.490
+getcell opamp_cap child 0 0 parent 7.420 154.490
 identify XC
+box values 68.640 93.775 68.640 93.775
+getcell opamp_zero child 0 0 parent 68.640 93.775
+identify XZ
+box values 114.950 85.800 114.950 85.800
+getcell opamp_cs child 0 0 parent 114.950 85.800
+identify XS
 
 # routing
-box values 60.440 65.060 60.940 65.490
+box values 60.440 80.060 60.940 80.490
 paint metal3
-box values 60.500 64.870 60.880 65.250
+box values 60.500 79.870 60.880 80.250
 paint metal3
-box values 60.500 64.870 60.880 65.250
+box values 60.500 79.870 60.880 80.250
 paint metal4
-box values 60.545 63.985 60.835 65.205
+box values 60.545 78.985 60.835 80.205
 paint metal5
 box values 16.000 3.530 16.500 3.960
 paint metal3
@@ -42,185 +42,185 @@ box values 16.060 3.340 16.440 3.720
 paint metal4
 box values 16.105 1.215 16.395 3.675
 paint metal5
-box values 84.060 65.060 84.560 65.490
+box values 108.360 80.060 108.860 80.490
 paint metal3
-box values 84.120 64.870 84.500 65.250
+box values 108.420 79.870 108.800 80.250
 paint metal3
-box values 84.120 64.870 84.500 65.250
+box values 108.420 79.870 108.800 80.250
 paint metal4
-box values 84.165 62.745 84.455 65.205
+box values 108.465 77.745 108.755 80.205
 paint metal5
-box values 62.940 65.060 63.440 65.490
+box values 62.940 80.060 63.440 80.490
 paint metal3
-box values 63.000 64.870 63.380 65.250
+box values 63.000 79.870 63.380 80.250
 paint metal3
-box values 63.000 64.870 63.380 65.250
+box values 63.000 79.870 63.380 80.250
 paint metal4
-box values 63.045 62.745 63.335 65.205
+box values 63.045 77.745 63.335 80.205
 paint metal5
-box values 4.000 65.060 4.500 65.490
+box values 4.000 80.060 4.500 80.490
 paint metal3
-box values 4.060 64.870 4.440 65.250
+box values 4.060 79.870 4.440 80.250
 paint metal3
-box values 4.060 64.870 4.440 65.250
+box values 4.060 79.870 4.440 80.250
 paint metal4
-box values 4.105 61.860 4.395 65.205
+box values 4.105 76.860 4.395 80.205
 paint metal5
-box values 56.440 65.060 56.940 65.490
+box values 56.440 80.060 56.940 80.490
 paint metal3
-box values 56.500 64.870 56.880 65.250
+box values 56.500 79.870 56.880 80.250
 paint metal3
-box values 56.500 64.870 56.880 65.250
+box values 56.500 79.870 56.880 80.250
 paint metal4
-box values 56.545 61.330 56.835 65.205
+box values 56.545 76.330 56.835 80.205
 paint metal5
-box values 0.000 65.060 0.500 65.490
+box values 0.000 80.060 0.500 80.490
 paint metal3
-box values 0.060 64.870 0.440 65.250
+box values 0.060 79.870 0.440 80.250
 paint metal3
-box values 0.060 64.870 0.440 65.250
+box values 0.060 79.870 0.440 80.250
 paint metal4
-box values 0.105 60.800 0.395 65.205
+box values 0.105 75.800 0.395 80.205
 paint metal5
-box values 2.000 65.060 2.500 65.490
+box values 2.000 80.060 2.500 80.490
 paint metal3
-box values 2.060 64.870 2.440 65.250
+box values 2.060 79.870 2.440 80.250
 paint metal3
-box values 2.060 64.870 2.440 65.250
+box values 2.060 79.870 2.440 80.250
 paint metal4
-box values 2.105 60.800 2.395 65.205
+box values 2.105 75.800 2.395 80.205
 paint metal5
-box values 139.780 59.940 140.280 60.370
+box values 104.260 74.940 104.760 75.370
 paint metal3
-box values 139.840 60.180 140.220 60.560
+box values 104.320 75.180 104.700 75.560
 paint metal3
-box values 139.840 60.180 140.220 60.560
+box values 104.320 75.180 104.700 75.560
 paint metal4
-box values 139.885 60.225 140.175 61.090
+box values 104.365 75.225 104.655 76.090
 paint metal5
-box values 104.640 65.060 105.140 65.490
+box values 128.940 80.060 129.440 80.490
 paint metal3
-box values 104.700 64.870 105.080 65.250
+box values 129.000 79.870 129.380 80.250
 paint metal3
-box values 104.700 64.870 105.080 65.250
+box values 129.000 79.870 129.380 80.250
 paint metal4
-box values 104.745 60.800 105.035 65.205
+box values 129.045 75.800 129.335 80.205
 paint metal5
-box values 81.560 65.060 82.060 65.490
+box values 105.860 80.060 106.360 80.490
 paint metal3
-box values 81.620 64.870 82.000 65.250
+box values 105.920 79.870 106.300 80.250
 paint metal3
-box values 81.620 64.870 82.000 65.250
+box values 105.920 79.870 106.300 80.250
 paint metal4
-box values 81.665 60.800 81.955 65.205
+box values 105.965 75.800 106.255 80.205
 paint metal5
-box values 58.440 65.060 58.940 65.490
+box values 58.440 80.060 58.940 80.490
 paint metal3
-box values 58.500 64.870 58.880 65.250
+box values 58.500 79.870 58.880 80.250
 paint metal3
-box values 58.500 64.870 58.880 65.250
+box values 58.500 79.870 58.880 80.250
 paint metal4
-box values 58.545 61.860 58.835 65.205
+box values 58.545 76.860 58.835 80.205
 paint metal5
-box values 14.000 59.940 14.500 60.370
+box values 14.000 74.940 14.500 75.370
 paint metal3
-box values 14.060 60.180 14.440 60.560
+box values 14.060 75.180 14.440 75.560
 paint metal3
-box values 14.060 60.180 14.440 60.560
+box values 14.060 75.180 14.440 75.560
 paint metal4
-box values 14.105 60.225 14.395 62.150
+box values 14.105 75.225 14.395 77.150
 paint metal5
-box values 86.060 65.060 86.560 65.490
+box values 110.360 90.680 110.860 161.020
 paint metal3
-box values 86.120 64.870 86.500 65.250
+box values 110.420 160.830 110.800 161.210
 paint metal3
-box values 86.120 64.870 86.500 65.250
+box values 110.420 160.830 110.800 161.210
 paint metal4
-box values 86.165 61.860 86.455 65.205
+box values 110.465 160.875 110.755 162.270
 paint metal5
-box values 156.310 65.060 156.810 65.490
+box values 49.170 160.590 49.670 161.020
 paint metal3
-box values 156.370 64.870 156.750 65.250
+box values 49.230 160.830 49.610 161.210
 paint metal3
-box values 156.370 64.870 156.750 65.250
+box values 49.230 160.830 49.610 161.210
 paint metal4
-box values 156.415 61.860 156.705 65.205
+box values 49.275 160.875 49.565 162.270
 paint metal5
-box values 64.940 65.060 65.440 65.490
+box values 64.940 157.040 65.440 161.020
 paint metal3
-box values 65.000 64.870 65.380 65.250
+box values 65.000 160.830 65.380 161.210
 paint metal3
-box values 65.000 64.870 65.380 65.250
+box values 65.000 160.830 65.380 161.210
 paint metal4
-box values 65.045 61.330 65.335 65.205
+box values 65.045 160.875 65.335 161.740
 paint metal5
-box values 107.710 65.060 108.210 65.490
+box values 0.570 160.590 1.070 161.020
 paint metal3
-box values 107.770 64.870 108.150 65.250
+box values 0.630 160.830 1.010 161.210
 paint metal3
-box values 107.770 64.870 108.150 65.250
+box values 0.630 160.830 1.010 161.210
 paint metal4
-box values 107.815 61.330 108.105 65.205
+box values 0.675 160.875 0.965 161.740
 paint metal5
 box values -1.600 2.100 -0.600 3.100
 paint metal4
-box values -1.600 63.630 61.190 64.630
+box values -1.600 78.630 61.190 79.630
 paint metal4
 box values -3.600 0.860 16.750 1.860
 paint metal4
-box values -3.600 62.390 84.810 63.390
+box values -3.600 77.390 109.110 78.390
 paint metal4
 box values -5.350 1.215 -4.850 1.505
 paint metal4
-box values -5.245 61.860 4.395 62.150
+box values -5.245 76.860 4.395 77.150
 paint metal4
 box values -7.350 1.215 -6.850 1.505
 paint metal4
-box values -7.245 61.330 56.835 61.620
+box values -7.245 76.330 56.835 76.620
 paint metal4
 box values -9.350 1.215 -8.850 1.505
 paint metal4
-box values -9.245 60.800 0.395 61.090
+box values -9.245 75.800 0.395 76.090
 paint metal4
-box values 2.105 60.800 140.175 61.090
+box values 2.105 75.800 129.335 76.090
 paint metal4
-box values 14.105 61.860 58.835 62.150
+box values 14.105 76.860 58.835 77.150
 paint metal4
-box values 157.365 1.215 157.865 1.505
+box values 129.935 1.215 130.435 1.505
 paint metal4
-box values 86.165 61.860 157.760 62.150
+box values 49.275 161.980 130.330 162.270
 paint metal4
-box values 65.045 61.330 108.105 61.620
+box values 0.675 161.450 65.335 161.740
 paint metal4
-box values -1.600 2.100 -0.600 64.630
+box values -1.600 2.100 -0.600 79.630
 paint metal5
 box values -1.600 0.000 -0.600 3.100
 paint metal3
-box values -3.600 0.860 -2.600 63.390
+box values -3.600 0.860 -2.600 78.390
 paint metal5
 box values -3.600 0.000 -2.600 1.860
 paint metal3
-box values -5.245 1.215 -4.955 62.150
+box values -5.245 1.215 -4.955 77.150
 paint metal5
 box values -5.245 0.000 -4.955 1.505
 paint metal3
-box values -7.245 1.215 -6.955 61.620
+box values -7.245 1.215 -6.955 76.620
 paint metal5
 box values -7.245 0.000 -6.955 1.505
 paint metal3
-box values -9.245 1.215 -8.955 61.090
+box values -9.245 1.215 -8.955 76.090
 paint metal5
 box values -9.245 0.000 -8.955 1.505
 paint metal3
-box values 157.470 1.215 157.760 62.150
+box values 130.040 1.215 130.330 162.270
 paint metal5
-box values 157.470 0.000 157.760 1.505
+box values 130.040 0.000 130.330 1.505
 paint metal3
-box values 60.545 64.915 60.835 65.205
+box values 60.545 79.915 60.835 80.205
 paint via3
-box values 60.590 64.915 60.790 65.160
+box values 60.590 79.915 60.790 80.160
 paint via4
-box values 60.590 64.030 60.790 64.585
+box values 60.590 79.030 60.790 79.585
 paint via4
 box values 16.105 3.385 16.395 3.675
 paint via3
@@ -228,131 +228,131 @@ box values 16.150 3.385 16.350 3.630
 paint via4
 box values 16.150 1.260 16.350 1.815
 paint via4
-box values 84.165 64.915 84.455 65.205
+box values 108.465 79.915 108.755 80.205
 paint via3
-box values 84.210 64.915 84.410 65.160
+box values 108.510 79.915 108.710 80.160
 paint via4
-box values 84.210 62.790 84.410 63.345
+box values 108.510 77.790 108.710 78.345
 paint via4
-box values 63.045 64.915 63.335 65.205
+box values 63.045 79.915 63.335 80.205
 paint via3
-box values 63.090 64.915 63.290 65.160
+box values 63.090 79.915 63.290 80.160
 paint via4
-box values 63.090 62.790 63.290 63.345
+box values 63.090 77.790 63.290 78.345
 paint via4
-box values 4.105 64.915 4.395 65.205
+box values 4.105 79.915 4.395 80.205
 paint via3
-box values 4.150 64.915 4.350 65.160
+box values 4.150 79.915 4.350 80.160
 paint via4
-box values 4.150 61.905 4.350 62.105
+box values 4.150 76.905 4.350 77.105
 paint via4
-box values 56.545 64.915 56.835 65.205
+box values 56.545 79.915 56.835 80.205
 paint via3
-box values 56.590 64.915 56.790 65.160
+box values 56.590 79.915 56.790 80.160
 paint via4
-box values 56.590 61.375 56.790 61.575
+box values 56.590 76.375 56.790 76.575
 paint via4
-box values 0.105 64.915 0.395 65.205
+box values 0.105 79.915 0.395 80.205
 paint via3
-box values 0.150 64.915 0.350 65.160
+box values 0.150 79.915 0.350 80.160
 paint via4
-box values 0.150 60.845 0.350 61.045
+box values 0.150 75.845 0.350 76.045
 paint via4
-box values 2.105 64.915 2.395 65.205
+box values 2.105 79.915 2.395 80.205
 paint via3
-box values 2.150 64.915 2.350 65.160
+box values 2.150 79.915 2.350 80.160
 paint via4
-box values 2.150 60.845 2.350 61.045
+box values 2.150 75.845 2.350 76.045
 paint via4
-box values 139.885 60.225 140.175 60.515
+box values 104.365 75.225 104.655 75.515
 paint via3
-box values 139.930 60.270 140.130 60.515
+box values 104.410 75.270 104.610 75.515
 paint via4
-box values 139.930 60.845 140.130 61.045
+box values 104.410 75.845 104.610 76.045
 paint via4
-box values 104.745 64.915 105.035 65.205
+box values 129.045 79.915 129.335 80.205
 paint via3
-box values 104.790 64.915 104.990 65.160
+box values 129.090 79.915 129.290 80.160
 paint via4
-box values 104.790 60.845 104.990 61.045
+box values 129.090 75.845 129.290 76.045
 paint via4
-box values 81.665 64.915 81.955 65.205
+box values 105.965 79.915 106.255 80.205
 paint via3
-box values 81.710 64.915 81.910 65.160
+box values 106.010 79.915 106.210 80.160
 paint via4
-box values 81.710 60.845 81.910 61.045
+box values 106.010 75.845 106.210 76.045
 paint via4
-box values 58.545 64.915 58.835 65.205
+box values 58.545 79.915 58.835 80.205
 paint via3
-box values 58.590 64.915 58.790 65.160
+box values 58.590 79.915 58.790 80.160
 paint via4
-box values 58.590 61.905 58.790 62.105
+box values 58.590 76.905 58.790 77.105
 paint via4
-box values 14.105 60.225 14.395 60.515
+box values 14.105 75.225 14.395 75.515
 paint via3
-box values 14.150 60.270 14.350 60.515
+box values 14.150 75.270 14.350 75.515
 paint via4
-box values 14.150 61.905 14.350 62.105
+box values 14.150 76.905 14.350 77.105
 paint via4
-box values 86.165 64.915 86.455 65.205
+box values 110.465 160.875 110.755 161.165
 paint via3
-box values 86.210 64.915 86.410 65.160
+box values 110.510 160.920 110.710 161.165
 paint via4
-box values 86.210 61.905 86.410 62.105
+box values 110.510 162.025 110.710 162.225
 paint via4
-box values 156.415 64.915 156.705 65.205
+box values 49.275 160.875 49.565 161.165
 paint via3
-box values 156.460 64.915 156.660 65.160
+box values 49.320 160.920 49.520 161.165
 paint via4
-box values 156.460 61.905 156.660 62.105
+box values 49.320 162.025 49.520 162.225
 paint via4
-box values 65.045 64.915 65.335 65.205
+box values 65.045 160.875 65.335 161.165
 paint via3
-box values 65.090 64.915 65.290 65.160
+box values 65.090 160.920 65.290 161.165
 paint via4
-box values 65.090 61.375 65.290 61.575
+box values 65.090 161.495 65.290 161.695
 paint via4
-box values 107.815 64.915 108.105 65.205
+box values 0.675 160.875 0.965 161.165
 paint via3
-box values 107.860 64.915 108.060 65.160
+box values 0.720 160.920 0.920 161.165
 paint via4
-box values 107.860 61.375 108.060 61.575
+box values 0.720 161.495 0.920 161.695
 paint via4
 box values -1.555 2.145 -0.645 3.055
 paint via4
-box values -1.555 63.675 -0.645 64.585
+box values -1.555 78.675 -0.645 79.585
 paint via4
 box values -1.555 2.145 -0.645 3.055
 paint via3
 box values -3.555 0.905 -2.645 1.815
 paint via4
-box values -3.555 62.435 -2.645 63.345
+box values -3.555 77.435 -2.645 78.345
 paint via4
 box values -3.555 0.905 -2.645 1.815
 paint via3
 box values -5.200 1.260 -5.000 1.460
 paint via4
-box values -5.200 61.905 -5.000 62.105
+box values -5.200 76.905 -5.000 77.105
 paint via4
 box values -5.200 1.260 -5.000 1.460
 paint via3
 box values -7.200 1.260 -7.000 1.460
 paint via4
-box values -7.200 61.375 -7.000 61.575
+box values -7.200 76.375 -7.000 76.575
 paint via4
 box values -7.200 1.260 -7.000 1.460
 paint via3
 box values -9.200 1.260 -9.000 1.460
 paint via4
-box values -9.200 60.845 -9.000 61.045
+box values -9.200 75.845 -9.000 76.045
 paint via4
 box values -9.200 1.260 -9.000 1.460
 paint via3
-box values 157.515 1.260 157.715 1.460
+box values 130.085 1.260 130.285 1.460
 paint via4
-box values 157.515 61.905 157.715 62.105
+box values 130.085 162.025 130.285 162.225
 paint via4
-box values 157.515 1.260 157.715 1.460
+box values 130.085 1.260 130.285 1.460
 paint via3
 
 # ports
@@ -368,7 +368,7 @@ port make 3
 box values -7.245 0.000 -6.955 0.290
 label INN c metal3
 port make 4
-box values 157.470 0.000 157.760 0.290
+box values 130.040 0.000 130.330 0.290
 label OUT c metal3
 port make 5
 box values -9.245 0.000 -8.955 0.290

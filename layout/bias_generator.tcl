@@ -9,406 +9,390 @@ gds read build/gds/bias_injector.gds
 load bias_generator -silent
 
 # instances
-box values 14.860 11.960 14.860 11.960
-getcell bias_nmirror child 0 0 parent 14.860 11.960
+box values 14.860 13.470 14.860 13.470
+getcell bias_nmirror child 0 0 parent 14.860 13.470
 identify XN
-box values 104.460 17.775 104.460 17.775
-getcell bias_resistor child 0 0 parent 104.460 17.775
-identify XR
-box values 127.590 8.300 127.590 8.300
-getcell bias_injector child 0 0 parent 127.590 8.300
-identify XI
-box values 12.590 165.050 12.590 165.050
-getcell bias_pmirror child 0 0 parent 12.590 165.050
-identify XP
-box values 111.290 163.590 111.290 163.590
-getcell bias_startup child 0 0 parent 111.290 163.590
+box values 12.590 74.400 12.590 74.400
+getcell bias_startup child 0 0 parent 12.590 74.400
 identify XS
+box values 80.780 19.895 80.780 19.895
+getcell bias_resistor child 0 0 parent 80.780 19.895
+identify XR
+box values 136.330 12.640 136.330 12.640
+getcell bias_pmirror child 0 0 parent 136.330 12.640
+identify XP
+box values 180.850 10.420 180.850 10.420
+getcell bias_injector child 0 0 parent 180.850 10.420
+identify XI
 
 # routing
-box values 4.000 157.370 4.500 157.800
+box values 127.740 6.180 128.240 6.610
 paint metal3
-box values 4.060 157.180 4.440 157.560
+box values 127.800 5.990 128.180 6.370
 paint metal3
-box values 4.060 157.180 4.440 157.560
+box values 127.800 5.990 128.180 6.370
 paint metal4
-box values 4.105 155.765 4.395 157.515
+box values 127.845 2.805 128.135 6.325
 paint metal5
-box values 102.700 157.370 103.200 157.800
+box values 4.000 78.540 4.500 82.370
 paint metal3
-box values 102.760 157.180 103.140 157.560
+box values 4.060 82.180 4.440 82.560
 paint metal3
-box values 102.760 157.180 103.140 157.560
+box values 4.060 82.180 4.440 82.560
 paint metal4
-box values 102.805 155.765 103.095 157.515
+box values 4.105 82.225 4.395 83.975
 paint metal5
-box values 6.000 4.060 6.500 4.490
+box values 6.000 6.180 6.500 6.610
 paint metal3
-box values 6.060 3.870 6.440 4.250
+box values 6.060 5.990 6.440 6.370
 paint metal3
-box values 6.060 3.870 6.440 4.250
+box values 6.060 5.990 6.440 6.370
 paint metal4
-box values 6.105 1.215 6.395 4.205
+box values 6.105 4.045 6.395 6.325
 paint metal5
-box values 119.000 4.060 119.500 4.490
+box values 121.240 6.180 121.740 6.610
 paint metal3
-box values 119.060 3.870 119.440 4.250
+box values 121.300 5.990 121.680 6.370
 paint metal3
-box values 119.060 3.870 119.440 4.250
+box values 121.300 5.990 121.680 6.370
 paint metal4
-box values 119.105 1.215 119.395 4.205
+box values 121.345 4.045 121.635 6.325
 paint metal5
-box values 121.500 4.060 122.000 4.490
+box values 174.760 6.180 175.260 6.610
 paint metal3
-box values 121.560 3.870 121.940 4.250
+box values 174.820 5.990 175.200 6.370
 paint metal3
-box values 121.560 3.870 121.940 4.250
+box values 174.820 5.990 175.200 6.370
 paint metal4
-box values 121.605 1.215 121.895 4.205
+box values 174.865 4.045 175.155 6.325
 paint metal5
-box values 92.200 157.370 92.700 157.800
+box values 168.260 6.180 168.760 6.610
 paint metal3
-box values 92.260 157.180 92.640 157.560
+box values 168.320 5.990 168.700 6.370
 paint metal3
-box values 92.260 157.180 92.640 157.560
+box values 168.320 5.990 168.700 6.370
 paint metal4
-box values 92.305 154.880 92.595 157.515
+box values 168.365 1.390 168.655 6.325
 paint metal5
-box values 4.000 49.490 4.500 153.390
+box values 4.000 6.180 4.500 6.610
 paint metal3
-box values 4.060 153.200 4.440 153.580
+box values 4.060 5.990 4.440 6.370
 paint metal3
-box values 4.060 153.200 4.440 153.580
+box values 4.060 5.990 4.440 6.370
 paint metal4
-box values 4.105 153.245 4.395 155.170
+box values 4.105 1.390 4.395 6.325
 paint metal5
-box values 123.500 11.680 124.000 153.390
+box values 176.760 6.180 177.260 6.610
 paint metal3
-box values 123.560 153.200 123.940 153.580
+box values 176.820 5.990 177.200 6.370
 paint metal3
-box values 123.560 153.200 123.940 153.580
+box values 176.820 5.990 177.200 6.370
 paint metal4
-box values 123.605 153.245 123.895 155.170
+box values 176.865 1.390 177.155 6.325
 paint metal5
-box values 2.000 157.370 2.500 157.800
+box values 125.740 6.180 126.240 6.610
 paint metal3
-box values 2.060 157.180 2.440 157.560
+box values 125.800 5.990 126.180 6.370
 paint metal3
-box values 2.060 157.180 2.440 157.560
+box values 125.800 5.990 126.180 6.370
 paint metal4
-box values 2.105 154.350 2.395 157.515
+box values 125.845 4.930 126.135 6.325
 paint metal5
-box values 94.260 49.490 94.760 153.390
+box values 70.580 6.180 71.080 6.610
 paint metal3
-box values 94.320 153.200 94.700 153.580
+box values 70.640 5.990 71.020 6.370
 paint metal3
-box values 94.320 153.200 94.700 153.580
+box values 70.640 5.990 71.020 6.370
 paint metal4
-box values 94.365 153.245 94.655 154.640
+box values 70.685 4.930 70.975 6.325
 paint metal5
-box values 96.260 4.060 96.760 4.490
+box values 72.580 6.180 73.080 6.610
 paint metal3
-box values 96.320 3.870 96.700 4.250
+box values 72.640 5.990 73.020 6.370
 paint metal3
-box values 96.320 3.870 96.700 4.250
+box values 72.640 5.990 73.020 6.370
 paint metal4
-box values 96.365 2.455 96.655 4.205
+box values 72.685 5.460 72.975 6.325
 paint metal5
-box values 100.760 4.060 101.260 4.490
+box values 77.080 6.180 77.580 6.610
 paint metal3
-box values 100.820 3.870 101.200 4.250
+box values 77.140 5.990 77.520 6.370
 paint metal3
-box values 100.820 3.870 101.200 4.250
+box values 77.140 5.990 77.520 6.370
 paint metal4
-box values 100.865 2.455 101.155 4.205
+box values 77.185 5.460 77.475 6.325
 paint metal5
-box values 0.000 49.490 0.500 153.390
+box values 0.000 6.180 0.500 6.610
 paint metal3
-box values 0.060 153.200 0.440 153.580
+box values 0.060 5.990 0.440 6.370
 paint metal3
-box values 0.060 153.200 0.440 153.580
+box values 0.060 5.990 0.440 6.370
 paint metal4
-box values 0.105 153.245 0.395 154.110
+box values 0.105 1.920 0.395 6.325
 paint metal5
-box values 98.700 157.370 99.200 157.800
+box values 0.000 78.540 0.500 82.370
 paint metal3
-box values 98.760 157.180 99.140 157.560
+box values 0.060 82.180 0.440 82.560
 paint metal3
-box values 98.760 157.180 99.140 157.560
+box values 0.060 82.180 0.440 82.560
 paint metal4
-box values 98.805 153.820 99.095 157.515
+box values 0.105 82.225 0.395 83.090
 paint metal5
-box values 131.180 11.680 131.680 153.390
+box values 184.440 6.180 184.940 6.610
 paint metal3
-box values 131.240 153.200 131.620 153.580
+box values 184.500 5.990 184.880 6.370
 paint metal3
-box values 131.240 153.200 131.620 153.580
+box values 184.500 5.990 184.880 6.370
 paint metal4
-box values 131.285 153.245 131.575 154.110
+box values 184.545 1.920 184.835 6.325
 paint metal5
-box values 94.200 157.370 94.700 157.800
+box values 170.260 6.180 170.760 6.610
 paint metal3
-box values 94.260 157.180 94.640 157.560
+box values 170.320 5.990 170.700 6.370
 paint metal3
-box values 94.260 157.180 94.640 157.560
+box values 170.320 5.990 170.700 6.370
 paint metal4
-box values 94.305 156.650 94.595 157.515
+box values 170.365 2.805 170.655 6.325
 paint metal5
-box values 0.000 157.370 0.500 157.800
+box values 123.740 6.180 124.240 6.610
 paint metal3
-box values 0.060 157.180 0.440 157.560
+box values 123.800 5.990 124.180 6.370
 paint metal3
-box values 0.060 157.180 0.440 157.560
+box values 123.800 5.990 124.180 6.370
 paint metal4
-box values 0.105 154.350 0.395 157.515
+box values 123.845 0.860 124.135 6.325
 paint metal5
-box values 2.000 4.060 2.500 4.490
+box values 2.000 6.180 2.500 6.610
 paint metal3
-box values 2.060 3.870 2.440 4.250
+box values 2.060 5.990 2.440 6.370
 paint metal3
-box values 2.060 3.870 2.440 4.250
+box values 2.060 5.990 2.440 6.370
 paint metal4
-box values 2.105 1.215 2.395 4.205
+box values 2.105 1.390 2.395 6.325
 paint metal5
-box values 98.260 4.060 98.760 4.490
+box values 74.580 6.180 75.080 6.610
 paint metal3
-box values 98.320 3.870 98.700 4.250
+box values 74.640 5.990 75.020 6.370
 paint metal3
-box values 98.320 3.870 98.700 4.250
+box values 74.640 5.990 75.020 6.370
 paint metal4
-box values 98.365 3.340 98.655 4.205
+box values 74.685 0.860 74.975 6.325
 paint metal5
-box values 96.200 157.370 96.700 157.800
+box values 172.260 6.180 172.760 6.610
 paint metal3
-box values 96.260 157.180 96.640 157.560
+box values 172.320 5.990 172.700 6.370
 paint metal3
-box values 96.260 157.180 96.640 157.560
+box values 172.320 5.990 172.700 6.370
 paint metal4
-box values 96.305 154.350 96.595 157.515
+box values 172.365 4.930 172.655 6.325
 paint metal5
-box values -1.600 2.100 -0.600 3.100
+box values -1.600 2.450 128.490 3.450
 paint metal4
-box values -1.600 155.410 103.450 156.410
+box values -1.600 83.330 4.750 84.330
 paint metal4
-box values 5.750 0.860 159.240 1.860
+box values 5.750 3.690 186.540 4.690
 paint metal4
-box values 4.105 154.880 123.895 155.170
+box values 4.105 1.390 177.155 1.680
 paint metal4
-box values 2.105 154.350 94.655 154.640
+box values 70.685 4.930 126.135 5.220
 paint metal4
-box values 96.365 2.455 101.155 2.745
+box values 72.685 5.460 77.475 5.750
 paint metal4
-box values 0.105 153.820 131.575 154.110
+box values -3.245 1.920 184.835 2.210
 paint metal4
-box values 160.490 1.215 160.990 1.505
+box values -3.245 82.800 0.395 83.090
 paint metal4
-box values 94.305 156.650 160.885 156.940
+box values 170.365 2.805 188.185 3.095
 paint metal4
-box values -3.350 2.455 -2.850 2.745
+box values 123.845 0.860 190.185 1.150
 paint metal4
-box values -3.245 154.350 0.395 154.640
+box values -5.245 1.390 2.395 1.680
 paint metal4
-box values -5.245 1.215 2.395 1.505
+box values -7.245 0.860 74.975 1.150
 paint metal4
-box values 98.365 3.340 162.885 3.630
+box values 172.365 4.930 192.185 5.220
 paint metal4
-box values 164.490 1.215 164.990 1.505
-paint metal4
-box values 96.305 154.350 164.885 154.640
-paint metal4
-box values -1.600 2.100 -0.600 156.410
+box values -1.600 2.450 -0.600 84.330
 paint metal5
-box values -1.600 0.000 -0.600 3.100
+box values -1.600 0.000 -0.600 3.450
 paint metal3
-box values 158.240 0.000 159.240 1.860
+box values 185.540 0.000 186.540 4.690
 paint metal3
-box values 160.595 1.215 160.885 156.940
+box values -3.245 1.920 -2.955 83.090
 paint metal5
-box values 160.595 0.000 160.885 1.505
+box values 187.895 0.000 188.185 3.095
 paint metal3
-box values -3.245 2.455 -2.955 154.640
-paint metal5
-box values -3.245 0.000 -2.955 2.745
+box values 189.895 0.000 190.185 1.150
 paint metal3
-box values -5.245 0.000 -4.955 1.505
+box values -5.245 0.000 -4.955 1.680
 paint metal3
-box values 162.595 0.000 162.885 3.630
+box values -7.245 0.000 -6.955 1.150
 paint metal3
-box values 164.595 1.215 164.885 154.640
-paint metal5
-box values 164.595 0.000 164.885 1.505
+box values 191.895 0.000 192.185 5.220
 paint metal3
-box values 4.105 157.225 4.395 157.515
+box values 127.845 6.035 128.135 6.325
 paint via3
-box values 4.150 157.225 4.350 157.470
+box values 127.890 6.035 128.090 6.280
 paint via4
-box values 4.150 155.810 4.350 156.365
+box values 127.890 2.850 128.090 3.405
 paint via4
-box values 102.805 157.225 103.095 157.515
+box values 4.105 82.225 4.395 82.515
 paint via3
-box values 102.850 157.225 103.050 157.470
+box values 4.150 82.270 4.350 82.515
 paint via4
-box values 102.850 155.810 103.050 156.365
+box values 4.150 83.375 4.350 83.930
 paint via4
-box values 6.105 3.915 6.395 4.205
+box values 6.105 6.035 6.395 6.325
 paint via3
-box values 6.150 3.915 6.350 4.160
+box values 6.150 6.035 6.350 6.280
 paint via4
-box values 6.150 1.260 6.350 1.815
+box values 6.150 4.090 6.350 4.645
 paint via4
-box values 119.105 3.915 119.395 4.205
+box values 121.345 6.035 121.635 6.325
 paint via3
-box values 119.150 3.915 119.350 4.160
+box values 121.390 6.035 121.590 6.280
 paint via4
-box values 119.150 1.260 119.350 1.815
+box values 121.390 4.090 121.590 4.645
 paint via4
-box values 121.605 3.915 121.895 4.205
+box values 174.865 6.035 175.155 6.325
 paint via3
-box values 121.650 3.915 121.850 4.160
+box values 174.910 6.035 175.110 6.280
 paint via4
-box values 121.650 1.260 121.850 1.815
+box values 174.910 4.090 175.110 4.645
 paint via4
-box values 92.305 157.225 92.595 157.515
+box values 168.365 6.035 168.655 6.325
 paint via3
-box values 92.350 157.225 92.550 157.470
+box values 168.410 6.035 168.610 6.280
 paint via4
-box values 92.350 154.925 92.550 155.125
+box values 168.410 1.435 168.610 1.635
 paint via4
-box values 4.105 153.245 4.395 153.535
+box values 4.105 6.035 4.395 6.325
 paint via3
-box values 4.150 153.290 4.350 153.535
+box values 4.150 6.035 4.350 6.280
 paint via4
-box values 4.150 154.925 4.350 155.125
+box values 4.150 1.435 4.350 1.635
 paint via4
-box values 123.605 153.245 123.895 153.535
+box values 176.865 6.035 177.155 6.325
 paint via3
-box values 123.650 153.290 123.850 153.535
+box values 176.910 6.035 177.110 6.280
 paint via4
-box values 123.650 154.925 123.850 155.125
+box values 176.910 1.435 177.110 1.635
 paint via4
-box values 2.105 157.225 2.395 157.515
+box values 125.845 6.035 126.135 6.325
 paint via3
-box values 2.150 157.225 2.350 157.470
+box values 125.890 6.035 126.090 6.280
 paint via4
-box values 2.150 154.395 2.350 154.595
+box values 125.890 4.975 126.090 5.175
 paint via4
-box values 94.365 153.245 94.655 153.535
+box values 70.685 6.035 70.975 6.325
 paint via3
-box values 94.410 153.290 94.610 153.535
+box values 70.730 6.035 70.930 6.280
 paint via4
-box values 94.410 154.395 94.610 154.595
+box values 70.730 4.975 70.930 5.175
 paint via4
-box values 96.365 3.915 96.655 4.205
+box values 72.685 6.035 72.975 6.325
 paint via3
-box values 96.410 3.915 96.610 4.160
+box values 72.730 6.035 72.930 6.280
 paint via4
-box values 96.410 2.500 96.610 2.700
+box values 72.730 5.505 72.930 5.705
 paint via4
-box values 100.865 3.915 101.155 4.205
+box values 77.185 6.035 77.475 6.325
 paint via3
-box values 100.910 3.915 101.110 4.160
+box values 77.230 6.035 77.430 6.280
 paint via4
-box values 100.910 2.500 101.110 2.700
+box values 77.230 5.505 77.430 5.705
 paint via4
-box values 0.105 153.245 0.395 153.535
+box values 0.105 6.035 0.395 6.325
 paint via3
-box values 0.150 153.290 0.350 153.535
+box values 0.150 6.035 0.350 6.280
 paint via4
-box values 0.150 153.865 0.350 154.065
+box values 0.150 1.965 0.350 2.165
 paint via4
-box values 98.805 157.225 99.095 157.515
+box values 0.105 82.225 0.395 82.515
 paint via3
-box values 98.850 157.225 99.050 157.470
+box values 0.150 82.270 0.350 82.515
 paint via4
-box values 98.850 153.865 99.050 154.065
+box values 0.150 82.845 0.350 83.045
 paint via4
-box values 131.285 153.245 131.575 153.535
+box values 184.545 6.035 184.835 6.325
 paint via3
-box values 131.330 153.290 131.530 153.535
+box values 184.590 6.035 184.790 6.280
 paint via4
-box values 131.330 153.865 131.530 154.065
+box values 184.590 1.965 184.790 2.165
 paint via4
-box values 94.305 157.225 94.595 157.515
+box values 170.365 6.035 170.655 6.325
 paint via3
-box values 94.350 157.225 94.550 157.470
+box values 170.410 6.035 170.610 6.280
 paint via4
-box values 94.350 156.695 94.550 156.895
+box values 170.410 2.850 170.610 3.050
 paint via4
-box values 0.105 157.225 0.395 157.515
+box values 123.845 6.035 124.135 6.325
 paint via3
-box values 0.150 157.225 0.350 157.470
+box values 123.890 6.035 124.090 6.280
 paint via4
-box values 0.150 154.395 0.350 154.595
+box values 123.890 0.905 124.090 1.105
 paint via4
-box values 2.105 3.915 2.395 4.205
+box values 2.105 6.035 2.395 6.325
 paint via3
-box values 2.150 3.915 2.350 4.160
+box values 2.150 6.035 2.350 6.280
 paint via4
-box values 2.150 1.260 2.350 1.460
+box values 2.150 1.435 2.350 1.635
 paint via4
-box values 98.365 3.915 98.655 4.205
+box values 74.685 6.035 74.975 6.325
 paint via3
-box values 98.410 3.915 98.610 4.160
+box values 74.730 6.035 74.930 6.280
 paint via4
-box values 98.410 3.385 98.610 3.585
+box values 74.730 0.905 74.930 1.105
 paint via4
-box values 96.305 157.225 96.595 157.515
+box values 172.365 6.035 172.655 6.325
 paint via3
-box values 96.350 157.225 96.550 157.470
+box values 172.410 6.035 172.610 6.280
 paint via4
-box values 96.350 154.395 96.550 154.595
+box values 172.410 4.975 172.610 5.175
 paint via4
-box values -1.555 2.145 -0.645 3.055
+box values -1.555 2.495 -0.645 3.405
 paint via4
-box values -1.555 155.455 -0.645 156.365
+box values -1.555 83.375 -0.645 84.285
 paint via4
-box values -1.555 2.145 -0.645 3.055
+box values -1.555 2.495 -0.645 3.405
 paint via3
-box values 158.285 0.905 159.195 1.815
+box values 185.585 3.735 186.495 4.645
 paint via3
-box values 160.640 1.260 160.840 1.460
+box values -3.200 1.965 -3.000 2.165
 paint via4
-box values 160.640 156.695 160.840 156.895
+box values -3.200 82.845 -3.000 83.045
 paint via4
-box values 160.640 1.260 160.840 1.460
+box values 187.940 2.850 188.140 3.050
 paint via3
-box values -3.200 2.500 -3.000 2.700
-paint via4
-box values -3.200 154.395 -3.000 154.595
-paint via4
-box values -3.200 2.500 -3.000 2.700
+box values 189.940 0.905 190.140 1.105
 paint via3
-box values -5.200 1.260 -5.000 1.460
+box values -5.200 1.435 -5.000 1.635
 paint via3
-box values 162.640 3.385 162.840 3.585
+box values -7.200 0.905 -7.000 1.105
 paint via3
-box values 164.640 1.260 164.840 1.460
-paint via4
-box values 164.640 154.395 164.840 154.595
-paint via4
-box values 164.640 1.260 164.840 1.460
+box values 191.940 4.975 192.140 5.175
 paint via3
 
 # ports
 box values -1.600 0.000 -0.600 1.000
 label VDD c metal3
 port make 1
-box values 158.240 0.000 159.240 1.000
+box values 185.540 0.000 186.540 1.000
 label VSS c metal3
 port make 2
-box values 160.595 0.000 160.885 0.290
+box values 187.895 0.000 188.185 0.290
 label OT c metal3
 port make 3
-box values -3.245 0.000 -2.955 0.290
+box values 189.895 0.000 190.185 0.290
 label OL c metal3
 port make 4
 box values -5.245 0.000 -4.955 0.290
 label CT c metal3
 port make 5
-box values 162.595 0.000 162.885 0.290
+box values -7.245 0.000 -6.955 0.290
 label CL c metal3
 port make 6
-box values 164.595 0.000 164.885 0.290
+box values 191.895 0.000 192.185 0.290
 label RD c metal3
 port make 7
 

@@ -24,1018 +24,1131 @@ identify XDUM_4
 box values 42.020 -0.775 42.020 -0.775
 getcell bias_nmirror_unit
 identify XDUM_5
-box values 53.860 -0.775 53.860 -0.775
+box values -5.340 5.445 -5.340 5.445
 getcell bias_nmirror_unit
 identify XDUM_6
-box values 65.700 -0.775 65.700 -0.775
-getcell bias_nmirror_unit
-identify XDUM_7
-box values -5.340 6.055 -5.340 6.055
-getcell bias_nmirror_unit
-identify XDUM_8
-box values 6.500 6.055 6.500 6.055
+box values 6.500 5.445 6.500 5.445
 getcell bias_nmirror_unit
 identify XN2_1
-box values 18.340 6.055 18.340 6.055
+box values 18.340 5.445 18.340 5.445
 getcell bias_nmirror_unit
 identify XCT_1
-box values 30.180 6.055 30.180 6.055
+box values 30.180 5.445 30.180 5.445
 getcell bias_nmirror_unit
 identify XCL_1
-box values 42.020 6.055 42.020 6.055
+box values 42.020 5.445 42.020 5.445
 getcell bias_nmirror_unit
-identify XN2_2
-box values 53.860 6.055 53.860 6.055
+identify XDUM_7
+box values -5.340 11.665 -5.340 11.665
 getcell bias_nmirror_unit
-identify XN1_1
-box values 65.700 6.055 65.700 6.055
-getcell bias_nmirror_unit
-identify XDUM_9
-box values -5.340 12.885 -5.340 12.885
-getcell bias_nmirror_unit
-identify XDUM_10
-box values 6.500 12.885 6.500 12.885
-getcell bias_nmirror_unit
-identify XN2_3
-box values 18.340 12.885 18.340 12.885
-getcell bias_nmirror_unit
-identify XCL_2
-box values 30.180 12.885 30.180 12.885
-getcell bias_nmirror_unit
-identify XCT_2
-box values 42.020 12.885 42.020 12.885
-getcell bias_nmirror_unit
-identify XN2_4
-box values 53.860 12.885 53.860 12.885
+identify XDUM_8
+box values 6.500 11.665 6.500 11.665
 getcell bias_nmirror_unit
 identify XSC_1
-box values 65.700 12.885 65.700 12.885
+box values 18.340 11.665 18.340 11.665
+getcell bias_nmirror_unit
+identify XN1_1
+box values 30.180 11.665 30.180 11.665
+getcell bias_nmirror_unit
+identify XN2_2
+box values 42.020 11.665 42.020 11.665
+getcell bias_nmirror_unit
+identify XDUM_9
+box values -5.340 17.885 -5.340 17.885
+getcell bias_nmirror_unit
+identify XDUM_10
+box values 6.500 17.885 6.500 17.885
+getcell bias_nmirror_unit
+identify XN2_3
+box values 18.340 17.885 18.340 17.885
+getcell bias_nmirror_unit
+identify XCT_2
+box values 30.180 17.885 30.180 17.885
+getcell bias_nmirror_unit
+identify XCL_2
+box values 42.020 17.885 42.020 17.885
 getcell bias_nmirror_unit
 identify XDUM_11
-box values -5.340 19.715 -5.340 19.715
+box values -5.340 24.105 -5.340 24.105
 getcell bias_nmirror_unit
 identify XDUM_12
-box values 6.500 19.715 6.500 19.715
+box values 6.500 24.105 6.500 24.105
 getcell bias_nmirror_unit
-identify XSC_2
-box values 18.340 19.715 18.340 19.715
-getcell bias_nmirror_unit
-identify XN2_5
-box values 30.180 19.715 30.180 19.715
-getcell bias_nmirror_unit
-identify XCT_3
-box values 42.020 19.715 42.020 19.715
-getcell bias_nmirror_unit
-identify XCL_3
-box values 53.860 19.715 53.860 19.715
-getcell bias_nmirror_unit
-identify XN2_6
-box values 65.700 19.715 65.700 19.715
+identify XN2_4
+box values 18.340 24.105 18.340 24.105
 getcell bias_nmirror_unit
 identify XDUM_13
-box values -5.340 26.545 -5.340 26.545
+box values 30.180 24.105 30.180 24.105
+getcell bias_nmirror_unit
+identify XN2_5
+box values 42.020 24.105 42.020 24.105
 getcell bias_nmirror_unit
 identify XDUM_14
-box values 6.500 26.545 6.500 26.545
-getcell bias_nmirror_unit
-identify XN1_2
-box values 18.340 26.545 18.340 26.545
-getcell bias_nmirror_unit
-identify XN2_7
-box values 30.180 26.545 30.180 26.545
-getcell bias_nmirror_unit
-identify XCL_4
-box values 42.020 26.545 42.020 26.545
-getcell bias_nmirror_unit
-identify XCT_4
-box values 53.860 26.545 53.860 26.545
-getcell bias_nmirror_unit
-identify XN2_8
-box values 65.700 26.545 65.700 26.545
+box values -5.340 30.325 -5.340 30.325
 getcell bias_nmirror_unit
 identify XDUM_15
-box values -5.340 33.375 -5.340 33.375
+box values 6.500 30.325 6.500 30.325
+getcell bias_nmirror_unit
+identify XCL_3
+box values 18.340 30.325 18.340 30.325
+getcell bias_nmirror_unit
+identify XCT_3
+box values 30.180 30.325 30.180 30.325
+getcell bias_nmirror_unit
+identify XN2_6
+box values 42.020 30.325 42.020 30.325
 getcell bias_nmirror_unit
 identify XDUM_16
-box values 6.500 33.375 6.500 33.375
+box values -5.340 36.545 -5.340 36.545
 getcell bias_nmirror_unit
 identify XDUM_17
-box values 18.340 33.375 18.340 33.375
+box values 6.500 36.545 6.500 36.545
+getcell bias_nmirror_unit
+identify XN2_7
+box values 18.340 36.545 18.340 36.545
+getcell bias_nmirror_unit
+identify XN1_2
+box values 30.180 36.545 30.180 36.545
+getcell bias_nmirror_unit
+identify XSC_2
+box values 42.020 36.545 42.020 36.545
 getcell bias_nmirror_unit
 identify XDUM_18
-box values 30.180 33.375 30.180 33.375
+box values -5.340 42.765 -5.340 42.765
 getcell bias_nmirror_unit
 identify XDUM_19
-box values 42.020 33.375 42.020 33.375
+box values 6.500 42.765 6.500 42.765
+getcell bias_nmirror_unit
+identify XCL_4
+box values 18.340 42.765 18.340 42.765
+getcell bias_nmirror_unit
+identify XCT_4
+box values 30.180 42.765 30.180 42.765
+getcell bias_nmirror_unit
+identify XN2_8
+box values 42.020 42.765 42.020 42.765
 getcell bias_nmirror_unit
 identify XDUM_20
-box values 53.860 33.375 53.860 33.375
+box values -5.340 48.985 -5.340 48.985
 getcell bias_nmirror_unit
 identify XDUM_21
-box values 65.700 33.375 65.700 33.375
+box values 6.500 48.985 6.500 48.985
 getcell bias_nmirror_unit
 identify XDUM_22
+box values 18.340 48.985 18.340 48.985
+getcell bias_nmirror_unit
+identify XDUM_23
+box values 30.180 48.985 30.180 48.985
+getcell bias_nmirror_unit
+identify XDUM_24
+box values 42.020 48.985 42.020 48.985
+getcell bias_nmirror_unit
+identify XDUM_25
 
 # wiring and guard ring
 box values -0.150 0.475 0.150 1.520
 paint metal1
 box values -0.100 1.270 0.100 1.470
 paint via1
-box values -5.340 -5.610 -5.040 -0.225
+box values -5.340 -5.000 -5.040 -0.225
 paint metal1
-box values -5.290 -5.560 -5.090 -5.360
+box values -5.290 -4.950 -5.090 -4.750
 paint via1
-box values 5.040 -5.610 5.340 -0.225
+box values 5.040 -5.000 5.340 -0.225
 paint metal1
-box values 5.090 -5.560 5.290 -5.360
+box values 5.090 -4.950 5.290 -4.750
 paint via1
 box values 11.690 0.475 11.990 1.520
 paint metal1
 box values 11.740 1.270 11.940 1.470
 paint via1
-box values 6.500 -5.610 6.800 -0.225
+box values 6.500 -5.000 6.800 -0.225
 paint metal1
-box values 6.550 -5.560 6.750 -5.360
+box values 6.550 -4.950 6.750 -4.750
 paint via1
-box values 16.880 -5.610 17.180 -0.225
+box values 16.880 -5.000 17.180 -0.225
 paint metal1
-box values 16.930 -5.560 17.130 -5.360
+box values 16.930 -4.950 17.130 -4.750
 paint via1
 box values 23.530 0.475 23.830 1.520
 paint metal1
 box values 23.580 1.270 23.780 1.470
 paint via1
-box values 18.340 -5.610 18.640 -0.225
+box values 18.340 -5.000 18.640 -0.225
 paint metal1
-box values 18.390 -5.560 18.590 -5.360
+box values 18.390 -4.950 18.590 -4.750
 paint via1
-box values 28.720 -5.610 29.020 -0.225
+box values 28.720 -5.000 29.020 -0.225
 paint metal1
-box values 28.770 -5.560 28.970 -5.360
+box values 28.770 -4.950 28.970 -4.750
 paint via1
 box values 35.370 0.475 35.670 1.520
 paint metal1
 box values 35.420 1.270 35.620 1.470
 paint via1
-box values 30.180 -5.610 30.480 -0.225
+box values 30.180 -5.000 30.480 -0.225
 paint metal1
-box values 30.230 -5.560 30.430 -5.360
+box values 30.230 -4.950 30.430 -4.750
 paint via1
-box values 40.560 -5.610 40.860 -0.225
+box values 40.560 -5.000 40.860 -0.225
 paint metal1
-box values 40.610 -5.560 40.810 -5.360
+box values 40.610 -4.950 40.810 -4.750
 paint via1
 box values 47.210 0.475 47.510 1.520
 paint metal1
 box values 47.260 1.270 47.460 1.470
 paint via1
-box values 42.020 -5.610 42.320 -0.225
+box values 42.020 -5.000 42.320 -0.225
 paint metal1
-box values 42.070 -5.560 42.270 -5.360
+box values 42.070 -4.950 42.270 -4.750
 paint via1
-box values 52.400 -5.610 52.700 -0.225
+box values 52.400 -5.000 52.700 -0.225
 paint metal1
-box values 52.450 -5.560 52.650 -5.360
+box values 52.450 -4.950 52.650 -4.750
 paint via1
-box values 59.050 0.475 59.350 1.520
+box values -0.150 6.695 0.150 7.740
 paint metal1
-box values 59.100 1.270 59.300 1.470
+box values -0.100 7.490 0.100 7.690
 paint via1
-box values 53.860 -5.610 54.160 -0.225
-paint metal1
-box values 53.910 -5.560 54.110 -5.360
-paint via1
-box values 64.240 -5.610 64.540 -0.225
-paint metal1
-box values 64.290 -5.560 64.490 -5.360
-paint via1
-box values 70.890 0.475 71.190 1.520
-paint metal1
-box values 70.940 1.270 71.140 1.470
-paint via1
-box values 65.700 -5.610 66.000 -0.225
-paint metal1
-box values 65.750 -5.560 65.950 -5.360
-paint via1
-box values 76.080 -5.610 76.380 -0.225
-paint metal1
-box values 76.130 -5.560 76.330 -5.360
-paint via1
-box values -0.150 7.305 0.150 8.350
-paint metal1
-box values -0.100 8.100 0.100 8.300
-paint via1
-box values -5.340 1.830 -5.040 6.605
+box values -5.340 1.830 -5.040 5.995
 paint metal1
 box values -5.290 1.880 -5.090 2.080
 paint via1
-box values 5.040 1.830 5.340 6.605
+box values 5.040 1.830 5.340 5.995
 paint metal1
 box values 5.090 1.880 5.290 2.080
 paint via1
-box values 11.690 7.305 11.990 8.960
+box values 11.690 6.695 11.990 8.350
 paint metal1
-box values 11.740 8.710 11.940 8.910
+box values 11.740 8.100 11.940 8.300
 paint via1
-box values 6.500 3.660 6.800 6.605
+box values 6.500 3.050 6.800 5.995
 paint metal1
-box values 6.550 3.710 6.750 3.910
+box values 6.550 3.100 6.750 3.300
 paint via1
-box values 16.880 3.050 17.180 6.605
+box values 16.880 2.440 17.180 5.995
 paint metal1
-box values 16.930 3.100 17.130 3.300
+box values 16.930 2.490 17.130 2.690
 paint via1
-box values 23.530 7.305 23.830 8.960
+box values 23.530 6.695 23.830 8.350
 paint metal1
-box values 23.580 8.710 23.780 8.910
+box values 23.580 8.100 23.780 8.300
 paint via1
-box values 18.340 1.830 18.640 6.605
+box values 18.340 1.830 18.640 5.995
 paint metal1
 box values 18.390 1.880 18.590 2.080
 paint via1
-box values 28.720 4.270 29.020 6.605
+box values 28.720 3.660 29.020 5.995
 paint metal1
-box values 28.770 4.320 28.970 4.520
+box values 28.770 3.710 28.970 3.910
 paint via1
-box values 35.370 7.305 35.670 8.960
+box values 35.370 6.695 35.670 8.350
 paint metal1
-box values 35.420 8.710 35.620 8.910
+box values 35.420 8.100 35.620 8.300
 paint via1
-box values 30.180 1.830 30.480 6.605
+box values 30.180 1.830 30.480 5.995
 paint metal1
 box values 30.230 1.880 30.430 2.080
 paint via1
-box values 40.560 4.880 40.860 6.605
+box values 40.560 4.270 40.860 5.995
 paint metal1
-box values 40.610 4.930 40.810 5.130
+box values 40.610 4.320 40.810 4.520
 paint via1
-box values 47.210 7.305 47.510 8.960
+box values 47.210 6.695 47.510 7.740
 paint metal1
-box values 47.260 8.710 47.460 8.910
+box values 47.260 7.490 47.460 7.690
 paint via1
-box values 42.020 3.660 42.320 6.605
+box values 42.020 1.830 42.320 5.995
 paint metal1
-box values 42.070 3.710 42.270 3.910
+box values 42.070 1.880 42.270 2.080
 paint via1
-box values 52.400 3.050 52.700 6.605
+box values 52.400 1.830 52.700 5.995
 paint metal1
-box values 52.450 3.100 52.650 3.300
+box values 52.450 1.880 52.650 2.080
 paint via1
-box values 59.050 7.305 59.350 8.960
+box values -0.150 12.915 0.150 13.960
 paint metal1
-box values 59.100 8.710 59.300 8.910
+box values -0.100 13.710 0.100 13.910
 paint via1
-box values 53.860 1.830 54.160 6.605
+box values -5.340 8.660 -5.040 12.215
 paint metal1
-box values 53.910 1.880 54.110 2.080
+box values -5.290 8.710 -5.090 8.910
 paint via1
-box values 64.240 2.440 64.540 6.605
+box values 5.040 8.660 5.340 12.215
 paint metal1
-box values 64.290 2.490 64.490 2.690
+box values 5.090 8.710 5.290 8.910
 paint via1
-box values 70.890 7.305 71.190 8.350
+box values 11.690 12.915 11.990 14.570
 paint metal1
-box values 70.940 8.100 71.140 8.300
+box values 11.740 14.320 11.940 14.520
 paint via1
-box values 65.700 1.830 66.000 6.605
+box values 6.500 8.660 6.800 12.215
 paint metal1
-box values 65.750 1.880 65.950 2.080
+box values 6.550 8.710 6.750 8.910
 paint via1
-box values 76.080 1.830 76.380 6.605
+box values 16.880 11.100 17.180 12.215
 paint metal1
-box values 76.130 1.880 76.330 2.080
+box values 16.930 11.150 17.130 11.350
 paint via1
-box values -0.150 14.135 0.150 15.180
+box values 23.530 12.915 23.830 14.570
 paint metal1
-box values -0.100 14.930 0.100 15.130
+box values 23.580 14.320 23.780 14.520
 paint via1
-box values -5.340 9.270 -5.040 13.435
+box values 18.340 8.660 18.640 12.215
 paint metal1
-box values -5.290 9.320 -5.090 9.520
+box values 18.390 8.710 18.590 8.910
 paint via1
-box values 5.040 9.270 5.340 13.435
+box values 28.720 9.270 29.020 12.215
 paint metal1
-box values 5.090 9.320 5.290 9.520
+box values 28.770 9.320 28.970 9.520
 paint via1
-box values 11.690 14.135 11.990 15.790
+box values 35.370 12.915 35.670 14.570
 paint metal1
-box values 11.740 15.540 11.940 15.740
+box values 35.420 14.320 35.620 14.520
 paint via1
-box values 6.500 10.490 6.800 13.435
+box values 30.180 10.490 30.480 12.215
 paint metal1
-box values 6.550 10.540 6.750 10.740
+box values 30.230 10.540 30.430 10.740
 paint via1
-box values 16.880 9.880 17.180 13.435
+box values 40.560 9.880 40.860 12.215
 paint metal1
-box values 16.930 9.930 17.130 10.130
+box values 40.610 9.930 40.810 10.130
 paint via1
-box values 23.530 14.135 23.830 15.790
+box values 47.210 12.915 47.510 13.960
 paint metal1
-box values 23.580 15.540 23.780 15.740
+box values 47.260 13.710 47.460 13.910
 paint via1
-box values 18.340 9.270 18.640 13.435
+box values 42.020 8.660 42.320 12.215
 paint metal1
-box values 18.390 9.320 18.590 9.520
+box values 42.070 8.710 42.270 8.910
 paint via1
-box values 28.720 11.710 29.020 13.435
+box values 52.400 8.660 52.700 12.215
 paint metal1
-box values 28.770 11.760 28.970 11.960
+box values 52.450 8.710 52.650 8.910
 paint via1
-box values 35.370 14.135 35.670 15.790
+box values -0.150 19.135 0.150 20.180
 paint metal1
-box values 35.420 15.540 35.620 15.740
+box values -0.100 19.930 0.100 20.130
 paint via1
-box values 30.180 9.270 30.480 13.435
+box values -5.340 14.880 -5.040 18.435
 paint metal1
-box values 30.230 9.320 30.430 9.520
+box values -5.290 14.930 -5.090 15.130
 paint via1
-box values 40.560 11.100 40.860 13.435
+box values 5.040 14.880 5.340 18.435
 paint metal1
-box values 40.610 11.150 40.810 11.350
+box values 5.090 14.930 5.290 15.130
 paint via1
-box values 47.210 14.135 47.510 15.790
+box values 11.690 19.135 11.990 20.790
 paint metal1
-box values 47.260 15.540 47.460 15.740
+box values 11.740 20.540 11.940 20.740
 paint via1
-box values 42.020 10.490 42.320 13.435
-paint metal1
-box values 42.070 10.540 42.270 10.740
-paint via1
-box values 52.400 9.880 52.700 13.435
-paint metal1
-box values 52.450 9.930 52.650 10.130
-paint via1
-box values 59.050 14.135 59.350 15.790
-paint metal1
-box values 59.100 15.540 59.300 15.740
-paint via1
-box values 53.860 9.270 54.160 13.435
-paint metal1
-box values 53.910 9.320 54.110 9.520
-paint via1
-box values 64.240 12.320 64.540 13.435
-paint metal1
-box values 64.290 12.370 64.490 12.570
-paint via1
-box values 70.890 14.135 71.190 15.180
-paint metal1
-box values 70.940 14.930 71.140 15.130
-paint via1
-box values 65.700 9.270 66.000 13.435
-paint metal1
-box values 65.750 9.320 65.950 9.520
-paint via1
-box values 76.080 9.270 76.380 13.435
-paint metal1
-box values 76.130 9.320 76.330 9.520
-paint via1
-box values -0.150 20.965 0.150 22.010
-paint metal1
-box values -0.100 21.760 0.100 21.960
-paint via1
-box values -5.340 16.100 -5.040 20.265
-paint metal1
-box values -5.290 16.150 -5.090 16.350
-paint via1
-box values 5.040 16.100 5.340 20.265
-paint metal1
-box values 5.090 16.150 5.290 16.350
-paint via1
-box values 11.690 20.965 11.990 22.620
-paint metal1
-box values 11.740 22.370 11.940 22.570
-paint via1
-box values 6.500 16.100 6.800 20.265
+box values 6.500 16.100 6.800 18.435
 paint metal1
 box values 6.550 16.150 6.750 16.350
 paint via1
-box values 16.880 19.150 17.180 20.265
+box values 16.880 15.490 17.180 18.435
 paint metal1
-box values 16.930 19.200 17.130 19.400
+box values 16.930 15.540 17.130 15.740
 paint via1
-box values 23.530 20.965 23.830 22.620
+box values 23.530 19.135 23.830 20.790
 paint metal1
-box values 23.580 22.370 23.780 22.570
+box values 23.580 20.540 23.780 20.740
 paint via1
-box values 18.340 17.320 18.640 20.265
+box values 18.340 14.880 18.640 18.435
 paint metal1
-box values 18.390 17.370 18.590 17.570
+box values 18.390 14.930 18.590 15.130
 paint via1
-box values 28.720 16.710 29.020 20.265
+box values 28.720 16.710 29.020 18.435
 paint metal1
 box values 28.770 16.760 28.970 16.960
 paint via1
-box values 35.370 20.965 35.670 22.620
+box values 35.370 19.135 35.670 20.790
 paint metal1
-box values 35.420 22.370 35.620 22.570
+box values 35.420 20.540 35.620 20.740
 paint via1
-box values 30.180 16.100 30.480 20.265
+box values 30.180 14.880 30.480 18.435
 paint metal1
-box values 30.230 16.150 30.430 16.350
+box values 30.230 14.930 30.430 15.130
 paint via1
-box values 40.560 17.930 40.860 20.265
+box values 40.560 17.320 40.860 18.435
 paint metal1
-box values 40.610 17.980 40.810 18.180
+box values 40.610 17.370 40.810 17.570
 paint via1
-box values 47.210 20.965 47.510 22.620
+box values 47.210 19.135 47.510 20.180
 paint metal1
-box values 47.260 22.370 47.460 22.570
+box values 47.260 19.930 47.460 20.130
 paint via1
-box values 42.020 16.100 42.320 20.265
+box values 42.020 14.880 42.320 18.435
 paint metal1
-box values 42.070 16.150 42.270 16.350
+box values 42.070 14.930 42.270 15.130
 paint via1
-box values 52.400 18.540 52.700 20.265
+box values 52.400 14.880 52.700 18.435
 paint metal1
-box values 52.450 18.590 52.650 18.790
+box values 52.450 14.930 52.650 15.130
 paint via1
-box values 59.050 20.965 59.350 22.620
+box values -0.150 25.355 0.150 26.400
 paint metal1
-box values 59.100 22.370 59.300 22.570
+box values -0.100 26.150 0.100 26.350
 paint via1
-box values 53.860 17.320 54.160 20.265
+box values -5.340 21.100 -5.040 24.655
 paint metal1
-box values 53.910 17.370 54.110 17.570
+box values -5.290 21.150 -5.090 21.350
 paint via1
-box values 64.240 16.710 64.540 20.265
+box values 5.040 21.100 5.340 24.655
 paint metal1
-box values 64.290 16.760 64.490 16.960
+box values 5.090 21.150 5.290 21.350
 paint via1
-box values 70.890 20.965 71.190 22.010
+box values 11.690 25.355 11.990 27.010
 paint metal1
-box values 70.940 21.760 71.140 21.960
+box values 11.740 26.760 11.940 26.960
 paint via1
-box values 65.700 16.100 66.000 20.265
+box values 6.500 22.320 6.800 24.655
 paint metal1
-box values 65.750 16.150 65.950 16.350
+box values 6.550 22.370 6.750 22.570
 paint via1
-box values 76.080 16.100 76.380 20.265
+box values 16.880 21.710 17.180 24.655
 paint metal1
-box values 76.130 16.150 76.330 16.350
+box values 16.930 21.760 17.130 21.960
 paint via1
-box values -0.150 27.795 0.150 28.840
+box values 23.530 25.355 23.830 26.400
 paint metal1
-box values -0.100 28.590 0.100 28.790
+box values 23.580 26.150 23.780 26.350
 paint via1
-box values -5.340 22.930 -5.040 27.095
+box values 18.340 21.100 18.640 24.655
 paint metal1
-box values -5.290 22.980 -5.090 23.180
+box values 18.390 21.150 18.590 21.350
 paint via1
-box values 5.040 22.930 5.340 27.095
+box values 28.720 21.100 29.020 24.655
 paint metal1
-box values 5.090 22.980 5.290 23.180
+box values 28.770 21.150 28.970 21.350
 paint via1
-box values 11.690 27.795 11.990 29.450
+box values 35.370 25.355 35.670 27.010
 paint metal1
-box values 11.740 29.200 11.940 29.400
+box values 35.420 26.760 35.620 26.960
 paint via1
-box values 6.500 22.930 6.800 27.095
+box values 30.180 22.320 30.480 24.655
 paint metal1
-box values 6.550 22.980 6.750 23.180
+box values 30.230 22.370 30.430 22.570
 paint via1
-box values 16.880 23.540 17.180 27.095
+box values 40.560 21.710 40.860 24.655
 paint metal1
-box values 16.930 23.590 17.130 23.790
+box values 40.610 21.760 40.810 21.960
 paint via1
-box values 23.530 27.795 23.830 29.450
+box values 47.210 25.355 47.510 26.400
 paint metal1
-box values 23.580 29.200 23.780 29.400
+box values 47.260 26.150 47.460 26.350
 paint via1
-box values 18.340 24.760 18.640 27.095
+box values 42.020 21.100 42.320 24.655
 paint metal1
-box values 18.390 24.810 18.590 25.010
+box values 42.070 21.150 42.270 21.350
 paint via1
-box values 28.720 24.150 29.020 27.095
+box values 52.400 21.100 52.700 24.655
 paint metal1
-box values 28.770 24.200 28.970 24.400
+box values 52.450 21.150 52.650 21.350
 paint via1
-box values 35.370 27.795 35.670 29.450
+box values -0.150 31.575 0.150 32.620
 paint metal1
-box values 35.420 29.200 35.620 29.400
+box values -0.100 32.370 0.100 32.570
 paint via1
-box values 30.180 22.930 30.480 27.095
+box values -5.340 27.320 -5.040 30.875
 paint metal1
-box values 30.230 22.980 30.430 23.180
+box values -5.290 27.370 -5.090 27.570
 paint via1
-box values 40.560 25.980 40.860 27.095
+box values 5.040 27.320 5.340 30.875
 paint metal1
-box values 40.610 26.030 40.810 26.230
+box values 5.090 27.370 5.290 27.570
 paint via1
-box values 47.210 27.795 47.510 29.450
+box values 11.690 31.575 11.990 33.230
 paint metal1
-box values 47.260 29.200 47.460 29.400
+box values 11.740 32.980 11.940 33.180
 paint via1
-box values 42.020 22.930 42.320 27.095
+box values 6.500 27.320 6.800 30.875
 paint metal1
-box values 42.070 22.980 42.270 23.180
+box values 6.550 27.370 6.750 27.570
 paint via1
-box values 52.400 25.370 52.700 27.095
-paint metal1
-box values 52.450 25.420 52.650 25.620
-paint via1
-box values 59.050 27.795 59.350 29.450
-paint metal1
-box values 59.100 29.200 59.300 29.400
-paint via1
-box values 53.860 24.760 54.160 27.095
-paint metal1
-box values 53.910 24.810 54.110 25.010
-paint via1
-box values 64.240 24.150 64.540 27.095
-paint metal1
-box values 64.290 24.200 64.490 24.400
-paint via1
-box values 70.890 27.795 71.190 28.840
-paint metal1
-box values 70.940 28.590 71.140 28.790
-paint via1
-box values 65.700 22.930 66.000 27.095
-paint metal1
-box values 65.750 22.980 65.950 23.180
-paint via1
-box values 76.080 22.930 76.380 27.095
-paint metal1
-box values 76.130 22.980 76.330 23.180
-paint via1
-box values -0.150 34.625 0.150 35.670
-paint metal1
-box values -0.100 35.420 0.100 35.620
-paint via1
-box values -5.340 29.760 -5.040 33.925
-paint metal1
-box values -5.290 29.810 -5.090 30.010
-paint via1
-box values 5.040 29.760 5.340 33.925
-paint metal1
-box values 5.090 29.810 5.290 30.010
-paint via1
-box values 11.690 34.625 11.990 35.670
-paint metal1
-box values 11.740 35.420 11.940 35.620
-paint via1
-box values 6.500 29.760 6.800 33.925
-paint metal1
-box values 6.550 29.810 6.750 30.010
-paint via1
-box values 16.880 29.760 17.180 33.925
+box values 16.880 29.760 17.180 30.875
 paint metal1
 box values 16.930 29.810 17.130 30.010
 paint via1
-box values 23.530 34.625 23.830 35.670
+box values 23.530 31.575 23.830 33.230
 paint metal1
-box values 23.580 35.420 23.780 35.620
+box values 23.580 32.980 23.780 33.180
 paint via1
-box values 18.340 29.760 18.640 33.925
+box values 18.340 27.320 18.640 30.875
 paint metal1
-box values 18.390 29.810 18.590 30.010
+box values 18.390 27.370 18.590 27.570
 paint via1
-box values 28.720 29.760 29.020 33.925
+box values 28.720 29.150 29.020 30.875
 paint metal1
-box values 28.770 29.810 28.970 30.010
+box values 28.770 29.200 28.970 29.400
 paint via1
-box values 35.370 34.625 35.670 35.670
+box values 35.370 31.575 35.670 33.230
 paint metal1
-box values 35.420 35.420 35.620 35.620
+box values 35.420 32.980 35.620 33.180
 paint via1
-box values 30.180 29.760 30.480 33.925
+box values 30.180 28.540 30.480 30.875
 paint metal1
-box values 30.230 29.810 30.430 30.010
+box values 30.230 28.590 30.430 28.790
 paint via1
-box values 40.560 29.760 40.860 33.925
+box values 40.560 27.930 40.860 30.875
 paint metal1
-box values 40.610 29.810 40.810 30.010
+box values 40.610 27.980 40.810 28.180
 paint via1
-box values 47.210 34.625 47.510 35.670
+box values 47.210 31.575 47.510 32.620
 paint metal1
-box values 47.260 35.420 47.460 35.620
+box values 47.260 32.370 47.460 32.570
 paint via1
-box values 42.020 29.760 42.320 33.925
+box values 42.020 27.320 42.320 30.875
 paint metal1
-box values 42.070 29.810 42.270 30.010
+box values 42.070 27.370 42.270 27.570
 paint via1
-box values 52.400 29.760 52.700 33.925
+box values 52.400 27.320 52.700 30.875
 paint metal1
-box values 52.450 29.810 52.650 30.010
+box values 52.450 27.370 52.650 27.570
 paint via1
-box values 59.050 34.625 59.350 35.670
+box values -0.150 37.795 0.150 38.840
 paint metal1
-box values 59.100 35.420 59.300 35.620
+box values -0.100 38.590 0.100 38.790
 paint via1
-box values 53.860 29.760 54.160 33.925
+box values -5.340 33.540 -5.040 37.095
 paint metal1
-box values 53.910 29.810 54.110 30.010
+box values -5.290 33.590 -5.090 33.790
 paint via1
-box values 64.240 29.760 64.540 33.925
+box values 5.040 33.540 5.340 37.095
 paint metal1
-box values 64.290 29.810 64.490 30.010
+box values 5.090 33.590 5.290 33.790
 paint via1
-box values 70.890 34.625 71.190 35.670
+box values 11.690 37.795 11.990 39.450
 paint metal1
-box values 70.940 35.420 71.140 35.620
+box values 11.740 39.200 11.940 39.400
 paint via1
-box values 65.700 29.760 66.000 33.925
+box values 6.500 35.370 6.800 37.095
 paint metal1
-box values 65.750 29.810 65.950 30.010
+box values 6.550 35.420 6.750 35.620
 paint via1
-box values 76.080 29.760 76.380 33.925
+box values 16.880 34.760 17.180 37.095
 paint metal1
-box values 76.130 29.810 76.330 30.010
+box values 16.930 34.810 17.130 35.010
 paint via1
-box values -7.610 -6.970 78.650 -5.970
+box values 23.530 37.795 23.830 39.450
+paint metal1
+box values 23.580 39.200 23.780 39.400
+paint via1
+box values 18.340 33.540 18.640 37.095
+paint metal1
+box values 18.390 33.590 18.590 33.790
+paint via1
+box values 28.720 34.150 29.020 37.095
+paint metal1
+box values 28.770 34.200 28.970 34.400
+paint via1
+box values 35.370 37.795 35.670 39.450
+paint metal1
+box values 35.420 39.200 35.620 39.400
+paint via1
+box values 30.180 33.540 30.480 37.095
+paint metal1
+box values 30.230 33.590 30.430 33.790
+paint via1
+box values 40.560 35.980 40.860 37.095
+paint metal1
+box values 40.610 36.030 40.810 36.230
+paint via1
+box values 47.210 37.795 47.510 38.840
+paint metal1
+box values 47.260 38.590 47.460 38.790
+paint via1
+box values 42.020 33.540 42.320 37.095
+paint metal1
+box values 42.070 33.590 42.270 33.790
+paint via1
+box values 52.400 33.540 52.700 37.095
+paint metal1
+box values 52.450 33.590 52.650 33.790
+paint via1
+box values -0.150 44.015 0.150 45.060
+paint metal1
+box values -0.100 44.810 0.100 45.010
+paint via1
+box values -5.340 39.760 -5.040 43.315
+paint metal1
+box values -5.290 39.810 -5.090 40.010
+paint via1
+box values 5.040 39.760 5.340 43.315
+paint metal1
+box values 5.090 39.810 5.290 40.010
+paint via1
+box values 11.690 44.015 11.990 45.670
+paint metal1
+box values 11.740 45.420 11.940 45.620
+paint via1
+box values 6.500 39.760 6.800 43.315
+paint metal1
+box values 6.550 39.810 6.750 40.010
+paint via1
+box values 16.880 42.200 17.180 43.315
+paint metal1
+box values 16.930 42.250 17.130 42.450
+paint via1
+box values 23.530 44.015 23.830 45.670
+paint metal1
+box values 23.580 45.420 23.780 45.620
+paint via1
+box values 18.340 39.760 18.640 43.315
+paint metal1
+box values 18.390 39.810 18.590 40.010
+paint via1
+box values 28.720 41.590 29.020 43.315
+paint metal1
+box values 28.770 41.640 28.970 41.840
+paint via1
+box values 35.370 44.015 35.670 45.670
+paint metal1
+box values 35.420 45.420 35.620 45.620
+paint via1
+box values 30.180 40.980 30.480 43.315
+paint metal1
+box values 30.230 41.030 30.430 41.230
+paint via1
+box values 40.560 40.370 40.860 43.315
+paint metal1
+box values 40.610 40.420 40.810 40.620
+paint via1
+box values 47.210 44.015 47.510 45.060
+paint metal1
+box values 47.260 44.810 47.460 45.010
+paint via1
+box values 42.020 39.760 42.320 43.315
+paint metal1
+box values 42.070 39.810 42.270 40.010
+paint via1
+box values 52.400 39.760 52.700 43.315
+paint metal1
+box values 52.450 39.810 52.650 40.010
+paint via1
+box values -0.150 50.235 0.150 51.280
+paint metal1
+box values -0.100 51.030 0.100 51.230
+paint via1
+box values -5.340 45.980 -5.040 49.535
+paint metal1
+box values -5.290 46.030 -5.090 46.230
+paint via1
+box values 5.040 45.980 5.340 49.535
+paint metal1
+box values 5.090 46.030 5.290 46.230
+paint via1
+box values 11.690 50.235 11.990 51.280
+paint metal1
+box values 11.740 51.030 11.940 51.230
+paint via1
+box values 6.500 45.980 6.800 49.535
+paint metal1
+box values 6.550 46.030 6.750 46.230
+paint via1
+box values 16.880 45.980 17.180 49.535
+paint metal1
+box values 16.930 46.030 17.130 46.230
+paint via1
+box values 23.530 50.235 23.830 51.280
+paint metal1
+box values 23.580 51.030 23.780 51.230
+paint via1
+box values 18.340 45.980 18.640 49.535
+paint metal1
+box values 18.390 46.030 18.590 46.230
+paint via1
+box values 28.720 45.980 29.020 49.535
+paint metal1
+box values 28.770 46.030 28.970 46.230
+paint via1
+box values 35.370 50.235 35.670 51.280
+paint metal1
+box values 35.420 51.030 35.620 51.230
+paint via1
+box values 30.180 45.980 30.480 49.535
+paint metal1
+box values 30.230 46.030 30.430 46.230
+paint via1
+box values 40.560 45.980 40.860 49.535
+paint metal1
+box values 40.610 46.030 40.810 46.230
+paint via1
+box values 47.210 50.235 47.510 51.280
+paint metal1
+box values 47.260 51.030 47.460 51.230
+paint via1
+box values 42.020 45.980 42.320 49.535
+paint metal1
+box values 42.070 46.030 42.270 46.230
+paint via1
+box values 52.400 45.980 52.700 49.535
+paint metal1
+box values 52.450 46.030 52.650 46.230
+paint via1
+box values -7.610 -6.360 54.970 -5.360
 paint psd
-box values -7.610 -6.970 78.650 -5.970
+box values -7.610 -6.360 54.970 -5.360
 paint metal1
-box values -7.610 36.030 78.650 37.030
+box values -7.610 51.640 54.970 52.640
 paint psd
-box values -7.610 36.030 78.650 37.030
+box values -7.610 51.640 54.970 52.640
 paint metal1
-box values -7.610 -5.970 -6.610 36.030
+box values -7.610 -5.360 -6.610 51.640
 paint psd
-box values -7.610 -5.970 -6.610 36.030
+box values -7.610 -5.360 -6.610 51.640
 paint metal1
-box values 77.650 -5.970 78.650 36.030
+box values 53.970 -5.360 54.970 51.640
 paint psd
-box values 77.650 -5.970 78.650 36.030
+box values 53.970 -5.360 54.970 51.640
 paint metal1
-box values -7.260 -6.620 78.300 -6.320
+box values -7.260 -6.010 54.620 -5.710
 paint psc
-box values -7.260 36.380 78.300 36.680
+box values -7.260 51.990 54.620 52.290
 paint psc
-box values -7.260 -6.620 -6.960 36.680
+box values -7.260 -6.010 -6.960 52.290
 paint psc
-box values 78.000 -6.620 78.300 36.680
+box values 54.320 -6.010 54.620 52.290
 paint psc
-box values 5.700 -4.970 6.140 35.030
+box values 5.700 -4.360 6.140 50.640
 paint hvpsd
-box values 5.700 -4.970 6.140 35.030
+box values 5.700 -4.360 6.140 50.640
 paint metal1
-box values 5.770 -4.870 6.070 34.930
+box values 5.770 -4.260 6.070 50.540
 paint hvpsc
 box values 5.820 1.270 6.020 1.470
 paint via1
 box values 5.820 1.880 6.020 2.080
 paint via1
-box values 5.820 8.100 6.020 8.300
+box values 5.820 7.490 6.020 7.690
 paint via1
-box values 5.820 9.320 6.020 9.520
+box values 5.820 8.710 6.020 8.910
+paint via1
+box values 5.820 13.710 6.020 13.910
 paint via1
 box values 5.820 14.930 6.020 15.130
 paint via1
-box values 5.820 16.150 6.020 16.350
+box values 5.820 19.930 6.020 20.130
 paint via1
-box values 5.820 21.760 6.020 21.960
+box values 5.820 21.150 6.020 21.350
 paint via1
-box values 5.820 22.980 6.020 23.180
+box values 5.820 26.150 6.020 26.350
 paint via1
-box values 5.820 28.590 6.020 28.790
+box values 5.820 27.370 6.020 27.570
 paint via1
-box values 5.820 29.810 6.020 30.010
+box values 5.820 32.370 6.020 32.570
 paint via1
-box values 17.540 -4.970 17.980 35.030
+box values 5.820 33.590 6.020 33.790
+paint via1
+box values 5.820 38.590 6.020 38.790
+paint via1
+box values 5.820 39.810 6.020 40.010
+paint via1
+box values 5.820 44.810 6.020 45.010
+paint via1
+box values 5.820 46.030 6.020 46.230
+paint via1
+box values 17.540 -4.360 17.980 50.640
 paint hvpsd
-box values 17.540 -4.970 17.980 35.030
+box values 17.540 -4.360 17.980 50.640
 paint metal1
-box values 17.610 -4.870 17.910 34.930
+box values 17.610 -4.260 17.910 50.540
 paint hvpsc
 box values 17.660 1.270 17.860 1.470
 paint via1
 box values 17.660 1.880 17.860 2.080
 paint via1
-box values 17.660 8.100 17.860 8.300
+box values 17.660 7.490 17.860 7.690
 paint via1
-box values 17.660 9.320 17.860 9.520
+box values 17.660 8.710 17.860 8.910
+paint via1
+box values 17.660 13.710 17.860 13.910
 paint via1
 box values 17.660 14.930 17.860 15.130
 paint via1
-box values 17.660 16.150 17.860 16.350
+box values 17.660 19.930 17.860 20.130
 paint via1
-box values 17.660 21.760 17.860 21.960
+box values 17.660 21.150 17.860 21.350
 paint via1
-box values 17.660 22.980 17.860 23.180
+box values 17.660 26.150 17.860 26.350
 paint via1
-box values 17.660 28.590 17.860 28.790
+box values 17.660 27.370 17.860 27.570
 paint via1
-box values 17.660 29.810 17.860 30.010
+box values 17.660 32.370 17.860 32.570
 paint via1
-box values 29.380 -4.970 29.820 35.030
+box values 17.660 33.590 17.860 33.790
+paint via1
+box values 17.660 38.590 17.860 38.790
+paint via1
+box values 17.660 39.810 17.860 40.010
+paint via1
+box values 17.660 44.810 17.860 45.010
+paint via1
+box values 17.660 46.030 17.860 46.230
+paint via1
+box values 29.380 -4.360 29.820 50.640
 paint hvpsd
-box values 29.380 -4.970 29.820 35.030
+box values 29.380 -4.360 29.820 50.640
 paint metal1
-box values 29.450 -4.870 29.750 34.930
+box values 29.450 -4.260 29.750 50.540
 paint hvpsc
 box values 29.500 1.270 29.700 1.470
 paint via1
 box values 29.500 1.880 29.700 2.080
 paint via1
-box values 29.500 8.100 29.700 8.300
+box values 29.500 7.490 29.700 7.690
 paint via1
-box values 29.500 9.320 29.700 9.520
+box values 29.500 8.710 29.700 8.910
+paint via1
+box values 29.500 13.710 29.700 13.910
 paint via1
 box values 29.500 14.930 29.700 15.130
 paint via1
-box values 29.500 16.150 29.700 16.350
+box values 29.500 19.930 29.700 20.130
 paint via1
-box values 29.500 21.760 29.700 21.960
+box values 29.500 21.150 29.700 21.350
 paint via1
-box values 29.500 22.980 29.700 23.180
+box values 29.500 26.150 29.700 26.350
 paint via1
-box values 29.500 28.590 29.700 28.790
+box values 29.500 27.370 29.700 27.570
 paint via1
-box values 29.500 29.810 29.700 30.010
+box values 29.500 32.370 29.700 32.570
 paint via1
-box values 41.220 -4.970 41.660 35.030
+box values 29.500 33.590 29.700 33.790
+paint via1
+box values 29.500 38.590 29.700 38.790
+paint via1
+box values 29.500 39.810 29.700 40.010
+paint via1
+box values 29.500 44.810 29.700 45.010
+paint via1
+box values 29.500 46.030 29.700 46.230
+paint via1
+box values 41.220 -4.360 41.660 50.640
 paint hvpsd
-box values 41.220 -4.970 41.660 35.030
+box values 41.220 -4.360 41.660 50.640
 paint metal1
-box values 41.290 -4.870 41.590 34.930
+box values 41.290 -4.260 41.590 50.540
 paint hvpsc
 box values 41.340 1.270 41.540 1.470
 paint via1
 box values 41.340 1.880 41.540 2.080
 paint via1
-box values 41.340 8.100 41.540 8.300
+box values 41.340 7.490 41.540 7.690
 paint via1
-box values 41.340 9.320 41.540 9.520
+box values 41.340 8.710 41.540 8.910
+paint via1
+box values 41.340 13.710 41.540 13.910
 paint via1
 box values 41.340 14.930 41.540 15.130
 paint via1
-box values 41.340 16.150 41.540 16.350
+box values 41.340 19.930 41.540 20.130
 paint via1
-box values 41.340 21.760 41.540 21.960
+box values 41.340 21.150 41.540 21.350
 paint via1
-box values 41.340 22.980 41.540 23.180
+box values 41.340 26.150 41.540 26.350
 paint via1
-box values 41.340 28.590 41.540 28.790
+box values 41.340 27.370 41.540 27.570
 paint via1
-box values 41.340 29.810 41.540 30.010
+box values 41.340 32.370 41.540 32.570
 paint via1
-box values 53.060 -4.970 53.500 35.030
-paint hvpsd
-box values 53.060 -4.970 53.500 35.030
-paint metal1
-box values 53.130 -4.870 53.430 34.930
-paint hvpsc
-box values 53.180 1.270 53.380 1.470
+box values 41.340 33.590 41.540 33.790
 paint via1
-box values 53.180 1.880 53.380 2.080
+box values 41.340 38.590 41.540 38.790
 paint via1
-box values 53.180 8.100 53.380 8.300
+box values 41.340 39.810 41.540 40.010
 paint via1
-box values 53.180 9.320 53.380 9.520
+box values 41.340 44.810 41.540 45.010
 paint via1
-box values 53.180 14.930 53.380 15.130
+box values 41.340 46.030 41.540 46.230
 paint via1
-box values 53.180 16.150 53.380 16.350
+box values -7.210 -4.950 -7.010 -4.750
 paint via1
-box values 53.180 21.760 53.380 21.960
+box values 54.370 -4.950 54.570 -4.750
 paint via1
-box values 53.180 22.980 53.380 23.180
-paint via1
-box values 53.180 28.590 53.380 28.790
-paint via1
-box values 53.180 29.810 53.380 30.010
-paint via1
-box values 64.900 -4.970 65.340 35.030
-paint hvpsd
-box values 64.900 -4.970 65.340 35.030
-paint metal1
-box values 64.970 -4.870 65.270 34.930
-paint hvpsc
-box values 65.020 1.270 65.220 1.470
-paint via1
-box values 65.020 1.880 65.220 2.080
-paint via1
-box values 65.020 8.100 65.220 8.300
-paint via1
-box values 65.020 9.320 65.220 9.520
-paint via1
-box values 65.020 14.930 65.220 15.130
-paint via1
-box values 65.020 16.150 65.220 16.350
-paint via1
-box values 65.020 21.760 65.220 21.960
-paint via1
-box values 65.020 22.980 65.220 23.180
-paint via1
-box values 65.020 28.590 65.220 28.790
-paint via1
-box values 65.020 29.810 65.220 30.010
-paint via1
-box values -7.210 -5.560 -7.010 -5.360
-paint via1
-box values 78.050 -5.560 78.250 -5.360
-paint via1
-box values -7.260 -5.610 78.300 -5.310
+box values -7.260 -5.000 54.620 -4.700
 paint metal2
 box values -7.210 1.270 -7.010 1.470
 paint via1
-box values 78.050 1.270 78.250 1.470
+box values 54.370 1.270 54.570 1.470
 paint via1
-box values -7.260 1.220 78.300 1.520
+box values -7.260 1.220 54.620 1.520
 paint metal2
 box values -7.210 1.880 -7.010 2.080
 paint via1
-box values 78.050 1.880 78.250 2.080
+box values 54.370 1.880 54.570 2.080
 paint via1
-box values -7.260 1.830 78.300 2.130
+box values -7.260 1.830 54.620 2.130
 paint metal2
-box values 79.550 2.490 79.750 2.690
+box values -10.710 2.490 -10.510 2.690
 paint via2
-box values -6.070 2.440 79.800 2.740
+box values -10.760 2.440 53.430 2.740
 paint metal2
-box values -10.710 3.100 -10.510 3.300
+box values 57.870 3.100 58.070 3.300
 paint via2
-box values -10.760 3.050 77.110 3.350
+box values -6.070 3.050 58.120 3.350
 paint metal2
-box values 81.550 3.710 81.750 3.910
+box values -12.710 3.710 -12.510 3.910
 paint via2
-box values -6.070 3.660 81.800 3.960
+box values -12.760 3.660 53.430 3.960
 paint metal2
-box values -12.710 4.320 -12.510 4.520
+box values 59.870 4.320 60.070 4.520
 paint via2
-box values -12.760 4.270 77.110 4.570
+box values -6.070 4.270 60.120 4.570
 paint metal2
-box values 83.550 4.930 83.750 5.130
-paint via2
-box values -6.070 4.880 83.800 5.180
-paint metal2
-box values -7.210 8.100 -7.010 8.300
+box values -7.210 7.490 -7.010 7.690
 paint via1
-box values 78.050 8.100 78.250 8.300
+box values 54.370 7.490 54.570 7.690
 paint via1
-box values -7.260 8.050 78.300 8.350
+box values -7.260 7.440 54.620 7.740
 paint metal2
-box values 79.550 8.710 79.750 8.910
+box values 55.870 8.100 56.070 8.300
 paint via2
-box values -6.070 8.660 79.800 8.960
+box values -6.070 8.050 56.120 8.350
 paint metal2
-box values -7.210 9.320 -7.010 9.520
+box values -7.210 8.710 -7.010 8.910
 paint via1
-box values 78.050 9.320 78.250 9.520
+box values 54.370 8.710 54.570 8.910
 paint via1
-box values -7.260 9.270 78.300 9.570
+box values -7.260 8.660 54.620 8.960
+paint metal2
+box values 55.870 9.320 56.070 9.520
+paint via2
+box values -6.070 9.270 56.120 9.570
 paint metal2
 box values -10.710 9.930 -10.510 10.130
 paint via2
-box values -10.760 9.880 77.110 10.180
+box values -10.760 9.880 53.430 10.180
 paint metal2
-box values 81.550 10.540 81.750 10.740
+box values 57.870 10.540 58.070 10.740
 paint via2
-box values -6.070 10.490 81.800 10.790
+box values -6.070 10.490 58.120 10.790
 paint metal2
-box values -12.710 11.150 -12.510 11.350
+box values -14.710 11.150 -14.510 11.350
 paint via2
-box values -12.760 11.100 77.110 11.400
+box values -14.760 11.100 53.430 11.400
 paint metal2
-box values 83.550 11.760 83.750 11.960
-paint via2
-box values -6.070 11.710 83.800 12.010
+box values -7.210 13.710 -7.010 13.910
+paint via1
+box values 54.370 13.710 54.570 13.910
+paint via1
+box values -7.260 13.660 54.620 13.960
 paint metal2
-box values -14.710 12.370 -14.510 12.570
+box values 55.870 14.320 56.070 14.520
 paint via2
-box values -14.760 12.320 77.110 12.620
+box values -6.070 14.270 56.120 14.570
 paint metal2
 box values -7.210 14.930 -7.010 15.130
 paint via1
-box values 78.050 14.930 78.250 15.130
+box values 54.370 14.930 54.570 15.130
 paint via1
-box values -7.260 14.880 78.300 15.180
+box values -7.260 14.880 54.620 15.180
 paint metal2
-box values 79.550 15.540 79.750 15.740
+box values -10.710 15.540 -10.510 15.740
 paint via2
-box values -6.070 15.490 79.800 15.790
+box values -10.760 15.490 53.430 15.790
 paint metal2
-box values -7.210 16.150 -7.010 16.350
+box values 57.870 16.150 58.070 16.350
+paint via2
+box values -6.070 16.100 58.120 16.400
+paint metal2
+box values -12.710 16.760 -12.510 16.960
+paint via2
+box values -12.760 16.710 53.430 17.010
+paint metal2
+box values 59.870 17.370 60.070 17.570
+paint via2
+box values -6.070 17.320 60.120 17.620
+paint metal2
+box values -7.210 19.930 -7.010 20.130
 paint via1
-box values 78.050 16.150 78.250 16.350
+box values 54.370 19.930 54.570 20.130
 paint via1
-box values -7.260 16.100 78.300 16.400
+box values -7.260 19.880 54.620 20.180
 paint metal2
-box values -10.710 16.760 -10.510 16.960
+box values 55.870 20.540 56.070 20.740
 paint via2
-box values -10.760 16.710 77.110 17.010
+box values -6.070 20.490 56.120 20.790
 paint metal2
-box values 81.550 17.370 81.750 17.570
-paint via2
-box values -6.070 17.320 81.800 17.620
-paint metal2
-box values -12.710 17.980 -12.510 18.180
-paint via2
-box values -12.760 17.930 77.110 18.230
-paint metal2
-box values 83.550 18.590 83.750 18.790
-paint via2
-box values -6.070 18.540 83.800 18.840
-paint metal2
-box values -14.710 19.200 -14.510 19.400
-paint via2
-box values -14.760 19.150 77.110 19.450
-paint metal2
-box values -7.210 21.760 -7.010 21.960
+box values -7.210 21.150 -7.010 21.350
 paint via1
-box values 78.050 21.760 78.250 21.960
+box values 54.370 21.150 54.570 21.350
 paint via1
-box values -7.260 21.710 78.300 22.010
+box values -7.260 21.100 54.620 21.400
 paint metal2
-box values 79.550 22.370 79.750 22.570
+box values -10.710 21.760 -10.510 21.960
 paint via2
-box values -6.070 22.320 79.800 22.620
+box values -10.760 21.710 53.430 22.010
 paint metal2
-box values -7.210 22.980 -7.010 23.180
-paint via1
-box values 78.050 22.980 78.250 23.180
-paint via1
-box values -7.260 22.930 78.300 23.230
-paint metal2
-box values 79.550 23.590 79.750 23.790
+box values 57.870 22.370 58.070 22.570
 paint via2
-box values -6.070 23.540 79.800 23.840
+box values -6.070 22.320 58.120 22.620
 paint metal2
-box values -10.710 24.200 -10.510 24.400
+box values -7.210 26.150 -7.010 26.350
+paint via1
+box values 54.370 26.150 54.570 26.350
+paint via1
+box values -7.260 26.100 54.620 26.400
+paint metal2
+box values 55.870 26.760 56.070 26.960
 paint via2
-box values -10.760 24.150 77.110 24.450
+box values -6.070 26.710 56.120 27.010
 paint metal2
-box values 81.550 24.810 81.750 25.010
+box values -7.210 27.370 -7.010 27.570
+paint via1
+box values 54.370 27.370 54.570 27.570
+paint via1
+box values -7.260 27.320 54.620 27.620
+paint metal2
+box values -10.710 27.980 -10.510 28.180
 paint via2
-box values -6.070 24.760 81.800 25.060
+box values -10.760 27.930 53.430 28.230
 paint metal2
-box values -12.710 25.420 -12.510 25.620
+box values 57.870 28.590 58.070 28.790
 paint via2
-box values -12.760 25.370 77.110 25.670
+box values -6.070 28.540 58.120 28.840
 paint metal2
-box values 83.550 26.030 83.750 26.230
+box values -12.710 29.200 -12.510 29.400
 paint via2
-box values -6.070 25.980 83.800 26.280
+box values -12.760 29.150 53.430 29.450
 paint metal2
-box values -7.210 28.590 -7.010 28.790
-paint via1
-box values 78.050 28.590 78.250 28.790
-paint via1
-box values -7.260 28.540 78.300 28.840
-paint metal2
-box values 79.550 29.200 79.750 29.400
+box values 59.870 29.810 60.070 30.010
 paint via2
-box values -6.070 29.150 79.800 29.450
+box values -6.070 29.760 60.120 30.060
 paint metal2
-box values -7.210 29.810 -7.010 30.010
+box values -7.210 32.370 -7.010 32.570
 paint via1
-box values 78.050 29.810 78.250 30.010
+box values 54.370 32.370 54.570 32.570
 paint via1
-box values -7.260 29.760 78.300 30.060
+box values -7.260 32.320 54.620 32.620
 paint metal2
-box values -7.210 35.420 -7.010 35.620
-paint via1
-box values 78.050 35.420 78.250 35.620
-paint via1
-box values -7.260 35.370 78.300 35.670
-paint metal2
-box values -7.210 -6.570 -7.010 -6.370
-paint via1
-box values -8.760 -6.620 -6.960 -6.320
-paint metal2
-box values -8.710 -6.570 -8.510 -6.370
+box values 55.870 32.980 56.070 33.180
 paint via2
-box values -7.210 36.430 -7.010 36.630
-paint via1
-box values -8.760 36.380 -6.960 36.680
+box values -6.070 32.930 56.120 33.230
 paint metal2
-box values -8.710 36.430 -8.510 36.630
+box values -7.210 33.590 -7.010 33.790
+paint via1
+box values 54.370 33.590 54.570 33.790
+paint via1
+box values -7.260 33.540 54.620 33.840
+paint metal2
+box values 55.870 34.200 56.070 34.400
 paint via2
-box values -8.860 -7.470 -8.360 37.530
+box values -6.070 34.150 56.120 34.450
+paint metal2
+box values -10.710 34.810 -10.510 35.010
+paint via2
+box values -10.760 34.760 53.430 35.060
+paint metal2
+box values 57.870 35.420 58.070 35.620
+paint via2
+box values -6.070 35.370 58.120 35.670
+paint metal2
+box values -14.710 36.030 -14.510 36.230
+paint via2
+box values -14.760 35.980 53.430 36.280
+paint metal2
+box values -7.210 38.590 -7.010 38.790
+paint via1
+box values 54.370 38.590 54.570 38.790
+paint via1
+box values -7.260 38.540 54.620 38.840
+paint metal2
+box values 55.870 39.200 56.070 39.400
+paint via2
+box values -6.070 39.150 56.120 39.450
+paint metal2
+box values -7.210 39.810 -7.010 40.010
+paint via1
+box values 54.370 39.810 54.570 40.010
+paint via1
+box values -7.260 39.760 54.620 40.060
+paint metal2
+box values -10.710 40.420 -10.510 40.620
+paint via2
+box values -10.760 40.370 53.430 40.670
+paint metal2
+box values 57.870 41.030 58.070 41.230
+paint via2
+box values -6.070 40.980 58.120 41.280
+paint metal2
+box values -12.710 41.640 -12.510 41.840
+paint via2
+box values -12.760 41.590 53.430 41.890
+paint metal2
+box values 59.870 42.250 60.070 42.450
+paint via2
+box values -6.070 42.200 60.120 42.500
+paint metal2
+box values -7.210 44.810 -7.010 45.010
+paint via1
+box values 54.370 44.810 54.570 45.010
+paint via1
+box values -7.260 44.760 54.620 45.060
+paint metal2
+box values 55.870 45.420 56.070 45.620
+paint via2
+box values -6.070 45.370 56.120 45.670
+paint metal2
+box values -7.210 46.030 -7.010 46.230
+paint via1
+box values 54.370 46.030 54.570 46.230
+paint via1
+box values -7.260 45.980 54.620 46.280
+paint metal2
+box values -7.210 51.030 -7.010 51.230
+paint via1
+box values 54.370 51.030 54.570 51.230
+paint via1
+box values -7.260 50.980 54.620 51.280
+paint metal2
+box values -7.210 -5.960 -7.010 -5.760
+paint via1
+box values -8.760 -6.010 -6.960 -5.710
+paint metal2
+box values -8.710 -5.960 -8.510 -5.760
+paint via2
+box values -7.210 52.040 -7.010 52.240
+paint via1
+box values -8.760 51.990 -6.960 52.290
+paint metal2
+box values -8.710 52.040 -8.510 52.240
+paint via2
+box values -8.860 -6.860 -8.360 53.140
 paint metal3
-box values 79.400 -7.470 79.900 37.530
+box values 55.720 -6.860 56.220 53.140
 paint metal3
-box values -10.860 -7.470 -10.360 37.530
+box values -10.860 -6.860 -10.360 53.140
 paint metal3
-box values 81.400 -7.470 81.900 37.530
+box values 57.720 -6.860 58.220 53.140
 paint metal3
-box values -12.860 -7.470 -12.360 37.530
+box values -12.860 -6.860 -12.360 53.140
 paint metal3
-box values 83.400 -7.470 83.900 37.530
+box values 59.720 -6.860 60.220 53.140
 paint metal3
-box values -14.860 -7.470 -14.360 37.530
+box values -14.860 -6.860 -14.360 53.140
 paint metal3
 
 # ports
-box values -8.860 37.030 -8.360 37.530
+box values -8.860 52.640 -8.360 53.140
 label VSS c metal3
 port make 1
-box values 79.400 37.030 79.900 37.530
+box values 55.720 52.640 56.220 53.140
 label NG c metal3
 port make 2
-box values -10.860 37.030 -10.360 37.530
+box values -10.860 52.640 -10.360 53.140
 label PG c metal3
 port make 3
-box values 81.400 37.030 81.900 37.530
+box values 57.720 52.640 58.220 53.140
 label RS c metal3
 port make 4
-box values -12.860 37.030 -12.360 37.530
+box values -12.860 52.640 -12.360 53.140
 label CT c metal3
 port make 5
-box values 83.400 37.030 83.900 37.530
+box values 59.720 52.640 60.220 53.140
 label CL c metal3
 port make 6
-box values -14.860 37.030 -14.360 37.530
+box values -14.860 52.640 -14.360 53.140
 label SU c metal3
 port make 7
 

@@ -18,832 +18,1004 @@ identify XDUM_2
 box values 17.880 -1.715 17.880 -1.715
 getcell bias_pmirror_unit
 identify XDUM_3
-box values 29.800 -1.715 29.800 -1.715
+box values -5.960 3.675 -5.960 3.675
 getcell bias_pmirror_unit
 identify XDUM_4
-box values 41.720 -1.715 41.720 -1.715
-getcell bias_pmirror_unit
-identify XDUM_5
-box values 53.640 -1.715 53.640 -1.715
-getcell bias_pmirror_unit
-identify XDUM_6
-box values 65.560 -1.715 65.560 -1.715
-getcell bias_pmirror_unit
-identify XDUM_7
-box values -5.960 4.895 -5.960 4.895
-getcell bias_pmirror_unit
-identify XDUM_8
-box values 5.960 4.895 5.960 4.895
-getcell bias_pmirror_unit
-identify XDUM_9
-box values 17.880 4.895 17.880 4.895
-getcell bias_pmirror_unit
-identify XDUM_10
-box values 29.800 4.895 29.800 4.895
+box values 5.960 3.675 5.960 3.675
 getcell bias_pmirror_unit
 identify XOL_1
-box values 41.720 4.895 41.720 4.895
+box values 17.880 3.675 17.880 3.675
+getcell bias_pmirror_unit
+identify XDUM_5
+box values -5.960 9.065 -5.960 9.065
+getcell bias_pmirror_unit
+identify XDUM_6
+box values 5.960 9.065 5.960 9.065
 getcell bias_pmirror_unit
 identify XPA_1
-box values 53.640 4.895 53.640 4.895
+box values 17.880 9.065 17.880 9.065
+getcell bias_pmirror_unit
+identify XDUM_7
+box values -5.960 14.455 -5.960 14.455
+getcell bias_pmirror_unit
+identify XDUM_8
+box values 5.960 14.455 5.960 14.455
 getcell bias_pmirror_unit
 identify XPB_1
-box values 65.560 4.895 65.560 4.895
+box values 17.880 14.455 17.880 14.455
 getcell bias_pmirror_unit
-identify XDUM_11
-box values -5.960 11.505 -5.960 11.505
+identify XDUM_9
+box values -5.960 19.845 -5.960 19.845
 getcell bias_pmirror_unit
-identify XDUM_12
-box values 5.960 11.505 5.960 11.505
-getcell bias_pmirror_unit
-identify XOL_2
-box values 17.880 11.505 17.880 11.505
+identify XDUM_10
+box values 5.960 19.845 5.960 19.845
 getcell bias_pmirror_unit
 identify XOT_1
-box values 29.800 11.505 29.800 11.505
+box values 17.880 19.845 17.880 19.845
 getcell bias_pmirror_unit
-identify XRD_1
-box values 41.720 11.505 41.720 11.505
+identify XDUM_11
+box values -5.960 25.235 -5.960 25.235
 getcell bias_pmirror_unit
-identify XOT_2
-box values 53.640 11.505 53.640 11.505
+identify XDUM_12
+box values 5.960 25.235 5.960 25.235
 getcell bias_pmirror_unit
-identify XOL_3
-box values 65.560 11.505 65.560 11.505
+identify XOL_2
+box values 17.880 25.235 17.880 25.235
 getcell bias_pmirror_unit
 identify XDUM_13
-box values -5.960 18.115 -5.960 18.115
+box values -5.960 30.625 -5.960 30.625
 getcell bias_pmirror_unit
 identify XDUM_14
-box values 5.960 18.115 5.960 18.115
+box values 5.960 30.625 5.960 30.625
 getcell bias_pmirror_unit
-identify XPB_2
-box values 17.880 18.115 17.880 18.115
-getcell bias_pmirror_unit
-identify XPA_2
-box values 29.800 18.115 29.800 18.115
-getcell bias_pmirror_unit
-identify XOL_4
-box values 41.720 18.115 41.720 18.115
+identify XRD_1
+box values 17.880 30.625 17.880 30.625
 getcell bias_pmirror_unit
 identify XDUM_15
-box values 53.640 18.115 53.640 18.115
+box values -5.960 36.015 -5.960 36.015
 getcell bias_pmirror_unit
 identify XDUM_16
-box values 65.560 18.115 65.560 18.115
+box values 5.960 36.015 5.960 36.015
+getcell bias_pmirror_unit
+identify XOL_3
+box values 17.880 36.015 17.880 36.015
 getcell bias_pmirror_unit
 identify XDUM_17
-box values -5.960 24.725 -5.960 24.725
+box values -5.960 41.405 -5.960 41.405
 getcell bias_pmirror_unit
 identify XDUM_18
-box values 5.960 24.725 5.960 24.725
+box values 5.960 41.405 5.960 41.405
+getcell bias_pmirror_unit
+identify XOT_2
+box values 17.880 41.405 17.880 41.405
 getcell bias_pmirror_unit
 identify XDUM_19
-box values 17.880 24.725 17.880 24.725
+box values -5.960 46.795 -5.960 46.795
 getcell bias_pmirror_unit
 identify XDUM_20
-box values 29.800 24.725 29.800 24.725
+box values 5.960 46.795 5.960 46.795
+getcell bias_pmirror_unit
+identify XPB_2
+box values 17.880 46.795 17.880 46.795
 getcell bias_pmirror_unit
 identify XDUM_21
-box values 41.720 24.725 41.720 24.725
+box values -5.960 52.185 -5.960 52.185
 getcell bias_pmirror_unit
 identify XDUM_22
-box values 53.640 24.725 53.640 24.725
+box values 5.960 52.185 5.960 52.185
+getcell bias_pmirror_unit
+identify XPA_2
+box values 17.880 52.185 17.880 52.185
 getcell bias_pmirror_unit
 identify XDUM_23
-box values 65.560 24.725 65.560 24.725
+box values -5.960 57.575 -5.960 57.575
 getcell bias_pmirror_unit
 identify XDUM_24
+box values 5.960 57.575 5.960 57.575
+getcell bias_pmirror_unit
+identify XOL_4
+box values 17.880 57.575 17.880 57.575
+getcell bias_pmirror_unit
+identify XDUM_25
+box values -5.960 62.965 -5.960 62.965
+getcell bias_pmirror_unit
+identify XDUM_26
+box values 5.960 62.965 5.960 62.965
+getcell bias_pmirror_unit
+identify XDUM_27
+box values 17.880 62.965 17.880 62.965
+getcell bias_pmirror_unit
+identify XDUM_28
 
 # wiring and guard ring
-box values -7.840 -6.750 79.360 30.320
+box values -7.840 -5.530 31.680 68.560
 paint nwell
 box values -0.150 0.975 0.150 2.020
 paint metal1
 box values -0.100 1.770 0.100 1.970
 paint via1
-box values -5.340 -4.890 -5.040 -0.725
+box values -5.340 -3.670 -5.040 -0.725
 paint metal1
-box values -5.290 -4.840 -5.090 -4.640
+box values -5.290 -3.620 -5.090 -3.420
 paint via1
-box values 5.040 -4.890 5.340 -0.725
+box values 5.040 -3.670 5.340 -0.725
 paint metal1
-box values 5.090 -4.840 5.290 -4.640
+box values 5.090 -3.620 5.290 -3.420
 paint via1
 box values 11.770 0.975 12.070 2.020
 paint metal1
 box values 11.820 1.770 12.020 1.970
 paint via1
-box values 6.580 -4.890 6.880 -0.725
+box values 6.580 -3.670 6.880 -0.725
 paint metal1
-box values 6.630 -4.840 6.830 -4.640
+box values 6.630 -3.620 6.830 -3.420
 paint via1
-box values 16.960 -4.890 17.260 -0.725
+box values 16.960 -3.670 17.260 -0.725
 paint metal1
-box values 17.010 -4.840 17.210 -4.640
+box values 17.010 -3.620 17.210 -3.420
 paint via1
 box values 23.690 0.975 23.990 2.020
 paint metal1
 box values 23.740 1.770 23.940 1.970
 paint via1
-box values 18.500 -4.890 18.800 -0.725
+box values 18.500 -3.670 18.800 -0.725
 paint metal1
-box values 18.550 -4.840 18.750 -4.640
+box values 18.550 -3.620 18.750 -3.420
 paint via1
-box values 28.880 -4.890 29.180 -0.725
+box values 28.880 -3.670 29.180 -0.725
 paint metal1
-box values 28.930 -4.840 29.130 -4.640
+box values 28.930 -3.620 29.130 -3.420
 paint via1
-box values 35.610 0.975 35.910 2.020
+box values -0.150 6.365 0.150 7.410
 paint metal1
-box values 35.660 1.770 35.860 1.970
+box values -0.100 7.160 0.100 7.360
 paint via1
-box values 30.420 -4.890 30.720 -0.725
-paint metal1
-box values 30.470 -4.840 30.670 -4.640
-paint via1
-box values 40.800 -4.890 41.100 -0.725
-paint metal1
-box values 40.850 -4.840 41.050 -4.640
-paint via1
-box values 47.530 0.975 47.830 2.020
-paint metal1
-box values 47.580 1.770 47.780 1.970
-paint via1
-box values 42.340 -4.890 42.640 -0.725
-paint metal1
-box values 42.390 -4.840 42.590 -4.640
-paint via1
-box values 52.720 -4.890 53.020 -0.725
-paint metal1
-box values 52.770 -4.840 52.970 -4.640
-paint via1
-box values 59.450 0.975 59.750 2.020
-paint metal1
-box values 59.500 1.770 59.700 1.970
-paint via1
-box values 54.260 -4.890 54.560 -0.725
-paint metal1
-box values 54.310 -4.840 54.510 -4.640
-paint via1
-box values 64.640 -4.890 64.940 -0.725
-paint metal1
-box values 64.690 -4.840 64.890 -4.640
-paint via1
-box values 71.370 0.975 71.670 2.020
-paint metal1
-box values 71.420 1.770 71.620 1.970
-paint via1
-box values 66.180 -4.890 66.480 -0.725
-paint metal1
-box values 66.230 -4.840 66.430 -4.640
-paint via1
-box values 76.560 -4.890 76.860 -0.725
-paint metal1
-box values 76.610 -4.840 76.810 -4.640
-paint via1
-box values -0.150 7.585 0.150 8.630
-paint metal1
-box values -0.100 8.380 0.100 8.580
-paint via1
-box values -5.340 2.330 -5.040 5.885
+box values -5.340 2.330 -5.040 4.665
 paint metal1
 box values -5.290 2.380 -5.090 2.580
 paint via1
-box values 5.040 2.330 5.340 5.885
+box values 5.040 2.330 5.340 4.665
 paint metal1
 box values 5.090 2.380 5.290 2.580
 paint via1
-box values 11.770 7.585 12.070 8.630
+box values 11.770 6.365 12.070 8.020
 paint metal1
-box values 11.820 8.380 12.020 8.580
+box values 11.820 7.770 12.020 7.970
 paint via1
-box values 6.580 2.330 6.880 5.885
+box values 6.580 2.330 6.880 4.665
 paint metal1
 box values 6.630 2.380 6.830 2.580
 paint via1
-box values 16.960 2.330 17.260 5.885
+box values 16.960 2.940 17.260 4.665
 paint metal1
-box values 17.010 2.380 17.210 2.580
+box values 17.010 2.990 17.210 3.190
 paint via1
-box values 23.690 7.585 23.990 8.630
+box values 23.690 6.365 23.990 7.410
 paint metal1
-box values 23.740 8.380 23.940 8.580
+box values 23.740 7.160 23.940 7.360
 paint via1
-box values 18.500 2.330 18.800 5.885
+box values 18.500 2.330 18.800 4.665
 paint metal1
 box values 18.550 2.380 18.750 2.580
 paint via1
-box values 28.880 2.330 29.180 5.885
+box values 28.880 2.330 29.180 4.665
 paint metal1
 box values 28.930 2.380 29.130 2.580
 paint via1
-box values 35.610 7.585 35.910 9.240
+box values -0.150 11.755 0.150 12.800
 paint metal1
-box values 35.660 8.990 35.860 9.190
+box values -0.100 12.550 0.100 12.750
 paint via1
-box values 30.420 2.330 30.720 5.885
+box values -5.340 8.330 -5.040 10.055
 paint metal1
-box values 30.470 2.380 30.670 2.580
+box values -5.290 8.380 -5.090 8.580
 paint via1
-box values 40.800 4.160 41.100 5.885
+box values 5.040 8.330 5.340 10.055
 paint metal1
-box values 40.850 4.210 41.050 4.410
+box values 5.090 8.380 5.290 8.580
 paint via1
-box values 47.530 7.585 47.830 9.240
+box values 11.770 11.755 12.070 13.410
 paint metal1
-box values 47.580 8.990 47.780 9.190
+box values 11.820 13.160 12.020 13.360
 paint via1
-box values 42.340 2.330 42.640 5.885
+box values 6.580 8.330 6.880 10.055
 paint metal1
-box values 42.390 2.380 42.590 2.580
+box values 6.630 8.380 6.830 8.580
 paint via1
-box values 52.720 2.940 53.020 5.885
+box values 16.960 8.940 17.260 10.055
 paint metal1
-box values 52.770 2.990 52.970 3.190
+box values 17.010 8.990 17.210 9.190
 paint via1
-box values 59.450 7.585 59.750 9.240
+box values 23.690 11.755 23.990 12.800
 paint metal1
-box values 59.500 8.990 59.700 9.190
+box values 23.740 12.550 23.940 12.750
 paint via1
-box values 54.260 2.330 54.560 5.885
+box values 18.500 8.330 18.800 10.055
 paint metal1
-box values 54.310 2.380 54.510 2.580
+box values 18.550 8.380 18.750 8.580
 paint via1
-box values 64.640 3.550 64.940 5.885
+box values 28.880 8.330 29.180 10.055
 paint metal1
-box values 64.690 3.600 64.890 3.800
+box values 28.930 8.380 29.130 8.580
 paint via1
-box values 71.370 7.585 71.670 8.630
+box values -0.150 17.145 0.150 18.190
 paint metal1
-box values 71.420 8.380 71.620 8.580
+box values -0.100 17.940 0.100 18.140
 paint via1
-box values 66.180 2.330 66.480 5.885
+box values -5.340 13.720 -5.040 15.445
 paint metal1
-box values 66.230 2.380 66.430 2.580
+box values -5.290 13.770 -5.090 13.970
 paint via1
-box values 76.560 2.330 76.860 5.885
+box values 5.040 13.720 5.340 15.445
 paint metal1
-box values 76.610 2.380 76.810 2.580
+box values 5.090 13.770 5.290 13.970
 paint via1
-box values -0.150 14.195 0.150 15.240
+box values 11.770 17.145 12.070 18.800
 paint metal1
-box values -0.100 14.990 0.100 15.190
+box values 11.820 18.550 12.020 18.750
 paint via1
-box values -5.340 9.550 -5.040 12.495
+box values 6.580 13.720 6.880 15.445
 paint metal1
-box values -5.290 9.600 -5.090 9.800
+box values 6.630 13.770 6.830 13.970
 paint via1
-box values 5.040 9.550 5.340 12.495
+box values 16.960 14.330 17.260 15.445
 paint metal1
-box values 5.090 9.600 5.290 9.800
+box values 17.010 14.380 17.210 14.580
 paint via1
-box values 11.770 14.195 12.070 15.850
+box values 23.690 17.145 23.990 18.190
 paint metal1
-box values 11.820 15.600 12.020 15.800
+box values 23.740 17.940 23.940 18.140
 paint via1
-box values 6.580 9.550 6.880 12.495
+box values 18.500 13.720 18.800 15.445
 paint metal1
-box values 6.630 9.600 6.830 9.800
+box values 18.550 13.770 18.750 13.970
 paint via1
-box values 16.960 10.770 17.260 12.495
+box values 28.880 13.720 29.180 15.445
 paint metal1
-box values 17.010 10.820 17.210 11.020
+box values 28.930 13.770 29.130 13.970
 paint via1
-box values 23.690 14.195 23.990 15.850
+box values -0.150 22.535 0.150 23.580
 paint metal1
-box values 23.740 15.600 23.940 15.800
+box values -0.100 23.330 0.100 23.530
 paint via1
-box values 18.500 9.550 18.800 12.495
+box values -5.340 19.110 -5.040 20.835
 paint metal1
-box values 18.550 9.600 18.750 9.800
+box values -5.290 19.160 -5.090 19.360
 paint via1
-box values 28.880 10.160 29.180 12.495
+box values 5.040 19.110 5.340 20.835
 paint metal1
-box values 28.930 10.210 29.130 10.410
+box values 5.090 19.160 5.290 19.360
 paint via1
-box values 35.610 14.195 35.910 15.850
+box values 11.770 22.535 12.070 24.190
 paint metal1
-box values 35.660 15.600 35.860 15.800
+box values 11.820 23.940 12.020 24.140
 paint via1
-box values 30.420 9.550 30.720 12.495
+box values 6.580 19.110 6.880 20.835
 paint metal1
-box values 30.470 9.600 30.670 9.800
+box values 6.630 19.160 6.830 19.360
 paint via1
-box values 40.800 11.380 41.100 12.495
+box values 16.960 19.720 17.260 20.835
 paint metal1
-box values 40.850 11.430 41.050 11.630
+box values 17.010 19.770 17.210 19.970
 paint via1
-box values 47.530 14.195 47.830 15.850
+box values 23.690 22.535 23.990 23.580
 paint metal1
-box values 47.580 15.600 47.780 15.800
+box values 23.740 23.330 23.940 23.530
 paint via1
-box values 42.340 9.550 42.640 12.495
+box values 18.500 19.110 18.800 20.835
 paint metal1
-box values 42.390 9.600 42.590 9.800
+box values 18.550 19.160 18.750 19.360
 paint via1
-box values 52.720 10.160 53.020 12.495
+box values 28.880 19.110 29.180 20.835
 paint metal1
-box values 52.770 10.210 52.970 10.410
+box values 28.930 19.160 29.130 19.360
 paint via1
-box values 59.450 14.195 59.750 15.850
+box values -0.150 27.925 0.150 28.970
 paint metal1
-box values 59.500 15.600 59.700 15.800
+box values -0.100 28.720 0.100 28.920
 paint via1
-box values 54.260 9.550 54.560 12.495
+box values -5.340 24.500 -5.040 26.225
 paint metal1
-box values 54.310 9.600 54.510 9.800
+box values -5.290 24.550 -5.090 24.750
 paint via1
-box values 64.640 10.770 64.940 12.495
+box values 5.040 24.500 5.340 26.225
 paint metal1
-box values 64.690 10.820 64.890 11.020
+box values 5.090 24.550 5.290 24.750
 paint via1
-box values 71.370 14.195 71.670 15.240
+box values 11.770 27.925 12.070 29.580
 paint metal1
-box values 71.420 14.990 71.620 15.190
+box values 11.820 29.330 12.020 29.530
 paint via1
-box values 66.180 9.550 66.480 12.495
+box values 6.580 24.500 6.880 26.225
 paint metal1
-box values 66.230 9.600 66.430 9.800
+box values 6.630 24.550 6.830 24.750
 paint via1
-box values 76.560 9.550 76.860 12.495
+box values 16.960 25.110 17.260 26.225
 paint metal1
-box values 76.610 9.600 76.810 9.800
+box values 17.010 25.160 17.210 25.360
 paint via1
-box values -0.150 20.805 0.150 21.850
+box values 23.690 27.925 23.990 28.970
 paint metal1
-box values -0.100 21.600 0.100 21.800
+box values 23.740 28.720 23.940 28.920
 paint via1
-box values -5.340 16.160 -5.040 19.105
+box values 18.500 24.500 18.800 26.225
 paint metal1
-box values -5.290 16.210 -5.090 16.410
+box values 18.550 24.550 18.750 24.750
 paint via1
-box values 5.040 16.160 5.340 19.105
+box values 28.880 24.500 29.180 26.225
 paint metal1
-box values 5.090 16.210 5.290 16.410
+box values 28.930 24.550 29.130 24.750
 paint via1
-box values 11.770 20.805 12.070 22.460
+box values -0.150 33.315 0.150 34.360
 paint metal1
-box values 11.820 22.210 12.020 22.410
+box values -0.100 34.110 0.100 34.310
 paint via1
-box values 6.580 16.160 6.880 19.105
+box values -5.340 29.890 -5.040 31.615
 paint metal1
-box values 6.630 16.210 6.830 16.410
+box values -5.290 29.940 -5.090 30.140
 paint via1
-box values 16.960 17.380 17.260 19.105
+box values 5.040 29.890 5.340 31.615
 paint metal1
-box values 17.010 17.430 17.210 17.630
+box values 5.090 29.940 5.290 30.140
 paint via1
-box values 23.690 20.805 23.990 22.460
+box values 11.770 33.315 12.070 34.970
 paint metal1
-box values 23.740 22.210 23.940 22.410
+box values 11.820 34.720 12.020 34.920
 paint via1
-box values 18.500 16.160 18.800 19.105
+box values 6.580 29.890 6.880 31.615
 paint metal1
-box values 18.550 16.210 18.750 16.410
+box values 6.630 29.940 6.830 30.140
 paint via1
-box values 28.880 16.770 29.180 19.105
+box values 16.960 30.500 17.260 31.615
 paint metal1
-box values 28.930 16.820 29.130 17.020
+box values 17.010 30.550 17.210 30.750
 paint via1
-box values 35.610 20.805 35.910 22.460
+box values 23.690 33.315 23.990 34.360
 paint metal1
-box values 35.660 22.210 35.860 22.410
+box values 23.740 34.110 23.940 34.310
 paint via1
-box values 30.420 16.160 30.720 19.105
+box values 18.500 29.890 18.800 31.615
 paint metal1
-box values 30.470 16.210 30.670 16.410
+box values 18.550 29.940 18.750 30.140
 paint via1
-box values 40.800 17.990 41.100 19.105
+box values 28.880 29.890 29.180 31.615
 paint metal1
-box values 40.850 18.040 41.050 18.240
+box values 28.930 29.940 29.130 30.140
 paint via1
-box values 47.530 20.805 47.830 21.850
+box values -0.150 38.705 0.150 39.750
 paint metal1
-box values 47.580 21.600 47.780 21.800
+box values -0.100 39.500 0.100 39.700
 paint via1
-box values 42.340 16.160 42.640 19.105
+box values -5.340 35.280 -5.040 37.005
 paint metal1
-box values 42.390 16.210 42.590 16.410
+box values -5.290 35.330 -5.090 35.530
 paint via1
-box values 52.720 16.160 53.020 19.105
+box values 5.040 35.280 5.340 37.005
 paint metal1
-box values 52.770 16.210 52.970 16.410
+box values 5.090 35.330 5.290 35.530
 paint via1
-box values 59.450 20.805 59.750 21.850
+box values 11.770 38.705 12.070 40.360
 paint metal1
-box values 59.500 21.600 59.700 21.800
+box values 11.820 40.110 12.020 40.310
 paint via1
-box values 54.260 16.160 54.560 19.105
+box values 6.580 35.280 6.880 37.005
 paint metal1
-box values 54.310 16.210 54.510 16.410
+box values 6.630 35.330 6.830 35.530
 paint via1
-box values 64.640 16.160 64.940 19.105
+box values 16.960 35.890 17.260 37.005
 paint metal1
-box values 64.690 16.210 64.890 16.410
+box values 17.010 35.940 17.210 36.140
 paint via1
-box values 71.370 20.805 71.670 21.850
+box values 23.690 38.705 23.990 39.750
 paint metal1
-box values 71.420 21.600 71.620 21.800
+box values 23.740 39.500 23.940 39.700
 paint via1
-box values 66.180 16.160 66.480 19.105
+box values 18.500 35.280 18.800 37.005
 paint metal1
-box values 66.230 16.210 66.430 16.410
+box values 18.550 35.330 18.750 35.530
 paint via1
-box values 76.560 16.160 76.860 19.105
+box values 28.880 35.280 29.180 37.005
 paint metal1
-box values 76.610 16.210 76.810 16.410
+box values 28.930 35.330 29.130 35.530
 paint via1
-box values -0.150 27.415 0.150 28.460
+box values -0.150 44.095 0.150 45.140
 paint metal1
-box values -0.100 28.210 0.100 28.410
+box values -0.100 44.890 0.100 45.090
 paint via1
-box values -5.340 22.770 -5.040 25.715
+box values -5.340 40.670 -5.040 42.395
 paint metal1
-box values -5.290 22.820 -5.090 23.020
+box values -5.290 40.720 -5.090 40.920
 paint via1
-box values 5.040 22.770 5.340 25.715
+box values 5.040 40.670 5.340 42.395
 paint metal1
-box values 5.090 22.820 5.290 23.020
+box values 5.090 40.720 5.290 40.920
 paint via1
-box values 11.770 27.415 12.070 28.460
+box values 11.770 44.095 12.070 45.750
 paint metal1
-box values 11.820 28.210 12.020 28.410
+box values 11.820 45.500 12.020 45.700
 paint via1
-box values 6.580 22.770 6.880 25.715
+box values 6.580 40.670 6.880 42.395
 paint metal1
-box values 6.630 22.820 6.830 23.020
+box values 6.630 40.720 6.830 40.920
 paint via1
-box values 16.960 22.770 17.260 25.715
+box values 16.960 41.280 17.260 42.395
 paint metal1
-box values 17.010 22.820 17.210 23.020
+box values 17.010 41.330 17.210 41.530
 paint via1
-box values 23.690 27.415 23.990 28.460
+box values 23.690 44.095 23.990 45.140
 paint metal1
-box values 23.740 28.210 23.940 28.410
+box values 23.740 44.890 23.940 45.090
 paint via1
-box values 18.500 22.770 18.800 25.715
+box values 18.500 40.670 18.800 42.395
 paint metal1
-box values 18.550 22.820 18.750 23.020
+box values 18.550 40.720 18.750 40.920
 paint via1
-box values 28.880 22.770 29.180 25.715
+box values 28.880 40.670 29.180 42.395
 paint metal1
-box values 28.930 22.820 29.130 23.020
+box values 28.930 40.720 29.130 40.920
 paint via1
-box values 35.610 27.415 35.910 28.460
+box values -0.150 49.485 0.150 50.530
 paint metal1
-box values 35.660 28.210 35.860 28.410
+box values -0.100 50.280 0.100 50.480
 paint via1
-box values 30.420 22.770 30.720 25.715
+box values -5.340 46.060 -5.040 47.785
 paint metal1
-box values 30.470 22.820 30.670 23.020
+box values -5.290 46.110 -5.090 46.310
 paint via1
-box values 40.800 22.770 41.100 25.715
+box values 5.040 46.060 5.340 47.785
 paint metal1
-box values 40.850 22.820 41.050 23.020
+box values 5.090 46.110 5.290 46.310
 paint via1
-box values 47.530 27.415 47.830 28.460
+box values 11.770 49.485 12.070 51.140
 paint metal1
-box values 47.580 28.210 47.780 28.410
+box values 11.820 50.890 12.020 51.090
 paint via1
-box values 42.340 22.770 42.640 25.715
+box values 6.580 46.060 6.880 47.785
 paint metal1
-box values 42.390 22.820 42.590 23.020
+box values 6.630 46.110 6.830 46.310
 paint via1
-box values 52.720 22.770 53.020 25.715
+box values 16.960 46.670 17.260 47.785
 paint metal1
-box values 52.770 22.820 52.970 23.020
+box values 17.010 46.720 17.210 46.920
 paint via1
-box values 59.450 27.415 59.750 28.460
+box values 23.690 49.485 23.990 50.530
 paint metal1
-box values 59.500 28.210 59.700 28.410
+box values 23.740 50.280 23.940 50.480
 paint via1
-box values 54.260 22.770 54.560 25.715
+box values 18.500 46.060 18.800 47.785
 paint metal1
-box values 54.310 22.820 54.510 23.020
+box values 18.550 46.110 18.750 46.310
 paint via1
-box values 64.640 22.770 64.940 25.715
+box values 28.880 46.060 29.180 47.785
 paint metal1
-box values 64.690 22.820 64.890 23.020
+box values 28.930 46.110 29.130 46.310
 paint via1
-box values 71.370 27.415 71.670 28.460
+box values -0.150 54.875 0.150 55.920
 paint metal1
-box values 71.420 28.210 71.620 28.410
+box values -0.100 55.670 0.100 55.870
 paint via1
-box values 66.180 22.770 66.480 25.715
+box values -5.340 51.450 -5.040 53.175
 paint metal1
-box values 66.230 22.820 66.430 23.020
+box values -5.290 51.500 -5.090 51.700
 paint via1
-box values 76.560 22.770 76.860 25.715
+box values 5.040 51.450 5.340 53.175
 paint metal1
-box values 76.610 22.820 76.810 23.020
+box values 5.090 51.500 5.290 51.700
 paint via1
-box values -7.340 -6.250 78.860 -5.250
+box values 11.770 54.875 12.070 56.530
+paint metal1
+box values 11.820 56.280 12.020 56.480
+paint via1
+box values 6.580 51.450 6.880 53.175
+paint metal1
+box values 6.630 51.500 6.830 51.700
+paint via1
+box values 16.960 52.060 17.260 53.175
+paint metal1
+box values 17.010 52.110 17.210 52.310
+paint via1
+box values 23.690 54.875 23.990 55.920
+paint metal1
+box values 23.740 55.670 23.940 55.870
+paint via1
+box values 18.500 51.450 18.800 53.175
+paint metal1
+box values 18.550 51.500 18.750 51.700
+paint via1
+box values 28.880 51.450 29.180 53.175
+paint metal1
+box values 28.930 51.500 29.130 51.700
+paint via1
+box values -0.150 60.265 0.150 61.310
+paint metal1
+box values -0.100 61.060 0.100 61.260
+paint via1
+box values -5.340 56.840 -5.040 58.565
+paint metal1
+box values -5.290 56.890 -5.090 57.090
+paint via1
+box values 5.040 56.840 5.340 58.565
+paint metal1
+box values 5.090 56.890 5.290 57.090
+paint via1
+box values 11.770 60.265 12.070 61.920
+paint metal1
+box values 11.820 61.670 12.020 61.870
+paint via1
+box values 6.580 56.840 6.880 58.565
+paint metal1
+box values 6.630 56.890 6.830 57.090
+paint via1
+box values 16.960 57.450 17.260 58.565
+paint metal1
+box values 17.010 57.500 17.210 57.700
+paint via1
+box values 23.690 60.265 23.990 61.310
+paint metal1
+box values 23.740 61.060 23.940 61.260
+paint via1
+box values 18.500 56.840 18.800 58.565
+paint metal1
+box values 18.550 56.890 18.750 57.090
+paint via1
+box values 28.880 56.840 29.180 58.565
+paint metal1
+box values 28.930 56.890 29.130 57.090
+paint via1
+box values -0.150 65.655 0.150 66.700
+paint metal1
+box values -0.100 66.450 0.100 66.650
+paint via1
+box values -5.340 62.230 -5.040 63.955
+paint metal1
+box values -5.290 62.280 -5.090 62.480
+paint via1
+box values 5.040 62.230 5.340 63.955
+paint metal1
+box values 5.090 62.280 5.290 62.480
+paint via1
+box values 11.770 65.655 12.070 66.700
+paint metal1
+box values 11.820 66.450 12.020 66.650
+paint via1
+box values 6.580 62.230 6.880 63.955
+paint metal1
+box values 6.630 62.280 6.830 62.480
+paint via1
+box values 16.960 62.230 17.260 63.955
+paint metal1
+box values 17.010 62.280 17.210 62.480
+paint via1
+box values 23.690 65.655 23.990 66.700
+paint metal1
+box values 23.740 66.450 23.940 66.650
+paint via1
+box values 18.500 62.230 18.800 63.955
+paint metal1
+box values 18.550 62.280 18.750 62.480
+paint via1
+box values 28.880 62.230 29.180 63.955
+paint metal1
+box values 28.930 62.280 29.130 62.480
+paint via1
+box values -7.340 -5.030 31.180 -4.030
 paint nsd
-box values -7.340 -6.250 78.860 -5.250
+box values -7.340 -5.030 31.180 -4.030
 paint metal1
-box values -7.340 28.820 78.860 29.820
+box values -7.340 67.060 31.180 68.060
 paint nsd
-box values -7.340 28.820 78.860 29.820
+box values -7.340 67.060 31.180 68.060
 paint metal1
-box values -7.340 -5.250 -6.340 28.820
+box values -7.340 -4.030 -6.340 67.060
 paint nsd
-box values -7.340 -5.250 -6.340 28.820
+box values -7.340 -4.030 -6.340 67.060
 paint metal1
-box values 77.860 -5.250 78.860 28.820
+box values 30.180 -4.030 31.180 67.060
 paint nsd
-box values 77.860 -5.250 78.860 28.820
+box values 30.180 -4.030 31.180 67.060
 paint metal1
-box values -6.990 -5.900 78.510 -5.600
+box values -6.990 -4.680 30.830 -4.380
 paint nsc
-box values -6.990 29.170 78.510 29.470
+box values -6.990 67.410 30.830 67.710
 paint nsc
-box values -6.990 -5.900 -6.690 29.470
+box values -6.990 -4.680 -6.690 67.710
 paint nsc
-box values 78.210 -5.900 78.510 29.470
+box values 30.530 -4.680 30.830 67.710
 paint nsc
-box values 5.740 -4.250 6.180 27.820
+box values 5.740 -3.030 6.180 66.060
 paint hvnsd
-box values 5.740 -4.250 6.180 27.820
+box values 5.740 -3.030 6.180 66.060
 paint metal1
-box values 5.810 -4.150 6.110 27.720
+box values 5.810 -2.930 6.110 65.960
 paint hvnsc
 box values 5.860 1.770 6.060 1.970
 paint via1
 box values 5.860 2.380 6.060 2.580
 paint via1
+box values 5.860 7.160 6.060 7.360
+paint via1
 box values 5.860 8.380 6.060 8.580
 paint via1
-box values 5.860 9.600 6.060 9.800
+box values 5.860 12.550 6.060 12.750
 paint via1
-box values 5.860 14.990 6.060 15.190
+box values 5.860 13.770 6.060 13.970
 paint via1
-box values 5.860 16.210 6.060 16.410
+box values 5.860 17.940 6.060 18.140
 paint via1
-box values 5.860 21.600 6.060 21.800
+box values 5.860 19.160 6.060 19.360
 paint via1
-box values 5.860 22.820 6.060 23.020
+box values 5.860 23.330 6.060 23.530
 paint via1
-box values 17.660 -4.250 18.100 27.820
+box values 5.860 24.550 6.060 24.750
+paint via1
+box values 5.860 28.720 6.060 28.920
+paint via1
+box values 5.860 29.940 6.060 30.140
+paint via1
+box values 5.860 34.110 6.060 34.310
+paint via1
+box values 5.860 35.330 6.060 35.530
+paint via1
+box values 5.860 39.500 6.060 39.700
+paint via1
+box values 5.860 40.720 6.060 40.920
+paint via1
+box values 5.860 44.890 6.060 45.090
+paint via1
+box values 5.860 46.110 6.060 46.310
+paint via1
+box values 5.860 50.280 6.060 50.480
+paint via1
+box values 5.860 51.500 6.060 51.700
+paint via1
+box values 5.860 55.670 6.060 55.870
+paint via1
+box values 5.860 56.890 6.060 57.090
+paint via1
+box values 5.860 61.060 6.060 61.260
+paint via1
+box values 5.860 62.280 6.060 62.480
+paint via1
+box values 17.660 -3.030 18.100 66.060
 paint hvnsd
-box values 17.660 -4.250 18.100 27.820
+box values 17.660 -3.030 18.100 66.060
 paint metal1
-box values 17.730 -4.150 18.030 27.720
+box values 17.730 -2.930 18.030 65.960
 paint hvnsc
 box values 17.780 1.770 17.980 1.970
 paint via1
 box values 17.780 2.380 17.980 2.580
 paint via1
+box values 17.780 7.160 17.980 7.360
+paint via1
 box values 17.780 8.380 17.980 8.580
 paint via1
-box values 17.780 9.600 17.980 9.800
+box values 17.780 12.550 17.980 12.750
 paint via1
-box values 17.780 14.990 17.980 15.190
+box values 17.780 13.770 17.980 13.970
 paint via1
-box values 17.780 16.210 17.980 16.410
+box values 17.780 17.940 17.980 18.140
 paint via1
-box values 17.780 21.600 17.980 21.800
+box values 17.780 19.160 17.980 19.360
 paint via1
-box values 17.780 22.820 17.980 23.020
+box values 17.780 23.330 17.980 23.530
 paint via1
-box values 29.580 -4.250 30.020 27.820
-paint hvnsd
-box values 29.580 -4.250 30.020 27.820
-paint metal1
-box values 29.650 -4.150 29.950 27.720
-paint hvnsc
-box values 29.700 1.770 29.900 1.970
+box values 17.780 24.550 17.980 24.750
 paint via1
-box values 29.700 2.380 29.900 2.580
+box values 17.780 28.720 17.980 28.920
 paint via1
-box values 29.700 8.380 29.900 8.580
+box values 17.780 29.940 17.980 30.140
 paint via1
-box values 29.700 9.600 29.900 9.800
+box values 17.780 34.110 17.980 34.310
 paint via1
-box values 29.700 14.990 29.900 15.190
+box values 17.780 35.330 17.980 35.530
 paint via1
-box values 29.700 16.210 29.900 16.410
+box values 17.780 39.500 17.980 39.700
 paint via1
-box values 29.700 21.600 29.900 21.800
+box values 17.780 40.720 17.980 40.920
 paint via1
-box values 29.700 22.820 29.900 23.020
+box values 17.780 44.890 17.980 45.090
 paint via1
-box values 41.500 -4.250 41.940 27.820
-paint hvnsd
-box values 41.500 -4.250 41.940 27.820
-paint metal1
-box values 41.570 -4.150 41.870 27.720
-paint hvnsc
-box values 41.620 1.770 41.820 1.970
+box values 17.780 46.110 17.980 46.310
 paint via1
-box values 41.620 2.380 41.820 2.580
+box values 17.780 50.280 17.980 50.480
 paint via1
-box values 41.620 8.380 41.820 8.580
+box values 17.780 51.500 17.980 51.700
 paint via1
-box values 41.620 9.600 41.820 9.800
+box values 17.780 55.670 17.980 55.870
 paint via1
-box values 41.620 14.990 41.820 15.190
+box values 17.780 56.890 17.980 57.090
 paint via1
-box values 41.620 16.210 41.820 16.410
+box values 17.780 61.060 17.980 61.260
 paint via1
-box values 41.620 21.600 41.820 21.800
+box values 17.780 62.280 17.980 62.480
 paint via1
-box values 41.620 22.820 41.820 23.020
+box values -6.940 -3.620 -6.740 -3.420
 paint via1
-box values 53.420 -4.250 53.860 27.820
-paint hvnsd
-box values 53.420 -4.250 53.860 27.820
-paint metal1
-box values 53.490 -4.150 53.790 27.720
-paint hvnsc
-box values 53.540 1.770 53.740 1.970
+box values 30.580 -3.620 30.780 -3.420
 paint via1
-box values 53.540 2.380 53.740 2.580
-paint via1
-box values 53.540 8.380 53.740 8.580
-paint via1
-box values 53.540 9.600 53.740 9.800
-paint via1
-box values 53.540 14.990 53.740 15.190
-paint via1
-box values 53.540 16.210 53.740 16.410
-paint via1
-box values 53.540 21.600 53.740 21.800
-paint via1
-box values 53.540 22.820 53.740 23.020
-paint via1
-box values 65.340 -4.250 65.780 27.820
-paint hvnsd
-box values 65.340 -4.250 65.780 27.820
-paint metal1
-box values 65.410 -4.150 65.710 27.720
-paint hvnsc
-box values 65.460 1.770 65.660 1.970
-paint via1
-box values 65.460 2.380 65.660 2.580
-paint via1
-box values 65.460 8.380 65.660 8.580
-paint via1
-box values 65.460 9.600 65.660 9.800
-paint via1
-box values 65.460 14.990 65.660 15.190
-paint via1
-box values 65.460 16.210 65.660 16.410
-paint via1
-box values 65.460 21.600 65.660 21.800
-paint via1
-box values 65.460 22.820 65.660 23.020
-paint via1
-box values -6.940 -4.840 -6.740 -4.640
-paint via1
-box values 78.260 -4.840 78.460 -4.640
-paint via1
-box values -6.990 -4.890 78.510 -4.590
+box values -6.990 -3.670 30.830 -3.370
 paint metal2
 box values -6.940 1.770 -6.740 1.970
 paint via1
-box values 78.260 1.770 78.460 1.970
+box values 30.580 1.770 30.780 1.970
 paint via1
-box values -6.990 1.720 78.510 2.020
+box values -6.990 1.720 30.830 2.020
 paint metal2
 box values -6.940 2.380 -6.740 2.580
 paint via1
-box values 78.260 2.380 78.460 2.580
+box values 30.580 2.380 30.780 2.580
 paint via1
-box values -6.990 2.330 78.510 2.630
+box values -6.990 2.330 30.830 2.630
 paint metal2
-box values 79.760 2.990 79.960 3.190
+box values -12.440 2.990 -12.240 3.190
 paint via2
-box values -6.110 2.940 80.010 3.240
+box values -12.490 2.940 29.950 3.240
 paint metal2
-box values -10.440 3.600 -10.240 3.800
-paint via2
-box values -10.490 3.550 77.630 3.850
+box values -6.940 7.160 -6.740 7.360
+paint via1
+box values 30.580 7.160 30.780 7.360
+paint via1
+box values -6.990 7.110 30.830 7.410
 paint metal2
-box values -12.440 4.210 -12.240 4.410
+box values 32.080 7.770 32.280 7.970
 paint via2
-box values -12.490 4.160 77.630 4.460
+box values -6.110 7.720 32.330 8.020
 paint metal2
 box values -6.940 8.380 -6.740 8.580
 paint via1
-box values 78.260 8.380 78.460 8.580
+box values 30.580 8.380 30.780 8.580
 paint via1
-box values -6.990 8.330 78.510 8.630
+box values -6.990 8.330 30.830 8.630
 paint metal2
-box values 79.760 8.990 79.960 9.190
+box values 32.080 8.990 32.280 9.190
 paint via2
-box values -6.110 8.940 80.010 9.240
+box values -6.110 8.940 32.330 9.240
 paint metal2
-box values -6.940 9.600 -6.740 9.800
+box values -6.940 12.550 -6.740 12.750
 paint via1
-box values 78.260 9.600 78.460 9.800
+box values 30.580 12.550 30.780 12.750
 paint via1
-box values -6.990 9.550 78.510 9.850
+box values -6.990 12.500 30.830 12.800
 paint metal2
-box values 81.760 10.210 81.960 10.410
+box values 32.080 13.160 32.280 13.360
 paint via2
-box values -6.110 10.160 82.010 10.460
+box values -6.110 13.110 32.330 13.410
 paint metal2
-box values -12.440 10.820 -12.240 11.020
+box values -6.940 13.770 -6.740 13.970
+paint via1
+box values 30.580 13.770 30.780 13.970
+paint via1
+box values -6.990 13.720 30.830 14.020
+paint metal2
+box values -10.440 14.380 -10.240 14.580
 paint via2
-box values -12.490 10.770 77.630 11.070
+box values -10.490 14.330 29.950 14.630
 paint metal2
-box values 83.760 11.430 83.960 11.630
+box values -6.940 17.940 -6.740 18.140
+paint via1
+box values 30.580 17.940 30.780 18.140
+paint via1
+box values -6.990 17.890 30.830 18.190
+paint metal2
+box values 32.080 18.550 32.280 18.750
 paint via2
-box values -6.110 11.380 84.010 11.680
+box values -6.110 18.500 32.330 18.800
 paint metal2
-box values -6.940 14.990 -6.740 15.190
+box values -6.940 19.160 -6.740 19.360
 paint via1
-box values 78.260 14.990 78.460 15.190
+box values 30.580 19.160 30.780 19.360
 paint via1
-box values -6.990 14.940 78.510 15.240
+box values -6.990 19.110 30.830 19.410
 paint metal2
-box values 79.760 15.600 79.960 15.800
+box values 34.080 19.770 34.280 19.970
 paint via2
-box values -6.110 15.550 80.010 15.850
+box values -6.110 19.720 34.330 20.020
 paint metal2
-box values -6.940 16.210 -6.740 16.410
+box values -6.940 23.330 -6.740 23.530
 paint via1
-box values 78.260 16.210 78.460 16.410
+box values 30.580 23.330 30.780 23.530
 paint via1
-box values -6.990 16.160 78.510 16.460
+box values -6.990 23.280 30.830 23.580
 paint metal2
-box values 79.760 16.820 79.960 17.020
+box values 32.080 23.940 32.280 24.140
 paint via2
-box values -6.110 16.770 80.010 17.070
+box values -6.110 23.890 32.330 24.190
 paint metal2
-box values -10.440 17.430 -10.240 17.630
+box values -6.940 24.550 -6.740 24.750
+paint via1
+box values 30.580 24.550 30.780 24.750
+paint via1
+box values -6.990 24.500 30.830 24.800
+paint metal2
+box values -12.440 25.160 -12.240 25.360
 paint via2
-box values -10.490 17.380 77.630 17.680
+box values -12.490 25.110 29.950 25.410
 paint metal2
-box values -12.440 18.040 -12.240 18.240
+box values -6.940 28.720 -6.740 28.920
+paint via1
+box values 30.580 28.720 30.780 28.920
+paint via1
+box values -6.990 28.670 30.830 28.970
+paint metal2
+box values 32.080 29.330 32.280 29.530
 paint via2
-box values -12.490 17.990 77.630 18.290
+box values -6.110 29.280 32.330 29.580
 paint metal2
-box values -6.940 21.600 -6.740 21.800
+box values -6.940 29.940 -6.740 30.140
 paint via1
-box values 78.260 21.600 78.460 21.800
+box values 30.580 29.940 30.780 30.140
 paint via1
-box values -6.990 21.550 78.510 21.850
+box values -6.990 29.890 30.830 30.190
 paint metal2
-box values 79.760 22.210 79.960 22.410
+box values 36.080 30.550 36.280 30.750
 paint via2
-box values -6.110 22.160 80.010 22.460
+box values -6.110 30.500 36.330 30.800
 paint metal2
-box values -6.940 22.820 -6.740 23.020
+box values -6.940 34.110 -6.740 34.310
 paint via1
-box values 78.260 22.820 78.460 23.020
+box values 30.580 34.110 30.780 34.310
 paint via1
-box values -6.990 22.770 78.510 23.070
+box values -6.990 34.060 30.830 34.360
 paint metal2
-box values -6.940 28.210 -6.740 28.410
-paint via1
-box values 78.260 28.210 78.460 28.410
-paint via1
-box values -6.990 28.160 78.510 28.460
-paint metal2
-box values -6.940 -5.850 -6.740 -5.650
-paint via1
-box values -8.490 -5.900 -6.690 -5.600
-paint metal2
-box values -8.440 -5.850 -8.240 -5.650
+box values 32.080 34.720 32.280 34.920
 paint via2
-box values -6.940 29.220 -6.740 29.420
-paint via1
-box values -8.490 29.170 -6.690 29.470
+box values -6.110 34.670 32.330 34.970
 paint metal2
-box values -8.440 29.220 -8.240 29.420
+box values -6.940 35.330 -6.740 35.530
+paint via1
+box values 30.580 35.330 30.780 35.530
+paint via1
+box values -6.990 35.280 30.830 35.580
+paint metal2
+box values -12.440 35.940 -12.240 36.140
 paint via2
-box values -8.590 -7.250 -8.090 30.820
+box values -12.490 35.890 29.950 36.190
+paint metal2
+box values -6.940 39.500 -6.740 39.700
+paint via1
+box values 30.580 39.500 30.780 39.700
+paint via1
+box values -6.990 39.450 30.830 39.750
+paint metal2
+box values 32.080 40.110 32.280 40.310
+paint via2
+box values -6.110 40.060 32.330 40.360
+paint metal2
+box values -6.940 40.720 -6.740 40.920
+paint via1
+box values 30.580 40.720 30.780 40.920
+paint via1
+box values -6.990 40.670 30.830 40.970
+paint metal2
+box values 34.080 41.330 34.280 41.530
+paint via2
+box values -6.110 41.280 34.330 41.580
+paint metal2
+box values -6.940 44.890 -6.740 45.090
+paint via1
+box values 30.580 44.890 30.780 45.090
+paint via1
+box values -6.990 44.840 30.830 45.140
+paint metal2
+box values 32.080 45.500 32.280 45.700
+paint via2
+box values -6.110 45.450 32.330 45.750
+paint metal2
+box values -6.940 46.110 -6.740 46.310
+paint via1
+box values 30.580 46.110 30.780 46.310
+paint via1
+box values -6.990 46.060 30.830 46.360
+paint metal2
+box values -10.440 46.720 -10.240 46.920
+paint via2
+box values -10.490 46.670 29.950 46.970
+paint metal2
+box values -6.940 50.280 -6.740 50.480
+paint via1
+box values 30.580 50.280 30.780 50.480
+paint via1
+box values -6.990 50.230 30.830 50.530
+paint metal2
+box values 32.080 50.890 32.280 51.090
+paint via2
+box values -6.110 50.840 32.330 51.140
+paint metal2
+box values -6.940 51.500 -6.740 51.700
+paint via1
+box values 30.580 51.500 30.780 51.700
+paint via1
+box values -6.990 51.450 30.830 51.750
+paint metal2
+box values 32.080 52.110 32.280 52.310
+paint via2
+box values -6.110 52.060 32.330 52.360
+paint metal2
+box values -6.940 55.670 -6.740 55.870
+paint via1
+box values 30.580 55.670 30.780 55.870
+paint via1
+box values -6.990 55.620 30.830 55.920
+paint metal2
+box values 32.080 56.280 32.280 56.480
+paint via2
+box values -6.110 56.230 32.330 56.530
+paint metal2
+box values -6.940 56.890 -6.740 57.090
+paint via1
+box values 30.580 56.890 30.780 57.090
+paint via1
+box values -6.990 56.840 30.830 57.140
+paint metal2
+box values -12.440 57.500 -12.240 57.700
+paint via2
+box values -12.490 57.450 29.950 57.750
+paint metal2
+box values -6.940 61.060 -6.740 61.260
+paint via1
+box values 30.580 61.060 30.780 61.260
+paint via1
+box values -6.990 61.010 30.830 61.310
+paint metal2
+box values 32.080 61.670 32.280 61.870
+paint via2
+box values -6.110 61.620 32.330 61.920
+paint metal2
+box values -6.940 62.280 -6.740 62.480
+paint via1
+box values 30.580 62.280 30.780 62.480
+paint via1
+box values -6.990 62.230 30.830 62.530
+paint metal2
+box values -6.940 66.450 -6.740 66.650
+paint via1
+box values 30.580 66.450 30.780 66.650
+paint via1
+box values -6.990 66.400 30.830 66.700
+paint metal2
+box values -6.940 -4.630 -6.740 -4.430
+paint via1
+box values -8.490 -4.680 -6.690 -4.380
+paint metal2
+box values -8.440 -4.630 -8.240 -4.430
+paint via2
+box values -6.940 67.460 -6.740 67.660
+paint via1
+box values -8.490 67.410 -6.690 67.710
+paint metal2
+box values -8.440 67.460 -8.240 67.660
+paint via2
+box values -8.590 -6.030 -8.090 69.060
 paint metal3
-box values 79.610 -7.250 80.110 30.820
+box values 31.930 -6.030 32.430 69.060
 paint metal3
-box values -10.590 -7.250 -10.090 30.820
+box values -10.590 -6.030 -10.090 69.060
 paint metal3
-box values 81.610 -7.250 82.110 30.820
+box values 33.930 -6.030 34.430 69.060
 paint metal3
-box values -12.590 -7.250 -12.090 30.820
+box values -12.590 -6.030 -12.090 69.060
 paint metal3
-box values 83.610 -7.250 84.110 30.820
+box values 35.930 -6.030 36.430 69.060
 paint metal3
 
 # ports
-box values -8.590 30.320 -8.090 30.820
+box values -8.590 68.560 -8.090 69.060
 label VDD c metal3
 port make 1
-box values 79.610 30.320 80.110 30.820
+box values 31.930 68.560 32.430 69.060
 label PG c metal3
 port make 2
-box values -10.590 30.320 -10.090 30.820
+box values -10.590 68.560 -10.090 69.060
 label NG c metal3
 port make 3
-box values 81.610 30.320 82.110 30.820
+box values 33.930 68.560 34.430 69.060
 label OT c metal3
 port make 4
-box values -12.590 30.320 -12.090 30.820
+box values -12.590 68.560 -12.090 69.060
 label OL c metal3
 port make 5
-box values 83.610 30.320 84.110 30.820
+box values 35.930 68.560 36.430 69.060
 label RD c metal3
 port make 6
 

@@ -29,227 +29,263 @@ identify XDUM_7
 box values 11.090 -10.000 11.090 -10.000
 getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 -10.000
 identify XDUM_8
+box values 12.710 -10.000 12.710 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 -10.000
+identify XDUM_9
+box values 14.330 -10.000 14.330 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 -10.000
+identify XDUM_10
+box values 15.950 -10.000 15.950 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 -10.000
+identify XDUM_11
+box values 17.570 -10.000 17.570 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 -10.000
+identify XDUM_12
+box values 19.190 -10.000 19.190 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 -10.000
+identify XDUM_13
+box values 20.810 -10.000 20.810 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 -10.000
+identify XDUM_14
+box values 22.430 -10.000 22.430 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 -10.000
+identify XDUM_15
+box values 24.050 -10.000 24.050 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 -10.000
+identify XDUM_16
+box values 25.670 -10.000 25.670 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 -10.000
+identify XDUM_17
+box values 27.290 -10.000 27.290 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 -10.000
+identify XDUM_18
+box values 28.910 -10.000 28.910 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 -10.000
+identify XDUM_19
+box values 30.530 -10.000 30.530 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 -10.000
+identify XDUM_20
+box values 32.150 -10.000 32.150 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 -10.000
+identify XDUM_21
+box values 33.770 -10.000 33.770 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 -10.000
+identify XDUM_22
+box values 35.390 -10.000 35.390 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 35.390 -10.000
+identify XDUM_23
+box values 37.010 -10.000 37.010 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 37.010 -10.000
+identify XDUM_24
 box values -0.250 14.380 -0.250 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 14.380
-identify XDUM_9
+identify XDUM_25
 box values 1.370 14.380 1.370 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 14.380
-identify XDUM_10
+identify XRS_1
 box values 2.990 14.380 2.990 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 14.380
-identify XRS_1
+identify XRS_2
 box values 4.610 14.380 4.610 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 14.380
-identify XRS_2
+identify XRS_3
 box values 6.230 14.380 6.230 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 14.380
-identify XRS_3
+identify XRS_4
 box values 7.850 14.380 7.850 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 14.380
-identify XRS_4
+identify XRS_5
 box values 9.470 14.380 9.470 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 14.380
-identify XRS_5
+identify XRS_6
 box values 11.090 14.380 11.090 14.380
 getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 14.380
-identify XDUM_11
+identify XRS_7
+box values 12.710 14.380 12.710 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 14.380
+identify XRS_8
+box values 14.330 14.380 14.330 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 14.380
+identify XRS_9
+box values 15.950 14.380 15.950 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 14.380
+identify XRS_10
+box values 17.570 14.380 17.570 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 14.380
+identify XRS_11
+box values 19.190 14.380 19.190 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 14.380
+identify XRS_12
+box values 20.810 14.380 20.810 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 14.380
+identify XRS_13
+box values 22.430 14.380 22.430 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 14.380
+identify XRS_14
+box values 24.050 14.380 24.050 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 14.380
+identify XRS_15
+box values 25.670 14.380 25.670 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 14.380
+identify XRS_16
+box values 27.290 14.380 27.290 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 14.380
+identify XRS_17
+box values 28.910 14.380 28.910 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 14.380
+identify XRS_18
+box values 30.530 14.380 30.530 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 14.380
+identify XRS_19
+box values 32.150 14.380 32.150 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 14.380
+identify XRS_20
+box values 33.770 14.380 33.770 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 14.380
+identify XRS_21
+box values 35.390 14.380 35.390 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 35.390 14.380
+identify XRS_22
+box values 37.010 14.380 37.010 14.380
+getcell rppd_w0p50_l20p00 child 0 0 parent 37.010 14.380
+identify XDUM_26
 box values -0.250 38.760 -0.250 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 38.760
-identify XDUM_12
+identify XDUM_27
 box values 1.370 38.760 1.370 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 38.760
-identify XRS_6
+identify XDUM_28
 box values 2.990 38.760 2.990 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 38.760
-identify XRS_7
+identify XDUM_29
 box values 4.610 38.760 4.610 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 38.760
-identify XRS_8
+identify XDUM_30
 box values 6.230 38.760 6.230 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 38.760
-identify XRS_9
+identify XDUM_31
 box values 7.850 38.760 7.850 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 38.760
-identify XRS_10
+identify XDUM_32
 box values 9.470 38.760 9.470 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 38.760
-identify XRS_11
+identify XDUM_33
 box values 11.090 38.760 11.090 38.760
 getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 38.760
-identify XDUM_13
-box values -0.250 63.140 -0.250 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 63.140
-identify XDUM_14
-box values 1.370 63.140 1.370 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 63.140
-identify XRS_12
-box values 2.990 63.140 2.990 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 63.140
-identify XRS_13
-box values 4.610 63.140 4.610 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 63.140
-identify XRS_14
-box values 6.230 63.140 6.230 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 63.140
-identify XRS_15
-box values 7.850 63.140 7.850 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 63.140
-identify XRS_16
-box values 9.470 63.140 9.470 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 63.140
-identify XRS_17
-box values 11.090 63.140 11.090 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 63.140
-identify XDUM_15
-box values -0.250 87.520 -0.250 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 87.520
-identify XDUM_16
-box values 1.370 87.520 1.370 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 87.520
-identify XRS_18
-box values 2.990 87.520 2.990 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 87.520
-identify XRS_19
-box values 4.610 87.520 4.610 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 87.520
-identify XRS_20
-box values 6.230 87.520 6.230 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 87.520
-identify XRS_21
-box values 7.850 87.520 7.850 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 87.520
-identify XRS_22
-box values 9.470 87.520 9.470 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 87.520
-identify XDUM_17
-box values 11.090 87.520 11.090 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 87.520
-identify XDUM_18
-box values -0.250 111.900 -0.250 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 111.900
-identify XDUM_19
-box values 1.370 111.900 1.370 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 111.900
-identify XDUM_20
-box values 2.990 111.900 2.990 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 111.900
-identify XDUM_21
-box values 4.610 111.900 4.610 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 111.900
-identify XDUM_22
-box values 6.230 111.900 6.230 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 111.900
-identify XDUM_23
-box values 7.850 111.900 7.850 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 111.900
-identify XDUM_24
-box values 9.470 111.900 9.470 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 111.900
-identify XDUM_25
-box values 11.090 111.900 11.090 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 111.900
-identify XDUM_26
+identify XDUM_34
+box values 12.710 38.760 12.710 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 38.760
+identify XDUM_35
+box values 14.330 38.760 14.330 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 38.760
+identify XDUM_36
+box values 15.950 38.760 15.950 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 38.760
+identify XDUM_37
+box values 17.570 38.760 17.570 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 38.760
+identify XDUM_38
+box values 19.190 38.760 19.190 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 38.760
+identify XDUM_39
+box values 20.810 38.760 20.810 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 38.760
+identify XDUM_40
+box values 22.430 38.760 22.430 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 38.760
+identify XDUM_41
+box values 24.050 38.760 24.050 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 38.760
+identify XDUM_42
+box values 25.670 38.760 25.670 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 38.760
+identify XDUM_43
+box values 27.290 38.760 27.290 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 38.760
+identify XDUM_44
+box values 28.910 38.760 28.910 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 38.760
+identify XDUM_45
+box values 30.530 38.760 30.530 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 38.760
+identify XDUM_46
+box values 32.150 38.760 32.150 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 38.760
+identify XDUM_47
+box values 33.770 38.760 33.770 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 38.760
+identify XDUM_48
+box values 35.390 38.760 35.390 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 35.390 38.760
+identify XDUM_49
+box values 37.010 38.760 37.010 38.760
+getcell rppd_w0p50_l20p00 child 0 0 parent 37.010 38.760
+identify XDUM_50
 
 # wiring and guard ring
-box values -2.450 -12.785 13.790 -11.785
+box values -2.450 -12.785 39.710 -11.785
 paint psd
-box values -2.450 -12.785 13.790 -11.785
+box values -2.450 -12.785 39.710 -11.785
 paint metal1
-box values -2.450 133.685 13.790 134.685
+box values -2.450 60.545 39.710 61.545
 paint psd
-box values -2.450 133.685 13.790 134.685
+box values -2.450 60.545 39.710 61.545
 paint metal1
-box values -2.450 -11.785 -1.450 133.685
+box values -2.450 -11.785 -1.450 60.545
 paint psd
-box values -2.450 -11.785 -1.450 133.685
+box values -2.450 -11.785 -1.450 60.545
 paint metal1
-box values 12.790 -11.785 13.790 133.685
+box values 38.710 -11.785 39.710 60.545
 paint psd
-box values 12.790 -11.785 13.790 133.685
+box values 38.710 -11.785 39.710 60.545
 paint metal1
-box values -2.100 -12.435 13.440 -12.135
+box values -2.100 -12.435 39.360 -12.135
 paint psc
-box values -2.100 134.035 13.440 134.335
+box values -2.100 60.895 39.360 61.195
 paint psc
-box values -2.100 -12.435 -1.800 134.335
+box values -2.100 -12.435 -1.800 61.195
 paint psc
-box values 13.140 -12.435 13.440 134.335
+box values 39.060 -12.435 39.360 61.195
 paint psc
-box values -2.100 -11.425 13.440 -11.125
+box values -2.100 -11.425 39.360 -11.125
 paint metal2
 box values -2.050 -11.375 -1.850 -11.175
 paint via1
-box values 13.190 -11.375 13.390 -11.175
+box values 39.110 -11.375 39.310 -11.175
 paint via1
-box values -2.100 11.125 13.440 11.425
+box values -2.100 11.125 39.360 11.425
 paint metal2
 box values -2.050 11.175 -1.850 11.375
 paint via1
-box values 13.190 11.175 13.390 11.375
+box values 39.110 11.175 39.310 11.375
 paint via1
-box values -2.100 12.955 13.440 13.255
+box values -2.100 12.955 39.360 13.255
 paint metal2
 box values -2.050 13.005 -1.850 13.205
 paint via1
-box values 13.190 13.005 13.390 13.205
+box values 39.110 13.005 39.310 13.205
 paint via1
-box values -2.100 35.505 13.440 35.805
+box values -2.100 35.505 39.360 35.805
 paint metal2
 box values -2.050 35.555 -1.850 35.755
 paint via1
-box values 13.190 35.555 13.390 35.755
+box values 39.110 35.555 39.310 35.755
 paint via1
-box values -2.100 37.335 13.440 37.635
+box values -2.100 37.335 39.360 37.635
 paint metal2
 box values -2.050 37.385 -1.850 37.585
 paint via1
-box values 13.190 37.385 13.390 37.585
+box values 39.110 37.385 39.310 37.585
 paint via1
-box values -2.100 59.885 13.440 60.185
+box values -2.100 59.885 39.360 60.185
 paint metal2
 box values -2.050 59.935 -1.850 60.135
 paint via1
-box values 13.190 59.935 13.390 60.135
+box values 39.110 59.935 39.310 60.135
 paint via1
-box values -2.100 61.715 13.440 62.015
-paint metal2
-box values -2.050 61.765 -1.850 61.965
-paint via1
-box values 13.190 61.765 13.390 61.965
-paint via1
-box values -2.100 84.265 13.440 84.565
-paint metal2
-box values -2.050 84.315 -1.850 84.515
-paint via1
-box values 13.190 84.315 13.390 84.515
-paint via1
-box values -2.100 86.095 13.440 86.395
-paint metal2
-box values -2.050 86.145 -1.850 86.345
-paint via1
-box values 13.190 86.145 13.390 86.345
-paint via1
-box values -2.100 108.645 13.440 108.945
-paint metal2
-box values -2.050 108.695 -1.850 108.895
-paint via1
-box values 13.190 108.695 13.390 108.895
-paint via1
-box values -2.100 110.475 13.440 110.775
-paint metal2
-box values -2.050 110.525 -1.850 110.725
-paint via1
-box values 13.190 110.525 13.390 110.725
-paint via1
-box values -2.100 133.025 13.440 133.325
-paint metal2
-box values -2.050 133.075 -1.850 133.275
-paint via1
-box values 13.190 133.075 13.390 133.275
-paint via1
-box values 7.950 107.650 8.250 108.945
+box values 1.470 12.955 1.770 14.250
 paint metal1
-box values 8.000 108.695 8.200 108.895
+box values 1.520 13.005 1.720 13.205
 paint via1
 box values -0.150 -11.425 0.150 -10.130
 paint metal1
@@ -315,6 +351,134 @@ box values 11.190 10.130 11.490 11.425
 paint metal1
 box values 11.240 11.175 11.440 11.375
 paint via1
+box values 12.810 -11.425 13.110 -10.130
+paint metal1
+box values 12.860 -11.375 13.060 -11.175
+paint via1
+box values 12.810 10.130 13.110 11.425
+paint metal1
+box values 12.860 11.175 13.060 11.375
+paint via1
+box values 14.430 -11.425 14.730 -10.130
+paint metal1
+box values 14.480 -11.375 14.680 -11.175
+paint via1
+box values 14.430 10.130 14.730 11.425
+paint metal1
+box values 14.480 11.175 14.680 11.375
+paint via1
+box values 16.050 -11.425 16.350 -10.130
+paint metal1
+box values 16.100 -11.375 16.300 -11.175
+paint via1
+box values 16.050 10.130 16.350 11.425
+paint metal1
+box values 16.100 11.175 16.300 11.375
+paint via1
+box values 17.670 -11.425 17.970 -10.130
+paint metal1
+box values 17.720 -11.375 17.920 -11.175
+paint via1
+box values 17.670 10.130 17.970 11.425
+paint metal1
+box values 17.720 11.175 17.920 11.375
+paint via1
+box values 19.290 -11.425 19.590 -10.130
+paint metal1
+box values 19.340 -11.375 19.540 -11.175
+paint via1
+box values 19.290 10.130 19.590 11.425
+paint metal1
+box values 19.340 11.175 19.540 11.375
+paint via1
+box values 20.910 -11.425 21.210 -10.130
+paint metal1
+box values 20.960 -11.375 21.160 -11.175
+paint via1
+box values 20.910 10.130 21.210 11.425
+paint metal1
+box values 20.960 11.175 21.160 11.375
+paint via1
+box values 22.530 -11.425 22.830 -10.130
+paint metal1
+box values 22.580 -11.375 22.780 -11.175
+paint via1
+box values 22.530 10.130 22.830 11.425
+paint metal1
+box values 22.580 11.175 22.780 11.375
+paint via1
+box values 24.150 -11.425 24.450 -10.130
+paint metal1
+box values 24.200 -11.375 24.400 -11.175
+paint via1
+box values 24.150 10.130 24.450 11.425
+paint metal1
+box values 24.200 11.175 24.400 11.375
+paint via1
+box values 25.770 -11.425 26.070 -10.130
+paint metal1
+box values 25.820 -11.375 26.020 -11.175
+paint via1
+box values 25.770 10.130 26.070 11.425
+paint metal1
+box values 25.820 11.175 26.020 11.375
+paint via1
+box values 27.390 -11.425 27.690 -10.130
+paint metal1
+box values 27.440 -11.375 27.640 -11.175
+paint via1
+box values 27.390 10.130 27.690 11.425
+paint metal1
+box values 27.440 11.175 27.640 11.375
+paint via1
+box values 29.010 -11.425 29.310 -10.130
+paint metal1
+box values 29.060 -11.375 29.260 -11.175
+paint via1
+box values 29.010 10.130 29.310 11.425
+paint metal1
+box values 29.060 11.175 29.260 11.375
+paint via1
+box values 30.630 -11.425 30.930 -10.130
+paint metal1
+box values 30.680 -11.375 30.880 -11.175
+paint via1
+box values 30.630 10.130 30.930 11.425
+paint metal1
+box values 30.680 11.175 30.880 11.375
+paint via1
+box values 32.250 -11.425 32.550 -10.130
+paint metal1
+box values 32.300 -11.375 32.500 -11.175
+paint via1
+box values 32.250 10.130 32.550 11.425
+paint metal1
+box values 32.300 11.175 32.500 11.375
+paint via1
+box values 33.870 -11.425 34.170 -10.130
+paint metal1
+box values 33.920 -11.375 34.120 -11.175
+paint via1
+box values 33.870 10.130 34.170 11.425
+paint metal1
+box values 33.920 11.175 34.120 11.375
+paint via1
+box values 35.490 -11.425 35.790 -10.130
+paint metal1
+box values 35.540 -11.375 35.740 -11.175
+paint via1
+box values 35.490 10.130 35.790 11.425
+paint metal1
+box values 35.540 11.175 35.740 11.375
+paint via1
+box values 37.110 -11.425 37.410 -10.130
+paint metal1
+box values 37.160 -11.375 37.360 -11.175
+paint via1
+box values 37.110 10.130 37.410 11.425
+paint metal1
+box values 37.160 11.175 37.360 11.375
+paint via1
 box values -0.150 12.955 0.150 14.250
 paint metal1
 box values -0.100 13.005 0.100 13.205
@@ -323,21 +487,13 @@ box values -0.150 34.510 0.150 35.805
 paint metal1
 box values -0.100 35.555 0.100 35.755
 paint via1
-box values 1.470 12.955 1.770 14.250
+box values 37.110 12.955 37.410 14.250
 paint metal1
-box values 1.520 13.005 1.720 13.205
+box values 37.160 13.005 37.360 13.205
 paint via1
-box values 1.470 34.510 1.770 35.805
+box values 37.110 34.510 37.410 35.805
 paint metal1
-box values 1.520 35.555 1.720 35.755
-paint via1
-box values 11.190 12.955 11.490 14.250
-paint metal1
-box values 11.240 13.005 11.440 13.205
-paint via1
-box values 11.190 34.510 11.490 35.805
-paint metal1
-box values 11.240 35.555 11.440 35.755
+box values 37.160 35.555 37.360 35.755
 paint via1
 box values -0.150 37.335 0.150 38.630
 paint metal1
@@ -347,6 +503,54 @@ box values -0.150 58.890 0.150 60.185
 paint metal1
 box values -0.100 59.935 0.100 60.135
 paint via1
+box values 1.470 37.335 1.770 38.630
+paint metal1
+box values 1.520 37.385 1.720 37.585
+paint via1
+box values 1.470 58.890 1.770 60.185
+paint metal1
+box values 1.520 59.935 1.720 60.135
+paint via1
+box values 3.090 37.335 3.390 38.630
+paint metal1
+box values 3.140 37.385 3.340 37.585
+paint via1
+box values 3.090 58.890 3.390 60.185
+paint metal1
+box values 3.140 59.935 3.340 60.135
+paint via1
+box values 4.710 37.335 5.010 38.630
+paint metal1
+box values 4.760 37.385 4.960 37.585
+paint via1
+box values 4.710 58.890 5.010 60.185
+paint metal1
+box values 4.760 59.935 4.960 60.135
+paint via1
+box values 6.330 37.335 6.630 38.630
+paint metal1
+box values 6.380 37.385 6.580 37.585
+paint via1
+box values 6.330 58.890 6.630 60.185
+paint metal1
+box values 6.380 59.935 6.580 60.135
+paint via1
+box values 7.950 37.335 8.250 38.630
+paint metal1
+box values 8.000 37.385 8.200 37.585
+paint via1
+box values 7.950 58.890 8.250 60.185
+paint metal1
+box values 8.000 59.935 8.200 60.135
+paint via1
+box values 9.570 37.335 9.870 38.630
+paint metal1
+box values 9.620 37.385 9.820 37.585
+paint via1
+box values 9.570 58.890 9.870 60.185
+paint metal1
+box values 9.620 59.935 9.820 60.135
+paint via1
 box values 11.190 37.335 11.490 38.630
 paint metal1
 box values 11.240 37.385 11.440 37.585
@@ -355,163 +559,309 @@ box values 11.190 58.890 11.490 60.185
 paint metal1
 box values 11.240 59.935 11.440 60.135
 paint via1
-box values -0.150 61.715 0.150 63.010
+box values 12.810 37.335 13.110 38.630
 paint metal1
-box values -0.100 61.765 0.100 61.965
+box values 12.860 37.385 13.060 37.585
 paint via1
-box values -0.150 83.270 0.150 84.565
+box values 12.810 58.890 13.110 60.185
 paint metal1
-box values -0.100 84.315 0.100 84.515
+box values 12.860 59.935 13.060 60.135
 paint via1
-box values 11.190 61.715 11.490 63.010
+box values 14.430 37.335 14.730 38.630
 paint metal1
-box values 11.240 61.765 11.440 61.965
+box values 14.480 37.385 14.680 37.585
 paint via1
-box values 11.190 83.270 11.490 84.565
+box values 14.430 58.890 14.730 60.185
 paint metal1
-box values 11.240 84.315 11.440 84.515
+box values 14.480 59.935 14.680 60.135
 paint via1
-box values -0.150 86.095 0.150 87.390
+box values 16.050 37.335 16.350 38.630
 paint metal1
-box values -0.100 86.145 0.100 86.345
+box values 16.100 37.385 16.300 37.585
 paint via1
-box values -0.150 107.650 0.150 108.945
+box values 16.050 58.890 16.350 60.185
 paint metal1
-box values -0.100 108.695 0.100 108.895
+box values 16.100 59.935 16.300 60.135
 paint via1
-box values 9.570 86.095 9.870 87.390
+box values 17.670 37.335 17.970 38.630
 paint metal1
-box values 9.620 86.145 9.820 86.345
+box values 17.720 37.385 17.920 37.585
 paint via1
-box values 9.570 107.650 9.870 108.945
+box values 17.670 58.890 17.970 60.185
 paint metal1
-box values 9.620 108.695 9.820 108.895
+box values 17.720 59.935 17.920 60.135
 paint via1
-box values 11.190 86.095 11.490 87.390
+box values 19.290 37.335 19.590 38.630
 paint metal1
-box values 11.240 86.145 11.440 86.345
+box values 19.340 37.385 19.540 37.585
 paint via1
-box values 11.190 107.650 11.490 108.945
+box values 19.290 58.890 19.590 60.185
 paint metal1
-box values 11.240 108.695 11.440 108.895
+box values 19.340 59.935 19.540 60.135
 paint via1
-box values -0.150 110.475 0.150 111.770
+box values 20.910 37.335 21.210 38.630
 paint metal1
-box values -0.100 110.525 0.100 110.725
+box values 20.960 37.385 21.160 37.585
 paint via1
-box values -0.150 132.030 0.150 133.325
+box values 20.910 58.890 21.210 60.185
 paint metal1
-box values -0.100 133.075 0.100 133.275
+box values 20.960 59.935 21.160 60.135
 paint via1
-box values 1.470 110.475 1.770 111.770
+box values 22.530 37.335 22.830 38.630
 paint metal1
-box values 1.520 110.525 1.720 110.725
+box values 22.580 37.385 22.780 37.585
 paint via1
-box values 1.470 132.030 1.770 133.325
+box values 22.530 58.890 22.830 60.185
 paint metal1
-box values 1.520 133.075 1.720 133.275
+box values 22.580 59.935 22.780 60.135
 paint via1
-box values 3.090 110.475 3.390 111.770
+box values 24.150 37.335 24.450 38.630
 paint metal1
-box values 3.140 110.525 3.340 110.725
+box values 24.200 37.385 24.400 37.585
 paint via1
-box values 3.090 132.030 3.390 133.325
+box values 24.150 58.890 24.450 60.185
 paint metal1
-box values 3.140 133.075 3.340 133.275
+box values 24.200 59.935 24.400 60.135
 paint via1
-box values 4.710 110.475 5.010 111.770
+box values 25.770 37.335 26.070 38.630
 paint metal1
-box values 4.760 110.525 4.960 110.725
+box values 25.820 37.385 26.020 37.585
 paint via1
-box values 4.710 132.030 5.010 133.325
+box values 25.770 58.890 26.070 60.185
 paint metal1
-box values 4.760 133.075 4.960 133.275
+box values 25.820 59.935 26.020 60.135
 paint via1
-box values 6.330 110.475 6.630 111.770
+box values 27.390 37.335 27.690 38.630
 paint metal1
-box values 6.380 110.525 6.580 110.725
+box values 27.440 37.385 27.640 37.585
 paint via1
-box values 6.330 132.030 6.630 133.325
+box values 27.390 58.890 27.690 60.185
 paint metal1
-box values 6.380 133.075 6.580 133.275
+box values 27.440 59.935 27.640 60.135
 paint via1
-box values 7.950 110.475 8.250 111.770
+box values 29.010 37.335 29.310 38.630
 paint metal1
-box values 8.000 110.525 8.200 110.725
+box values 29.060 37.385 29.260 37.585
 paint via1
-box values 7.950 132.030 8.250 133.325
+box values 29.010 58.890 29.310 60.185
 paint metal1
-box values 8.000 133.075 8.200 133.275
+box values 29.060 59.935 29.260 60.135
 paint via1
-box values 9.570 110.475 9.870 111.770
+box values 30.630 37.335 30.930 38.630
 paint metal1
-box values 9.620 110.525 9.820 110.725
+box values 30.680 37.385 30.880 37.585
 paint via1
-box values 9.570 132.030 9.870 133.325
+box values 30.630 58.890 30.930 60.185
 paint metal1
-box values 9.620 133.075 9.820 133.275
+box values 30.680 59.935 30.880 60.135
 paint via1
-box values 11.190 110.475 11.490 111.770
+box values 32.250 37.335 32.550 38.630
 paint metal1
-box values 11.240 110.525 11.440 110.725
+box values 32.300 37.385 32.500 37.585
 paint via1
-box values 11.190 132.030 11.490 133.325
+box values 32.250 58.890 32.550 60.185
 paint metal1
-box values 11.240 133.075 11.440 133.275
+box values 32.300 59.935 32.500 60.135
 paint via1
-box values -1.770 12.345 9.870 12.645
+box values 33.870 37.335 34.170 38.630
+paint metal1
+box values 33.920 37.385 34.120 37.585
+paint via1
+box values 33.870 58.890 34.170 60.185
+paint metal1
+box values 33.920 59.935 34.120 60.135
+paint via1
+box values 35.490 37.335 35.790 38.630
+paint metal1
+box values 35.540 37.385 35.740 37.585
+paint via1
+box values 35.490 58.890 35.790 60.185
+paint metal1
+box values 35.540 59.935 35.740 60.135
+paint via1
+box values 37.110 37.335 37.410 38.630
+paint metal1
+box values 37.160 37.385 37.360 37.585
+paint via1
+box values 37.110 58.890 37.410 60.185
+paint metal1
+box values 37.160 59.935 37.360 60.135
+paint via1
+box values -1.770 12.345 35.790 12.645
+paint metal2
+box values 33.870 36.115 35.790 36.415
+paint metal2
+box values 19.290 11.735 21.210 12.035
+paint metal2
+box values 17.670 36.115 19.590 36.415
+paint metal2
+box values 16.050 11.735 17.970 12.035
+paint metal2
+box values 14.430 36.115 16.350 36.415
+paint metal2
+box values 12.810 11.735 14.730 12.035
+paint metal2
+box values 11.190 36.115 13.110 36.415
+paint metal2
+box values 9.570 11.735 11.490 12.035
 paint metal2
 box values 7.950 36.115 9.870 36.415
 paint metal2
-box values 7.950 60.495 9.870 60.795
-paint metal2
-box values 8.760 36.725 9.870 37.025
-paint metal2
-box values 8.760 61.105 9.870 61.405
-paint metal2
-box values 7.950 84.875 9.870 85.175
-paint metal2
-box values 6.330 61.105 8.250 61.405
-paint metal2
-box values 4.710 84.875 6.630 85.175
-paint metal2
-box values 3.090 61.105 5.010 61.405
-paint metal2
-box values 1.470 84.875 3.390 85.175
-paint metal2
-box values 0.660 61.105 1.770 61.405
-paint metal2
-box values 0.660 85.485 1.770 85.785
-paint metal2
-box values 1.470 109.255 3.390 109.555
-paint metal2
-box values 3.090 85.485 5.010 85.785
-paint metal2
 box values 6.330 11.735 8.250 12.035
-paint metal2
-box values 4.710 109.255 6.630 109.555
-paint metal2
-box values 6.330 85.485 8.250 85.785
 paint metal2
 box values 4.710 36.115 6.630 36.415
 paint metal2
+box values 32.250 11.735 34.170 12.035
+paint metal2
 box values 3.090 11.735 5.010 12.035
 paint metal2
-box values 2.280 36.115 3.390 36.415
+box values 1.470 36.115 3.390 36.415
 paint metal2
-box values 1.470 36.725 2.580 37.025
+box values 30.630 36.115 32.550 36.415
 paint metal2
-box values 1.470 60.495 3.390 60.795
+box values 29.010 11.735 30.930 12.035
 paint metal2
-box values 3.090 36.725 5.010 37.025
+box values 27.390 36.115 29.310 36.415
 paint metal2
-box values 4.710 60.495 6.630 60.795
+box values 25.770 11.735 27.690 12.035
 paint metal2
-box values 6.330 36.725 8.250 37.025
+box values 24.150 36.115 26.070 36.415
 paint metal2
-box values 9.570 12.345 9.870 14.250
+box values 22.530 11.735 24.450 12.035
+paint metal2
+box values 20.910 36.115 22.830 36.415
+paint metal2
+box values 35.490 12.345 35.790 14.250
 paint metal1
-box values 9.620 12.395 9.820 12.595
+box values 35.540 12.395 35.740 12.595
+paint via1
+box values 35.490 34.510 35.790 36.415
+paint metal1
+box values 35.540 36.165 35.740 36.365
+paint via1
+box values 33.870 34.510 34.170 36.415
+paint metal1
+box values 33.920 36.165 34.120 36.365
+paint via1
+box values 33.870 11.735 34.170 14.250
+paint metal1
+box values 33.920 11.785 34.120 11.985
+paint via1
+box values 32.250 11.735 32.550 14.250
+paint metal1
+box values 32.300 11.785 32.500 11.985
+paint via1
+box values 32.250 34.510 32.550 36.415
+paint metal1
+box values 32.300 36.165 32.500 36.365
+paint via1
+box values 30.630 34.510 30.930 36.415
+paint metal1
+box values 30.680 36.165 30.880 36.365
+paint via1
+box values 30.630 11.735 30.930 14.250
+paint metal1
+box values 30.680 11.785 30.880 11.985
+paint via1
+box values 29.010 11.735 29.310 14.250
+paint metal1
+box values 29.060 11.785 29.260 11.985
+paint via1
+box values 29.010 34.510 29.310 36.415
+paint metal1
+box values 29.060 36.165 29.260 36.365
+paint via1
+box values 27.390 34.510 27.690 36.415
+paint metal1
+box values 27.440 36.165 27.640 36.365
+paint via1
+box values 27.390 11.735 27.690 14.250
+paint metal1
+box values 27.440 11.785 27.640 11.985
+paint via1
+box values 25.770 11.735 26.070 14.250
+paint metal1
+box values 25.820 11.785 26.020 11.985
+paint via1
+box values 25.770 34.510 26.070 36.415
+paint metal1
+box values 25.820 36.165 26.020 36.365
+paint via1
+box values 24.150 34.510 24.450 36.415
+paint metal1
+box values 24.200 36.165 24.400 36.365
+paint via1
+box values 24.150 11.735 24.450 14.250
+paint metal1
+box values 24.200 11.785 24.400 11.985
+paint via1
+box values 22.530 11.735 22.830 14.250
+paint metal1
+box values 22.580 11.785 22.780 11.985
+paint via1
+box values 22.530 34.510 22.830 36.415
+paint metal1
+box values 22.580 36.165 22.780 36.365
+paint via1
+box values 20.910 34.510 21.210 36.415
+paint metal1
+box values 20.960 36.165 21.160 36.365
+paint via1
+box values 20.910 11.735 21.210 14.250
+paint metal1
+box values 20.960 11.785 21.160 11.985
+paint via1
+box values 19.290 11.735 19.590 14.250
+paint metal1
+box values 19.340 11.785 19.540 11.985
+paint via1
+box values 19.290 34.510 19.590 36.415
+paint metal1
+box values 19.340 36.165 19.540 36.365
+paint via1
+box values 17.670 34.510 17.970 36.415
+paint metal1
+box values 17.720 36.165 17.920 36.365
+paint via1
+box values 17.670 11.735 17.970 14.250
+paint metal1
+box values 17.720 11.785 17.920 11.985
+paint via1
+box values 16.050 11.735 16.350 14.250
+paint metal1
+box values 16.100 11.785 16.300 11.985
+paint via1
+box values 16.050 34.510 16.350 36.415
+paint metal1
+box values 16.100 36.165 16.300 36.365
+paint via1
+box values 14.430 34.510 14.730 36.415
+paint metal1
+box values 14.480 36.165 14.680 36.365
+paint via1
+box values 14.430 11.735 14.730 14.250
+paint metal1
+box values 14.480 11.785 14.680 11.985
+paint via1
+box values 12.810 11.735 13.110 14.250
+paint metal1
+box values 12.860 11.785 13.060 11.985
+paint via1
+box values 12.810 34.510 13.110 36.415
+paint metal1
+box values 12.860 36.165 13.060 36.365
+paint via1
+box values 11.190 34.510 11.490 36.415
+paint metal1
+box values 11.240 36.165 11.440 36.365
+paint via1
+box values 11.190 11.735 11.490 14.250
+paint metal1
+box values 11.240 11.785 11.440 11.985
+paint via1
+box values 9.570 11.735 9.870 14.250
+paint metal1
+box values 9.620 11.785 9.820 11.985
 paint via1
 box values 9.570 34.510 9.870 36.415
 paint metal1
@@ -549,182 +899,36 @@ box values 3.090 34.510 3.390 36.415
 paint metal1
 box values 3.140 36.165 3.340 36.365
 paint via1
-box values 1.470 36.725 1.770 38.630
+box values 1.470 34.510 1.770 36.415
 paint metal1
-box values 1.520 36.775 1.720 36.975
+box values 1.520 36.165 1.720 36.365
 paint via1
-box values 1.470 58.890 1.770 60.795
-paint metal1
-box values 1.520 60.545 1.720 60.745
-paint via1
-box values 3.090 58.890 3.390 60.795
-paint metal1
-box values 3.140 60.545 3.340 60.745
-paint via1
-box values 3.090 36.725 3.390 38.630
-paint metal1
-box values 3.140 36.775 3.340 36.975
-paint via1
-box values 4.710 36.725 5.010 38.630
-paint metal1
-box values 4.760 36.775 4.960 36.975
-paint via1
-box values 4.710 58.890 5.010 60.795
-paint metal1
-box values 4.760 60.545 4.960 60.745
-paint via1
-box values 6.330 58.890 6.630 60.795
-paint metal1
-box values 6.380 60.545 6.580 60.745
-paint via1
-box values 6.330 36.725 6.630 38.630
-paint metal1
-box values 6.380 36.775 6.580 36.975
-paint via1
-box values 7.950 36.725 8.250 38.630
-paint metal1
-box values 8.000 36.775 8.200 36.975
-paint via1
-box values 7.950 58.890 8.250 60.795
-paint metal1
-box values 8.000 60.545 8.200 60.745
-paint via1
-box values 9.570 58.890 9.870 60.795
-paint metal1
-box values 9.620 60.545 9.820 60.745
-paint via1
-box values 9.570 36.725 9.870 38.630
-paint metal1
-box values 9.620 36.775 9.820 36.975
-paint via1
-box values 9.570 61.105 9.870 63.010
-paint metal1
-box values 9.620 61.155 9.820 61.355
-paint via1
-box values 9.570 83.270 9.870 85.175
-paint metal1
-box values 9.620 84.925 9.820 85.125
-paint via1
-box values 7.950 83.270 8.250 85.175
-paint metal1
-box values 8.000 84.925 8.200 85.125
-paint via1
-box values 7.950 61.105 8.250 63.010
-paint metal1
-box values 8.000 61.155 8.200 61.355
-paint via1
-box values 6.330 61.105 6.630 63.010
-paint metal1
-box values 6.380 61.155 6.580 61.355
-paint via1
-box values 6.330 83.270 6.630 85.175
-paint metal1
-box values 6.380 84.925 6.580 85.125
-paint via1
-box values 4.710 83.270 5.010 85.175
-paint metal1
-box values 4.760 84.925 4.960 85.125
-paint via1
-box values 4.710 61.105 5.010 63.010
-paint metal1
-box values 4.760 61.155 4.960 61.355
-paint via1
-box values 3.090 61.105 3.390 63.010
-paint metal1
-box values 3.140 61.155 3.340 61.355
-paint via1
-box values 3.090 83.270 3.390 85.175
-paint metal1
-box values 3.140 84.925 3.340 85.125
-paint via1
-box values 1.470 83.270 1.770 85.175
-paint metal1
-box values 1.520 84.925 1.720 85.125
-paint via1
-box values 1.470 61.105 1.770 63.010
-paint metal1
-box values 1.520 61.155 1.720 61.355
-paint via1
-box values 1.470 85.485 1.770 87.390
-paint metal1
-box values 1.520 85.535 1.720 85.735
-paint via1
-box values 1.470 107.650 1.770 109.555
-paint metal1
-box values 1.520 109.305 1.720 109.505
-paint via1
-box values 3.090 107.650 3.390 109.555
-paint metal1
-box values 3.140 109.305 3.340 109.505
-paint via1
-box values 3.090 85.485 3.390 87.390
-paint metal1
-box values 3.140 85.535 3.340 85.735
-paint via1
-box values 4.710 85.485 5.010 87.390
-paint metal1
-box values 4.760 85.535 4.960 85.735
-paint via1
-box values 4.710 107.650 5.010 109.555
-paint metal1
-box values 4.760 109.305 4.960 109.505
-paint via1
-box values 6.330 107.650 6.630 109.555
-paint metal1
-box values 6.380 109.305 6.580 109.505
-paint via1
-box values 6.330 85.485 6.630 87.390
-paint metal1
-box values 6.380 85.535 6.580 85.735
-paint via1
-box values 7.950 85.485 8.250 87.390
-paint metal1
-box values 8.000 85.535 8.200 85.735
-paint via1
-box values 8.760 36.725 9.060 61.405
-paint metal3
-box values 8.810 36.775 9.010 36.975
-paint via2
-box values 8.810 61.155 9.010 61.355
-paint via2
-box values 0.660 61.105 0.960 85.785
-paint metal3
-box values 0.710 61.155 0.910 61.355
-paint via2
-box values 0.710 85.535 0.910 85.735
-paint via2
-box values 2.280 36.115 2.580 37.025
-paint metal3
-box values 2.330 36.165 2.530 36.365
-paint via2
-box values 2.330 36.775 2.530 36.975
-paint via2
-box values -3.600 12.345 9.870 12.645
+box values -3.600 12.345 35.790 12.645
 paint metal2
 box values -3.550 12.395 -3.350 12.595
 paint via2
-box values 13.190 -12.385 13.390 -12.185
+box values 39.110 -12.385 39.310 -12.185
 paint via1
-box values 13.140 -12.435 14.940 -12.135
+box values 39.060 -12.435 40.860 -12.135
 paint metal2
-box values 14.690 -12.385 14.890 -12.185
+box values 40.610 -12.385 40.810 -12.185
 paint via2
-box values 13.190 134.085 13.390 134.285
+box values 39.110 60.945 39.310 61.145
 paint via1
-box values 13.140 134.035 14.940 134.335
+box values 39.060 60.895 40.860 61.195
 paint metal2
-box values 14.690 134.085 14.890 134.285
+box values 40.610 60.945 40.810 61.145
 paint via2
-box values -3.700 -13.285 -3.200 135.185
+box values -3.700 -13.285 -3.200 62.045
 paint metal3
-box values 14.540 -13.285 15.040 135.185
+box values 40.460 -13.285 40.960 62.045
 paint metal3
 
 # ports
-box values -3.700 134.685 -3.200 135.185
+box values -3.700 61.545 -3.200 62.045
 label RS c metal3
 port make 1
-box values 14.540 134.685 15.040 135.185
+box values 40.460 61.545 40.960 62.045
 label VSS c metal3
 port make 2
 

@@ -30,1458 +30,1561 @@ identify XDUM_6
 box values 65.700 -0.775 65.700 -0.775
 getcell opamp_load_unit
 identify XDUM_7
-box values 77.540 -0.775 77.540 -0.775
+box values -5.340 6.665 -5.340 6.665
 getcell opamp_load_unit
 identify XDUM_8
-box values 89.380 -0.775 89.380 -0.775
+box values 6.500 6.665 6.500 6.665
 getcell opamp_load_unit
 identify XDUM_9
-box values 101.220 -0.775 101.220 -0.775
-getcell opamp_load_unit
-identify XDUM_10
-box values -5.340 7.885 -5.340 7.885
-getcell opamp_load_unit
-identify XDUM_11
-box values 6.500 7.885 6.500 7.885
+box values 18.340 6.665 18.340 6.665
 getcell opamp_load_unit
 identify XMA1_1
-box values 18.340 7.885 18.340 7.885
+box values 30.180 6.665 30.180 6.665
 getcell opamp_load_unit
 identify XMA2_1
-box values 30.180 7.885 30.180 7.885
+box values 42.020 6.665 42.020 6.665
 getcell opamp_load_unit
 identify XMA3_1
-box values 42.020 7.885 42.020 7.885
+box values 53.860 6.665 53.860 6.665
 getcell opamp_load_unit
 identify XMA4_1
-box values 53.860 7.885 53.860 7.885
+box values 65.700 6.665 65.700 6.665
 getcell opamp_load_unit
-identify XMA5_1
-box values 65.700 7.885 65.700 7.885
+identify XDUM_10
+box values -5.340 14.105 -5.340 14.105
 getcell opamp_load_unit
-identify XMA6_1
-box values 77.540 7.885 77.540 7.885
-getcell opamp_load_unit
-identify XMA7_1
-box values 89.380 7.885 89.380 7.885
-getcell opamp_load_unit
-identify XMA8_1
-box values 101.220 7.885 101.220 7.885
-getcell opamp_load_unit
-identify XDUM_12
-box values -5.340 16.545 -5.340 16.545
-getcell opamp_load_unit
-identify XDUM_13
-box values 6.500 16.545 6.500 16.545
-getcell opamp_load_unit
-identify XMB8_1
-box values 18.340 16.545 18.340 16.545
-getcell opamp_load_unit
-identify XMB7_1
-box values 30.180 16.545 30.180 16.545
-getcell opamp_load_unit
-identify XMB6_1
-box values 42.020 16.545 42.020 16.545
-getcell opamp_load_unit
-identify XMB5_1
-box values 53.860 16.545 53.860 16.545
-getcell opamp_load_unit
-identify XMB4_1
-box values 65.700 16.545 65.700 16.545
-getcell opamp_load_unit
-identify XMB3_1
-box values 77.540 16.545 77.540 16.545
-getcell opamp_load_unit
-identify XMB2_1
-box values 89.380 16.545 89.380 16.545
+identify XDUM_11
+box values 6.500 14.105 6.500 14.105
 getcell opamp_load_unit
 identify XMB1_1
-box values 101.220 16.545 101.220 16.545
+box values 18.340 14.105 18.340 14.105
+getcell opamp_load_unit
+identify XMA8_1
+box values 30.180 14.105 30.180 14.105
+getcell opamp_load_unit
+identify XMA7_1
+box values 42.020 14.105 42.020 14.105
+getcell opamp_load_unit
+identify XMA6_1
+box values 53.860 14.105 53.860 14.105
+getcell opamp_load_unit
+identify XMA5_1
+box values 65.700 14.105 65.700 14.105
+getcell opamp_load_unit
+identify XDUM_12
+box values -5.340 21.545 -5.340 21.545
+getcell opamp_load_unit
+identify XDUM_13
+box values 6.500 21.545 6.500 21.545
+getcell opamp_load_unit
+identify XMB2_1
+box values 18.340 21.545 18.340 21.545
+getcell opamp_load_unit
+identify XMB3_1
+box values 30.180 21.545 30.180 21.545
+getcell opamp_load_unit
+identify XMB4_1
+box values 42.020 21.545 42.020 21.545
+getcell opamp_load_unit
+identify XMB5_1
+box values 53.860 21.545 53.860 21.545
+getcell opamp_load_unit
+identify XMB6_1
+box values 65.700 21.545 65.700 21.545
 getcell opamp_load_unit
 identify XDUM_14
-box values -5.340 25.205 -5.340 25.205
+box values -5.340 28.985 -5.340 28.985
 getcell opamp_load_unit
 identify XDUM_15
-box values 6.500 25.205 6.500 25.205
+box values 6.500 28.985 6.500 28.985
 getcell opamp_load_unit
-identify XMB1_2
-box values 18.340 25.205 18.340 25.205
+identify XMB8_1
+box values 18.340 28.985 18.340 28.985
 getcell opamp_load_unit
-identify XMB2_2
-box values 30.180 25.205 30.180 25.205
-getcell opamp_load_unit
-identify XMB3_2
-box values 42.020 25.205 42.020 25.205
-getcell opamp_load_unit
-identify XMB4_2
-box values 53.860 25.205 53.860 25.205
-getcell opamp_load_unit
-identify XMB5_2
-box values 65.700 25.205 65.700 25.205
-getcell opamp_load_unit
-identify XMB6_2
-box values 77.540 25.205 77.540 25.205
-getcell opamp_load_unit
-identify XMB7_2
-box values 89.380 25.205 89.380 25.205
-getcell opamp_load_unit
-identify XMB8_2
-box values 101.220 25.205 101.220 25.205
+identify XMB7_1
+box values 30.180 28.985 30.180 28.985
 getcell opamp_load_unit
 identify XDUM_16
-box values -5.340 33.865 -5.340 33.865
+box values 42.020 28.985 42.020 28.985
+getcell opamp_load_unit
+identify XMB7_2
+box values 53.860 28.985 53.860 28.985
+getcell opamp_load_unit
+identify XMB8_2
+box values 65.700 28.985 65.700 28.985
 getcell opamp_load_unit
 identify XDUM_17
-box values 6.500 33.865 6.500 33.865
-getcell opamp_load_unit
-identify XMA8_2
-box values 18.340 33.865 18.340 33.865
-getcell opamp_load_unit
-identify XMA7_2
-box values 30.180 33.865 30.180 33.865
-getcell opamp_load_unit
-identify XMA6_2
-box values 42.020 33.865 42.020 33.865
-getcell opamp_load_unit
-identify XMA5_2
-box values 53.860 33.865 53.860 33.865
-getcell opamp_load_unit
-identify XMA4_2
-box values 65.700 33.865 65.700 33.865
-getcell opamp_load_unit
-identify XMA3_2
-box values 77.540 33.865 77.540 33.865
-getcell opamp_load_unit
-identify XMA2_2
-box values 89.380 33.865 89.380 33.865
-getcell opamp_load_unit
-identify XMA1_2
-box values 101.220 33.865 101.220 33.865
+box values -5.340 36.425 -5.340 36.425
 getcell opamp_load_unit
 identify XDUM_18
-box values -5.340 42.525 -5.340 42.525
+box values 6.500 36.425 6.500 36.425
+getcell opamp_load_unit
+identify XMB6_2
+box values 18.340 36.425 18.340 36.425
+getcell opamp_load_unit
+identify XMB5_2
+box values 30.180 36.425 30.180 36.425
+getcell opamp_load_unit
+identify XMB4_2
+box values 42.020 36.425 42.020 36.425
+getcell opamp_load_unit
+identify XMB3_2
+box values 53.860 36.425 53.860 36.425
+getcell opamp_load_unit
+identify XMB2_2
+box values 65.700 36.425 65.700 36.425
 getcell opamp_load_unit
 identify XDUM_19
-box values 6.500 42.525 6.500 42.525
+box values -5.340 43.865 -5.340 43.865
 getcell opamp_load_unit
 identify XDUM_20
-box values 18.340 42.525 18.340 42.525
+box values 6.500 43.865 6.500 43.865
+getcell opamp_load_unit
+identify XMA5_2
+box values 18.340 43.865 18.340 43.865
+getcell opamp_load_unit
+identify XMA6_2
+box values 30.180 43.865 30.180 43.865
+getcell opamp_load_unit
+identify XMA7_2
+box values 42.020 43.865 42.020 43.865
+getcell opamp_load_unit
+identify XMA8_2
+box values 53.860 43.865 53.860 43.865
+getcell opamp_load_unit
+identify XMB1_2
+box values 65.700 43.865 65.700 43.865
 getcell opamp_load_unit
 identify XDUM_21
-box values 30.180 42.525 30.180 42.525
+box values -5.340 51.305 -5.340 51.305
 getcell opamp_load_unit
 identify XDUM_22
-box values 42.020 42.525 42.020 42.525
+box values 6.500 51.305 6.500 51.305
+getcell opamp_load_unit
+identify XMA4_2
+box values 18.340 51.305 18.340 51.305
+getcell opamp_load_unit
+identify XMA3_2
+box values 30.180 51.305 30.180 51.305
+getcell opamp_load_unit
+identify XMA2_2
+box values 42.020 51.305 42.020 51.305
+getcell opamp_load_unit
+identify XMA1_2
+box values 53.860 51.305 53.860 51.305
 getcell opamp_load_unit
 identify XDUM_23
-box values 53.860 42.525 53.860 42.525
+box values 65.700 51.305 65.700 51.305
 getcell opamp_load_unit
 identify XDUM_24
-box values 65.700 42.525 65.700 42.525
+box values -5.340 58.745 -5.340 58.745
 getcell opamp_load_unit
 identify XDUM_25
-box values 77.540 42.525 77.540 42.525
+box values 6.500 58.745 6.500 58.745
 getcell opamp_load_unit
 identify XDUM_26
-box values 89.380 42.525 89.380 42.525
+box values 18.340 58.745 18.340 58.745
 getcell opamp_load_unit
 identify XDUM_27
-box values 101.220 42.525 101.220 42.525
+box values 30.180 58.745 30.180 58.745
 getcell opamp_load_unit
 identify XDUM_28
+box values 42.020 58.745 42.020 58.745
+getcell opamp_load_unit
+identify XDUM_29
+box values 53.860 58.745 53.860 58.745
+getcell opamp_load_unit
+identify XDUM_30
+box values 65.700 58.745 65.700 58.745
+getcell opamp_load_unit
+identify XDUM_31
 
 # wiring and guard ring
 box values -0.150 0.475 0.150 1.520
 paint metal1
 box values -0.100 1.270 0.100 1.470
 paint via1
-box values -5.340 -7.440 -5.040 -0.225
+box values -5.340 -6.220 -5.040 -0.225
 paint metal1
-box values -5.290 -7.390 -5.090 -7.190
+box values -5.290 -6.170 -5.090 -5.970
 paint via1
-box values 5.040 -7.440 5.340 -0.225
+box values 5.040 -6.220 5.340 -0.225
 paint metal1
-box values 5.090 -7.390 5.290 -7.190
+box values 5.090 -6.170 5.290 -5.970
 paint via1
 box values 11.690 0.475 11.990 1.520
 paint metal1
 box values 11.740 1.270 11.940 1.470
 paint via1
-box values 6.500 -7.440 6.800 -0.225
+box values 6.500 -6.220 6.800 -0.225
 paint metal1
-box values 6.550 -7.390 6.750 -7.190
+box values 6.550 -6.170 6.750 -5.970
 paint via1
-box values 16.880 -7.440 17.180 -0.225
+box values 16.880 -6.220 17.180 -0.225
 paint metal1
-box values 16.930 -7.390 17.130 -7.190
+box values 16.930 -6.170 17.130 -5.970
 paint via1
 box values 23.530 0.475 23.830 1.520
 paint metal1
 box values 23.580 1.270 23.780 1.470
 paint via1
-box values 18.340 -7.440 18.640 -0.225
+box values 18.340 -6.220 18.640 -0.225
 paint metal1
-box values 18.390 -7.390 18.590 -7.190
+box values 18.390 -6.170 18.590 -5.970
 paint via1
-box values 28.720 -7.440 29.020 -0.225
+box values 28.720 -6.220 29.020 -0.225
 paint metal1
-box values 28.770 -7.390 28.970 -7.190
+box values 28.770 -6.170 28.970 -5.970
 paint via1
 box values 35.370 0.475 35.670 1.520
 paint metal1
 box values 35.420 1.270 35.620 1.470
 paint via1
-box values 30.180 -7.440 30.480 -0.225
+box values 30.180 -6.220 30.480 -0.225
 paint metal1
-box values 30.230 -7.390 30.430 -7.190
+box values 30.230 -6.170 30.430 -5.970
 paint via1
-box values 40.560 -7.440 40.860 -0.225
+box values 40.560 -6.220 40.860 -0.225
 paint metal1
-box values 40.610 -7.390 40.810 -7.190
+box values 40.610 -6.170 40.810 -5.970
 paint via1
 box values 47.210 0.475 47.510 1.520
 paint metal1
 box values 47.260 1.270 47.460 1.470
 paint via1
-box values 42.020 -7.440 42.320 -0.225
+box values 42.020 -6.220 42.320 -0.225
 paint metal1
-box values 42.070 -7.390 42.270 -7.190
+box values 42.070 -6.170 42.270 -5.970
 paint via1
-box values 52.400 -7.440 52.700 -0.225
+box values 52.400 -6.220 52.700 -0.225
 paint metal1
-box values 52.450 -7.390 52.650 -7.190
+box values 52.450 -6.170 52.650 -5.970
 paint via1
 box values 59.050 0.475 59.350 1.520
 paint metal1
 box values 59.100 1.270 59.300 1.470
 paint via1
-box values 53.860 -7.440 54.160 -0.225
+box values 53.860 -6.220 54.160 -0.225
 paint metal1
-box values 53.910 -7.390 54.110 -7.190
+box values 53.910 -6.170 54.110 -5.970
 paint via1
-box values 64.240 -7.440 64.540 -0.225
+box values 64.240 -6.220 64.540 -0.225
 paint metal1
-box values 64.290 -7.390 64.490 -7.190
+box values 64.290 -6.170 64.490 -5.970
 paint via1
 box values 70.890 0.475 71.190 1.520
 paint metal1
 box values 70.940 1.270 71.140 1.470
 paint via1
-box values 65.700 -7.440 66.000 -0.225
+box values 65.700 -6.220 66.000 -0.225
 paint metal1
-box values 65.750 -7.390 65.950 -7.190
+box values 65.750 -6.170 65.950 -5.970
 paint via1
-box values 76.080 -7.440 76.380 -0.225
+box values 76.080 -6.220 76.380 -0.225
 paint metal1
-box values 76.130 -7.390 76.330 -7.190
+box values 76.130 -6.170 76.330 -5.970
 paint via1
-box values 82.730 0.475 83.030 1.520
+box values -0.150 7.915 0.150 8.960
 paint metal1
-box values 82.780 1.270 82.980 1.470
+box values -0.100 8.710 0.100 8.910
 paint via1
-box values 77.540 -7.440 77.840 -0.225
-paint metal1
-box values 77.590 -7.390 77.790 -7.190
-paint via1
-box values 87.920 -7.440 88.220 -0.225
-paint metal1
-box values 87.970 -7.390 88.170 -7.190
-paint via1
-box values 94.570 0.475 94.870 1.520
-paint metal1
-box values 94.620 1.270 94.820 1.470
-paint via1
-box values 89.380 -7.440 89.680 -0.225
-paint metal1
-box values 89.430 -7.390 89.630 -7.190
-paint via1
-box values 99.760 -7.440 100.060 -0.225
-paint metal1
-box values 99.810 -7.390 100.010 -7.190
-paint via1
-box values 106.410 0.475 106.710 1.520
-paint metal1
-box values 106.460 1.270 106.660 1.470
-paint via1
-box values 101.220 -7.440 101.520 -0.225
-paint metal1
-box values 101.270 -7.390 101.470 -7.190
-paint via1
-box values 111.600 -7.440 111.900 -0.225
-paint metal1
-box values 111.650 -7.390 111.850 -7.190
-paint via1
-box values -0.150 9.135 0.150 10.180
-paint metal1
-box values -0.100 9.930 0.100 10.130
-paint via1
-box values -5.340 1.830 -5.040 8.435
+box values -5.340 1.830 -5.040 7.215
 paint metal1
 box values -5.290 1.880 -5.090 2.080
 paint via1
-box values 5.040 1.830 5.340 8.435
+box values 5.040 1.830 5.340 7.215
 paint metal1
 box values 5.090 1.880 5.290 2.080
 paint via1
-box values 11.690 9.135 11.990 10.790
+box values 11.690 7.915 11.990 8.960
 paint metal1
-box values 11.740 10.540 11.940 10.740
+box values 11.740 8.710 11.940 8.910
 paint via1
-box values 6.500 3.050 6.800 8.435
+box values 6.500 1.830 6.800 7.215
 paint metal1
-box values 6.550 3.100 6.750 3.300
+box values 6.550 1.880 6.750 2.080
 paint via1
-box values 16.880 2.440 17.180 8.435
+box values 16.880 1.830 17.180 7.215
 paint metal1
-box values 16.930 2.490 17.130 2.690
+box values 16.930 1.880 17.130 2.080
 paint via1
-box values 23.530 9.135 23.830 10.790
+box values 23.530 7.915 23.830 9.570
 paint metal1
-box values 23.580 10.540 23.780 10.740
+box values 23.580 9.320 23.780 9.520
 paint via1
-box values 18.340 3.660 18.640 8.435
+box values 18.340 3.050 18.640 7.215
 paint metal1
-box values 18.390 3.710 18.590 3.910
+box values 18.390 3.100 18.590 3.300
 paint via1
-box values 28.720 3.050 29.020 8.435
+box values 28.720 2.440 29.020 7.215
 paint metal1
-box values 28.770 3.100 28.970 3.300
+box values 28.770 2.490 28.970 2.690
 paint via1
-box values 35.370 9.135 35.670 10.790
+box values 35.370 7.915 35.670 9.570
 paint metal1
-box values 35.420 10.540 35.620 10.740
+box values 35.420 9.320 35.620 9.520
 paint via1
-box values 30.180 4.270 30.480 8.435
+box values 30.180 3.660 30.480 7.215
 paint metal1
-box values 30.230 4.320 30.430 4.520
+box values 30.230 3.710 30.430 3.910
 paint via1
-box values 40.560 3.660 40.860 8.435
+box values 40.560 3.050 40.860 7.215
 paint metal1
-box values 40.610 3.710 40.810 3.910
+box values 40.610 3.100 40.810 3.300
 paint via1
-box values 47.210 9.135 47.510 10.790
+box values 47.210 7.915 47.510 9.570
 paint metal1
-box values 47.260 10.540 47.460 10.740
+box values 47.260 9.320 47.460 9.520
 paint via1
-box values 42.020 4.880 42.320 8.435
+box values 42.020 4.270 42.320 7.215
 paint metal1
-box values 42.070 4.930 42.270 5.130
+box values 42.070 4.320 42.270 4.520
 paint via1
-box values 52.400 4.270 52.700 8.435
+box values 52.400 3.660 52.700 7.215
 paint metal1
-box values 52.450 4.320 52.650 4.520
+box values 52.450 3.710 52.650 3.910
 paint via1
-box values 59.050 9.135 59.350 10.790
+box values 59.050 7.915 59.350 9.570
 paint metal1
-box values 59.100 10.540 59.300 10.740
+box values 59.100 9.320 59.300 9.520
 paint via1
-box values 53.860 5.490 54.160 8.435
+box values 53.860 4.880 54.160 7.215
 paint metal1
-box values 53.910 5.540 54.110 5.740
+box values 53.910 4.930 54.110 5.130
 paint via1
-box values 64.240 4.880 64.540 8.435
+box values 64.240 4.270 64.540 7.215
 paint metal1
-box values 64.290 4.930 64.490 5.130
+box values 64.290 4.320 64.490 4.520
 paint via1
-box values 70.890 9.135 71.190 10.790
+box values 70.890 7.915 71.190 8.960
 paint metal1
-box values 70.940 10.540 71.140 10.740
+box values 70.940 8.710 71.140 8.910
 paint via1
-box values 65.700 6.100 66.000 8.435
+box values 65.700 1.830 66.000 7.215
 paint metal1
-box values 65.750 6.150 65.950 6.350
+box values 65.750 1.880 65.950 2.080
 paint via1
-box values 76.080 5.490 76.380 8.435
+box values 76.080 1.830 76.380 7.215
 paint metal1
-box values 76.130 5.540 76.330 5.740
+box values 76.130 1.880 76.330 2.080
 paint via1
-box values 82.730 9.135 83.030 10.790
+box values -0.150 15.355 0.150 16.400
 paint metal1
-box values 82.780 10.540 82.980 10.740
+box values -0.100 16.150 0.100 16.350
 paint via1
-box values 77.540 6.710 77.840 8.435
+box values -5.340 9.880 -5.040 14.655
 paint metal1
-box values 77.590 6.760 77.790 6.960
+box values -5.290 9.930 -5.090 10.130
 paint via1
-box values 87.920 6.100 88.220 8.435
+box values 5.040 9.880 5.340 14.655
 paint metal1
-box values 87.970 6.150 88.170 6.350
+box values 5.090 9.930 5.290 10.130
 paint via1
-box values 94.570 9.135 94.870 10.790
+box values 11.690 15.355 11.990 17.010
 paint metal1
-box values 94.620 10.540 94.820 10.740
+box values 11.740 16.760 11.940 16.960
 paint via1
-box values 89.380 1.830 89.680 8.435
+box values 6.500 13.540 6.800 14.655
 paint metal1
-box values 89.430 1.880 89.630 2.080
+box values 6.550 13.590 6.750 13.790
 paint via1
-box values 99.760 6.710 100.060 8.435
+box values 16.880 10.490 17.180 14.655
 paint metal1
-box values 99.810 6.760 100.010 6.960
+box values 16.930 10.540 17.130 10.740
 paint via1
-box values 106.410 9.135 106.710 10.180
+box values 23.530 15.355 23.830 17.010
 paint metal1
-box values 106.460 9.930 106.660 10.130
+box values 23.580 16.760 23.780 16.960
 paint via1
-box values 101.220 1.830 101.520 8.435
+box values 18.340 9.880 18.640 14.655
 paint metal1
-box values 101.270 1.880 101.470 2.080
+box values 18.390 9.930 18.590 10.130
 paint via1
-box values 111.600 1.830 111.900 8.435
+box values 28.720 12.930 29.020 14.655
 paint metal1
-box values 111.650 1.880 111.850 2.080
+box values 28.770 12.980 28.970 13.180
 paint via1
-box values -0.150 17.795 0.150 18.840
+box values 35.370 15.355 35.670 17.010
 paint metal1
-box values -0.100 18.590 0.100 18.790
+box values 35.420 16.760 35.620 16.960
 paint via1
-box values -5.340 11.100 -5.040 17.095
+box values 30.180 12.930 30.480 14.655
 paint metal1
-box values -5.290 11.150 -5.090 11.350
+box values 30.230 12.980 30.430 13.180
 paint via1
-box values 5.040 11.100 5.340 17.095
+box values 40.560 12.320 40.860 14.655
 paint metal1
-box values 5.090 11.150 5.290 11.350
+box values 40.610 12.370 40.810 12.570
 paint via1
-box values 11.690 17.795 11.990 19.450
+box values 47.210 15.355 47.510 17.010
 paint metal1
-box values 11.740 19.200 11.940 19.400
+box values 47.260 16.760 47.460 16.960
 paint via1
-box values 6.500 11.100 6.800 17.095
+box values 42.020 12.320 42.320 14.655
 paint metal1
-box values 6.550 11.150 6.750 11.350
+box values 42.070 12.370 42.270 12.570
 paint via1
-box values 16.880 15.980 17.180 17.095
+box values 52.400 11.710 52.700 14.655
 paint metal1
-box values 16.930 16.030 17.130 16.230
+box values 52.450 11.760 52.650 11.960
 paint via1
-box values 23.530 17.795 23.830 19.450
+box values 59.050 15.355 59.350 17.010
 paint metal1
-box values 23.580 19.200 23.780 19.400
+box values 59.100 16.760 59.300 16.960
 paint via1
-box values 18.340 15.980 18.640 17.095
+box values 53.860 11.710 54.160 14.655
 paint metal1
-box values 18.390 16.030 18.590 16.230
+box values 53.910 11.760 54.110 11.960
 paint via1
-box values 28.720 15.370 29.020 17.095
+box values 64.240 11.100 64.540 14.655
 paint metal1
-box values 28.770 15.420 28.970 15.620
+box values 64.290 11.150 64.490 11.350
 paint via1
-box values 35.370 17.795 35.670 19.450
+box values 70.890 15.355 71.190 16.400
 paint metal1
-box values 35.420 19.200 35.620 19.400
+box values 70.940 16.150 71.140 16.350
 paint via1
-box values 30.180 15.370 30.480 17.095
+box values 65.700 9.880 66.000 14.655
 paint metal1
-box values 30.230 15.420 30.430 15.620
+box values 65.750 9.930 65.950 10.130
 paint via1
-box values 40.560 14.760 40.860 17.095
+box values 76.080 9.880 76.380 14.655
 paint metal1
-box values 40.610 14.810 40.810 15.010
+box values 76.130 9.930 76.330 10.130
 paint via1
-box values 47.210 17.795 47.510 19.450
+box values -0.150 22.795 0.150 23.840
 paint metal1
-box values 47.260 19.200 47.460 19.400
+box values -0.100 23.590 0.100 23.790
 paint via1
-box values 42.020 14.760 42.320 17.095
+box values -5.340 17.320 -5.040 22.095
 paint metal1
-box values 42.070 14.810 42.270 15.010
+box values -5.290 17.370 -5.090 17.570
 paint via1
-box values 52.400 14.150 52.700 17.095
+box values 5.040 17.320 5.340 22.095
 paint metal1
-box values 52.450 14.200 52.650 14.400
+box values 5.090 17.370 5.290 17.570
 paint via1
-box values 59.050 17.795 59.350 19.450
+box values 11.690 22.795 11.990 24.450
 paint metal1
-box values 59.100 19.200 59.300 19.400
+box values 11.740 24.200 11.940 24.400
 paint via1
-box values 53.860 14.150 54.160 17.095
+box values 6.500 18.540 6.800 22.095
 paint metal1
-box values 53.910 14.200 54.110 14.400
+box values 6.550 18.590 6.750 18.790
 paint via1
-box values 64.240 13.540 64.540 17.095
+box values 16.880 17.930 17.180 22.095
 paint metal1
-box values 64.290 13.590 64.490 13.790
+box values 16.930 17.980 17.130 18.180
 paint via1
-box values 70.890 17.795 71.190 19.450
+box values 23.530 22.795 23.830 24.450
 paint metal1
-box values 70.940 19.200 71.140 19.400
+box values 23.580 24.200 23.780 24.400
 paint via1
-box values 65.700 13.540 66.000 17.095
+box values 18.340 19.150 18.640 22.095
 paint metal1
-box values 65.750 13.590 65.950 13.790
+box values 18.390 19.200 18.590 19.400
 paint via1
-box values 76.080 12.930 76.380 17.095
+box values 28.720 18.540 29.020 22.095
 paint metal1
-box values 76.130 12.980 76.330 13.180
+box values 28.770 18.590 28.970 18.790
 paint via1
-box values 82.730 17.795 83.030 19.450
+box values 35.370 22.795 35.670 24.450
 paint metal1
-box values 82.780 19.200 82.980 19.400
+box values 35.420 24.200 35.620 24.400
 paint via1
-box values 77.540 12.930 77.840 17.095
+box values 30.180 19.760 30.480 22.095
 paint metal1
-box values 77.590 12.980 77.790 13.180
+box values 30.230 19.810 30.430 20.010
 paint via1
-box values 87.920 12.320 88.220 17.095
+box values 40.560 19.150 40.860 22.095
 paint metal1
-box values 87.970 12.370 88.170 12.570
+box values 40.610 19.200 40.810 19.400
 paint via1
-box values 94.570 17.795 94.870 19.450
+box values 47.210 22.795 47.510 24.450
 paint metal1
-box values 94.620 19.200 94.820 19.400
+box values 47.260 24.200 47.460 24.400
 paint via1
-box values 89.380 12.320 89.680 17.095
+box values 42.020 20.370 42.320 22.095
 paint metal1
-box values 89.430 12.370 89.630 12.570
+box values 42.070 20.420 42.270 20.620
 paint via1
-box values 99.760 11.710 100.060 17.095
+box values 52.400 19.760 52.700 22.095
 paint metal1
-box values 99.810 11.760 100.010 11.960
+box values 52.450 19.810 52.650 20.010
 paint via1
-box values 106.410 17.795 106.710 18.840
+box values 59.050 22.795 59.350 24.450
 paint metal1
-box values 106.460 18.590 106.660 18.790
+box values 59.100 24.200 59.300 24.400
 paint via1
-box values 101.220 11.100 101.520 17.095
+box values 53.860 20.980 54.160 22.095
 paint metal1
-box values 101.270 11.150 101.470 11.350
+box values 53.910 21.030 54.110 21.230
 paint via1
-box values 111.600 11.100 111.900 17.095
+box values 64.240 20.370 64.540 22.095
 paint metal1
-box values 111.650 11.150 111.850 11.350
+box values 64.290 20.420 64.490 20.620
 paint via1
-box values -0.150 26.455 0.150 27.500
+box values 70.890 22.795 71.190 23.840
 paint metal1
-box values -0.100 27.250 0.100 27.450
+box values 70.940 23.590 71.140 23.790
 paint via1
-box values -5.340 19.760 -5.040 25.755
+box values 65.700 17.320 66.000 22.095
 paint metal1
-box values -5.290 19.810 -5.090 20.010
+box values 65.750 17.370 65.950 17.570
 paint via1
-box values 5.040 19.760 5.340 25.755
+box values 76.080 17.320 76.380 22.095
 paint metal1
-box values 5.090 19.810 5.290 20.010
+box values 76.130 17.370 76.330 17.570
 paint via1
-box values 11.690 26.455 11.990 28.110
+box values -0.150 30.235 0.150 31.280
 paint metal1
-box values 11.740 27.860 11.940 28.060
+box values -0.100 31.030 0.100 31.230
 paint via1
-box values 6.500 20.980 6.800 25.755
+box values -5.340 24.760 -5.040 29.535
 paint metal1
-box values 6.550 21.030 6.750 21.230
+box values -5.290 24.810 -5.090 25.010
 paint via1
-box values 16.880 20.370 17.180 25.755
+box values 5.040 24.760 5.340 29.535
 paint metal1
-box values 16.930 20.420 17.130 20.620
+box values 5.090 24.810 5.290 25.010
 paint via1
-box values 23.530 26.455 23.830 28.110
+box values 11.690 30.235 11.990 31.890
 paint metal1
-box values 23.580 27.860 23.780 28.060
+box values 11.740 31.640 11.940 31.840
 paint via1
-box values 18.340 21.590 18.640 25.755
+box values 6.500 24.760 6.800 29.535
 paint metal1
-box values 18.390 21.640 18.590 21.840
+box values 6.550 24.810 6.750 25.010
 paint via1
-box values 28.720 20.980 29.020 25.755
+box values 16.880 25.980 17.180 29.535
 paint metal1
-box values 28.770 21.030 28.970 21.230
+box values 16.930 26.030 17.130 26.230
 paint via1
-box values 35.370 26.455 35.670 28.110
+box values 23.530 30.235 23.830 31.890
 paint metal1
-box values 35.420 27.860 35.620 28.060
+box values 23.580 31.640 23.780 31.840
 paint via1
-box values 30.180 22.200 30.480 25.755
+box values 18.340 25.980 18.640 29.535
 paint metal1
-box values 30.230 22.250 30.430 22.450
+box values 18.390 26.030 18.590 26.230
 paint via1
-box values 40.560 21.590 40.860 25.755
+box values 28.720 25.370 29.020 29.535
 paint metal1
-box values 40.610 21.640 40.810 21.840
+box values 28.770 25.420 28.970 25.620
 paint via1
-box values 47.210 26.455 47.510 28.110
+box values 35.370 30.235 35.670 31.280
 paint metal1
-box values 47.260 27.860 47.460 28.060
+box values 35.420 31.030 35.620 31.230
 paint via1
-box values 42.020 22.810 42.320 25.755
+box values 30.180 24.760 30.480 29.535
 paint metal1
-box values 42.070 22.860 42.270 23.060
+box values 30.230 24.810 30.430 25.010
 paint via1
-box values 52.400 22.200 52.700 25.755
+box values 40.560 24.760 40.860 29.535
 paint metal1
-box values 52.450 22.250 52.650 22.450
+box values 40.610 24.810 40.810 25.010
 paint via1
-box values 59.050 26.455 59.350 28.110
+box values 47.210 30.235 47.510 31.890
 paint metal1
-box values 59.100 27.860 59.300 28.060
+box values 47.260 31.640 47.460 31.840
 paint via1
-box values 53.860 23.420 54.160 25.755
+box values 42.020 25.980 42.320 29.535
 paint metal1
-box values 53.910 23.470 54.110 23.670
+box values 42.070 26.030 42.270 26.230
 paint via1
-box values 64.240 22.810 64.540 25.755
+box values 52.400 25.370 52.700 29.535
 paint metal1
-box values 64.290 22.860 64.490 23.060
+box values 52.450 25.420 52.650 25.620
 paint via1
-box values 70.890 26.455 71.190 28.110
+box values 59.050 30.235 59.350 31.890
 paint metal1
-box values 70.940 27.860 71.140 28.060
+box values 59.100 31.640 59.300 31.840
 paint via1
-box values 65.700 24.030 66.000 25.755
+box values 53.860 24.760 54.160 29.535
 paint metal1
-box values 65.750 24.080 65.950 24.280
+box values 53.910 24.810 54.110 25.010
 paint via1
-box values 76.080 23.420 76.380 25.755
+box values 64.240 25.980 64.540 29.535
 paint metal1
-box values 76.130 23.470 76.330 23.670
+box values 64.290 26.030 64.490 26.230
 paint via1
-box values 82.730 26.455 83.030 28.110
+box values 70.890 30.235 71.190 31.280
 paint metal1
-box values 82.780 27.860 82.980 28.060
+box values 70.940 31.030 71.140 31.230
 paint via1
-box values 77.540 24.640 77.840 25.755
+box values 65.700 24.760 66.000 29.535
 paint metal1
-box values 77.590 24.690 77.790 24.890
+box values 65.750 24.810 65.950 25.010
 paint via1
-box values 87.920 24.030 88.220 25.755
+box values 76.080 24.760 76.380 29.535
 paint metal1
-box values 87.970 24.080 88.170 24.280
+box values 76.130 24.810 76.330 25.010
 paint via1
-box values 94.570 26.455 94.870 28.110
+box values -0.150 37.675 0.150 38.720
 paint metal1
-box values 94.620 27.860 94.820 28.060
+box values -0.100 38.470 0.100 38.670
 paint via1
-box values 89.380 19.760 89.680 25.755
+box values -5.340 32.200 -5.040 36.975
 paint metal1
-box values 89.430 19.810 89.630 20.010
+box values -5.290 32.250 -5.090 32.450
 paint via1
-box values 99.760 24.640 100.060 25.755
+box values 5.040 32.200 5.340 36.975
 paint metal1
-box values 99.810 24.690 100.010 24.890
+box values 5.090 32.250 5.290 32.450
 paint via1
-box values 106.410 26.455 106.710 27.500
+box values 11.690 37.675 11.990 39.330
 paint metal1
-box values 106.460 27.250 106.660 27.450
+box values 11.740 39.080 11.940 39.280
 paint via1
-box values 101.220 19.760 101.520 25.755
+box values 6.500 35.860 6.800 36.975
 paint metal1
-box values 101.270 19.810 101.470 20.010
+box values 6.550 35.910 6.750 36.110
 paint via1
-box values 111.600 19.760 111.900 25.755
+box values 16.880 35.250 17.180 36.975
 paint metal1
-box values 111.650 19.810 111.850 20.010
+box values 16.930 35.300 17.130 35.500
 paint via1
-box values -0.150 35.115 0.150 36.160
+box values 23.530 37.675 23.830 39.330
 paint metal1
-box values -0.100 35.910 0.100 36.110
+box values 23.580 39.080 23.780 39.280
 paint via1
-box values -5.340 28.420 -5.040 34.415
+box values 18.340 35.250 18.640 36.975
 paint metal1
-box values -5.290 28.470 -5.090 28.670
+box values 18.390 35.300 18.590 35.500
 paint via1
-box values 5.040 28.420 5.340 34.415
+box values 28.720 34.640 29.020 36.975
 paint metal1
-box values 5.090 28.470 5.290 28.670
+box values 28.770 34.690 28.970 34.890
 paint via1
-box values 11.690 35.115 11.990 36.770
+box values 35.370 37.675 35.670 39.330
 paint metal1
-box values 11.740 36.520 11.940 36.720
+box values 35.420 39.080 35.620 39.280
 paint via1
-box values 6.500 28.420 6.800 34.415
+box values 30.180 34.640 30.480 36.975
 paint metal1
-box values 6.550 28.470 6.750 28.670
+box values 30.230 34.690 30.430 34.890
 paint via1
-box values 16.880 33.300 17.180 34.415
+box values 40.560 34.030 40.860 36.975
 paint metal1
-box values 16.930 33.350 17.130 33.550
+box values 40.610 34.080 40.810 34.280
 paint via1
-box values 23.530 35.115 23.830 36.770
+box values 47.210 37.675 47.510 39.330
 paint metal1
-box values 23.580 36.520 23.780 36.720
+box values 47.260 39.080 47.460 39.280
 paint via1
-box values 18.340 33.300 18.640 34.415
+box values 42.020 34.030 42.320 36.975
 paint metal1
-box values 18.390 33.350 18.590 33.550
+box values 42.070 34.080 42.270 34.280
 paint via1
-box values 28.720 32.690 29.020 34.415
+box values 52.400 33.420 52.700 36.975
 paint metal1
-box values 28.770 32.740 28.970 32.940
+box values 52.450 33.470 52.650 33.670
 paint via1
-box values 35.370 35.115 35.670 36.770
+box values 59.050 37.675 59.350 39.330
 paint metal1
-box values 35.420 36.520 35.620 36.720
+box values 59.100 39.080 59.300 39.280
 paint via1
-box values 30.180 32.690 30.480 34.415
+box values 53.860 33.420 54.160 36.975
 paint metal1
-box values 30.230 32.740 30.430 32.940
+box values 53.910 33.470 54.110 33.670
 paint via1
-box values 40.560 32.080 40.860 34.415
+box values 64.240 32.810 64.540 36.975
 paint metal1
-box values 40.610 32.130 40.810 32.330
+box values 64.290 32.860 64.490 33.060
 paint via1
-box values 47.210 35.115 47.510 36.770
+box values 70.890 37.675 71.190 38.720
 paint metal1
-box values 47.260 36.520 47.460 36.720
+box values 70.940 38.470 71.140 38.670
 paint via1
-box values 42.020 32.080 42.320 34.415
+box values 65.700 32.200 66.000 36.975
 paint metal1
-box values 42.070 32.130 42.270 32.330
+box values 65.750 32.250 65.950 32.450
 paint via1
-box values 52.400 31.470 52.700 34.415
+box values 76.080 32.200 76.380 36.975
 paint metal1
-box values 52.450 31.520 52.650 31.720
+box values 76.130 32.250 76.330 32.450
 paint via1
-box values 59.050 35.115 59.350 36.770
+box values -0.150 45.115 0.150 46.160
 paint metal1
-box values 59.100 36.520 59.300 36.720
+box values -0.100 45.910 0.100 46.110
 paint via1
-box values 53.860 31.470 54.160 34.415
+box values -5.340 39.640 -5.040 44.415
 paint metal1
-box values 53.910 31.520 54.110 31.720
+box values -5.290 39.690 -5.090 39.890
 paint via1
-box values 64.240 30.860 64.540 34.415
+box values 5.040 39.640 5.340 44.415
 paint metal1
-box values 64.290 30.910 64.490 31.110
+box values 5.090 39.690 5.290 39.890
 paint via1
-box values 70.890 35.115 71.190 36.770
+box values 11.690 45.115 11.990 46.770
 paint metal1
-box values 70.940 36.520 71.140 36.720
+box values 11.740 46.520 11.940 46.720
 paint via1
-box values 65.700 30.860 66.000 34.415
+box values 6.500 41.470 6.800 44.415
 paint metal1
-box values 65.750 30.910 65.950 31.110
+box values 6.550 41.520 6.750 41.720
 paint via1
-box values 76.080 30.250 76.380 34.415
+box values 16.880 40.860 17.180 44.415
 paint metal1
-box values 76.130 30.300 76.330 30.500
+box values 16.930 40.910 17.130 41.110
 paint via1
-box values 82.730 35.115 83.030 36.770
+box values 23.530 45.115 23.830 46.770
 paint metal1
-box values 82.780 36.520 82.980 36.720
+box values 23.580 46.520 23.780 46.720
 paint via1
-box values 77.540 30.250 77.840 34.415
+box values 18.340 42.080 18.640 44.415
 paint metal1
-box values 77.590 30.300 77.790 30.500
+box values 18.390 42.130 18.590 42.330
 paint via1
-box values 87.920 29.640 88.220 34.415
+box values 28.720 41.470 29.020 44.415
 paint metal1
-box values 87.970 29.690 88.170 29.890
+box values 28.770 41.520 28.970 41.720
 paint via1
-box values 94.570 35.115 94.870 36.770
+box values 35.370 45.115 35.670 46.770
 paint metal1
-box values 94.620 36.520 94.820 36.720
+box values 35.420 46.520 35.620 46.720
 paint via1
-box values 89.380 29.640 89.680 34.415
+box values 30.180 42.690 30.480 44.415
 paint metal1
-box values 89.430 29.690 89.630 29.890
+box values 30.230 42.740 30.430 42.940
 paint via1
-box values 99.760 29.030 100.060 34.415
+box values 40.560 42.080 40.860 44.415
 paint metal1
-box values 99.810 29.080 100.010 29.280
+box values 40.610 42.130 40.810 42.330
 paint via1
-box values 106.410 35.115 106.710 36.160
+box values 47.210 45.115 47.510 46.770
 paint metal1
-box values 106.460 35.910 106.660 36.110
+box values 47.260 46.520 47.460 46.720
 paint via1
-box values 101.220 28.420 101.520 34.415
+box values 42.020 39.640 42.320 44.415
 paint metal1
-box values 101.270 28.470 101.470 28.670
+box values 42.070 39.690 42.270 39.890
 paint via1
-box values 111.600 28.420 111.900 34.415
+box values 52.400 42.690 52.700 44.415
 paint metal1
-box values 111.650 28.470 111.850 28.670
+box values 52.450 42.740 52.650 42.940
 paint via1
-box values -0.150 43.775 0.150 44.820
+box values 59.050 45.115 59.350 46.770
 paint metal1
-box values -0.100 44.570 0.100 44.770
+box values 59.100 46.520 59.300 46.720
 paint via1
-box values -5.340 37.080 -5.040 43.075
+box values 53.860 43.300 54.160 44.415
 paint metal1
-box values -5.290 37.130 -5.090 37.330
+box values 53.910 43.350 54.110 43.550
 paint via1
-box values 5.040 37.080 5.340 43.075
+box values 64.240 40.250 64.540 44.415
 paint metal1
-box values 5.090 37.130 5.290 37.330
+box values 64.290 40.300 64.490 40.500
 paint via1
-box values 11.690 43.775 11.990 44.820
+box values 70.890 45.115 71.190 46.160
 paint metal1
-box values 11.740 44.570 11.940 44.770
+box values 70.940 45.910 71.140 46.110
 paint via1
-box values 6.500 37.080 6.800 43.075
+box values 65.700 39.640 66.000 44.415
 paint metal1
-box values 6.550 37.130 6.750 37.330
+box values 65.750 39.690 65.950 39.890
 paint via1
-box values 16.880 37.080 17.180 43.075
+box values 76.080 39.640 76.380 44.415
 paint metal1
-box values 16.930 37.130 17.130 37.330
+box values 76.130 39.690 76.330 39.890
 paint via1
-box values 23.530 43.775 23.830 44.820
+box values -0.150 52.555 0.150 53.600
 paint metal1
-box values 23.580 44.570 23.780 44.770
+box values -0.100 53.350 0.100 53.550
 paint via1
-box values 18.340 37.080 18.640 43.075
+box values -5.340 47.080 -5.040 51.855
 paint metal1
-box values 18.390 37.130 18.590 37.330
+box values -5.290 47.130 -5.090 47.330
 paint via1
-box values 28.720 37.080 29.020 43.075
+box values 5.040 47.080 5.340 51.855
 paint metal1
-box values 28.770 37.130 28.970 37.330
+box values 5.090 47.130 5.290 47.330
 paint via1
-box values 35.370 43.775 35.670 44.820
+box values 11.690 52.555 11.990 54.210
 paint metal1
-box values 35.420 44.570 35.620 44.770
+box values 11.740 53.960 11.940 54.160
 paint via1
-box values 30.180 37.080 30.480 43.075
+box values 6.500 50.130 6.800 51.855
 paint metal1
-box values 30.230 37.130 30.430 37.330
+box values 6.550 50.180 6.750 50.380
 paint via1
-box values 40.560 37.080 40.860 43.075
+box values 16.880 49.520 17.180 51.855
 paint metal1
-box values 40.610 37.130 40.810 37.330
+box values 16.930 49.570 17.130 49.770
 paint via1
-box values 47.210 43.775 47.510 44.820
+box values 23.530 52.555 23.830 54.210
 paint metal1
-box values 47.260 44.570 47.460 44.770
+box values 23.580 53.960 23.780 54.160
 paint via1
-box values 42.020 37.080 42.320 43.075
+box values 18.340 49.520 18.640 51.855
 paint metal1
-box values 42.070 37.130 42.270 37.330
+box values 18.390 49.570 18.590 49.770
 paint via1
-box values 52.400 37.080 52.700 43.075
+box values 28.720 48.910 29.020 51.855
 paint metal1
-box values 52.450 37.130 52.650 37.330
+box values 28.770 48.960 28.970 49.160
 paint via1
-box values 59.050 43.775 59.350 44.820
+box values 35.370 52.555 35.670 54.210
 paint metal1
-box values 59.100 44.570 59.300 44.770
+box values 35.420 53.960 35.620 54.160
 paint via1
-box values 53.860 37.080 54.160 43.075
+box values 30.180 48.910 30.480 51.855
 paint metal1
-box values 53.910 37.130 54.110 37.330
+box values 30.230 48.960 30.430 49.160
 paint via1
-box values 64.240 37.080 64.540 43.075
+box values 40.560 48.300 40.860 51.855
 paint metal1
-box values 64.290 37.130 64.490 37.330
+box values 40.610 48.350 40.810 48.550
 paint via1
-box values 70.890 43.775 71.190 44.820
+box values 47.210 52.555 47.510 54.210
 paint metal1
-box values 70.940 44.570 71.140 44.770
+box values 47.260 53.960 47.460 54.160
 paint via1
-box values 65.700 37.080 66.000 43.075
+box values 42.020 48.300 42.320 51.855
 paint metal1
-box values 65.750 37.130 65.950 37.330
+box values 42.070 48.350 42.270 48.550
 paint via1
-box values 76.080 37.080 76.380 43.075
+box values 52.400 47.690 52.700 51.855
 paint metal1
-box values 76.130 37.130 76.330 37.330
+box values 52.450 47.740 52.650 47.940
 paint via1
-box values 82.730 43.775 83.030 44.820
+box values 59.050 52.555 59.350 53.600
 paint metal1
-box values 82.780 44.570 82.980 44.770
+box values 59.100 53.350 59.300 53.550
 paint via1
-box values 77.540 37.080 77.840 43.075
+box values 53.860 47.080 54.160 51.855
 paint metal1
-box values 77.590 37.130 77.790 37.330
+box values 53.910 47.130 54.110 47.330
 paint via1
-box values 87.920 37.080 88.220 43.075
+box values 64.240 47.080 64.540 51.855
 paint metal1
-box values 87.970 37.130 88.170 37.330
+box values 64.290 47.130 64.490 47.330
 paint via1
-box values 94.570 43.775 94.870 44.820
+box values 70.890 52.555 71.190 53.600
 paint metal1
-box values 94.620 44.570 94.820 44.770
+box values 70.940 53.350 71.140 53.550
 paint via1
-box values 89.380 37.080 89.680 43.075
+box values 65.700 47.080 66.000 51.855
 paint metal1
-box values 89.430 37.130 89.630 37.330
+box values 65.750 47.130 65.950 47.330
 paint via1
-box values 99.760 37.080 100.060 43.075
+box values 76.080 47.080 76.380 51.855
 paint metal1
-box values 99.810 37.130 100.010 37.330
+box values 76.130 47.130 76.330 47.330
 paint via1
-box values 106.410 43.775 106.710 44.820
+box values -0.150 59.995 0.150 61.040
 paint metal1
-box values 106.460 44.570 106.660 44.770
+box values -0.100 60.790 0.100 60.990
 paint via1
-box values 101.220 37.080 101.520 43.075
+box values -5.340 54.520 -5.040 59.295
 paint metal1
-box values 101.270 37.130 101.470 37.330
+box values -5.290 54.570 -5.090 54.770
 paint via1
-box values 111.600 37.080 111.900 43.075
+box values 5.040 54.520 5.340 59.295
 paint metal1
-box values 111.650 37.130 111.850 37.330
+box values 5.090 54.570 5.290 54.770
 paint via1
-box values -7.610 -8.800 114.170 -7.800
+box values 11.690 59.995 11.990 61.040
+paint metal1
+box values 11.740 60.790 11.940 60.990
+paint via1
+box values 6.500 54.520 6.800 59.295
+paint metal1
+box values 6.550 54.570 6.750 54.770
+paint via1
+box values 16.880 54.520 17.180 59.295
+paint metal1
+box values 16.930 54.570 17.130 54.770
+paint via1
+box values 23.530 59.995 23.830 61.040
+paint metal1
+box values 23.580 60.790 23.780 60.990
+paint via1
+box values 18.340 54.520 18.640 59.295
+paint metal1
+box values 18.390 54.570 18.590 54.770
+paint via1
+box values 28.720 54.520 29.020 59.295
+paint metal1
+box values 28.770 54.570 28.970 54.770
+paint via1
+box values 35.370 59.995 35.670 61.040
+paint metal1
+box values 35.420 60.790 35.620 60.990
+paint via1
+box values 30.180 54.520 30.480 59.295
+paint metal1
+box values 30.230 54.570 30.430 54.770
+paint via1
+box values 40.560 54.520 40.860 59.295
+paint metal1
+box values 40.610 54.570 40.810 54.770
+paint via1
+box values 47.210 59.995 47.510 61.040
+paint metal1
+box values 47.260 60.790 47.460 60.990
+paint via1
+box values 42.020 54.520 42.320 59.295
+paint metal1
+box values 42.070 54.570 42.270 54.770
+paint via1
+box values 52.400 54.520 52.700 59.295
+paint metal1
+box values 52.450 54.570 52.650 54.770
+paint via1
+box values 59.050 59.995 59.350 61.040
+paint metal1
+box values 59.100 60.790 59.300 60.990
+paint via1
+box values 53.860 54.520 54.160 59.295
+paint metal1
+box values 53.910 54.570 54.110 54.770
+paint via1
+box values 64.240 54.520 64.540 59.295
+paint metal1
+box values 64.290 54.570 64.490 54.770
+paint via1
+box values 70.890 59.995 71.190 61.040
+paint metal1
+box values 70.940 60.790 71.140 60.990
+paint via1
+box values 65.700 54.520 66.000 59.295
+paint metal1
+box values 65.750 54.570 65.950 54.770
+paint via1
+box values 76.080 54.520 76.380 59.295
+paint metal1
+box values 76.130 54.570 76.330 54.770
+paint via1
+box values -7.610 -7.580 78.650 -6.580
 paint psd
-box values -7.610 -8.800 114.170 -7.800
+box values -7.610 -7.580 78.650 -6.580
 paint metal1
-box values -7.610 45.180 114.170 46.180
+box values -7.610 61.400 78.650 62.400
 paint psd
-box values -7.610 45.180 114.170 46.180
+box values -7.610 61.400 78.650 62.400
 paint metal1
-box values -7.610 -7.800 -6.610 45.180
+box values -7.610 -6.580 -6.610 61.400
 paint psd
-box values -7.610 -7.800 -6.610 45.180
+box values -7.610 -6.580 -6.610 61.400
 paint metal1
-box values 113.170 -7.800 114.170 45.180
+box values 77.650 -6.580 78.650 61.400
 paint psd
-box values 113.170 -7.800 114.170 45.180
+box values 77.650 -6.580 78.650 61.400
 paint metal1
-box values -7.260 -8.450 113.820 -8.150
+box values -7.260 -7.230 78.300 -6.930
 paint psc
-box values -7.260 45.530 113.820 45.830
+box values -7.260 61.750 78.300 62.050
 paint psc
-box values -7.260 -8.450 -6.960 45.830
+box values -7.260 -7.230 -6.960 62.050
 paint psc
-box values 113.520 -8.450 113.820 45.830
+box values 78.000 -7.230 78.300 62.050
 paint psc
-box values 5.700 -6.800 6.140 44.180
+box values 5.700 -5.580 6.140 60.400
 paint hvpsd
-box values 5.700 -6.800 6.140 44.180
+box values 5.700 -5.580 6.140 60.400
 paint metal1
-box values 5.770 -6.700 6.070 44.080
+box values 5.770 -5.480 6.070 60.300
 paint hvpsc
 box values 5.820 1.270 6.020 1.470
 paint via1
 box values 5.820 1.880 6.020 2.080
 paint via1
+box values 5.820 8.710 6.020 8.910
+paint via1
 box values 5.820 9.930 6.020 10.130
 paint via1
-box values 5.820 11.150 6.020 11.350
+box values 5.820 16.150 6.020 16.350
 paint via1
-box values 5.820 18.590 6.020 18.790
+box values 5.820 17.370 6.020 17.570
 paint via1
-box values 5.820 19.810 6.020 20.010
+box values 5.820 23.590 6.020 23.790
 paint via1
-box values 5.820 27.250 6.020 27.450
+box values 5.820 24.810 6.020 25.010
 paint via1
-box values 5.820 28.470 6.020 28.670
+box values 5.820 31.030 6.020 31.230
 paint via1
-box values 5.820 35.910 6.020 36.110
+box values 5.820 32.250 6.020 32.450
 paint via1
-box values 5.820 37.130 6.020 37.330
+box values 5.820 38.470 6.020 38.670
 paint via1
-box values 17.540 -6.800 17.980 44.180
+box values 5.820 39.690 6.020 39.890
+paint via1
+box values 5.820 45.910 6.020 46.110
+paint via1
+box values 5.820 47.130 6.020 47.330
+paint via1
+box values 5.820 53.350 6.020 53.550
+paint via1
+box values 5.820 54.570 6.020 54.770
+paint via1
+box values 17.540 -5.580 17.980 60.400
 paint hvpsd
-box values 17.540 -6.800 17.980 44.180
+box values 17.540 -5.580 17.980 60.400
 paint metal1
-box values 17.610 -6.700 17.910 44.080
+box values 17.610 -5.480 17.910 60.300
 paint hvpsc
 box values 17.660 1.270 17.860 1.470
 paint via1
 box values 17.660 1.880 17.860 2.080
 paint via1
+box values 17.660 8.710 17.860 8.910
+paint via1
 box values 17.660 9.930 17.860 10.130
 paint via1
-box values 17.660 11.150 17.860 11.350
+box values 17.660 16.150 17.860 16.350
 paint via1
-box values 17.660 18.590 17.860 18.790
+box values 17.660 17.370 17.860 17.570
 paint via1
-box values 17.660 19.810 17.860 20.010
+box values 17.660 23.590 17.860 23.790
 paint via1
-box values 17.660 27.250 17.860 27.450
+box values 17.660 24.810 17.860 25.010
 paint via1
-box values 17.660 28.470 17.860 28.670
+box values 17.660 31.030 17.860 31.230
 paint via1
-box values 17.660 35.910 17.860 36.110
+box values 17.660 32.250 17.860 32.450
 paint via1
-box values 17.660 37.130 17.860 37.330
+box values 17.660 38.470 17.860 38.670
 paint via1
-box values 29.380 -6.800 29.820 44.180
+box values 17.660 39.690 17.860 39.890
+paint via1
+box values 17.660 45.910 17.860 46.110
+paint via1
+box values 17.660 47.130 17.860 47.330
+paint via1
+box values 17.660 53.350 17.860 53.550
+paint via1
+box values 17.660 54.570 17.860 54.770
+paint via1
+box values 29.380 -5.580 29.820 60.400
 paint hvpsd
-box values 29.380 -6.800 29.820 44.180
+box values 29.380 -5.580 29.820 60.400
 paint metal1
-box values 29.450 -6.700 29.750 44.080
+box values 29.450 -5.480 29.750 60.300
 paint hvpsc
 box values 29.500 1.270 29.700 1.470
 paint via1
 box values 29.500 1.880 29.700 2.080
 paint via1
+box values 29.500 8.710 29.700 8.910
+paint via1
 box values 29.500 9.930 29.700 10.130
 paint via1
-box values 29.500 11.150 29.700 11.350
+box values 29.500 16.150 29.700 16.350
 paint via1
-box values 29.500 18.590 29.700 18.790
+box values 29.500 17.370 29.700 17.570
 paint via1
-box values 29.500 19.810 29.700 20.010
+box values 29.500 23.590 29.700 23.790
 paint via1
-box values 29.500 27.250 29.700 27.450
+box values 29.500 24.810 29.700 25.010
 paint via1
-box values 29.500 28.470 29.700 28.670
+box values 29.500 31.030 29.700 31.230
 paint via1
-box values 29.500 35.910 29.700 36.110
+box values 29.500 32.250 29.700 32.450
 paint via1
-box values 29.500 37.130 29.700 37.330
+box values 29.500 38.470 29.700 38.670
 paint via1
-box values 41.220 -6.800 41.660 44.180
+box values 29.500 39.690 29.700 39.890
+paint via1
+box values 29.500 45.910 29.700 46.110
+paint via1
+box values 29.500 47.130 29.700 47.330
+paint via1
+box values 29.500 53.350 29.700 53.550
+paint via1
+box values 29.500 54.570 29.700 54.770
+paint via1
+box values 41.220 -5.580 41.660 60.400
 paint hvpsd
-box values 41.220 -6.800 41.660 44.180
+box values 41.220 -5.580 41.660 60.400
 paint metal1
-box values 41.290 -6.700 41.590 44.080
+box values 41.290 -5.480 41.590 60.300
 paint hvpsc
 box values 41.340 1.270 41.540 1.470
 paint via1
 box values 41.340 1.880 41.540 2.080
 paint via1
+box values 41.340 8.710 41.540 8.910
+paint via1
 box values 41.340 9.930 41.540 10.130
 paint via1
-box values 41.340 11.150 41.540 11.350
+box values 41.340 16.150 41.540 16.350
 paint via1
-box values 41.340 18.590 41.540 18.790
+box values 41.340 17.370 41.540 17.570
 paint via1
-box values 41.340 19.810 41.540 20.010
+box values 41.340 23.590 41.540 23.790
 paint via1
-box values 41.340 27.250 41.540 27.450
+box values 41.340 24.810 41.540 25.010
 paint via1
-box values 41.340 28.470 41.540 28.670
+box values 41.340 31.030 41.540 31.230
 paint via1
-box values 41.340 35.910 41.540 36.110
+box values 41.340 32.250 41.540 32.450
 paint via1
-box values 41.340 37.130 41.540 37.330
+box values 41.340 38.470 41.540 38.670
 paint via1
-box values 53.060 -6.800 53.500 44.180
+box values 41.340 39.690 41.540 39.890
+paint via1
+box values 41.340 45.910 41.540 46.110
+paint via1
+box values 41.340 47.130 41.540 47.330
+paint via1
+box values 41.340 53.350 41.540 53.550
+paint via1
+box values 41.340 54.570 41.540 54.770
+paint via1
+box values 53.060 -5.580 53.500 60.400
 paint hvpsd
-box values 53.060 -6.800 53.500 44.180
+box values 53.060 -5.580 53.500 60.400
 paint metal1
-box values 53.130 -6.700 53.430 44.080
+box values 53.130 -5.480 53.430 60.300
 paint hvpsc
 box values 53.180 1.270 53.380 1.470
 paint via1
 box values 53.180 1.880 53.380 2.080
 paint via1
+box values 53.180 8.710 53.380 8.910
+paint via1
 box values 53.180 9.930 53.380 10.130
 paint via1
-box values 53.180 11.150 53.380 11.350
+box values 53.180 16.150 53.380 16.350
 paint via1
-box values 53.180 18.590 53.380 18.790
+box values 53.180 17.370 53.380 17.570
 paint via1
-box values 53.180 19.810 53.380 20.010
+box values 53.180 23.590 53.380 23.790
 paint via1
-box values 53.180 27.250 53.380 27.450
+box values 53.180 24.810 53.380 25.010
 paint via1
-box values 53.180 28.470 53.380 28.670
+box values 53.180 31.030 53.380 31.230
 paint via1
-box values 53.180 35.910 53.380 36.110
+box values 53.180 32.250 53.380 32.450
 paint via1
-box values 53.180 37.130 53.380 37.330
+box values 53.180 38.470 53.380 38.670
 paint via1
-box values 64.900 -6.800 65.340 44.180
+box values 53.180 39.690 53.380 39.890
+paint via1
+box values 53.180 45.910 53.380 46.110
+paint via1
+box values 53.180 47.130 53.380 47.330
+paint via1
+box values 53.180 53.350 53.380 53.550
+paint via1
+box values 53.180 54.570 53.380 54.770
+paint via1
+box values 64.900 -5.580 65.340 60.400
 paint hvpsd
-box values 64.900 -6.800 65.340 44.180
+box values 64.900 -5.580 65.340 60.400
 paint metal1
-box values 64.970 -6.700 65.270 44.080
+box values 64.970 -5.480 65.270 60.300
 paint hvpsc
 box values 65.020 1.270 65.220 1.470
 paint via1
 box values 65.020 1.880 65.220 2.080
 paint via1
+box values 65.020 8.710 65.220 8.910
+paint via1
 box values 65.020 9.930 65.220 10.130
 paint via1
-box values 65.020 11.150 65.220 11.350
+box values 65.020 16.150 65.220 16.350
 paint via1
-box values 65.020 18.590 65.220 18.790
+box values 65.020 17.370 65.220 17.570
 paint via1
-box values 65.020 19.810 65.220 20.010
+box values 65.020 23.590 65.220 23.790
 paint via1
-box values 65.020 27.250 65.220 27.450
+box values 65.020 24.810 65.220 25.010
 paint via1
-box values 65.020 28.470 65.220 28.670
+box values 65.020 31.030 65.220 31.230
 paint via1
-box values 65.020 35.910 65.220 36.110
+box values 65.020 32.250 65.220 32.450
 paint via1
-box values 65.020 37.130 65.220 37.330
+box values 65.020 38.470 65.220 38.670
 paint via1
-box values 76.740 -6.800 77.180 44.180
-paint hvpsd
-box values 76.740 -6.800 77.180 44.180
-paint metal1
-box values 76.810 -6.700 77.110 44.080
-paint hvpsc
-box values 76.860 1.270 77.060 1.470
+box values 65.020 39.690 65.220 39.890
 paint via1
-box values 76.860 1.880 77.060 2.080
+box values 65.020 45.910 65.220 46.110
 paint via1
-box values 76.860 9.930 77.060 10.130
+box values 65.020 47.130 65.220 47.330
 paint via1
-box values 76.860 11.150 77.060 11.350
+box values 65.020 53.350 65.220 53.550
 paint via1
-box values 76.860 18.590 77.060 18.790
+box values 65.020 54.570 65.220 54.770
 paint via1
-box values 76.860 19.810 77.060 20.010
+box values -7.210 -6.170 -7.010 -5.970
 paint via1
-box values 76.860 27.250 77.060 27.450
+box values 78.050 -6.170 78.250 -5.970
 paint via1
-box values 76.860 28.470 77.060 28.670
-paint via1
-box values 76.860 35.910 77.060 36.110
-paint via1
-box values 76.860 37.130 77.060 37.330
-paint via1
-box values 88.580 -6.800 89.020 44.180
-paint hvpsd
-box values 88.580 -6.800 89.020 44.180
-paint metal1
-box values 88.650 -6.700 88.950 44.080
-paint hvpsc
-box values 88.700 1.270 88.900 1.470
-paint via1
-box values 88.700 1.880 88.900 2.080
-paint via1
-box values 88.700 9.930 88.900 10.130
-paint via1
-box values 88.700 11.150 88.900 11.350
-paint via1
-box values 88.700 18.590 88.900 18.790
-paint via1
-box values 88.700 19.810 88.900 20.010
-paint via1
-box values 88.700 27.250 88.900 27.450
-paint via1
-box values 88.700 28.470 88.900 28.670
-paint via1
-box values 88.700 35.910 88.900 36.110
-paint via1
-box values 88.700 37.130 88.900 37.330
-paint via1
-box values 100.420 -6.800 100.860 44.180
-paint hvpsd
-box values 100.420 -6.800 100.860 44.180
-paint metal1
-box values 100.490 -6.700 100.790 44.080
-paint hvpsc
-box values 100.540 1.270 100.740 1.470
-paint via1
-box values 100.540 1.880 100.740 2.080
-paint via1
-box values 100.540 9.930 100.740 10.130
-paint via1
-box values 100.540 11.150 100.740 11.350
-paint via1
-box values 100.540 18.590 100.740 18.790
-paint via1
-box values 100.540 19.810 100.740 20.010
-paint via1
-box values 100.540 27.250 100.740 27.450
-paint via1
-box values 100.540 28.470 100.740 28.670
-paint via1
-box values 100.540 35.910 100.740 36.110
-paint via1
-box values 100.540 37.130 100.740 37.330
-paint via1
-box values -7.210 -7.390 -7.010 -7.190
-paint via1
-box values 113.570 -7.390 113.770 -7.190
-paint via1
-box values -7.260 -7.440 113.820 -7.140
+box values -7.260 -6.220 78.300 -5.920
 paint metal2
 box values -7.210 1.270 -7.010 1.470
 paint via1
-box values 113.570 1.270 113.770 1.470
+box values 78.050 1.270 78.250 1.470
 paint via1
-box values -7.260 1.220 113.820 1.520
+box values -7.260 1.220 78.300 1.520
 paint metal2
 box values -7.210 1.880 -7.010 2.080
 paint via1
-box values 113.570 1.880 113.770 2.080
+box values 78.050 1.880 78.250 2.080
 paint via1
-box values -7.260 1.830 113.820 2.130
+box values -7.260 1.830 78.300 2.130
 paint metal2
 box values -10.710 2.490 -10.510 2.690
 paint via2
-box values -10.760 2.440 112.630 2.740
+box values -10.760 2.440 77.110 2.740
 paint metal2
-box values 117.070 3.100 117.270 3.300
+box values 81.550 3.100 81.750 3.300
 paint via2
-box values -6.070 3.050 117.320 3.350
+box values -6.070 3.050 81.800 3.350
 paint metal2
 box values -12.710 3.710 -12.510 3.910
 paint via2
-box values -12.760 3.660 112.630 3.960
+box values -12.760 3.660 77.110 3.960
 paint metal2
-box values 119.070 4.320 119.270 4.520
+box values 83.550 4.320 83.750 4.520
 paint via2
-box values -6.070 4.270 119.320 4.570
+box values -6.070 4.270 83.800 4.570
 paint metal2
 box values -14.710 4.930 -14.510 5.130
 paint via2
-box values -14.760 4.880 112.630 5.180
+box values -14.760 4.880 77.110 5.180
 paint metal2
-box values 121.070 5.540 121.270 5.740
-paint via2
-box values -6.070 5.490 121.320 5.790
+box values -7.210 8.710 -7.010 8.910
+paint via1
+box values 78.050 8.710 78.250 8.910
+paint via1
+box values -7.260 8.660 78.300 8.960
 paint metal2
-box values -16.710 6.150 -16.510 6.350
+box values -10.710 9.320 -10.510 9.520
 paint via2
-box values -16.760 6.100 112.630 6.400
-paint metal2
-box values 123.070 6.760 123.270 6.960
-paint via2
-box values -6.070 6.710 123.320 7.010
+box values -10.760 9.270 77.110 9.570
 paint metal2
 box values -7.210 9.930 -7.010 10.130
 paint via1
-box values 113.570 9.930 113.770 10.130
+box values 78.050 9.930 78.250 10.130
 paint via1
-box values -7.260 9.880 113.820 10.180
+box values -7.260 9.880 78.300 10.180
 paint metal2
-box values -10.710 10.540 -10.510 10.740
+box values 79.550 10.540 79.750 10.740
 paint via2
-box values -10.760 10.490 112.630 10.790
+box values -6.070 10.490 79.800 10.790
 paint metal2
-box values -7.210 11.150 -7.010 11.350
+box values -14.710 11.150 -14.510 11.350
+paint via2
+box values -14.760 11.100 77.110 11.400
+paint metal2
+box values 85.550 11.760 85.750 11.960
+paint via2
+box values -6.070 11.710 85.800 12.010
+paint metal2
+box values -16.710 12.370 -16.510 12.570
+paint via2
+box values -16.760 12.320 77.110 12.620
+paint metal2
+box values 87.550 12.980 87.750 13.180
+paint via2
+box values -6.070 12.930 87.800 13.230
+paint metal2
+box values -18.710 13.590 -18.510 13.790
+paint via2
+box values -18.760 13.540 77.110 13.840
+paint metal2
+box values -7.210 16.150 -7.010 16.350
 paint via1
-box values 113.570 11.150 113.770 11.350
+box values 78.050 16.150 78.250 16.350
 paint via1
-box values -7.260 11.100 113.820 11.400
+box values -7.260 16.100 78.300 16.400
 paint metal2
-box values 115.070 11.760 115.270 11.960
+box values -10.710 16.760 -10.510 16.960
 paint via2
-box values -6.070 11.710 115.320 12.010
+box values -10.760 16.710 77.110 17.010
 paint metal2
-box values -18.710 12.370 -18.510 12.570
-paint via2
-box values -18.760 12.320 112.630 12.620
-paint metal2
-box values 125.070 12.980 125.270 13.180
-paint via2
-box values -6.070 12.930 125.320 13.230
-paint metal2
-box values -20.710 13.590 -20.510 13.790
-paint via2
-box values -20.760 13.540 112.630 13.840
-paint metal2
-box values 127.070 14.200 127.270 14.400
-paint via2
-box values -6.070 14.150 127.320 14.450
-paint metal2
-box values -22.710 14.810 -22.510 15.010
-paint via2
-box values -22.760 14.760 112.630 15.060
-paint metal2
-box values 129.070 15.420 129.270 15.620
-paint via2
-box values -6.070 15.370 129.320 15.670
-paint metal2
-box values -24.710 16.030 -24.510 16.230
-paint via2
-box values -24.760 15.980 112.630 16.280
-paint metal2
-box values -7.210 18.590 -7.010 18.790
+box values -7.210 17.370 -7.010 17.570
 paint via1
-box values 113.570 18.590 113.770 18.790
+box values 78.050 17.370 78.250 17.570
 paint via1
-box values -7.260 18.540 113.820 18.840
+box values -7.260 17.320 78.300 17.620
 paint metal2
-box values -10.710 19.200 -10.510 19.400
+box values -18.710 17.980 -18.510 18.180
 paint via2
-box values -10.760 19.150 112.630 19.450
+box values -18.760 17.930 77.110 18.230
 paint metal2
-box values -7.210 19.810 -7.010 20.010
+box values 89.550 18.590 89.750 18.790
+paint via2
+box values -6.070 18.540 89.800 18.840
+paint metal2
+box values -20.710 19.200 -20.510 19.400
+paint via2
+box values -20.760 19.150 77.110 19.450
+paint metal2
+box values 91.550 19.810 91.750 20.010
+paint via2
+box values -6.070 19.760 91.800 20.060
+paint metal2
+box values -22.710 20.420 -22.510 20.620
+paint via2
+box values -22.760 20.370 77.110 20.670
+paint metal2
+box values 93.550 21.030 93.750 21.230
+paint via2
+box values -6.070 20.980 93.800 21.280
+paint metal2
+box values -7.210 23.590 -7.010 23.790
 paint via1
-box values 113.570 19.810 113.770 20.010
+box values 78.050 23.590 78.250 23.790
 paint via1
-box values -7.260 19.760 113.820 20.060
+box values -7.260 23.540 78.300 23.840
 paint metal2
-box values 115.070 20.420 115.270 20.620
+box values -10.710 24.200 -10.510 24.400
 paint via2
-box values -6.070 20.370 115.320 20.670
+box values -10.760 24.150 77.110 24.450
 paint metal2
-box values -18.710 21.030 -18.510 21.230
-paint via2
-box values -18.760 20.980 112.630 21.280
-paint metal2
-box values 125.070 21.640 125.270 21.840
-paint via2
-box values -6.070 21.590 125.320 21.890
-paint metal2
-box values -20.710 22.250 -20.510 22.450
-paint via2
-box values -20.760 22.200 112.630 22.500
-paint metal2
-box values 127.070 22.860 127.270 23.060
-paint via2
-box values -6.070 22.810 127.320 23.110
-paint metal2
-box values -22.710 23.470 -22.510 23.670
-paint via2
-box values -22.760 23.420 112.630 23.720
-paint metal2
-box values 129.070 24.080 129.270 24.280
-paint via2
-box values -6.070 24.030 129.320 24.330
-paint metal2
-box values -24.710 24.690 -24.510 24.890
-paint via2
-box values -24.760 24.640 112.630 24.940
-paint metal2
-box values -7.210 27.250 -7.010 27.450
+box values -7.210 24.810 -7.010 25.010
 paint via1
-box values 113.570 27.250 113.770 27.450
+box values 78.050 24.810 78.250 25.010
 paint via1
-box values -7.260 27.200 113.820 27.500
+box values -7.260 24.760 78.300 25.060
 paint metal2
-box values -10.710 27.860 -10.510 28.060
+box values 93.550 25.420 93.750 25.620
 paint via2
-box values -10.760 27.810 112.630 28.110
+box values -6.070 25.370 93.800 25.670
 paint metal2
-box values -7.210 28.470 -7.010 28.670
+box values -24.710 26.030 -24.510 26.230
+paint via2
+box values -24.760 25.980 77.110 26.280
+paint metal2
+box values -7.210 31.030 -7.010 31.230
 paint via1
-box values 113.570 28.470 113.770 28.670
+box values 78.050 31.030 78.250 31.230
 paint via1
-box values -7.260 28.420 113.820 28.720
+box values -7.260 30.980 78.300 31.280
 paint metal2
-box values -10.710 29.080 -10.510 29.280
+box values -10.710 31.640 -10.510 31.840
 paint via2
-box values -10.760 29.030 112.630 29.330
+box values -10.760 31.590 77.110 31.890
 paint metal2
-box values 117.070 29.690 117.270 29.890
-paint via2
-box values -6.070 29.640 117.320 29.940
-paint metal2
-box values -12.710 30.300 -12.510 30.500
-paint via2
-box values -12.760 30.250 112.630 30.550
-paint metal2
-box values 119.070 30.910 119.270 31.110
-paint via2
-box values -6.070 30.860 119.320 31.160
-paint metal2
-box values -14.710 31.520 -14.510 31.720
-paint via2
-box values -14.760 31.470 112.630 31.770
-paint metal2
-box values 121.070 32.130 121.270 32.330
-paint via2
-box values -6.070 32.080 121.320 32.380
-paint metal2
-box values -16.710 32.740 -16.510 32.940
-paint via2
-box values -16.760 32.690 112.630 32.990
-paint metal2
-box values 123.070 33.350 123.270 33.550
-paint via2
-box values -6.070 33.300 123.320 33.600
-paint metal2
-box values -7.210 35.910 -7.010 36.110
+box values -7.210 32.250 -7.010 32.450
 paint via1
-box values 113.570 35.910 113.770 36.110
+box values 78.050 32.250 78.250 32.450
 paint via1
-box values -7.260 35.860 113.820 36.160
+box values -7.260 32.200 78.300 32.500
 paint metal2
-box values -10.710 36.520 -10.510 36.720
+box values -18.710 32.860 -18.510 33.060
 paint via2
-box values -10.760 36.470 112.630 36.770
+box values -18.760 32.810 77.110 33.110
 paint metal2
-box values -7.210 37.130 -7.010 37.330
-paint via1
-box values 113.570 37.130 113.770 37.330
-paint via1
-box values -7.260 37.080 113.820 37.380
-paint metal2
-box values -7.210 44.570 -7.010 44.770
-paint via1
-box values 113.570 44.570 113.770 44.770
-paint via1
-box values -7.260 44.520 113.820 44.820
-paint metal2
-box values -7.210 -8.400 -7.010 -8.200
-paint via1
-box values -8.760 -8.450 -6.960 -8.150
-paint metal2
-box values -8.710 -8.400 -8.510 -8.200
+box values 89.550 33.470 89.750 33.670
 paint via2
-box values -7.210 45.580 -7.010 45.780
-paint via1
-box values -8.760 45.530 -6.960 45.830
+box values -6.070 33.420 89.800 33.720
 paint metal2
-box values -8.710 45.580 -8.510 45.780
+box values -20.710 34.080 -20.510 34.280
 paint via2
-box values -8.860 -9.300 -8.360 46.680
+box values -20.760 34.030 77.110 34.330
+paint metal2
+box values 91.550 34.690 91.750 34.890
+paint via2
+box values -6.070 34.640 91.800 34.940
+paint metal2
+box values -22.710 35.300 -22.510 35.500
+paint via2
+box values -22.760 35.250 77.110 35.550
+paint metal2
+box values 93.550 35.910 93.750 36.110
+paint via2
+box values -6.070 35.860 93.800 36.160
+paint metal2
+box values -7.210 38.470 -7.010 38.670
+paint via1
+box values 78.050 38.470 78.250 38.670
+paint via1
+box values -7.260 38.420 78.300 38.720
+paint metal2
+box values -10.710 39.080 -10.510 39.280
+paint via2
+box values -10.760 39.030 77.110 39.330
+paint metal2
+box values -7.210 39.690 -7.010 39.890
+paint via1
+box values 78.050 39.690 78.250 39.890
+paint via1
+box values -7.260 39.640 78.300 39.940
+paint metal2
+box values 79.550 40.300 79.750 40.500
+paint via2
+box values -6.070 40.250 79.800 40.550
+paint metal2
+box values -14.710 40.910 -14.510 41.110
+paint via2
+box values -14.760 40.860 77.110 41.160
+paint metal2
+box values 85.550 41.520 85.750 41.720
+paint via2
+box values -6.070 41.470 85.800 41.770
+paint metal2
+box values -16.710 42.130 -16.510 42.330
+paint via2
+box values -16.760 42.080 77.110 42.380
+paint metal2
+box values 87.550 42.740 87.750 42.940
+paint via2
+box values -6.070 42.690 87.800 42.990
+paint metal2
+box values -18.710 43.350 -18.510 43.550
+paint via2
+box values -18.760 43.300 77.110 43.600
+paint metal2
+box values -7.210 45.910 -7.010 46.110
+paint via1
+box values 78.050 45.910 78.250 46.110
+paint via1
+box values -7.260 45.860 78.300 46.160
+paint metal2
+box values -10.710 46.520 -10.510 46.720
+paint via2
+box values -10.760 46.470 77.110 46.770
+paint metal2
+box values -7.210 47.130 -7.010 47.330
+paint via1
+box values 78.050 47.130 78.250 47.330
+paint via1
+box values -7.260 47.080 78.300 47.380
+paint metal2
+box values -10.710 47.740 -10.510 47.940
+paint via2
+box values -10.760 47.690 77.110 47.990
+paint metal2
+box values 81.550 48.350 81.750 48.550
+paint via2
+box values -6.070 48.300 81.800 48.600
+paint metal2
+box values -12.710 48.960 -12.510 49.160
+paint via2
+box values -12.760 48.910 77.110 49.210
+paint metal2
+box values 83.550 49.570 83.750 49.770
+paint via2
+box values -6.070 49.520 83.800 49.820
+paint metal2
+box values -14.710 50.180 -14.510 50.380
+paint via2
+box values -14.760 50.130 77.110 50.430
+paint metal2
+box values -7.210 53.350 -7.010 53.550
+paint via1
+box values 78.050 53.350 78.250 53.550
+paint via1
+box values -7.260 53.300 78.300 53.600
+paint metal2
+box values -10.710 53.960 -10.510 54.160
+paint via2
+box values -10.760 53.910 77.110 54.210
+paint metal2
+box values -7.210 54.570 -7.010 54.770
+paint via1
+box values 78.050 54.570 78.250 54.770
+paint via1
+box values -7.260 54.520 78.300 54.820
+paint metal2
+box values -7.210 60.790 -7.010 60.990
+paint via1
+box values 78.050 60.790 78.250 60.990
+paint via1
+box values -7.260 60.740 78.300 61.040
+paint metal2
+box values -7.210 -7.180 -7.010 -6.980
+paint via1
+box values -8.760 -7.230 -6.960 -6.930
+paint metal2
+box values -8.710 -7.180 -8.510 -6.980
+paint via2
+box values -7.210 61.800 -7.010 62.000
+paint via1
+box values -8.760 61.750 -6.960 62.050
+paint metal2
+box values -8.710 61.800 -8.510 62.000
+paint via2
+box values -8.860 -8.080 -8.360 62.900
 paint metal3
-box values 114.920 -9.300 115.420 46.680
+box values 79.400 -8.080 79.900 62.900
 paint metal3
-box values -10.860 -9.300 -10.360 46.680
+box values -10.860 -8.080 -10.360 62.900
 paint metal3
-box values 116.920 -9.300 117.420 46.680
+box values 81.400 -8.080 81.900 62.900
 paint metal3
-box values -12.860 -9.300 -12.360 46.680
+box values -12.860 -8.080 -12.360 62.900
 paint metal3
-box values 118.920 -9.300 119.420 46.680
+box values 83.400 -8.080 83.900 62.900
 paint metal3
-box values -14.860 -9.300 -14.360 46.680
+box values -14.860 -8.080 -14.360 62.900
 paint metal3
-box values 120.920 -9.300 121.420 46.680
+box values 85.400 -8.080 85.900 62.900
 paint metal3
-box values -16.860 -9.300 -16.360 46.680
+box values -16.860 -8.080 -16.360 62.900
 paint metal3
-box values 122.920 -9.300 123.420 46.680
+box values 87.400 -8.080 87.900 62.900
 paint metal3
-box values -18.860 -9.300 -18.360 46.680
+box values -18.860 -8.080 -18.360 62.900
 paint metal3
-box values 124.920 -9.300 125.420 46.680
+box values 89.400 -8.080 89.900 62.900
 paint metal3
-box values -20.860 -9.300 -20.360 46.680
+box values -20.860 -8.080 -20.360 62.900
 paint metal3
-box values 126.920 -9.300 127.420 46.680
+box values 91.400 -8.080 91.900 62.900
 paint metal3
-box values -22.860 -9.300 -22.360 46.680
+box values -22.860 -8.080 -22.360 62.900
 paint metal3
-box values 128.920 -9.300 129.420 46.680
+box values 93.400 -8.080 93.900 62.900
 paint metal3
-box values -24.860 -9.300 -24.360 46.680
+box values -24.860 -8.080 -24.360 62.900
 paint metal3
 
 # ports
-box values -8.860 46.180 -8.360 46.680
+box values -8.860 62.400 -8.360 62.900
 label VSS c metal3
 port make 1
-box values 114.920 46.180 115.420 46.680
+box values 79.400 62.400 79.900 62.900
 label D1 c metal3
 port make 2
-box values -10.860 46.180 -10.360 46.680
+box values -10.860 62.400 -10.360 62.900
 label D2 c metal3
 port make 3
-box values 116.920 46.180 117.420 46.680
+box values 81.400 62.400 81.900 62.900
 label NA1 c metal3
 port make 4
-box values -12.860 46.180 -12.360 46.680
+box values -12.860 62.400 -12.360 62.900
 label NA2 c metal3
 port make 5
-box values 118.920 46.180 119.420 46.680
+box values 83.400 62.400 83.900 62.900
 label NA3 c metal3
 port make 6
-box values -14.860 46.180 -14.360 46.680
+box values -14.860 62.400 -14.360 62.900
 label NA4 c metal3
 port make 7
-box values 120.920 46.180 121.420 46.680
+box values 85.400 62.400 85.900 62.900
 label NA5 c metal3
 port make 8
-box values -16.860 46.180 -16.360 46.680
+box values -16.860 62.400 -16.360 62.900
 label NA6 c metal3
 port make 9
-box values 122.920 46.180 123.420 46.680
+box values 87.400 62.400 87.900 62.900
 label NA7 c metal3
 port make 10
-box values -18.860 46.180 -18.360 46.680
+box values -18.860 62.400 -18.360 62.900
 label NB1 c metal3
 port make 11
-box values 124.920 46.180 125.420 46.680
+box values 89.400 62.400 89.900 62.900
 label NB2 c metal3
 port make 12
-box values -20.860 46.180 -20.360 46.680
+box values -20.860 62.400 -20.360 62.900
 label NB3 c metal3
 port make 13
-box values 126.920 46.180 127.420 46.680
+box values 91.400 62.400 91.900 62.900
 label NB4 c metal3
 port make 14
-box values -22.860 46.180 -22.360 46.680
+box values -22.860 62.400 -22.360 62.900
 label NB5 c metal3
 port make 15
-box values 128.920 46.180 129.420 46.680
+box values 93.400 62.400 93.900 62.900
 label NB6 c metal3
 port make 16
-box values -24.860 46.180 -24.360 46.680
+box values -24.860 62.400 -24.360 62.900
 label NB7 c metal3
 port make 17
 

@@ -26,208 +26,244 @@ identify XDUM_6
 box values 9.470 -10.000 9.470 -10.000
 getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 -10.000
 identify XDUM_7
-box values -0.250 14.380 -0.250 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 14.380
+box values 11.090 -10.000 11.090 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 -10.000
 identify XDUM_8
-box values 1.370 14.380 1.370 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 14.380
-identify XRZ_1
-box values 2.990 14.380 2.990 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 14.380
-identify XRZ_2
-box values 4.610 14.380 4.610 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 14.380
-identify XRZ_3
-box values 6.230 14.380 6.230 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 14.380
-identify XRZ_4
-box values 7.850 14.380 7.850 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 14.380
-identify XRZ_5
-box values 9.470 14.380 9.470 14.380
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 14.380
+box values 12.710 -10.000 12.710 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 -10.000
 identify XDUM_9
-box values -0.250 38.760 -0.250 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 38.760
+box values 14.330 -10.000 14.330 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 -10.000
 identify XDUM_10
-box values 1.370 38.760 1.370 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 38.760
-identify XRZ_6
-box values 2.990 38.760 2.990 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 38.760
-identify XRZ_7
-box values 4.610 38.760 4.610 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 38.760
-identify XRZ_8
-box values 6.230 38.760 6.230 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 38.760
-identify XRZ_9
-box values 7.850 38.760 7.850 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 38.760
-identify XRZ_10
-box values 9.470 38.760 9.470 38.760
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 38.760
+box values 15.950 -10.000 15.950 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 -10.000
 identify XDUM_11
-box values -0.250 63.140 -0.250 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 63.140
+box values 17.570 -10.000 17.570 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 -10.000
 identify XDUM_12
-box values 1.370 63.140 1.370 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 63.140
-identify XRZ_11
-box values 2.990 63.140 2.990 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 63.140
-identify XRZ_12
-box values 4.610 63.140 4.610 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 63.140
-identify XRZ_13
-box values 6.230 63.140 6.230 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 63.140
-identify XRZ_14
-box values 7.850 63.140 7.850 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 63.140
-identify XRZ_15
-box values 9.470 63.140 9.470 63.140
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 63.140
+box values 19.190 -10.000 19.190 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 -10.000
 identify XDUM_13
-box values -0.250 87.520 -0.250 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 87.520
+box values 20.810 -10.000 20.810 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 -10.000
 identify XDUM_14
-box values 1.370 87.520 1.370 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 87.520
-identify XRZ_16
-box values 2.990 87.520 2.990 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 87.520
-identify XRZ_17
-box values 4.610 87.520 4.610 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 87.520
-identify XRZ_18
-box values 6.230 87.520 6.230 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 87.520
-identify XRZ_19
-box values 7.850 87.520 7.850 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 87.520
-identify XRZ_20
-box values 9.470 87.520 9.470 87.520
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 87.520
+box values 22.430 -10.000 22.430 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 -10.000
 identify XDUM_15
-box values -0.250 111.900 -0.250 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 111.900
+box values 24.050 -10.000 24.050 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 -10.000
 identify XDUM_16
-box values 1.370 111.900 1.370 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 111.900
+box values 25.670 -10.000 25.670 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 -10.000
 identify XDUM_17
-box values 2.990 111.900 2.990 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 111.900
+box values 27.290 -10.000 27.290 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 -10.000
 identify XDUM_18
-box values 4.610 111.900 4.610 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 111.900
+box values 28.910 -10.000 28.910 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 -10.000
 identify XDUM_19
-box values 6.230 111.900 6.230 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 111.900
+box values 30.530 -10.000 30.530 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 -10.000
 identify XDUM_20
-box values 7.850 111.900 7.850 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 111.900
+box values 32.150 -10.000 32.150 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 -10.000
 identify XDUM_21
-box values 9.470 111.900 9.470 111.900
-getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 111.900
+box values 33.770 -10.000 33.770 -10.000
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 -10.000
 identify XDUM_22
+box values -0.250 14.990 -0.250 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 14.990
+identify XDUM_23
+box values 1.370 14.990 1.370 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 14.990
+identify XRZ_1
+box values 2.990 14.990 2.990 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 14.990
+identify XRZ_2
+box values 4.610 14.990 4.610 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 14.990
+identify XRZ_3
+box values 6.230 14.990 6.230 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 14.990
+identify XRZ_4
+box values 7.850 14.990 7.850 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 14.990
+identify XRZ_5
+box values 9.470 14.990 9.470 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 14.990
+identify XRZ_6
+box values 11.090 14.990 11.090 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 14.990
+identify XRZ_7
+box values 12.710 14.990 12.710 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 14.990
+identify XRZ_8
+box values 14.330 14.990 14.330 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 14.990
+identify XRZ_9
+box values 15.950 14.990 15.950 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 14.990
+identify XRZ_10
+box values 17.570 14.990 17.570 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 14.990
+identify XRZ_11
+box values 19.190 14.990 19.190 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 14.990
+identify XRZ_12
+box values 20.810 14.990 20.810 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 14.990
+identify XRZ_13
+box values 22.430 14.990 22.430 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 14.990
+identify XRZ_14
+box values 24.050 14.990 24.050 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 14.990
+identify XRZ_15
+box values 25.670 14.990 25.670 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 14.990
+identify XRZ_16
+box values 27.290 14.990 27.290 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 14.990
+identify XRZ_17
+box values 28.910 14.990 28.910 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 14.990
+identify XRZ_18
+box values 30.530 14.990 30.530 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 14.990
+identify XRZ_19
+box values 32.150 14.990 32.150 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 14.990
+identify XRZ_20
+box values 33.770 14.990 33.770 14.990
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 14.990
+identify XDUM_24
+box values -0.250 39.980 -0.250 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent -0.250 39.980
+identify XDUM_25
+box values 1.370 39.980 1.370 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 1.370 39.980
+identify XDUM_26
+box values 2.990 39.980 2.990 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 2.990 39.980
+identify XDUM_27
+box values 4.610 39.980 4.610 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 4.610 39.980
+identify XDUM_28
+box values 6.230 39.980 6.230 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 6.230 39.980
+identify XDUM_29
+box values 7.850 39.980 7.850 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 7.850 39.980
+identify XDUM_30
+box values 9.470 39.980 9.470 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 9.470 39.980
+identify XDUM_31
+box values 11.090 39.980 11.090 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 11.090 39.980
+identify XDUM_32
+box values 12.710 39.980 12.710 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 12.710 39.980
+identify XDUM_33
+box values 14.330 39.980 14.330 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 14.330 39.980
+identify XDUM_34
+box values 15.950 39.980 15.950 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 15.950 39.980
+identify XDUM_35
+box values 17.570 39.980 17.570 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 17.570 39.980
+identify XDUM_36
+box values 19.190 39.980 19.190 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 19.190 39.980
+identify XDUM_37
+box values 20.810 39.980 20.810 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 20.810 39.980
+identify XDUM_38
+box values 22.430 39.980 22.430 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 22.430 39.980
+identify XDUM_39
+box values 24.050 39.980 24.050 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 24.050 39.980
+identify XDUM_40
+box values 25.670 39.980 25.670 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 25.670 39.980
+identify XDUM_41
+box values 27.290 39.980 27.290 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 27.290 39.980
+identify XDUM_42
+box values 28.910 39.980 28.910 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 28.910 39.980
+identify XDUM_43
+box values 30.530 39.980 30.530 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 30.530 39.980
+identify XDUM_44
+box values 32.150 39.980 32.150 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 32.150 39.980
+identify XDUM_45
+box values 33.770 39.980 33.770 39.980
+getcell rppd_w0p50_l20p00 child 0 0 parent 33.770 39.980
+identify XDUM_46
 
 # wiring and guard ring
-box values -2.450 -12.785 12.170 -11.785
+box values -2.450 -12.785 36.470 -11.785
 paint psd
-box values -2.450 -12.785 12.170 -11.785
+box values -2.450 -12.785 36.470 -11.785
 paint metal1
-box values -2.450 133.685 12.170 134.685
+box values -2.450 61.765 36.470 62.765
 paint psd
-box values -2.450 133.685 12.170 134.685
+box values -2.450 61.765 36.470 62.765
 paint metal1
-box values -2.450 -11.785 -1.450 133.685
+box values -2.450 -11.785 -1.450 61.765
 paint psd
-box values -2.450 -11.785 -1.450 133.685
+box values -2.450 -11.785 -1.450 61.765
 paint metal1
-box values 11.170 -11.785 12.170 133.685
+box values 35.470 -11.785 36.470 61.765
 paint psd
-box values 11.170 -11.785 12.170 133.685
+box values 35.470 -11.785 36.470 61.765
 paint metal1
-box values -2.100 -12.435 11.820 -12.135
+box values -2.100 -12.435 36.120 -12.135
 paint psc
-box values -2.100 134.035 11.820 134.335
+box values -2.100 62.115 36.120 62.415
 paint psc
-box values -2.100 -12.435 -1.800 134.335
+box values -2.100 -12.435 -1.800 62.415
 paint psc
-box values 11.520 -12.435 11.820 134.335
+box values 35.820 -12.435 36.120 62.415
 paint psc
-box values -2.100 -11.425 11.820 -11.125
+box values -2.100 -11.425 36.120 -11.125
 paint metal2
 box values -2.050 -11.375 -1.850 -11.175
 paint via1
-box values 11.570 -11.375 11.770 -11.175
+box values 35.870 -11.375 36.070 -11.175
 paint via1
-box values -2.100 11.125 11.820 11.425
+box values -2.100 11.125 36.120 11.425
 paint metal2
 box values -2.050 11.175 -1.850 11.375
 paint via1
-box values 11.570 11.175 11.770 11.375
+box values 35.870 11.175 36.070 11.375
 paint via1
-box values -2.100 12.955 11.820 13.255
+box values -2.100 13.565 36.120 13.865
 paint metal2
-box values -2.050 13.005 -1.850 13.205
+box values -2.050 13.615 -1.850 13.815
 paint via1
-box values 11.570 13.005 11.770 13.205
+box values 35.870 13.615 36.070 13.815
 paint via1
-box values -2.100 35.505 11.820 35.805
+box values -2.100 36.115 36.120 36.415
 paint metal2
-box values -2.050 35.555 -1.850 35.755
+box values -2.050 36.165 -1.850 36.365
 paint via1
-box values 11.570 35.555 11.770 35.755
+box values 35.870 36.165 36.070 36.365
 paint via1
-box values -2.100 37.335 11.820 37.635
+box values -2.100 38.555 36.120 38.855
 paint metal2
-box values -2.050 37.385 -1.850 37.585
+box values -2.050 38.605 -1.850 38.805
 paint via1
-box values 11.570 37.385 11.770 37.585
+box values 35.870 38.605 36.070 38.805
 paint via1
-box values -2.100 59.885 11.820 60.185
+box values -2.100 61.105 36.120 61.405
 paint metal2
-box values -2.050 59.935 -1.850 60.135
+box values -2.050 61.155 -1.850 61.355
 paint via1
-box values 11.570 59.935 11.770 60.135
-paint via1
-box values -2.100 61.715 11.820 62.015
-paint metal2
-box values -2.050 61.765 -1.850 61.965
-paint via1
-box values 11.570 61.765 11.770 61.965
-paint via1
-box values -2.100 84.265 11.820 84.565
-paint metal2
-box values -2.050 84.315 -1.850 84.515
-paint via1
-box values 11.570 84.315 11.770 84.515
-paint via1
-box values -2.100 86.095 11.820 86.395
-paint metal2
-box values -2.050 86.145 -1.850 86.345
-paint via1
-box values 11.570 86.145 11.770 86.345
-paint via1
-box values -2.100 108.645 11.820 108.945
-paint metal2
-box values -2.050 108.695 -1.850 108.895
-paint via1
-box values 11.570 108.695 11.770 108.895
-paint via1
-box values -2.100 110.475 11.820 110.775
-paint metal2
-box values -2.050 110.525 -1.850 110.725
-paint via1
-box values 11.570 110.525 11.770 110.725
-paint via1
-box values -2.100 133.025 11.820 133.325
-paint metal2
-box values -2.050 133.075 -1.850 133.275
-paint via1
-box values 11.570 133.075 11.770 133.275
+box values 35.870 61.155 36.070 61.355
 paint via1
 box values -0.150 -11.425 0.150 -10.130
 paint metal1
@@ -285,359 +321,527 @@ box values 9.570 10.130 9.870 11.425
 paint metal1
 box values 9.620 11.175 9.820 11.375
 paint via1
-box values -0.150 12.955 0.150 14.250
+box values 11.190 -11.425 11.490 -10.130
 paint metal1
-box values -0.100 13.005 0.100 13.205
+box values 11.240 -11.375 11.440 -11.175
 paint via1
-box values -0.150 34.510 0.150 35.805
+box values 11.190 10.130 11.490 11.425
 paint metal1
-box values -0.100 35.555 0.100 35.755
+box values 11.240 11.175 11.440 11.375
 paint via1
-box values 9.570 12.955 9.870 14.250
+box values 12.810 -11.425 13.110 -10.130
 paint metal1
-box values 9.620 13.005 9.820 13.205
+box values 12.860 -11.375 13.060 -11.175
 paint via1
-box values 9.570 34.510 9.870 35.805
+box values 12.810 10.130 13.110 11.425
 paint metal1
-box values 9.620 35.555 9.820 35.755
+box values 12.860 11.175 13.060 11.375
 paint via1
-box values -0.150 37.335 0.150 38.630
+box values 14.430 -11.425 14.730 -10.130
 paint metal1
-box values -0.100 37.385 0.100 37.585
+box values 14.480 -11.375 14.680 -11.175
 paint via1
-box values -0.150 58.890 0.150 60.185
+box values 14.430 10.130 14.730 11.425
 paint metal1
-box values -0.100 59.935 0.100 60.135
+box values 14.480 11.175 14.680 11.375
 paint via1
-box values 9.570 37.335 9.870 38.630
+box values 16.050 -11.425 16.350 -10.130
 paint metal1
-box values 9.620 37.385 9.820 37.585
+box values 16.100 -11.375 16.300 -11.175
 paint via1
-box values 9.570 58.890 9.870 60.185
+box values 16.050 10.130 16.350 11.425
 paint metal1
-box values 9.620 59.935 9.820 60.135
+box values 16.100 11.175 16.300 11.375
 paint via1
-box values -0.150 61.715 0.150 63.010
+box values 17.670 -11.425 17.970 -10.130
 paint metal1
-box values -0.100 61.765 0.100 61.965
+box values 17.720 -11.375 17.920 -11.175
 paint via1
-box values -0.150 83.270 0.150 84.565
+box values 17.670 10.130 17.970 11.425
 paint metal1
-box values -0.100 84.315 0.100 84.515
+box values 17.720 11.175 17.920 11.375
 paint via1
-box values 9.570 61.715 9.870 63.010
+box values 19.290 -11.425 19.590 -10.130
 paint metal1
-box values 9.620 61.765 9.820 61.965
+box values 19.340 -11.375 19.540 -11.175
 paint via1
-box values 9.570 83.270 9.870 84.565
+box values 19.290 10.130 19.590 11.425
 paint metal1
-box values 9.620 84.315 9.820 84.515
+box values 19.340 11.175 19.540 11.375
 paint via1
-box values -0.150 86.095 0.150 87.390
+box values 20.910 -11.425 21.210 -10.130
 paint metal1
-box values -0.100 86.145 0.100 86.345
+box values 20.960 -11.375 21.160 -11.175
 paint via1
-box values -0.150 107.650 0.150 108.945
+box values 20.910 10.130 21.210 11.425
 paint metal1
-box values -0.100 108.695 0.100 108.895
+box values 20.960 11.175 21.160 11.375
 paint via1
-box values 9.570 86.095 9.870 87.390
+box values 22.530 -11.425 22.830 -10.130
 paint metal1
-box values 9.620 86.145 9.820 86.345
+box values 22.580 -11.375 22.780 -11.175
 paint via1
-box values 9.570 107.650 9.870 108.945
+box values 22.530 10.130 22.830 11.425
 paint metal1
-box values 9.620 108.695 9.820 108.895
+box values 22.580 11.175 22.780 11.375
 paint via1
-box values -0.150 110.475 0.150 111.770
+box values 24.150 -11.425 24.450 -10.130
 paint metal1
-box values -0.100 110.525 0.100 110.725
+box values 24.200 -11.375 24.400 -11.175
 paint via1
-box values -0.150 132.030 0.150 133.325
+box values 24.150 10.130 24.450 11.425
 paint metal1
-box values -0.100 133.075 0.100 133.275
+box values 24.200 11.175 24.400 11.375
 paint via1
-box values 1.470 110.475 1.770 111.770
+box values 25.770 -11.425 26.070 -10.130
 paint metal1
-box values 1.520 110.525 1.720 110.725
+box values 25.820 -11.375 26.020 -11.175
 paint via1
-box values 1.470 132.030 1.770 133.325
+box values 25.770 10.130 26.070 11.425
 paint metal1
-box values 1.520 133.075 1.720 133.275
+box values 25.820 11.175 26.020 11.375
 paint via1
-box values 3.090 110.475 3.390 111.770
+box values 27.390 -11.425 27.690 -10.130
 paint metal1
-box values 3.140 110.525 3.340 110.725
+box values 27.440 -11.375 27.640 -11.175
 paint via1
-box values 3.090 132.030 3.390 133.325
+box values 27.390 10.130 27.690 11.425
 paint metal1
-box values 3.140 133.075 3.340 133.275
+box values 27.440 11.175 27.640 11.375
 paint via1
-box values 4.710 110.475 5.010 111.770
+box values 29.010 -11.425 29.310 -10.130
 paint metal1
-box values 4.760 110.525 4.960 110.725
+box values 29.060 -11.375 29.260 -11.175
 paint via1
-box values 4.710 132.030 5.010 133.325
+box values 29.010 10.130 29.310 11.425
 paint metal1
-box values 4.760 133.075 4.960 133.275
+box values 29.060 11.175 29.260 11.375
 paint via1
-box values 6.330 110.475 6.630 111.770
+box values 30.630 -11.425 30.930 -10.130
 paint metal1
-box values 6.380 110.525 6.580 110.725
+box values 30.680 -11.375 30.880 -11.175
 paint via1
-box values 6.330 132.030 6.630 133.325
+box values 30.630 10.130 30.930 11.425
 paint metal1
-box values 6.380 133.075 6.580 133.275
+box values 30.680 11.175 30.880 11.375
 paint via1
-box values 7.950 110.475 8.250 111.770
+box values 32.250 -11.425 32.550 -10.130
 paint metal1
-box values 8.000 110.525 8.200 110.725
+box values 32.300 -11.375 32.500 -11.175
 paint via1
-box values 7.950 132.030 8.250 133.325
+box values 32.250 10.130 32.550 11.425
 paint metal1
-box values 8.000 133.075 8.200 133.275
+box values 32.300 11.175 32.500 11.375
 paint via1
-box values 9.570 110.475 9.870 111.770
+box values 33.870 -11.425 34.170 -10.130
 paint metal1
-box values 9.620 110.525 9.820 110.725
+box values 33.920 -11.375 34.120 -11.175
 paint via1
-box values 9.570 132.030 9.870 133.325
+box values 33.870 10.130 34.170 11.425
 paint metal1
-box values 9.620 133.075 9.820 133.275
+box values 33.920 11.175 34.120 11.375
 paint via1
-box values -1.770 12.345 8.250 12.645
-paint metal2
-box values 7.950 109.255 11.490 109.555
-paint metal2
-box values 6.330 36.115 8.250 36.415
-paint metal2
-box values 7.950 60.495 9.060 60.795
-paint metal2
-box values 7.950 61.105 9.060 61.405
-paint metal2
-box values 6.330 84.875 8.250 85.175
-paint metal2
-box values 4.710 61.105 6.630 61.405
-paint metal2
-box values 3.090 84.875 5.010 85.175
-paint metal2
-box values 1.470 61.105 3.390 61.405
-paint metal2
-box values 0.660 84.875 1.770 85.175
-paint metal2
-box values 0.660 85.485 1.770 85.785
-paint metal2
-box values 1.470 109.255 3.390 109.555
-paint metal2
-box values 3.090 85.485 5.010 85.785
-paint metal2
-box values 4.710 109.255 6.630 109.555
-paint metal2
-box values 6.330 85.485 8.250 85.785
-paint metal2
-box values 4.710 11.735 6.630 12.035
-paint metal2
-box values 3.090 36.115 5.010 36.415
-paint metal2
-box values 1.470 11.735 3.390 12.035
-paint metal2
-box values 0.660 36.115 1.770 36.415
-paint metal2
-box values 0.660 36.725 1.770 37.025
-paint metal2
-box values 1.470 60.495 3.390 60.795
-paint metal2
-box values 3.090 36.725 5.010 37.025
-paint metal2
-box values 4.710 60.495 6.630 60.795
-paint metal2
-box values 6.330 36.725 8.250 37.025
-paint metal2
-box values 7.950 12.345 8.250 14.250
+box values -0.150 13.565 0.150 14.860
 paint metal1
-box values 8.000 12.395 8.200 12.595
+box values -0.100 13.615 0.100 13.815
 paint via1
-box values 7.950 34.510 8.250 36.415
+box values -0.150 35.120 0.150 36.415
 paint metal1
-box values 8.000 36.165 8.200 36.365
+box values -0.100 36.165 0.100 36.365
 paint via1
-box values 6.330 34.510 6.630 36.415
+box values 33.870 13.565 34.170 14.860
 paint metal1
-box values 6.380 36.165 6.580 36.365
+box values 33.920 13.615 34.120 13.815
 paint via1
-box values 6.330 11.735 6.630 14.250
+box values 33.870 35.120 34.170 36.415
 paint metal1
-box values 6.380 11.785 6.580 11.985
+box values 33.920 36.165 34.120 36.365
 paint via1
-box values 4.710 11.735 5.010 14.250
+box values -0.150 38.555 0.150 39.850
 paint metal1
-box values 4.760 11.785 4.960 11.985
+box values -0.100 38.605 0.100 38.805
 paint via1
-box values 4.710 34.510 5.010 36.415
+box values -0.150 60.110 0.150 61.405
 paint metal1
-box values 4.760 36.165 4.960 36.365
+box values -0.100 61.155 0.100 61.355
 paint via1
-box values 3.090 34.510 3.390 36.415
+box values 1.470 38.555 1.770 39.850
 paint metal1
-box values 3.140 36.165 3.340 36.365
+box values 1.520 38.605 1.720 38.805
 paint via1
-box values 3.090 11.735 3.390 14.250
-paint metal1
-box values 3.140 11.785 3.340 11.985
-paint via1
-box values 1.470 11.735 1.770 14.250
-paint metal1
-box values 1.520 11.785 1.720 11.985
-paint via1
-box values 1.470 34.510 1.770 36.415
-paint metal1
-box values 1.520 36.165 1.720 36.365
-paint via1
-box values 1.470 36.725 1.770 38.630
-paint metal1
-box values 1.520 36.775 1.720 36.975
-paint via1
-box values 1.470 58.890 1.770 60.795
-paint metal1
-box values 1.520 60.545 1.720 60.745
-paint via1
-box values 3.090 58.890 3.390 60.795
-paint metal1
-box values 3.140 60.545 3.340 60.745
-paint via1
-box values 3.090 36.725 3.390 38.630
-paint metal1
-box values 3.140 36.775 3.340 36.975
-paint via1
-box values 4.710 36.725 5.010 38.630
-paint metal1
-box values 4.760 36.775 4.960 36.975
-paint via1
-box values 4.710 58.890 5.010 60.795
-paint metal1
-box values 4.760 60.545 4.960 60.745
-paint via1
-box values 6.330 58.890 6.630 60.795
-paint metal1
-box values 6.380 60.545 6.580 60.745
-paint via1
-box values 6.330 36.725 6.630 38.630
-paint metal1
-box values 6.380 36.775 6.580 36.975
-paint via1
-box values 7.950 36.725 8.250 38.630
-paint metal1
-box values 8.000 36.775 8.200 36.975
-paint via1
-box values 7.950 58.890 8.250 60.795
-paint metal1
-box values 8.000 60.545 8.200 60.745
-paint via1
-box values 7.950 61.105 8.250 63.010
-paint metal1
-box values 8.000 61.155 8.200 61.355
-paint via1
-box values 7.950 83.270 8.250 85.175
-paint metal1
-box values 8.000 84.925 8.200 85.125
-paint via1
-box values 6.330 83.270 6.630 85.175
-paint metal1
-box values 6.380 84.925 6.580 85.125
-paint via1
-box values 6.330 61.105 6.630 63.010
-paint metal1
-box values 6.380 61.155 6.580 61.355
-paint via1
-box values 4.710 61.105 5.010 63.010
-paint metal1
-box values 4.760 61.155 4.960 61.355
-paint via1
-box values 4.710 83.270 5.010 85.175
-paint metal1
-box values 4.760 84.925 4.960 85.125
-paint via1
-box values 3.090 83.270 3.390 85.175
-paint metal1
-box values 3.140 84.925 3.340 85.125
-paint via1
-box values 3.090 61.105 3.390 63.010
-paint metal1
-box values 3.140 61.155 3.340 61.355
-paint via1
-box values 1.470 61.105 1.770 63.010
+box values 1.470 60.110 1.770 61.405
 paint metal1
 box values 1.520 61.155 1.720 61.355
 paint via1
-box values 1.470 83.270 1.770 85.175
+box values 3.090 38.555 3.390 39.850
 paint metal1
-box values 1.520 84.925 1.720 85.125
+box values 3.140 38.605 3.340 38.805
 paint via1
-box values 1.470 85.485 1.770 87.390
+box values 3.090 60.110 3.390 61.405
 paint metal1
-box values 1.520 85.535 1.720 85.735
+box values 3.140 61.155 3.340 61.355
 paint via1
-box values 1.470 107.650 1.770 109.555
+box values 4.710 38.555 5.010 39.850
 paint metal1
-box values 1.520 109.305 1.720 109.505
+box values 4.760 38.605 4.960 38.805
 paint via1
-box values 3.090 107.650 3.390 109.555
+box values 4.710 60.110 5.010 61.405
 paint metal1
-box values 3.140 109.305 3.340 109.505
+box values 4.760 61.155 4.960 61.355
 paint via1
-box values 3.090 85.485 3.390 87.390
+box values 6.330 38.555 6.630 39.850
 paint metal1
-box values 3.140 85.535 3.340 85.735
+box values 6.380 38.605 6.580 38.805
 paint via1
-box values 4.710 85.485 5.010 87.390
+box values 6.330 60.110 6.630 61.405
 paint metal1
-box values 4.760 85.535 4.960 85.735
+box values 6.380 61.155 6.580 61.355
 paint via1
-box values 4.710 107.650 5.010 109.555
+box values 7.950 38.555 8.250 39.850
 paint metal1
-box values 4.760 109.305 4.960 109.505
+box values 8.000 38.605 8.200 38.805
 paint via1
-box values 6.330 107.650 6.630 109.555
+box values 7.950 60.110 8.250 61.405
 paint metal1
-box values 6.380 109.305 6.580 109.505
+box values 8.000 61.155 8.200 61.355
 paint via1
-box values 6.330 85.485 6.630 87.390
+box values 9.570 38.555 9.870 39.850
 paint metal1
-box values 6.380 85.535 6.580 85.735
+box values 9.620 38.605 9.820 38.805
 paint via1
-box values 7.950 85.485 8.250 87.390
+box values 9.570 60.110 9.870 61.405
 paint metal1
-box values 8.000 85.535 8.200 85.735
+box values 9.620 61.155 9.820 61.355
 paint via1
-box values 7.950 107.650 8.250 109.555
+box values 11.190 38.555 11.490 39.850
 paint metal1
-box values 8.000 109.305 8.200 109.505
+box values 11.240 38.605 11.440 38.805
 paint via1
-box values 8.760 60.495 9.060 61.405
-paint metal3
-box values 8.810 60.545 9.010 60.745
-paint via2
-box values 8.810 61.155 9.010 61.355
-paint via2
-box values 0.660 84.875 0.960 85.785
-paint metal3
-box values 0.710 84.925 0.910 85.125
-paint via2
-box values 0.710 85.535 0.910 85.735
-paint via2
-box values 0.660 36.115 0.960 37.025
-paint metal3
-box values 0.710 36.165 0.910 36.365
-paint via2
-box values 0.710 36.775 0.910 36.975
-paint via2
-box values -3.600 12.345 8.250 12.645
+box values 11.190 60.110 11.490 61.405
+paint metal1
+box values 11.240 61.155 11.440 61.355
+paint via1
+box values 12.810 38.555 13.110 39.850
+paint metal1
+box values 12.860 38.605 13.060 38.805
+paint via1
+box values 12.810 60.110 13.110 61.405
+paint metal1
+box values 12.860 61.155 13.060 61.355
+paint via1
+box values 14.430 38.555 14.730 39.850
+paint metal1
+box values 14.480 38.605 14.680 38.805
+paint via1
+box values 14.430 60.110 14.730 61.405
+paint metal1
+box values 14.480 61.155 14.680 61.355
+paint via1
+box values 16.050 38.555 16.350 39.850
+paint metal1
+box values 16.100 38.605 16.300 38.805
+paint via1
+box values 16.050 60.110 16.350 61.405
+paint metal1
+box values 16.100 61.155 16.300 61.355
+paint via1
+box values 17.670 38.555 17.970 39.850
+paint metal1
+box values 17.720 38.605 17.920 38.805
+paint via1
+box values 17.670 60.110 17.970 61.405
+paint metal1
+box values 17.720 61.155 17.920 61.355
+paint via1
+box values 19.290 38.555 19.590 39.850
+paint metal1
+box values 19.340 38.605 19.540 38.805
+paint via1
+box values 19.290 60.110 19.590 61.405
+paint metal1
+box values 19.340 61.155 19.540 61.355
+paint via1
+box values 20.910 38.555 21.210 39.850
+paint metal1
+box values 20.960 38.605 21.160 38.805
+paint via1
+box values 20.910 60.110 21.210 61.405
+paint metal1
+box values 20.960 61.155 21.160 61.355
+paint via1
+box values 22.530 38.555 22.830 39.850
+paint metal1
+box values 22.580 38.605 22.780 38.805
+paint via1
+box values 22.530 60.110 22.830 61.405
+paint metal1
+box values 22.580 61.155 22.780 61.355
+paint via1
+box values 24.150 38.555 24.450 39.850
+paint metal1
+box values 24.200 38.605 24.400 38.805
+paint via1
+box values 24.150 60.110 24.450 61.405
+paint metal1
+box values 24.200 61.155 24.400 61.355
+paint via1
+box values 25.770 38.555 26.070 39.850
+paint metal1
+box values 25.820 38.605 26.020 38.805
+paint via1
+box values 25.770 60.110 26.070 61.405
+paint metal1
+box values 25.820 61.155 26.020 61.355
+paint via1
+box values 27.390 38.555 27.690 39.850
+paint metal1
+box values 27.440 38.605 27.640 38.805
+paint via1
+box values 27.390 60.110 27.690 61.405
+paint metal1
+box values 27.440 61.155 27.640 61.355
+paint via1
+box values 29.010 38.555 29.310 39.850
+paint metal1
+box values 29.060 38.605 29.260 38.805
+paint via1
+box values 29.010 60.110 29.310 61.405
+paint metal1
+box values 29.060 61.155 29.260 61.355
+paint via1
+box values 30.630 38.555 30.930 39.850
+paint metal1
+box values 30.680 38.605 30.880 38.805
+paint via1
+box values 30.630 60.110 30.930 61.405
+paint metal1
+box values 30.680 61.155 30.880 61.355
+paint via1
+box values 32.250 38.555 32.550 39.850
+paint metal1
+box values 32.300 38.605 32.500 38.805
+paint via1
+box values 32.250 60.110 32.550 61.405
+paint metal1
+box values 32.300 61.155 32.500 61.355
+paint via1
+box values 33.870 38.555 34.170 39.850
+paint metal1
+box values 33.920 38.605 34.120 38.805
+paint via1
+box values 33.870 60.110 34.170 61.405
+paint metal1
+box values 33.920 61.155 34.120 61.355
+paint via1
+box values -1.770 12.955 32.550 13.255
 paint metal2
-box values -3.550 12.395 -3.350 12.595
-paint via2
-box values 7.950 109.255 13.320 109.555
+box values 1.470 12.345 35.790 12.645
 paint metal2
-box values 13.070 109.305 13.270 109.505
+box values 30.630 36.725 32.550 37.025
+paint metal2
+box values 16.050 11.735 17.970 12.035
+paint metal2
+box values 14.430 36.725 16.350 37.025
+paint metal2
+box values 12.810 11.735 14.730 12.035
+paint metal2
+box values 11.190 36.725 13.110 37.025
+paint metal2
+box values 9.570 11.735 11.490 12.035
+paint metal2
+box values 7.950 36.725 9.870 37.025
+paint metal2
+box values 6.330 11.735 8.250 12.035
+paint metal2
+box values 4.710 36.725 6.630 37.025
+paint metal2
+box values 3.090 11.735 5.010 12.035
+paint metal2
+box values 1.470 36.725 3.390 37.025
+paint metal2
+box values 29.010 11.735 30.930 12.035
+paint metal2
+box values 27.390 36.725 29.310 37.025
+paint metal2
+box values 25.770 11.735 27.690 12.035
+paint metal2
+box values 24.150 36.725 26.070 37.025
+paint metal2
+box values 22.530 11.735 24.450 12.035
+paint metal2
+box values 20.910 36.725 22.830 37.025
+paint metal2
+box values 19.290 11.735 21.210 12.035
+paint metal2
+box values 17.670 36.725 19.590 37.025
+paint metal2
+box values 32.250 12.955 32.550 14.860
+paint metal1
+box values 32.300 13.005 32.500 13.205
+paint via1
+box values 32.250 35.120 32.550 37.025
+paint metal1
+box values 32.300 36.775 32.500 36.975
+paint via1
+box values 30.630 35.120 30.930 37.025
+paint metal1
+box values 30.680 36.775 30.880 36.975
+paint via1
+box values 30.630 11.735 30.930 14.860
+paint metal1
+box values 30.680 11.785 30.880 11.985
+paint via1
+box values 29.010 11.735 29.310 14.860
+paint metal1
+box values 29.060 11.785 29.260 11.985
+paint via1
+box values 29.010 35.120 29.310 37.025
+paint metal1
+box values 29.060 36.775 29.260 36.975
+paint via1
+box values 27.390 35.120 27.690 37.025
+paint metal1
+box values 27.440 36.775 27.640 36.975
+paint via1
+box values 27.390 11.735 27.690 14.860
+paint metal1
+box values 27.440 11.785 27.640 11.985
+paint via1
+box values 25.770 11.735 26.070 14.860
+paint metal1
+box values 25.820 11.785 26.020 11.985
+paint via1
+box values 25.770 35.120 26.070 37.025
+paint metal1
+box values 25.820 36.775 26.020 36.975
+paint via1
+box values 24.150 35.120 24.450 37.025
+paint metal1
+box values 24.200 36.775 24.400 36.975
+paint via1
+box values 24.150 11.735 24.450 14.860
+paint metal1
+box values 24.200 11.785 24.400 11.985
+paint via1
+box values 22.530 11.735 22.830 14.860
+paint metal1
+box values 22.580 11.785 22.780 11.985
+paint via1
+box values 22.530 35.120 22.830 37.025
+paint metal1
+box values 22.580 36.775 22.780 36.975
+paint via1
+box values 20.910 35.120 21.210 37.025
+paint metal1
+box values 20.960 36.775 21.160 36.975
+paint via1
+box values 20.910 11.735 21.210 14.860
+paint metal1
+box values 20.960 11.785 21.160 11.985
+paint via1
+box values 19.290 11.735 19.590 14.860
+paint metal1
+box values 19.340 11.785 19.540 11.985
+paint via1
+box values 19.290 35.120 19.590 37.025
+paint metal1
+box values 19.340 36.775 19.540 36.975
+paint via1
+box values 17.670 35.120 17.970 37.025
+paint metal1
+box values 17.720 36.775 17.920 36.975
+paint via1
+box values 17.670 11.735 17.970 14.860
+paint metal1
+box values 17.720 11.785 17.920 11.985
+paint via1
+box values 16.050 11.735 16.350 14.860
+paint metal1
+box values 16.100 11.785 16.300 11.985
+paint via1
+box values 16.050 35.120 16.350 37.025
+paint metal1
+box values 16.100 36.775 16.300 36.975
+paint via1
+box values 14.430 35.120 14.730 37.025
+paint metal1
+box values 14.480 36.775 14.680 36.975
+paint via1
+box values 14.430 11.735 14.730 14.860
+paint metal1
+box values 14.480 11.785 14.680 11.985
+paint via1
+box values 12.810 11.735 13.110 14.860
+paint metal1
+box values 12.860 11.785 13.060 11.985
+paint via1
+box values 12.810 35.120 13.110 37.025
+paint metal1
+box values 12.860 36.775 13.060 36.975
+paint via1
+box values 11.190 35.120 11.490 37.025
+paint metal1
+box values 11.240 36.775 11.440 36.975
+paint via1
+box values 11.190 11.735 11.490 14.860
+paint metal1
+box values 11.240 11.785 11.440 11.985
+paint via1
+box values 9.570 11.735 9.870 14.860
+paint metal1
+box values 9.620 11.785 9.820 11.985
+paint via1
+box values 9.570 35.120 9.870 37.025
+paint metal1
+box values 9.620 36.775 9.820 36.975
+paint via1
+box values 7.950 35.120 8.250 37.025
+paint metal1
+box values 8.000 36.775 8.200 36.975
+paint via1
+box values 7.950 11.735 8.250 14.860
+paint metal1
+box values 8.000 11.785 8.200 11.985
+paint via1
+box values 6.330 11.735 6.630 14.860
+paint metal1
+box values 6.380 11.785 6.580 11.985
+paint via1
+box values 6.330 35.120 6.630 37.025
+paint metal1
+box values 6.380 36.775 6.580 36.975
+paint via1
+box values 4.710 35.120 5.010 37.025
+paint metal1
+box values 4.760 36.775 4.960 36.975
+paint via1
+box values 4.710 11.735 5.010 14.860
+paint metal1
+box values 4.760 11.785 4.960 11.985
+paint via1
+box values 3.090 11.735 3.390 14.860
+paint metal1
+box values 3.140 11.785 3.340 11.985
+paint via1
+box values 3.090 35.120 3.390 37.025
+paint metal1
+box values 3.140 36.775 3.340 36.975
+paint via1
+box values 1.470 35.120 1.770 37.025
+paint metal1
+box values 1.520 36.775 1.720 36.975
+paint via1
+box values 1.470 12.345 1.770 14.860
+paint metal1
+box values 1.520 12.395 1.720 12.595
+paint via1
+box values -3.600 12.955 32.550 13.255
+paint metal2
+box values -3.550 13.005 -3.350 13.205
+paint via2
+box values 1.470 12.345 37.620 12.645
+paint metal2
+box values 37.370 12.395 37.570 12.595
 paint via2
 box values -2.050 -12.385 -1.850 -12.185
 paint via1
@@ -645,27 +849,27 @@ box values -5.600 -12.435 -1.800 -12.135
 paint metal2
 box values -5.550 -12.385 -5.350 -12.185
 paint via2
-box values -2.050 134.085 -1.850 134.285
+box values -2.050 62.165 -1.850 62.365
 paint via1
-box values -5.600 134.035 -1.800 134.335
+box values -5.600 62.115 -1.800 62.415
 paint metal2
-box values -5.550 134.085 -5.350 134.285
+box values -5.550 62.165 -5.350 62.365
 paint via2
-box values -3.700 -13.285 -3.200 135.185
+box values -3.700 -13.285 -3.200 63.265
 paint metal3
-box values 12.920 -13.285 13.420 135.185
+box values 37.220 -13.285 37.720 63.265
 paint metal3
-box values -5.700 -13.285 -5.200 135.185
+box values -5.700 -13.285 -5.200 63.265
 paint metal3
 
 # ports
-box values -3.700 134.685 -3.200 135.185
+box values -3.700 62.765 -3.200 63.265
 label A c metal3
 port make 1
-box values 12.920 134.685 13.420 135.185
+box values 37.220 62.765 37.720 63.265
 label B c metal3
 port make 2
-box values -5.700 134.685 -5.200 135.185
+box values -5.700 62.765 -5.200 63.265
 label VSS c metal3
 port make 3
 

@@ -299,7 +299,7 @@ def test_built_bias_pmirror_passes():
     assert report.counts == {"PA": 2, "PB": 2, "OT": 2, "OL": 4, "RD": 1}
     assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
     assert report.rules["centroid"] == "checked for PA PB OT OL, not for RD (not matched)"
-    assert sum(unit.group == "dummy" for unit in report.units) == 24
+    assert sum(unit.group == "dummy" for unit in report.units) == 28
 
 
 def test_built_bias_nmirror_passes():
@@ -309,7 +309,7 @@ def test_built_bias_nmirror_passes():
     assert report.counts == {"N1": 2, "N2": 8, "CT": 4, "CL": 4, "SC": 2}
     assert report.offsets == {group: (0.0, 0.0) for group in spec.groups}
     assert report.rules["guard ring"] == "checked, ptap"
-    assert sum(unit.group == "dummy" for unit in report.units) == 22
+    assert sum(unit.group == "dummy" for unit in report.units) == 25
 
 
 def test_built_bias_resistor_passes():

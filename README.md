@@ -26,12 +26,26 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 
 Blocks are assembled from these cells by the router (doc/blocks.md):
 
-| block | children | ports | notes |
-|---|---|---|---|
-| bias_generator | bias_nmirror, bias_resistor, bias_injector; bias_pmirror, bias_startup | VDD, VSS, OT, OL, CT, CL, RD | beta multiplier with its own start-up, doc/bias_generator.md |
-| bandgap_opamp | opamp_load; opamp_pair, opamp_zero, opamp_cs, opamp_cap | VDD, VSS, INP, INN, OUT, TAIL | two-stage op-amp of the bandgap, tail and load from the bias generator, doc/bandgap_opamp.md |
+| block | rows, bottom first (a stack in brackets, lower child first) | ports | outline (um) | fill | notes |
+|---|---|---|---|---|---|
+| bias_generator | [bias_nmirror, bias_startup], bias_resistor, bias_pmirror, bias_injector | VDD, VSS, OT, OL, CT, CL, RD | 199.43 x 84.33 | 72.6 % | beta multiplier with its own start-up, doc/bias_generator.md |
+| bandgap_opamp | opamp_load; [opamp_pair, opamp_cap], opamp_zero, opamp_cs | VDD, VSS, INP, INN, OUT, TAIL | 139.78 x 162.27 | 73.1 % | two-stage op-amp of the bandgap, tail and load from the bias generator, doc/bandgap_opamp.md |
+
+The outline is the bounding box of the built GDS, and the fill is the summed outlines of the children over it, both printed by `python -m sasprim.fill` (part of `make check-layout`, which fails a block under 60 %).
 
 Every other block of the supply monitor is listed in signoff/pending until it is built.
+
+## Array shape
+
+A common-centroid array takes its core shape from its unit counts, as near square in units as the pattern allows. An rppd unit is about fifteen times longer than its pitch across, so such a square grid draws a tall, narrow cell. A spec may therefore name the outline that its block needs with the optional key `outline`, holding exactly one aim: `height` or `width` in um, or `aspect` (width over height). The renderer then plans the array once for every core row count that keeps every group on the array centre with the same unit count, and keeps the one whose drawn outline comes nearest the aim (by the ratio of the two), the smaller area breaking a tie. The dummy ring, the guard ring and the straps are part of each planned outline. Only the common_centroid pattern takes an aim, because the other patterns have a fixed shape.
+
+| cell | aim | core (rows x columns) | drawn outline (um) |
+|---|---|---|---|
+| bias_resistor | height 75 | 1 x 22 | 44.66 x 75.33 |
+| bias_pmirror | height 75 | 11 x 1 | 49.02 x 75.09 |
+| bias_nmirror | height 60 | 7 x 3 | 75.08 x 60.00 |
+| opamp_zero | height 76 | 1 x 20 | 43.42 x 76.55 |
+| opamp_load | width 120 | 7 x 5 | 118.76 x 70.98 |
 
 ## Set-up
 

@@ -13,11 +13,11 @@ A block spec is a YAML file in specs/ and is told apart from a primitive spec by
 | ports | the block's ports, in the order of its subcircuit |
 | instances | instance name (starting with X) to cell name, where the cell has its own spec in the same folder |
 | nets | net name to a list of INSTANCE.PORT entries |
-| rows | rows from bottom to top, each a list of instance names from left to right |
+| rows | rows from bottom to top, each a list of slots from left to right, where a slot is an instance name or a stack of two instance names, lower first (`[XP, XC]`) |
 
 A net named after a block port is that port, and the port counts as one of its members. An instance port that no net names is a node inside that child, and it is netlisted as the local net INSTANCE_PORT and not routed.
 
-The loader refuses the spec, naming the key, when a cell has no spec, an entry names a port that its instance lacks, a net joins one port only, an instance port is on two nets, a block port is no net, an instance is in no row or in two, a block contains itself directly or through a child block, or a local net has the name of a named net. Garbled YAML, unknown or missing keys and a wrong kit are refused as for primitives.
+The loader refuses the spec, naming the key, when a cell has no spec, an entry names a port that its instance lacks, a net joins one port only, an instance port is on two nets, a block port is no net, an instance is in no row or in two, a stack holds other than two instances, a block contains itself directly or through a child block, or a local net has the name of a named net. Garbled YAML, unknown or missing keys and a wrong kit are refused as for primitives.
 
 ## Subcircuit
 
@@ -31,7 +31,7 @@ Children may use any layer inside their box, so the router never draws over a ch
 
 ## Placement
 
-Children of a row are placed left to right with a gap of 2.0 um and aligned at their bottom edges. Rows are stacked from bottom to top with a channel below the bottom row, one between every two rows and one above the top row. Margins lie left and right of all rows. Every channel and margin is as large as the tracks and trunks that it holds, and a channel between two rows is at least 2.0 um high. The gap is larger than NW_b1 (1.8 um), the largest spacing between the wells of two children.
+Children of a row are placed left to right with a gap of 2.0 um and aligned at their bottom edges. A stack fills one slot of a row: its upper child sits 2.0 um above its lower child, both are aligned at their left edges, and the slot is as wide as the wider of the two. The lower child reaches only the channel below the row and the upper child only the channel above it, so the router stops with a RouteError when a routed port of the lower child has no strap to its bottom edge, or one of the upper child none to its top edge. Nothing is routed in the gap of a stack. A short child, or the upper child of a stack lower than its row, reaches the channel above through its straps extended on Metal3. Rows are stacked from bottom to top with a channel below the bottom row, one between every two rows and one above the top row. Margins lie left and right of all rows. Every channel and margin is as large as the tracks and trunks that it holds, and a channel between two rows is at least 2.0 um high. The gap is larger than NW_b1 (1.8 um), the largest spacing between the wells of two children.
 
 ## Routing
 
