@@ -109,7 +109,9 @@ The current rows allow 0.7 to 1.5 of the nominal value, which holds every corner
 
 ## Layout
 
-The block is assembled by the router (doc/blocks.md) from five primitives in two rows: bias_nmirror, bias_resistor and bias_injector at the bottom, bias_pmirror and bias_startup above. It measures 33,344 um², and the extracted wiring adds 1149 fF, both from `signoff run signoff/supply_monitor.toml` on 2026-12-25, in which DRC, LVS and extraction of the block pass. About two thirds of the area is empty, because the resistor string (18.7 um by 148.5 um) sets the height of the bottom row.
+The block is assembled by the router (doc/blocks.md) from five primitives in one row. From the left, bias_nmirror carries bias_startup in a stack above it, and bias_resistor, bias_pmirror and bias_injector follow. The resistor string and the PMOS mirror are aimed at a height of 75 um and the NMOS mirror at 60 um (README, Array shape), so the stack and the three other children are of about one height. The block measures 199.43 um by 84.33 um (16,818 um²), and its children fill 72.6 % of it (`python -m sasprim.fill specs/bias_generator.yaml`). The extracted wiring adds 1222 fF, from `signoff run signoff/supply_monitor.toml --only pex` on 2026-12-25, in which extraction of the block passes, as DRC and LVS do in the run with `--only drc,lvs,pex`.
+
+The first build placed the children in two rows, with the resistor string as a 6 x 8 array of 18.7 um by 148.5 um that set the height of the bottom row. It measured 33,344 um² with 1149 fF of wiring, and its children filled 35 % of it.
 
 ## Budget
 

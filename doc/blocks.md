@@ -59,14 +59,16 @@ Vias are painted over the overlap of their two metals, shrunk by 0.045 um on eac
 
 ## Build order
 
-`make` renders and builds every primitive first. It then takes the block specs in dependency order (`python -m sasprim.block order SPEC...`), and renders and builds each block after its children. `make magic` runs Magic on the committed scripts in the same order without rendering, so a patched script is drawn as it stands. `make check-layout` runs the layout checker on primitives only, because it has no rules for blocks yet.
+`make` renders and builds every primitive first. It then takes the block specs in dependency order (`python -m sasprim.block order SPEC...`), and renders and builds each block after its children. `make magic` runs Magic on the committed scripts in the same order without rendering, so a patched script is drawn as it stands. `make check-layout` runs the layout checker on primitives, because it has no rules for blocks yet, and `python -m sasprim.fill --min 60` on every block. The fill check reads the block's GDS, sums the outlines of the children that its top cell places, and fails when that sum is under 60 % of the block's outline, when the GDS is missing or unreadable, when the children in it differ from the spec's instances, or when two children overlap.
 
 The committed layout/NAME.tcl of a block depends on the children's built GDS, so the render test of a block needs `make` first and fails without it.
 
 ## Results
 
-The first block is the bias generator (specs/bias_generator.yaml, doc/bias_generator.md). Its five children are placed in two rows, bias_nmirror, bias_resistor and bias_injector at the bottom and bias_pmirror and bias_startup above. The router joins its eleven nets, and the three nodes inside bias_startup (M1, A and M2) stay local nets of that child. `signoff run signoff/supply_monitor.toml` on 2026-12-25 (signoff 1.6c, Magic 8.3.629) passes DRC, LVS and extraction of the block and of its five children, and gives an area of 33,344 um² and 1149 fF of wiring. The bias and bias_start benches run on the extracted block at every corner.
+The first block is the bias generator (specs/bias_generator.yaml, doc/bias_generator.md). Its five children are placed in one row, bias_nmirror with bias_startup stacked above it, then bias_resistor, bias_pmirror and bias_injector. The router joins its eleven nets, and the three nodes inside bias_startup (M1, A and M2) stay local nets of that child. The block is 199.43 um by 84.33 um (16,818 um²) with 1222 fF of wiring, and its children fill 72.6 % of it.
 
-The second block is the bandgap op-amp (specs/bandgap_opamp.yaml, doc/bandgap_opamp.md). opamp_load fills the bottom row alone, and opamp_pair, opamp_zero, opamp_cs and opamp_cap stand above it. The fourteen nodes inside the load's two stacks (NA1 to NA7 and NB1 to NB7) stay local nets of that child, so the router joins nine nets. The block is 167.2 um by 214.0 um (35,777 um²) with 1455 fF of wiring, and its children fill 46 % of it, because the 148 um tall nulling resistor sets the height of the top row. `signoff run signoff/supply_monitor.toml --only drc,lvs,pex,spec` on 2026-12-25 (signoff 1.6c, Magic 8.3.629) passes DRC, LVS (126 devices and 6 ports) and extraction of the block and of its five children, and the opamp bench runs on the extracted block at every corner.
+The second block is the bandgap op-amp (specs/bandgap_opamp.yaml, doc/bandgap_opamp.md). opamp_load fills the bottom row alone, and the top row holds opamp_pair with opamp_cap stacked above it, opamp_zero and opamp_cs. The fourteen nodes inside the load's two stacks (NA1 to NA7 and NB1 to NB7) stay local nets of that child, so the router joins nine nets. The block is 139.78 um by 162.27 um (22,683 um²) with 1436 fF of wiring, and its children fill 73.1 % of it.
+
+Outlines and fills come from `python -m sasprim.fill` on the built GDS, and wiring capacitance is signoff's CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only pex` on 2026-12-25 (signoff 1.6c, Magic 8.3.629). `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on the same day passes DRC, LVS and extraction of both blocks and of their children. In the first builds both blocks had their resistor strings as square arrays of units, 148.5 um tall, which set the height of a row, so the bias generator measured 33,344 um² (35 % fill) and the op-amp 35,777 um² (46 % fill).
 
 The proof specs in tests/cases/block (proof_mirror, proof_switch, proof_block and proof_novss) are loader and renderer inputs of the tests. Before the primitives had straps on their ring nets, proof_novss passed DRC and extraction but failed LVS, because its two ptap rings met in the substrate while VSS could not be routed. That run used a configuration in build/proof that is not committed.
