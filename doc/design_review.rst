@@ -105,8 +105,8 @@ The shared design review records a further reading of the changed parts of the p
    * - DR10
      - A router that reads a child's ports as Metal3 straps and draws columns over the child shorts or refuses nets over a block child, such as the op-amp inside the bandgap, which has its own Metal4 and Metal5.
      - high
-     - Every cell brings its ports out as Metal3 straps ending on its outline. The router draws only in the channels between rows and the margins beside them, and joins channels with Metal5 trunks in a margin.
-     - router tests in tests/test_router.py (a refused crossing with both ports named, a net over two channels with its trunk, no shape over a child, and a parent routed beside a block child with its own Metal4 and Metal5), and LVS of the bias_generator block in ``signoff run``. LVS of the bandgap with the op-amp block as a child waits for both (pending: ``sasprim:cell:bandgap``, ``sasprim:cell:bandgap_opamp``).
+     - Every cell brings its ports out as Metal3 straps ending on its outline. The router draws only in the channels between rows and the margins beside them, and joins channels with Metal5 trunks in a margin. A stack of two children in one slot is routed below and above the row, never in its gap.
+     - router tests in tests/test_router.py (a refused crossing with both ports named, a net over two channels with its trunk, no shape over a child, and a parent routed beside a block child with its own Metal4 and Metal5) and tests/test_stack.py (stacked children, a strap on the wrong edge refused), and LVS of the bias_generator and bandgap_opamp blocks, both with a stack, in ``signoff run``. LVS of the bandgap with the op-amp block as a child waits for both (pending: ``sasprim:cell:bandgap``, ``sasprim:cell:bandgap_opamp``).
    * - DR11
      - The checker held every cell to every rule. A single device with dummies off has no neighbours, a bias mirror of [1, 1, 2] cannot centre two single-unit groups within 5 nm, and cap_cmim units had no layer.
      - medium
