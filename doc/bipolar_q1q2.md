@@ -89,7 +89,7 @@ Mismatch Monte Carlo (2000 samples, seed 1):
 
 Hand and simulation agree within 0.1 %, against a standard error of 1.6 % at 2000 samples. The mean difference lies 0.18 mV above the nominal one. The mean of ln(area) is -0.005, which raises VBE1 by 0.13 mV, and the rest lies within the sampling error of the mean (0.06 mV).
 
-These figures come from `python -m sasprim.bipolar_study mismatch --samples 2000 --seed 1 --run-dir /tmp/main_runs/mismatch`, run on 2026-12-25 at 06:32 UTC on the rendered cells/bipolar_q1q2.spice with ngspice-45 and the ihp-sg13g2 kit in /opt/pdk (77 s). An earlier run on a hand-typed copy of the same subcircuit, made before the cell was drawn, gave the same figures.
+These figures come from `python -m sasprim.bipolar_study mismatch --samples 2000 --seed 1`, run on 2026-12-25 at 06:32 UTC on the rendered cells/bipolar_q1q2.spice with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT (77 s). An earlier run on a hand-typed copy of the same subcircuit, made before the cell was drawn, gave the same figures.
 
 Operating point over temperature, with the core closed by an ideal loop around the kit's npn13G2 and the rppd strings of core_resistors (tt, bench in doc/bipolar_q3.md):
 
@@ -99,7 +99,7 @@ Operating point over temperature, with the core closed by an ideal loop around t
 | 27 °C | 1.0239 uA | 0.66597 V | 0.58183 V | 84.14 mV |
 | 80 °C | 1.2060 uA | 0.59506 V | 0.49518 V | 99.88 mV |
 
-These come from `python -m sasprim.bipolar_study temperature --run-dir /tmp/main_runs/temperature`, run on 2026-12-25 at 06:32 UTC on the rendered cells with ngspice-45.
+These come from `python -m sasprim.bipolar_study temperature`, run on 2026-12-25 at 06:32 UTC on the rendered cells with ngspice-45.
 
 ## Notes
 
@@ -135,4 +135,4 @@ Leaving out one dummy next to Q2 (tests/faults/dummy_removed.patch) leaves DRC a
 | of which on A | 14.0 fF (9.4 fF to VSS, 4.6 fF to E2) | |
 | of which on E2 or E3 | 77.2 fF (72.7 fF to VSS) | 32.9 fF, all to VSS |
 
-The figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 at 07:21 UTC, and the split of the wiring capacitance from the netlists that it wrote (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 in /opt/pdk).
+The figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 at 07:21 UTC, and the split of the wiring capacitance from the netlists that it wrote (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ihp-sg13g2 under PDK_ROOT).
