@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from sasprim.devices import Rect
+from sasprim.patterns import DUMMY
 from sasprim.rules import rule
 
 GRID = 0.005
@@ -69,6 +70,54 @@ def rect(x1, y1, x2, y2):
     return Rect(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
+def square(layer, x, y, half):
+    return Shape(layer, rect(x - half, y - half, x + half, y + half))
+
+
+def horizontal_track(layer, x1, x2, y):
+    half = TRACK_WIDTH / 2
+    return Shape(layer, rect(x1 - half, y - half, x2 + half, y + half))
+
+
+def vertical_track(layer, x, y_from, y_to):
+    half = TRACK_WIDTH / 2
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    return Shape(layer, rect(x - half, low - half, x + half, high + half))
+
+
+def drop_to_track(shapes, x, y_from, y_to, via_half):
+    """Metal1 from a unit terminal to a Metal2 track, with a Via1 on the track."""
+    shapes.append(vertical_track("metal1", x, y_from, y_to))
+    shapes.append(square("via1", x, y_to, via_half))
+
+
+def sort_nets(nets, ports):
+    """Distinct nets, the ports first in the spec's order and then the rest by name."""
+    order = {net: index for index, net in enumerate(ports)}
+    return sorted(set(nets), key=lambda net: (order.get(net, len(order)), net))
+
+
+def place_units(placement, origin, extent):
+    """An instance on every grid position, named X<group>_<count> and counted row by row from the bottom."""
+    instances = []
+    counts = {}
+    for row in range(placement.rows):
+        for col in range(placement.cols):
+            token = placement.grid[row][col]
+            group = "DUM" if token == DUMMY else token
+            counts[group] = counts.get(group, 0) + 1
+            x, y = origin(col, row)
+            box = rect(x + extent.x1, y + extent.y1, x + extent.x2, y + extent.y2)
+            instances.append(Instance(f"X{group}_{counts[group]}", token, col, row, x, y, (x, y), box))
+    return instances
+
+
+def bounding_box(shapes):
+    xs = [s.rect.x1 for s in shapes] + [s.rect.x2 for s in shapes]
+    ys = [s.rect.y1 for s in shapes] + [s.rect.y2 for s in shapes]
+    return Rect(min(xs), min(ys), max(xs), max(ys))
+
+
 def strap_positions(nets, outer):
     """Port straps outside the ring, alternating left and right, innermost first."""
     if STRAP_PITCH - STRAP_WIDTH < max(rule("Mn_b"), 0.6):
@@ -82,15 +131,12 @@ def strap_positions(nets, outer):
 
 def join_ring_to_strap(layout, x, inner, outer):
     """Via1, Metal2 and Via2 from the ring's centre line out to a strap, on the bottom and top sides."""
-    half = TRACK_WIDTH / 2
     via_half = snap_up(rule("Vn_a") / 2 + 0.005)
     ring_x = (outer.x1 + inner.x1) / 2 if x < outer.x1 else (outer.x2 + inner.x2) / 2
     for y in ((outer.y1 + inner.y1) / 2, (outer.y2 + inner.y2) / 2):
-        layout.shapes.append(Shape("via1", rect(
-            ring_x - via_half, y - via_half, ring_x + via_half, y + via_half)))
-        layout.shapes.append(Shape("metal2", rect(
-            min(x, ring_x) - half, y - half, max(x, ring_x) + half, y + half)))
-        layout.shapes.append(Shape("via2", rect(x - via_half, y - via_half, x + via_half, y + via_half)))
+        layout.shapes.append(square("via1", ring_x, y, via_half))
+        layout.shapes.append(horizontal_track("metal2", min(x, ring_x), max(x, ring_x), y))
+        layout.shapes.append(square("via2", x, y, via_half))
 
 
 def draw_port_straps(layout, strap_x):
