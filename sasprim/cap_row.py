@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sasprim.devices import GeneratorError, Rect, draw_rules, magic_tech_dir
-from sasprim.drawing import (GeneratedLayout, Instance, Shape, draw_port_straps, number_labels, rect, snap, snap_up,
-                             strap_positions)
+from sasprim.drawing import (GeneratedLayout, Instance, Shape, bounding_box, draw_port_straps, number_labels, rect,
+                             snap, snap_up, square, strap_positions)
 from sasprim.rules import rule
 from sasprim.spec import SpecError
 
@@ -87,6 +87,32 @@ def _refuse_unsupported(spec):
             raise SpecError("ports", f"{port} reaches no unit")
 
 
+def _draw_port_stacks(layout, unit, top_net, sheet, strap_x):
+    """Via stacks from the TopMetal1 bar and the Metal5 sheet down to the port straps."""
+    top = unit.top
+    via_half = snap_up(rule("Vn_a") / 2 + 0.005)
+    pad_half = snap_up(math.sqrt(rule("Mn_d")) / 2 + 0.01)
+    top_via_half = snap_up(rule("TV1_a") / 2 + rule("TV1_c"))
+    top_pad_half = snap_up(max(rule("TM1_a") / 2, rule("TV1_a") / 2 + rule("TV1_d")))
+
+    # each stack sits on its strap, outside the sheet and so beside every MIM
+    for net, x in strap_x.items():
+        if net == top_net:
+            reach = x - top_pad_half if x < sheet.x1 else x + top_pad_half
+            left, right = layout.instances[0].x + top.x1, layout.instances[-1].x + top.x2
+            bar = rect(min(reach, left), top.y1, max(reach, right), top.y2)
+            layout.shapes.append(Shape(TOP_METAL, bar))
+            layout.shapes.append(square(TOP_VIA, x, 0.0, top_via_half))
+            layout.shapes.append(square("metal5", x, 0.0, top_via_half))
+        else:
+            end = x - top_via_half if x < sheet.x1 else x + top_via_half
+            layout.shapes.append(Shape("metal5", rect(min(end, sheet.x1), -top_via_half,
+                                                      max(end, sheet.x2), top_via_half)))
+        layout.shapes.append(square("via4", x, 0.0, via_half))
+        layout.shapes.append(square("metal4", x, 0.0, pad_half))
+        layout.shapes.append(square("via3", x, 0.0, via_half))
+
+
 def plan_cap_row(spec, tech_dir=None):
     """Place equal cap_cmim units in a row, join their plates and bring both out on Metal3 straps."""
     _refuse_unsupported(spec)
@@ -115,40 +141,11 @@ def plan_cap_row(spec, tech_dir=None):
 
     # Metal5 sheet over every bottom plate, TopMetal1 bar over every top plate
     sheet = rect(first.x1, first.y1, last.x2, last.y2)
-    top = unit.top
     layout.shapes.append(Shape("metal5", sheet))
     strap_x = strap_positions(spec.ports, sheet)
-
-    via = rule("Vn_a")
-    via_half = snap_up(via / 2 + 0.005)
-    pad_half = snap_up(math.sqrt(rule("Mn_d")) / 2 + 0.01)
-    top_via_half = snap_up(rule("TV1_a") / 2 + rule("TV1_c"))
-    top_pad_half = snap_up(max(rule("TM1_a") / 2, rule("TV1_a") / 2 + rule("TV1_d")))
-
-    def square(layer, x, half):
-        layout.shapes.append(Shape(layer, rect(x - half, -half, x + half, half)))
-
-    # each stack sits on its strap, outside the sheet and so beside every MIM
-    for net, x in strap_x.items():
-        if net == top_net:
-            reach = x - top_pad_half if x < sheet.x1 else x + top_pad_half
-            left, right = layout.instances[0].x + top.x1, layout.instances[-1].x + top.x2
-            bar = rect(min(reach, left), top.y1, max(reach, right), top.y2)
-            layout.shapes.append(Shape(TOP_METAL, bar))
-            square(TOP_VIA, x, top_via_half)
-            square("metal5", x, top_via_half)
-        else:
-            end = x - top_via_half if x < sheet.x1 else x + top_via_half
-            layout.shapes.append(Shape("metal5", rect(min(end, sheet.x1), -top_via_half,
-                                                      max(end, sheet.x2), top_via_half)))
-        square("via4", x, via_half)
-        square("metal4", x, pad_half)
-        square("via3", x, via_half)
+    _draw_port_stacks(layout, unit, top_net, sheet, strap_x)
 
     draw_port_straps(layout, strap_x)
     number_labels(layout.labels, spec.ports)
-
-    xs = [s.rect.x1 for s in layout.shapes] + [s.rect.x2 for s in layout.shapes]
-    ys = [s.rect.y1 for s in layout.shapes] + [s.rect.y2 for s in layout.shapes]
-    layout.bbox = Rect(min(xs), min(ys), max(xs), max(ys))
+    layout.bbox = bounding_box(layout.shapes)
     return layout
