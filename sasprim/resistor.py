@@ -5,14 +5,13 @@ import math
 import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sasprim import ngspice
 from sasprim.matching import KitModelError, models_folder, spice_number
-from sasprim.ngspice import logical_lines
+from sasprim.ngspice import BenchError, logical_lines
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -53,10 +52,6 @@ OPERATORS = {
     ast.Eq: lambda a, b: float(a == b),
     ast.NotEq: lambda a, b: float(a != b),
 }
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -351,48 +346,21 @@ def render_deck(l, w=WIDTH, corner="res_typ", temp_c=27.0):
 
 
 def read_figures(log, names):
-    printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE))
-    figures = {}
-    for name in names:
-        if name not in printed:
-            raise BenchError(f"ngspice printed no {name}")
-        try:
-            figures[name] = float(printed[name])
-        except ValueError:
-            raise BenchError(f"ngspice printed {name} = {printed[name]!r}") from None
-        if not (math.isfinite(figures[name]) and figures[name] > 0):
-            raise BenchError(f"ngspice printed {name} = {figures[name]}")
+    figures = ngspice.read_figures(log, names)
+    for name, value in figures.items():
+        if not value > 0:
+            raise BenchError(f"ngspice printed {name} = {value:g}, not a positive resistance")
     return figures
 
 
 def simulate(l, run_dir, w=WIDTH, corner="res_typ", temp_c=27.0, pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitModelError("PDK_ROOT is not set, so the kit's models cannot be found")
-    root = Path(root)
+    root = ngspice.pdk_root(pdk_root)
     read_corner(corner, root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        shutil.copyfile(root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-    except OSError as error:
-        raise KitModelError(f"cannot copy the kit's .spiceinit: {error}") from None
-    name = f"rppd_unit_{corner}_{temp_c:g}"
-    deck = run_dir / f"{name}.sp"
+    deck = run_dir / f"rppd_unit_{corner}_{temp_c:g}.sp"
     deck.write_text(render_deck(l, w, corner, temp_c))
-
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        completed = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=run_dir, env=environment, capture_output=True, text=True
-        )
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    log = completed.stdout + completed.stderr
-    (run_dir / f"{name}.out").write_text(log)
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode}, see {run_dir / (name + '.out')}")
-    return read_figures(log, ("r_unit", "r_series"))
+    return read_figures(ngspice.run(deck, root), ("r_unit", "r_series"))
 
 
 # layout label

@@ -216,10 +216,19 @@ def test_deck_without_length_line(tmp_path, monkeypatch):
     ("r_unit = 3735.3\nr_series = nan\n", "r_series"),
     ("r_unit = 3735.3\nr_series = 8.2e4ohm\n", "r_series"),
     ("r_unit = -3735.3\nr_series = 8.2e4\n", "r_unit"),
+    ("r_unit = 0\nr_series = 8.2e4\n", "r_unit"),
+    ("r_unit = 3735.3\nr_series = 8.2e4\nr_unit = 3736.1\n", "r_unit 2 times"),
+    ("r_unit = 3735.3\nr_unit = 3735.3\nr_series = 8.2e4\n", "r_unit 2 times"),
 ])
 def test_garbled_ngspice_output(log, message):
     with pytest.raises(resistor.BenchError, match=message):
         resistor.read_figures(log, ("r_unit", "r_series"))
+
+
+def test_ngspice_output_as_printed():
+    log = "No. of Data Rows : 1\nr_unit = 3.735312522e+03\nr_series = 8.217688534e+04\n"
+    assert resistor.read_figures(log, ("r_unit", "r_series")) == {"r_unit": 3735.312522, "r_series": 82176.88534}
+    assert resistor.read_figures("r_unit = 1e-300\n", ("r_unit",)) == {"r_unit": 1e-300}
 
 
 def test_unknown_corner_is_not_simulated(tmp_path):

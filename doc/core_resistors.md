@@ -44,7 +44,7 @@ The unit target then needs l = (3736.37 - 140) * 0.512 / 260 = 7.0821 um. The ne
 
 ## Testbench
 
-benches/rppd_unit.sp forces 1 uA into one unit and into a chain of 22 units, both with the substrate terminal at ground, and prints r_unit and r_series from the operating point. sasprim.resistor rewrites its length, corner section and temperature, copies the PDK's .spiceinit into the run folder, and runs batch ngspice with one thread. The hand value must agree with ngspice within 1 % for the unit and for the 22-unit chain divided by 22 (tests/test_resistor.py).
+benches/rppd_unit.sp forces 1 uA into one unit and into a chain of 22 units, both with the substrate terminal at ground, and prints r_unit and r_series from the operating point. sasprim.resistor rewrites its length, corner section and temperature, and runs it through sasprim.ngspice, the runner that every study shares. It copies the PDK's .spiceinit into the run folder and runs batch ngspice with one thread. A run fails when ngspice reports an error, or when a figure is missing, not a finite number or printed more than once, because two copies of a figure leave no way to tell which one the deck meant. The resistor study also refuses a resistance that is not positive. The hand value must agree with ngspice within 1 % for the unit and for the 22-unit chain divided by 22 (tests/test_resistor.py).
 
 ## Results
 
@@ -65,7 +65,7 @@ Hand and ngspice agree within 1e-8 of the unit value at every condition. The 22-
 
 The PCell computes its label as rsh * l / (w + 0.006 um) + 2 * rzspec / w and leaves out the card's xw. Its label therefore reads 1.14 % above the simulated value at every length. Note that the label at l = 7.00 um lies within 0.02 % of the unit target. A unit sized from the label would give R1 1.1 % low and I0 1.1 % high. For this reason the unit is sized from the model card.
 
-Every figure above comes from `python -m sasprim.resistor --run-dir /tmp/helper-d/rppd_unit`, run on 2026-12-25 at 05:23 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit in /opt/pdk. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
+Every figure above comes from `python -m sasprim.resistor` (run folder build/rppd_unit), run on 2026-12-25 at 11:49 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit in /opt/pdk. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
 
 ## Layout
 
