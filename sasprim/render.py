@@ -11,7 +11,7 @@ from sasprim.mos_array import plan_mos_array
 from sasprim.npn_array import DEVICE as NPN
 from sasprim.npn_array import plan_npn_array
 from sasprim.npn_array import unit_cell_name as npn_cell_name
-from sasprim.router import RouteError, plan_block
+from sasprim.router import plan_block
 from sasprim.rppd import unit_cell_name
 from sasprim.rppd_string import plan_rppd_string
 from sasprim.spec import SpecError, load_spec
@@ -168,8 +168,10 @@ def main(argv=None):
     for spec_path in args.specs:
         try:
             views.append((load_any(Path(spec_path)).name, *render(spec_path, args.gds)))
-        except (SpecError, RouteError) as error:
-            print(f"{spec_path}: {error}", file=sys.stderr)
+        except ValueError as error:
+            # SpecError, RouteError and the writers' refusals are all ValueError
+            message = " ".join(str(error).split())
+            print(f"{spec_path}: {message}", file=sys.stderr)
             return 1
 
     for view in views:

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -52,3 +54,27 @@ def test_bad_spec_writes_nothing(tmp_path):
 def test_missing_spec_fails(tmp_path):
     with pytest.raises(SpecError):
         render(tmp_path / "absent.yaml")
+
+
+def test_writer_refusal_is_one_line_and_writes_nothing(tmp_path):
+    refused = ROOT / "tests" / "cases" / "rppd_tie_without_ring.yaml"
+    cells, layout = tmp_path / "cells", tmp_path / "layout"
+    cells.mkdir()
+    layout.mkdir()
+    (cells / "bias_resistor.spice").write_text("old netlist\n")
+    (layout / "bias_resistor.tcl").write_text("old script\n")
+
+    completed = subprocess.run(
+        [sys.executable, "-m", "sasprim.render", str(ROOT / "specs" / "core_mirror.yaml"), str(refused),
+         "--cells", str(cells), "--layout", str(layout)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert completed.stderr.splitlines() == [
+        f"{refused}: guard_ring: the tie net VSS reaches its strap only through the ring"
+    ]
+    assert sorted(path.name for path in cells.iterdir()) == ["bias_resistor.spice"]
+    assert sorted(path.name for path in layout.iterdir()) == ["bias_resistor.tcl"]
+    assert (cells / "bias_resistor.spice").read_text() == "old netlist\n"
+    assert (layout / "bias_resistor.tcl").read_text() == "old script\n"
