@@ -9,11 +9,17 @@ import jinja2
 import numpy
 
 from sasprim import ngspice
+from sasprim.bounds import unit_bounds
+from sasprim.matching import spice_number
 from sasprim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "templates" / "bias_hand.sp"
+START_TEMPLATE = ROOT / "benches" / "templates" / "bias_start_injector.sp"
+START_BENCH = ROOT / "benches" / "bias_start.sp"
 CELLS = ("bias_pmirror", "bias_nmirror", "bias_resistor", "bias_startup", "bias_injector", "bias_generator")
+START_CELLS = tuple(cell for cell in CELLS if cell != "bias_injector")
+START_FIGURES = ("v_on_v", "i_top_ua", "on_ratio")
 CORNERS = {"tt": ("tt", "typ", 3.3, 27), "ss_cold": ("ss", "wcs", 3.0, 0), "ff_hot": ("ff", "bcs", 3.6, 80)}
 
 UNIT_CURRENTS = tuple(float(f"{10 ** (exponent / 20):.4g}") * 1e-8 for exponent in range(0, 41))
@@ -141,19 +147,92 @@ def run(run_dir, corner="tt", cells_dir=ROOT / "cells", pdk_root=None):
     }
 
 
+# start-up with a chosen injector
+
+def injector(length=None, units=None, spec=None):
+    """Width, length and unit count of the injector, the spec's where not given."""
+    spec = spec or load_spec(ROOT / "specs" / "bias_injector.yaml")
+    length = spec.unit["l"] if length is None else length
+    units = spec.ratio[0] if units is None else units
+    fault = unit_bounds(spec.device)["l"].fault(length, spec.device)
+    if fault:
+        raise HandError(f"injector length {fault}")
+    if units < 1:
+        raise HandError(f"the injector needs one unit or more, got {units}")
+    return spec.unit["w"], length, units
+
+
+def bench_body(path=START_BENCH):
+    lines = Path(path).read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(ends) != 1 or ends[0] < 2 or any(line.strip() for line in lines[ends[0] + 1:]):
+        raise ngspice.BenchError(f"{path} must hold a title line, a body and one closing .end")
+    return "\n".join(lines[1:ends[0]]).strip("\n")
+
+
+def render_start(corner="ss_cold", ramp="1m", length=None, units=None, cells_dir=ROOT / "cells"):
+    mos, res, vdd, temp = CORNERS[corner]
+    if not spice_number(ramp) > 0:
+        raise HandError(f"the ramp must take a positive time, got {ramp}")
+    width, length, units = injector(length, units)
+    template = jinja2.Template(START_TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
+                               keep_trailing_newline=True)
+    return template.render(
+        corner=corner, ramp=ramp, mos=mos, res=res, vdd=vdd, temp=temp,
+        cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in START_CELLS],
+        w=f"{width:g}", l=f"{length:g}", units=units, bench=bench_body())
+
+
+def start_figures(log, vdd):
+    """The bias_start bench's figures, each refused where it cannot describe a start."""
+    figures = ngspice.read_figures(log, START_FIGURES)
+    if not 0 < figures["v_on_v"] <= vdd:
+        raise ngspice.BenchError(f"v_on_v = {figures['v_on_v']:g} V lies outside the ramp, 0 to {vdd:g} V")
+    if not figures["i_top_ua"] > 0:
+        raise ngspice.BenchError(f"i_top_ua = {figures['i_top_ua']:g}, so the generator carries no current")
+    if not figures["on_ratio"] >= 0:
+        raise ngspice.BenchError(f"on_ratio = {figures['on_ratio']:g} is negative")
+    return figures
+
+
+def run_start(run_dir, corner="ss_cold", ramp="1m", length=None, units=None, cells_dir=ROOT / "cells",
+              pdk_root=None):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    width, length, units = injector(length, units)
+    deck = run_dir / f"bias_start_{corner}_{ramp}_{units}x{length:g}u.sp"
+    deck.write_text(render_start(corner, ramp, length, units, cells_dir))
+    figures = start_figures(ngspice.run(deck, pdk_root), CORNERS[corner][2])
+    return {"injector_units": units, "injector_w_um": width, "injector_l_um": length, **figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sasprim.bias_study")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--run-dir", default="build/bias_study")
     parser.add_argument("--tolerance", type=float, default=0.05,
                         help="largest accepted relative gap between hand and ngspice")
+    parser.add_argument("--start", action="store_true",
+                        help="run the bias_start bench with the injector below in place of the hand comparison")
+    parser.add_argument("--ramp", help="rail ramp time of the start-up run (default: 1m)")
+    parser.add_argument("--injector-length", type=float, help="injector unit length in um (default: its spec)")
+    parser.add_argument("--injector-units", type=int, help="injector units in parallel (default: its spec)")
     args = parser.parse_args(argv)
+    start_options = (args.ramp, args.injector_length, args.injector_units)
+    if not args.start and any(option is not None for option in start_options):
+        parser.error("--ramp, --injector-length and --injector-units need --start")
 
-    figures = run(args.run_dir, args.corner)
+    if args.start:
+        args.ramp = args.ramp or "1m"
+        figures = run_start(args.run_dir, args.corner, args.ramp, args.injector_length, args.injector_units)
+    else:
+        figures = run(args.run_dir, args.corner)
     print(f"# python -m sasprim.bias_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"# {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, {ngspice.version()}")
     for line in ngspice.figure_lines(figures):
         print(line)
+    if args.start:
+        return 0
     gap = abs(figures["hand_over_simulated"] - 1)
     if gap > args.tolerance:
         print(f"hand and ngspice differ by {gap:.1%}, more than {args.tolerance:.0%}")

@@ -40,7 +40,7 @@ The start-up node SU is pulled up by two diodes of two series sg13_hv_pmos each 
 | S1 to S4 | bias_startup | 4 | w 0.3, l 10 | | | | two series diodes, VDD to SU |
 | SI | bias_injector | 1 | w 1, l 1 | PG | SU | VSS | injector |
 
-The bodies of the PMOS devices are VDD and those of the NMOS devices VSS, so N2 sees its source 0.11 V above its body. The mirrors are common-centroid arrays with a ring of dummies (doc/bias_primitives.md). The injector has a short channel so that its gate loads SU lightly. With two 10 um long injector units in the NMOS mirror, a flat schematic started at 1.84 V at ss_cold on the 1 ms ramp, and with two 1 um long ones at 1.03 V (`signoff sim signoff/supply_monitor.toml bias_start --schematic` on hand-written flat netlists of the two versions in a scratch copy of the project, 2026-12-25).
+The bodies of the PMOS devices are VDD and those of the NMOS devices VSS, so N2 sees its source 0.11 V above its body. The mirrors are common-centroid arrays with a ring of dummies (doc/bias_primitives.md). The injector has a short channel so that its gate loads SU lightly (see Injector length below).
 
 ## Hand calculation
 
@@ -88,6 +88,18 @@ The bias_start bench ramps the rail from 0 V to the corner's rail in 1 ms and in
 Note that at the lowest rails the current that passes the half-way mark is forced by the injector, which holds PG near VSS until SC takes SU down. The fast ramp starts later because the start-up diodes charge SU and the injector's gate with a few nanoamperes.
 
 The bench's measurements were run on behavioural stand-ins in tests/cases/bias (tests/test_bias_benches.py). A stand-in whose outputs turn on at a rail of 1.50 V reads 1.50 V within 10 mV on both ramps and at rails of 3.0 and 3.6 V. One that turns off after the ramp fails only bias_stays_on, and one that never starts and only leaks fails only bias_start_current, because its leakage still crosses half of its own tiny final value. The bias bench reads each current of a stand-in with its sense and value.
+
+### Injector length
+
+An earlier version had two injector units of l 10 um in bias_nmirror, and the generator then started late on the fast ramp. The start-up study runs the bias_start bench on the schematic with an injector of any length and unit count in place of bias_injector. Its deck is benches/templates/bias_start_injector.sp, which takes the bench's body from benches/bias_start.sp, so the study measures what the bench measures. Every unit is w 1 um. Figures are v_on_v in V, from `python -m sasprim.bias_study --start --corner CORNER --ramp RAMP --injector-units N --injector-length L` on 2026-12-25 (ngspice-45):
+
+| injector | tt, 1 ms | tt, 100 ms | ss_cold, 1 ms | ss_cold, 100 ms | ff_hot, 1 ms | ff_hot, 100 ms |
+|---|---|---|---|---|---|---|
+| two units, l 10 um | 1.602 | 1.037 | 1.843 | 1.325 | 1.237 | 0.983 |
+| two units, l 1 um | 0.992 | 0.990 | 1.023 | 1.022 | 0.984 | 0.983 |
+| one unit, l 1 um (bias_injector) | 0.992 | 0.990 | 1.023 | 1.022 | 0.984 | 0.983 |
+
+The short injector starts the generator about 0.8 V earlier at ss_cold on the 1 ms ramp, and a second unit of it moves v_on_v by less than 1 mV. At ss_cold the last row equals the output of `signoff sim signoff/supply_monitor.toml bias_start --corner ss_cold --schematic` (1.0233 V and 1.0217 V). The extracted block starts later on the 1 ms ramp at every corner (1.451 V at ss_cold in the table above), which this study, run on the schematic, does not show.
 
 ## Rows
 
