@@ -44,16 +44,27 @@ def candidates(spec):
 
 
 def fit(spec, plan):
-    """The spec with the core rows whose drawn outline comes nearest its aim, then the smallest area."""
+    """The spec with the core rows whose drawn outline comes nearest its aim, then the smallest area.
+
+    A shape that the writer refuses is passed over, and the first refusal is raised when every shape is refused.
+    """
     if spec.outline is None:
         return spec
     best = None
+    refusals = []
     for candidate in candidates(spec):
-        box = drawn_box(plan(candidate))
+        try:
+            layout = plan(candidate)
+        except ValueError as error:
+            refusals.append(error)
+            continue
+        box = drawn_box(layout)
         area = (box.x2 - box.x1) * (box.y2 - box.y1)
         key = (round(miss(box, spec.outline), 9), round(area, 6), candidate.core_rows)
         if best is None or key < best[0]:
             best = (key, candidate)
+    if best is None and refusals:
+        raise refusals[0]
     if best is None:
         raise OutlineError(f"outline: no core shape of {spec.name} keeps its centroids")
     return best[1]

@@ -33,7 +33,6 @@ def test_writer_functions_are_short(module):
     assert_short(ROOT / "sasprim" / f"{module}.py")
 
 
-@pytest.mark.xfail(reason="plan_block is split in a separate change", strict=True)
 def test_router_functions_are_short():
     assert_short(ROOT / "sasprim" / "router.py")
 

@@ -126,6 +126,27 @@ def test_equal_miss_goes_to_the_smaller_area():
     assert widths[fit(spec, plan).core_rows] == 20.0
 
 
+def test_shape_the_writer_refuses_is_passed_over():
+    spec = load_spec(spec_with(outline={"height": 10}))
+
+    def plan(candidate):
+        if candidate.core_rows == 1:
+            raise ValueError("nets: no free column gap for a jumper of R_1")
+        return FakeLayout(shapes=[FakeShape(box(10, 20.0 * candidate.core_rows))])
+
+    assert fit(spec, plan).core_rows == 2
+
+
+def test_every_shape_refused_raises_the_first_refusal():
+    spec = load_spec(STRING)
+
+    def plan(candidate):
+        raise ValueError(f"guard_ring: refused with {candidate.core_rows} rows")
+
+    with pytest.raises(ValueError, match="refused with 1 rows"):
+        fit(spec, plan)
+
+
 def test_spec_without_aim_is_left_alone():
     spec = load_spec(spec_with(outline=None))
     assert fit(spec, lambda candidate: pytest.fail("planned without an aim")) is spec
