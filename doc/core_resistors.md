@@ -65,7 +65,7 @@ Hand and ngspice agree within 1e-8 of the unit value at every condition. The 22-
 
 The PCell computes its label as rsh * l / (w + 0.006 um) + 2 * rzspec / w and leaves out the card's xw. Its label therefore reads 1.14 % above the simulated value at every length. Note that the label at l = 7.00 um lies within 0.02 % of the unit target. A unit sized from the label would give R1 1.1 % low and I0 1.1 % high. For this reason the unit is sized from the model card.
 
-Every figure above comes from `python -m sasprim.resistor` (run folder build/rppd_unit), run on 2026-12-25 at 11:49 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit in /opt/pdk. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
+Every figure above comes from `python -m sasprim.resistor` (run folder build/rppd_unit), run on 2026-12-25 at 11:49 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
 
 ## Layout
 
