@@ -7,26 +7,19 @@ import yaml
 
 from sasprim.block import Block, build_order, load_any, load_block
 from sasprim.render import block_netlist
-from sasprim.spec import Spec, SpecError
+from sasprim.spec import Spec
+from spec_cases import edited, refusal
 
 CASES = Path(__file__).parent / "cases" / "block"
 PROOF = CASES / "proof_block.yaml"
 
 
 def proof(**changes):
-    data = yaml.safe_load(PROOF.read_text())
-    for key, value in changes.items():
-        if value is None:
-            del data[key]
-        else:
-            data[key] = value
-    return data
+    return edited(PROOF, **changes)
 
 
 def error_of(data, specs_dir=CASES):
-    with pytest.raises(SpecError) as info:
-        load_block(data, specs_dir)
-    return info.value
+    return refusal(load_block, data, specs_dir)
 
 
 # good blocks

@@ -9,7 +9,8 @@ from sasprim.devices import Rect
 from sasprim.outline import OutlineError, candidates, drawn_box, fit, miss
 from sasprim.patterns import PatternError, _forced_shape, common_centroid
 from sasprim.render import planner
-from sasprim.spec import SpecError, load_spec
+from sasprim.spec import load_spec
+from spec_cases import edited, refusal
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,19 +18,11 @@ STRING = CASES / "outline" / "short_string.yaml"
 
 
 def spec_with(**changes):
-    data = yaml.safe_load(STRING.read_text())
-    for key, value in changes.items():
-        if value is None:
-            del data[key]
-        else:
-            data[key] = value
-    return data
+    return edited(STRING, **changes)
 
 
 def error_of(data):
-    with pytest.raises(SpecError) as info:
-        load_spec(data)
-    return info.value
+    return refusal(load_spec, data)
 
 
 def box(width, height):
