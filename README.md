@@ -62,7 +62,7 @@ The spec loader refuses a unit size outside the range that the kit states, and r
 
 ## Layout checker
 
-`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built primitive. It has no rules for blocks. It reads the GDS and the spec, and applies three rules:
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built primitive. It has no rules for blocks, whose fill alone is checked (`python -m sasprim.fill --min 60`). It reads the GDS and the spec, and applies three rules:
 
 | rule | applied to | fails when |
 |---|---|---|
@@ -86,7 +86,7 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec and block loaders, kit size ranges, patterns, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar, bias, capacitor and op-amp studies |
+| sasprim/ | spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar, bias, capacitor and op-amp studies |
 | benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study) |
 | specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
