@@ -25,7 +25,8 @@ vd7 d7 0 1.04
 * a servo inside the circuit left Newton on false solutions at some corners, so the search sweeps instead
 vinn inn a 0
 vdiff hold a 0
-vinp inp hold 0 ac 1
+vsweep near hold 0
+vinp inp near 0 ac 1
 
 .control
 set num_threads=1
@@ -34,24 +35,25 @@ let centre = 0
 
 * four sweeps of 300 steps, each centred on the crossing of the one before and three or more of its steps wide
 * PM5's current falls as the input difference raises the output, and crosses 1 uA once
+* vdiff takes the centre by alter from the vector and vsweep sweeps about zero, because a vector written into
+* a string keeps six digits, 10 nV at 1.4 mV, and that leaves PM5 up to 25 nA off at the block's gain
 set spans = ( 100m 3m 30u 300n )
 foreach span $spans
-  let start = centre - $span / 2
-  let stop = centre + $span / 2
+  alter vdiff dc = centre
+  let half = $span / 2
   let step = $span / 300
-  set start = "$&start"
-  set stop = "$&stop"
+  set half = "$&half"
   set step = "$&step"
-  dc vdiff $start $stop $step
+  dc vsweep -$half $half $step
   let sense = i(vsense)
-  meas dc held_difference_v when sense=1u fall=1
-  let const.centre[0] = held_difference_v
+  meas dc crossing_v when sense=1u fall=1
+  let const.centre[0] = const.centre + crossing_v
   setplot const
+  echo "held_difference_v = $&centre"
   destroy all
 end
 
-set centre = "$&centre"
-alter vdiff dc = $centre
+alter vdiff dc = centre
 op
 let settle_na = abs(i(vsense) - 1u) * 1e9
 if settle_na lt 10

@@ -25,8 +25,8 @@ def unity_hz(factor=1.0):
     return low
 
 
-def figures(tmp_path, offset):
-    return ngspice.read_figures(staged(tmp_path, "opamp", "opamp/two_pole.spice", standin_vos=offset), FIGURES)
+def figures(tmp_path, offset, stand_in="opamp/two_pole.spice"):
+    return ngspice.read_figures(staged(tmp_path, "opamp", stand_in, standin_vos=offset), FIGURES)
 
 
 def test_two_pole_stand_in_reads_back(tmp_path):
@@ -44,6 +44,15 @@ def test_two_pole_stand_in_reads_back(tmp_path):
 @pytest.mark.parametrize("offset, expected", [("1m", 1.0), ("-1m", -1.0)])
 def test_offset_reads_with_its_sign(tmp_path, offset, expected):
     assert figures(tmp_path, offset)["offset_mv"] == pytest.approx(expected, abs=0.01)
+
+
+# a held difference above 1 mV written as a string of six digits lands on a 10 nV grid, which leaves
+# this stand-in's PM5 about 20 nA off, so the bench would print nothing
+@pytest.mark.parametrize("offset, expected", [("1.4m", 1.4), ("-1.4m", -1.4)])
+def test_offset_at_three_sigma_reads_at_the_blocks_gain(tmp_path, offset, expected):
+    read = figures(tmp_path, offset, "opamp/two_stage.spice")
+    assert read["offset_mv"] == pytest.approx(expected, abs=0.01)
+    assert read["dc_gain_db"] == pytest.approx(115.0, abs=0.5)
 
 
 def test_unity_gain_is_the_stand_ins_not_its_first_pole():
