@@ -77,14 +77,13 @@ def load_unit(spec_path=LOAD_SPEC):
     return spec.placement().count(spec.groups[0]), float(spec.unit["w"]), float(spec.unit["l"])
 
 
-def render(levels, load_mismatch, cc_pf, rz_kohm, samples=0, seed=SEED, vbe=None, cells_dir=ROOT / "cells",
-           unit=None):
+def render(levels, load_mismatch, cc_pf, rz_kohm, samples=0, seed=SEED, vbe=None, cells_dir=ROOT / "cells"):
     """The nominal deck with its AC sweep, or with samples the monte carlo deck with node A held at vbe."""
     cc_pf, rz_kohm = positive("Cc", cc_pf), positive("RZ", rz_kohm)
     if samples:
         count("samples", samples, 2)
         vbe = f"{positive('VBE1', vbe):.6g}"
-    units, w, l = unit or load_unit()
+    units, w, l = load_unit()
     template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return template.render(
         levels=levels, stack=stack(levels), units=count("units", units, 1), w=positive("w", w), l=positive("l", l),

@@ -232,8 +232,9 @@ def test_every_probe_names_a_unit_of_the_cells():
 def test_nominal_deck_holds_the_bench_point():
     deck = opamp_study.render("tt", opamp_study.device_table())
     bench = (ROOT / "benches" / "opamp.sp").read_text()
-    for line in ("vinp inp hold 0 ac 1", "ea ax 0 a 0 1", "vsense d5 ax 0", "vd7 d7 0 1.04", "iq1 vdd a 1u"):
+    for line in ("ea ax 0 a 0 1", "vsense d5 ax 0", "vd7 d7 0 1.04", "iq1 vdd a 1u"):
         assert line in bench and line in deck
+    assert "vinp inp hold 0 ac 1" in deck and "vinp inp near 0 ac 1" in bench
     for line in ("bhold hold a v = 0.05 * tanh(v(servo) / 0.05)", "bservo 0 servo i = i(vsense) - 1u",
                  "cservo servo 0 1e9", "rservo servo 0 1e15"):
         assert line in deck

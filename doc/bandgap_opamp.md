@@ -31,7 +31,17 @@ RZ is 206 kohm and CC is 611 fF between its plates at tt (doc/opamp_cap.md).
 
 ### The stacked load
 
-The load's mismatch is referred to the input by gm of the load over gm of the pair, so its devices must run in strong inversion with a long channel. The kit's models stop at l = 10 um, so a longer device is a stack of 10 um units. A first load of two units of w 1, l 10 a side gave an input offset sigma of 1.37 mV, against 0.45 mV for the pair alone with the load's mismatch switched off (`mm_ok=0`). With eight levels a side the sigma is 0.52 mV. These figures come from flat schematic decks of kit devices with ideal tail and load sources, 0.6 pF and 206 kohm for the compensation, and the output held at PM5's 1 uA point, 200 mismatch samples each with `setseed 11`, in ngspice-45 on 2026-12-25 (a scratch study, not committed). Every level has two units, so each level is a matched group that the layout checker can hold to the array centre.
+The load's mismatch is referred to the input by gm of the load over gm of the pair, so its devices must run in strong inversion with a long channel. The kit's models stop at l = 10 um, so a longer device is a stack of 10 um units. A first load of one level of two units of w 1, l 10 a side gives an input offset sigma of 1.38 mV, against 0.48 mV when the load's own mismatch is switched off (`mm_ok=0`), which leaves mostly the pair's. With eight levels a side the sigma is 0.57 mV.
+
+| load | levels a side | load mismatch | mean (mV) | sigma (mV) |
+|---|---|---|---|---|
+| one level | 1 | on | −0.365 | 1.379 |
+| one level | 1 | off | −0.236 | 0.477 |
+| eight levels | 8 | on | −0.161 | 0.565 |
+
+These come from `python -m sasprim.opamp_sizing load` on 2026-12-25 (ngspice-45, commit cc757fc), 200 mismatch samples each with `setseed 11`. Its deck, benches/templates/opamp_sizing.sp, takes the pair, the second stage, the bias generator and the core mirror from their cells and writes the load stacks out, so that their levels and their mismatch can change. Cc and RZ are ideal (0.6 pF and 206 kohm). A servo on the input difference holds PM5 at 1 uA, with node A at VBE1 of a nominal run. Its resistor is 1e6 ohm, which leaves the held input within about 1 nV, because with 1e9 ohm or more Newton stalled and the transient op ended with the servo at its rail. The sigma with eight levels agrees with the op-amp study's 0.563 mV (Offset budget below).
+
+Every level has two units, so each level is a matched group that the layout checker can hold to the array centre.
 
 The load's diode side sits at 1.07 V at tt, while the second stage holds D1 near its own VGS (0.58 V). The output side of the load therefore runs with 0.49 V less across its stack than the diode side. The systematic input offset that this leaves is −0.18 mV on the extracted block at tt (opamp bench), which moves VREF by about −1.1 mV.
 
@@ -41,17 +51,19 @@ CS is four units of w 4, l 2, which run in weak inversion at 1 uA. Their transco
 
 ### Compensation
 
-CC sets the unity-gain frequency with the pair's transconductance, and RZ puts the Miller zero in the left half plane, where it recovers part of the phase lost to the mirror pole at D2 (the 32 load units put 1.3 pF on D2). The study decks above, at tt with a feedback factor of 0.68, gave:
+CC sets the unity-gain frequency with the pair's transconductance, and RZ puts the Miller zero in the left half plane, where it recovers part of the phase lost to the mirror pole at D2 (the 32 load units put 1.3 pF on D2). The sizing study's nominal deck with eight load levels, an ideal Cc and RZ, at tt with a feedback factor of 0.68, gives:
 
-| Cc (pF) | RZ (kohm) | crossover at 0.68 (kHz) | phase margin (degrees) |
-|---|---|---|---|
-| 0.9 | 60 | 285 | 56.2 |
-| 0.9 | 200 | 292 | 68.8 |
-| 0.75 | 120 | 325 | 59.9 |
-| 0.75 | 200 | 331 | 66.7 |
-| 0.6 | 120 | 381 | 58.0 |
-| 0.6 | 200 | 386 | 64.3 |
-| 0.6 | 300 | 399 | 72.2 |
+| Cc (pF) | RZ (kohm) | DC gain (dB) | crossover at 0.68 (kHz) | phase margin (degrees) |
+|---|---|---|---|---|
+| 0.9 | 60 | 115.7 | 286 | 56.2 |
+| 0.9 | 200 | 115.7 | 293 | 68.9 |
+| 0.75 | 120 | 115.7 | 327 | 59.9 |
+| 0.75 | 200 | 115.7 | 332 | 66.8 |
+| 0.6 | 120 | 115.7 | 382 | 57.9 |
+| 0.6 | 200 | 115.7 | 388 | 64.3 |
+| 0.6 | 300 | 115.7 | 402 | 72.3 |
+
+These come from `python -m sasprim.opamp_sizing compensation` on 2026-12-25 (ngspice-45, commit cc757fc).
 
 Cc of four units (0.6 pF) and RZ of 20 units (206 kohm) meet both targets at tt with some margin. A larger RZ buys more phase but a taller resistor.
 
@@ -190,16 +202,20 @@ At ff_hot the OL current of 1.31 uA sets D1 at 0.493 V, which takes MB1 out of s
 
 | figures | command | date | tool |
 |---|---|---|---|
-| tt, with the Monte Carlo | `python -m sasprim.opamp_study --corner tt --run-dir /tmp/h2/opamp_study_tt` | 2026-12-25 | ngspice-45 |
-| ss_cold | `python -m sasprim.opamp_study --corner ss_cold --samples 0 --run-dir /tmp/h2/opamp_study_ss_cold` | 2026-12-25 | ngspice-45 |
-| ff_hot | `python -m sasprim.opamp_study --corner ff_hot --samples 0 --run-dir /tmp/h2/opamp_study_ff_hot` | 2026-12-25 | ngspice-45 |
-| lone unit capacitances, lone mirror at 400 kHz and 1 MHz, failing Monte Carlo variants | hand-written decks in /tmp/h2/explore | 2026-12-25 | ngspice-45 |
+| tt, with the Monte Carlo | `python -m sasprim.opamp_study --corner tt` | 2026-12-25 | ngspice-45 |
+| ss_cold | `python -m sasprim.opamp_study --corner ss_cold --samples 0` | 2026-12-25 | ngspice-45 |
+| ff_hot | `python -m sasprim.opamp_study --corner ff_hot --samples 0` | 2026-12-25 | ngspice-45 |
+| lone unit capacitances, lone mirror at 400 kHz and 1 MHz, failing Monte Carlo variants | hand-written decks, not kept | 2026-12-25 | ngspice-45 |
+
+Each study run was given a run folder of its own with `--run-dir`, which does not change its figures.
 
 The study prints a table of hand against ngspice and exits with 1 when a figure lies outside its tolerance (3 dB for the gain, 5 ° for the phase margins, 30 % for frequencies and offsets). tests/test_opamp_study.py checks each formula on a case worked by pen, a bad input to each function, the tolerances just past their edges, and the tt run. Three comparisons are listed misses (xfail): the unity-gain frequency by gm1 / (2 pi Cc), the phase margin with the lumped doublet, and the -135 ° frequency, for the reasons above.
 
 ## Opamp bench
 
-benches/opamp.sp holds the extracted op-amp with the extracted bias generator, whose OT feeds TAIL and whose OL feeds OUT. core_mirror's gates load OUT, with the drains of PM5 and PM6 held at node A and PM7's at 1.04 V, and INN sits at VBE1 of bipolar_q1q2's Q1 at 1 uA. The input difference is set by a search that holds PM5 at 1 uA, so OUT sits at VDD minus VSG of PM5, and the AC sweep then sees the op-amp open-loop at that point. The search is four DC sweeps of the input difference, each of 300 steps, over spans of 100 mV, 3 mV, 30 uV and 300 nV. Each sweep is centred on the crossing that the one before found, and spans at least three of its steps, so the crossing always lies inside it. A search that finds no crossing, or leaves PM5 more than 10 nA away from 1 uA, prints no figure, so its rows fail.
+benches/opamp.sp holds the extracted op-amp with the extracted bias generator, whose OT feeds TAIL and whose OL feeds OUT. core_mirror's gates load OUT, with the drains of PM5 and PM6 held at node A and PM7's at 1.04 V, and INN sits at VBE1 of bipolar_q1q2's Q1 at 1 uA. The input difference is set by a search that holds PM5 at 1 uA, so OUT sits at VDD minus VSG of PM5, and the AC sweep then sees the op-amp open-loop at that point. Two sources in series with INP carry it. vdiff holds the centre of the search, and vsweep is swept about zero. The search is four DC sweeps of vsweep, each of 300 steps, over spans of 100 mV, 3 mV, 30 uV and 300 nV. Each crossing is added to the centre, so each sweep is centred on the crossing that the one before found, and spans at least three of its steps, so the crossing always lies inside it. A search that finds no crossing, or leaves PM5 more than 10 nA away from 1 uA, prints no figure, so its rows fail.
+
+The centre reaches vdiff by `alter` from the vector itself, never through a string. ngspice writes a vector into a string (`"$&centre"`) with six significant digits whatever numdgt says, so a held difference above 1 mV would land on a 10 nV grid. On the extracted block PM5's current moves by about 5 nA for each nV at the input, so that rounding alone can leave PM5 some 25 nA off. The bench of commit 4de637b passed the centre as a string, and `signoff sim signoff/supply_monitor.toml opamp --corner tt --samples 30 --seed 3` (2026-12-25) printed no figures for three of its 30 samples, whose held differences were −1.06, +1.11 and +1.34 mV and whose PM5 currents ended 16.0, 17.8 and 23.6 nA off. The slope (4 to 6 nA for each nV) and the following check come from a one-off copy of the present bench whose deck is not kept. After the search it printed PM5's current with the centre from the vector and with the centre rounded to six digits. Over the CI draw and seeds 2 and 3 (90 samples), the vector left PM5 within 0.71 nA of 1 uA in every sample, and the rounded centre reproduced the three misses of seed 3 within 0.2 nA.
 
 The plan asks for a slow servo on the input difference. An integrating servo inside the circuit (a current-controlled source into a large capacitor) was tried first. At ss_cold and in two mismatch samples Newton either failed or stopped on false solutions, with the servo's clamp at its limit and the output at a rail, and with the integrator's resistor at 1e15 ohm it ended 0.37 mV away from the true offset in one sample while reporting PM5 at 1 uA. The search reaches the same steady state as a servo and keeps every step a plain DC sweep.
 
@@ -210,7 +226,8 @@ The plan asks for a slow servo on the input difference. An integrating servo ins
 | dc_gain_db | gain from the input difference to OUT at 1 mHz |
 | unity_gain_hz | where that gain falls to 0 dB |
 | crossover_068_hz, margin_068_deg | where the gain times 0.68 falls to 0 dB, and 180 degrees plus its phase there |
-| held_difference_v | the input difference found by each of the four sweeps |
+| crossing_v | where each sweep crosses 1 uA, from its centre |
+| held_difference_v | the centre after each of the four sweeps, to six digits |
 
 Results on the extracted block, from `signoff sim signoff/supply_monitor.toml opamp` on 2026-12-25 (signoff 1.6c, ngspice-45):
 
@@ -223,7 +240,19 @@ Results on the extracted block, from `signoff sim signoff/supply_monitor.toml op
 
 The specification's opamp_gain row (at least 60 dB at every corner) holds with 29 dB to spare at ff_hot, its lowest corner, where the OL current of 1.31 uA pulls D1 down to 0.49 V and takes the top level of the output stack out of saturation (see Corners above). The project's opamp_offset row (sigma at most 0.7 mV over 30 samples at tt) holds at 0.459 mV. The hand sigma of the offset budget above is 0.523 mV, so signoff's 30 samples on the extracted block read 0.88 of it, inside the standard error of a 30-sample sigma (about 13 %).
 
+When no seed is given, as in CI, signoff draws sample k with `.option seed=k`, and with `--seed N` it uses 10000 N + k. The offset row was run for CI's draw and two others with `taskset -c 2,3 signoff run signoff/supply_monitor.toml --only spec`, adding `--seed 2` or `--seed 3`, on 2026-12-25 at commit bc5a5d8 (signoff 1.6c, ngspice-45). The figures are read from build/signoff/supply_monitor/report.json and the samples' logs. The layout is that of commit bc5a5d8, whose bandgap_opamp is unchanged since 4de637b, so a later change to the block will need these runs again.
+
+| draw | sample seeds | samples without offset_mv | sigma (mV) | mean (mV) | range (mV) |
+|---|---|---|---|---|---|
+| CI, no `--seed` | 1 to 30 | 0 | 0.459 | 0.041 | −0.915 to 0.999 |
+| `--seed 2` | 20001 to 20030 | 0 | 0.408 | −0.130 | −1.153 to 0.673 |
+| `--seed 3` | 30001 to 30030 | 0 | 0.552 | −0.119 | −1.343 to 1.058 |
+
+Every sample of the three draws prints its figures, and each sigma lies within two standard errors of the hand figure and under the limit of 0.7 mV. The bench of commit 4de637b left three samples of `--seed 3` without figures (see the search above).
+
 The bench's measurements were tried on a behavioural stand-in (tests/cases/opamp/two_pole.spice, tests/test_opamp_bench.py): a two-pole amplifier of 66 dB with poles at 100 Hz and 2 MHz reads 66.00 dB, a unity-gain frequency of 198.6 kHz against 198.6 kHz by bisection on the transfer function, and a crossover and margin at 0.68 within 5 % and 1 degree of the same formula. An offset source of +1 mV in series with INP reads +1.000 mV, −1 mV reads −1.000 mV, and +80 mV, beyond the search, prints no figure.
+
+A second stand-in (tests/cases/opamp/two_stage.spice) has the block's gain, two stages of 65 and 50 dB with poles at 1 Hz and 2 MHz, and PM5 at 8.3 uS, so PM5 moves by 4.7 nA for each nV at the input. Its output rests 20 mV below PM5's 1 uA point, so the held difference is not a round number. An offset of +1.4 mV reads +1.39996 mV and −1.4 mV reads −1.40004 mV, where the 36 nV is the 20 mV over the gain. The bench of commit 4de637b printed no figures for either (PM5 ends 20.7 nA off 1 uA).
 
 The bench holds PM5 at 1 uA at every corner, while the core's current is PTAT and follows R1's corner (0.85 to 1.3 uA), so OUT in the bandgap sits some tens of millivolts away from out_v. The comparison with the bandgap's own OPOUT belongs to the vref_temp bench, which is not built yet.
 
