@@ -258,14 +258,14 @@ The bench holds PM5 at 1 uA at every corner, while the core's current is PTAT an
 
 ## Layout
 
-The block places opamp_load alone in the bottom row, and opamp_pair, opamp_zero, opamp_cs and opamp_cap above it. It is 167.2 um by 214.0 um (35,777 um²) with 1455 fF of wiring (doc/blocks.md). The input pair and the load are the matched parts, and each is a common-centroid array with dummies. The second stage, the resistor and the capacitor are unmatched.
+The block places opamp_load alone in the bottom row. The top row holds opamp_pair with opamp_cap in a stack above it, then opamp_zero and opamp_cs. The load is aimed at a width of 120 um, which gives a 7 x 5 core of 118.76 um by 70.98 um, and the nulling resistor at a height of 76 um, which gives one row of 20 units in a 3 x 22 array of 43.42 um by 76.55 um (README, Array shape). The block is 139.78 um by 162.27 um (22,683 um²) with 1436 fF of wiring, and its children fill 73.1 % of it (doc/blocks.md). The first build, with a 4 x 8 load core and a 148.5 um tall resistor, was 167.2 um by 214.0 um (35,777 um², 46 % fill) with 1455 fF of wiring. The input pair and the load are the matched parts, and each is a common-centroid array with dummies. The second stage, the resistor and the capacitor are unmatched.
 
 | cell | area (um²) | wiring (fF) | layout checker |
 |---|---|---|---|
-| opamp_load | 8,637 | 997 | 32 units in 16 groups of two, each 0.0 nm off the centre, neighbours present, ring closed |
+| opamp_load | 8,430 | 915 | 32 units in 16 groups of two, each 0.0 nm off the centre, neighbours present, ring closed |
 | opamp_cs | 215 | 14 | a row of four, ring closed |
-| opamp_zero | 2,839 | 149 | 20 units in one chain, ring closed |
+| opamp_zero | 3,324 | 205 | 20 units in one chain, ring closed |
 | opamp_cap | 607 | 18 | four units on the MIM layer |
 | opamp_pair | 4,016 | 177 | cross-quad |
 
-Areas and wiring are from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex,spec` on 2026-12-25, and the checker's findings from `python -m sasprim.check CELL` on the same build.
+Areas and wiring are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex,spec` on 2026-12-25, and the checker's findings from `python -m sasprim.check CELL` on the same build. The rows of opamp_load and opamp_zero are those of the aimed shapes, from `signoff run signoff/supply_monitor.toml --only pex` on the same day.
