@@ -56,7 +56,7 @@ The ngspice column is the operating point of the rendered schematic (cells/bias_
 
 ## Currents over corners and temperature
 
-The bias bench holds the outputs at their in-circuit levels (OT at 1.9 V, OL at the rail less 0.86 V, CT at 0.4 V, CL and RD at half the rail) and prints every output current and the generator's own supply current, which is the rail current less the three sourced outputs. Figures in uA, from `signoff sim signoff/supply_monitor.toml bias` on the extracted block (signoff 1.6c, 2026-12-25):
+The bias bench holds the outputs at their in-circuit levels (OT at 1.9 V, OL at the rail less 0.86 V, CT at 0.4 V, CL and RD at half the rail) and prints every output current and the generator's own supply current, which is the rail current less the three sourced outputs. Figures in uA, from `signoff run signoff/supply_monitor.toml` on the extracted one-row block (signoff 1.6c, 2026-12-25, spec/values.csv of the run). The first build's two-row block gave the same figures to the third decimal.
 
 | corner | temp (°C) | OT | OL | CT | CL | RD | own supply |
 |---|---|---|---|---|---|---|---|
@@ -74,16 +74,18 @@ The current rises with temperature and falls with the sheet resistance of rppd, 
 
 ## Start-up
 
-The bias_start bench ramps the rail from 0 V to the corner's rail in 1 ms and in 100 ms and holds it for as long again. The outputs are held at fixed fractions of the rail, so that no output drives its drain diode forward while the rail is low. The CT output stands for the generator's current. The bench prints the rail at which that current first passes half of its value at the end of the ramp (v_on_v), that value (i_top_ua), and the least current during the hold divided by it (on_ratio). Figures from `signoff sim signoff/supply_monitor.toml bias_start` on the extracted block (signoff 1.6c, 2026-12-25):
+The bias_start bench ramps the rail from 0 V to the corner's rail in 1 ms and in 100 ms and holds it for as long again. The outputs are held at fixed fractions of the rail, so that no output drives its drain diode forward while the rail is low. The CT output stands for the generator's current. The bench prints the rail at which that current first passes half of its value at the end of the ramp (v_on_v), that value (i_top_ua), and the least current during the hold divided by it (on_ratio). Figures from `signoff run signoff/supply_monitor.toml` on the extracted one-row block (signoff 1.6c, 2026-12-25), with the first build's two-row block for comparison:
 
-| corner | ramp | v_on_v (V) | i_top_ua | on_ratio |
-|---|---|---|---|---|
-| tt | 1 ms | 1.270 | 1.005 | 0.996 |
-| tt | 100 ms | 0.990 | 1.001 | 0.999 |
-| ss_cold | 1 ms | 1.451 | 0.833 | 0.996 |
-| ss_cold | 100 ms | 1.071 | 0.828 | 1.001 |
-| ff_hot | 1 ms | 1.010 | 1.310 | 0.997 |
-| ff_hot | 100 ms | 0.983 | 1.306 | 1.000 |
+| corner | ramp | v_on_v (V) | i_top_ua | on_ratio | v_on_v of the first build (V) |
+|---|---|---|---|---|---|
+| tt | 1 ms | 1.029 | 1.004 | 0.997 | 1.270 |
+| tt | 100 ms | 0.990 | 1.000 | 1.000 | 0.990 |
+| ss_cold | 1 ms | 1.167 | 0.832 | 0.997 | 1.451 |
+| ss_cold | 100 ms | 1.022 | 0.829 | 1.000 | 1.071 |
+| ff_hot | 1 ms | 0.985 | 1.309 | 0.997 | 1.010 |
+| ff_hot | 100 ms | 0.983 | 1.306 | 1.000 | 0.983 |
+
+The one-row block starts the generator up to 0.28 V earlier on the 1 ms ramp. Its SU net carries more wiring capacitance than before (137 fF against 118 fF, summed from the two runs' extracted netlists), so SU's load is not the cause, and the cause has not been studied.
 
 Note that at the lowest rails the current that passes the half-way mark is forced by the injector, which holds PG near VSS until SC takes SU down. The fast ramp starts later because the start-up diodes charge SU and the injector's gate with a few nanoamperes.
 
@@ -99,7 +101,7 @@ An earlier version had two injector units of l 10 um in bias_nmirror, and the ge
 | two units, l 1 um | 0.992 | 0.990 | 1.023 | 1.022 | 0.984 | 0.983 |
 | one unit, l 1 um (bias_injector) | 0.992 | 0.990 | 1.023 | 1.022 | 0.984 | 0.983 |
 
-The short injector starts the generator about 0.8 V earlier at ss_cold on the 1 ms ramp, and a second unit of it moves v_on_v by less than 1 mV. At ss_cold the last row equals the output of `signoff sim signoff/supply_monitor.toml bias_start --corner ss_cold --schematic` (1.0233 V and 1.0217 V). The extracted block starts later on the 1 ms ramp at every corner (1.451 V at ss_cold in the table above), which this study, run on the schematic, does not show.
+The short injector starts the generator about 0.8 V earlier at ss_cold on the 1 ms ramp, and a second unit of it moves v_on_v by less than 1 mV. At ss_cold the last row equals the output of `signoff sim signoff/supply_monitor.toml bias_start --corner ss_cold --schematic` (1.0233 V and 1.0217 V). The extracted block starts later on the 1 ms ramp at tt and ss_cold (1.167 V at ss_cold in the table above), which this study, run on the schematic, does not show.
 
 ## Rows
 
