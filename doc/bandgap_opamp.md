@@ -229,26 +229,28 @@ The plan asks for a slow servo on the input difference. An integrating servo ins
 | crossing_v | where each sweep crosses 1 uA, from its centre |
 | held_difference_v | the centre after each of the four sweeps, to six digits |
 
-Results on the extracted block, from `signoff sim signoff/supply_monitor.toml opamp` on 2026-12-25 (signoff 1.6c, ngspice-45):
+Results on the extracted two-row block with its stack, from `signoff run signoff/supply_monitor.toml` on 2026-12-25 (signoff 1.6c, ngspice-45), read from the run's logs:
 
 | corner | out_v (V) | offset_mv | dc_gain_db | unity_gain_hz (kHz) | crossover_068_hz (kHz) | margin_068_deg |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 °C | 2.441 | −0.183 | 115.7 | 483 | 350 | 64.9 |
-| ss_cold, 3.0 V, 0 °C | 2.066 | −0.144 | 118.8 | 419 | 305 | 66.3 |
-| ff_hot, 3.6 V, 80 °C | 2.842 | −0.581 | 89.3 | 549 | 397 | 62.9 |
-| tt, 30 mismatch samples | 2.440 to 2.442 | −0.915 to 0.999, sigma 0.459 | 115.2 to 116.1 | 463 to 504 | 337 to 365 | 64.4 to 65.6 |
+| tt, 3.3 V, 27 °C | 2.441 | −0.183 | 115.7 | 488 | 354 | 64.5 |
+| ss_cold, 3.0 V, 0 °C | 2.066 | −0.144 | 118.8 | 423 | 308 | 66.0 |
+| ff_hot, 3.6 V, 80 °C | 2.842 | −0.581 | 89.3 | 554 | 401 | 62.3 |
+| tt, 30 mismatch samples | 2.441 to 2.442 | −1.122 to 0.678, sigma 0.520 | 115.3 to 116.2 | 456 to 502 | 333 to 364 | 63.5 to 65.0 |
 
-The specification's opamp_gain row (at least 60 dB at every corner) holds with 29 dB to spare at ff_hot, its lowest corner, where the OL current of 1.31 uA pulls D1 down to 0.49 V and takes the top level of the output stack out of saturation (see Corners above). The project's opamp_offset row (sigma at most 0.7 mV over 30 samples at tt) holds at 0.459 mV. The hand sigma of the offset budget above is 0.523 mV, so signoff's 30 samples on the extracted block read 0.88 of it, inside the standard error of a 30-sample sigma (about 13 %).
+The first build's block (167.2 um by 214.0 um) gave the same out_v, offset and gain to the printed digits, and a unity-gain frequency 4 to 5 kHz lower with 0.4 to 0.6° more margin at 0.68 at each corner.
 
-When no seed is given, as in CI, signoff draws sample k with `.option seed=k`, and with `--seed N` it uses 10000 N + k. The offset row was run for CI's draw and two others with `taskset -c 2,3 signoff run signoff/supply_monitor.toml --only spec`, adding `--seed 2` or `--seed 3`, on 2026-12-25 at commit bc5a5d8 (signoff 1.6c, ngspice-45). The figures are read from build/signoff/supply_monitor/report.json and the samples' logs. The layout is that of commit bc5a5d8, whose bandgap_opamp is unchanged since 4de637b, so a later change to the block will need these runs again.
+The specification's opamp_gain row (at least 60 dB at every corner) holds with 29 dB to spare at ff_hot, its lowest corner, where the OL current of 1.31 uA pulls D1 down to 0.49 V and takes the top level of the output stack out of saturation (see Corners above). The project's opamp_offset row (sigma at most 0.7 mV over 30 samples at tt) holds at 0.520 mV. The hand sigma of the offset budget above is 0.523 mV, inside the standard error of a 30-sample sigma (about 13 %).
 
-| draw | sample seeds | samples without offset_mv | sigma (mV) | mean (mV) | range (mV) |
-|---|---|---|---|---|---|
-| CI, no `--seed` | 1 to 30 | 0 | 0.459 | 0.041 | −0.915 to 0.999 |
-| `--seed 2` | 20001 to 20030 | 0 | 0.408 | −0.130 | −1.153 to 0.673 |
-| `--seed 3` | 30001 to 30030 | 0 | 0.552 | −0.119 | −1.343 to 1.058 |
+When no seed is given, as in CI, signoff draws sample k with `.option seed=k`, and with `--seed N` it uses 10000 N + k. signoff renumbers the devices of an extracted netlist, so a new layout gives a sample other draws of the same seed. The offset row was run for CI's draw and two others on the dense block, with `signoff run signoff/supply_monitor.toml` and `signoff run signoff/supply_monitor.toml --only spec` adding `--seed 2` or `--seed 3`, each held to two cores, on 2026-12-25 at commit 55b0007 (signoff 1.6c, ngspice-45). The figures are read from build/signoff/supply_monitor/report.json and the samples' logs. The same three draws on the first build's block, at commit bc5a5d8, are given for comparison.
 
-Every sample of the three draws prints its figures, and each sigma lies within two standard errors of the hand figure and under the limit of 0.7 mV. The bench of commit 4de637b left three samples of `--seed 3` without figures (see the search above).
+| draw | sample seeds | samples without offset_mv | sigma (mV) | mean (mV) | range (mV) | sigma on the first build (mV) |
+|---|---|---|---|---|---|---|
+| CI, no `--seed` | 1 to 30 | 0 | 0.520 | −0.120 | −1.122 to 0.678 | 0.459 |
+| `--seed 2` | 20001 to 20030 | 0 | 0.565 | −0.143 | −1.265 to 0.828 | 0.408 |
+| `--seed 3` | 30001 to 30030 | 0 | 0.488 | −0.192 | −1.093 to 0.706 | 0.552 |
+
+Every sample of the six draws prints its figures, and each sigma lies within two standard errors of the hand figure and under the limit of 0.7 mV. The bench of commit 4de637b left three samples of `--seed 3` on the first build without figures (see the search above), and on the dense block it left sample 2 of CI's own draw without figures, 13.3 nA off 1 uA (`signoff run signoff/supply_monitor.toml --only spec,faults`, 2026-12-25).
 
 The bench's measurements were tried on a behavioural stand-in (tests/cases/opamp/two_pole.spice, tests/test_opamp_bench.py): a two-pole amplifier of 66 dB with poles at 100 Hz and 2 MHz reads 66.00 dB, a unity-gain frequency of 198.6 kHz against 198.6 kHz by bisection on the transfer function, and a crossover and margin at 0.68 within 5 % and 1 degree of the same formula. An offset source of +1 mV in series with INP reads +1.000 mV, −1 mV reads −1.000 mV, and +80 mV, beyond the search, prints no figure.
 
