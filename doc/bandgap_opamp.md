@@ -238,11 +238,11 @@ Results on the extracted two-row block with its stack, from `signoff run signoff
 | ff_hot, 3.6 V, 80 °C | 2.842 | −0.581 | 89.3 | 554 | 401 | 62.3 |
 | tt, 30 mismatch samples | 2.441 to 2.442 | −1.122 to 0.678, sigma 0.520 | 115.3 to 116.2 | 456 to 502 | 333 to 364 | 63.5 to 65.0 |
 
-The first build's block (167.2 um by 214.0 um) gave the same out_v, offset and gain to the printed digits, and a unity-gain frequency 4 to 5 kHz lower with 0.4 to 0.6° more margin at 0.68 at each corner.
+The first build's block (167.2 um by 214.0 um) gave the same out_v, offset and gain to the printed digits, and a unity-gain frequency 4 to 5 kHz lower with 0.3 to 0.6° more margin at 0.68 at each corner.
 
 The specification's opamp_gain row (at least 60 dB at every corner) holds with 29 dB to spare at ff_hot, its lowest corner, where the OL current of 1.31 uA pulls D1 down to 0.49 V and takes the top level of the output stack out of saturation (see Corners above). The project's opamp_offset row (sigma at most 0.7 mV over 30 samples at tt) holds at 0.520 mV. The hand sigma of the offset budget above is 0.523 mV, inside the standard error of a 30-sample sigma (about 13 %).
 
-When no seed is given, as in CI, signoff draws sample k with `.option seed=k`, and with `--seed N` it uses 10000 N + k. signoff renumbers the devices of an extracted netlist, so a new layout gives a sample other draws of the same seed. The offset row was run for CI's draw and two others on the dense block, with `signoff run signoff/supply_monitor.toml` and `signoff run signoff/supply_monitor.toml --only spec` adding `--seed 2` or `--seed 3`, each held to two cores, on 2026-12-25 at commit 55b0007 (signoff 1.6c, ngspice-45). The figures are read from build/signoff/supply_monitor/report.json and the samples' logs. The same three draws on the first build's block, at commit bc5a5d8, are given for comparison.
+When no seed is given, as in CI, signoff draws sample k with `.option seed=k`, and with `--seed N` it uses 10000 N + k. signoff renumbers the devices of an extracted netlist, so a new layout gives a sample other draws of the same seed. The offset row was run for CI's draw and two others on the dense block, with `signoff run signoff/supply_monitor.toml` and `signoff run signoff/supply_monitor.toml --only spec` adding `--seed 2` or `--seed 3`, each held to two cores, on 2026-12-25 at commits eb6c422 (CI's draw) and 55b0007 (seeds 2 and 3), whose layout and bench are the same (signoff 1.6c, ngspice-45). The figures are read from build/signoff/supply_monitor/report.json and the samples' logs. The same three draws on the first build's block, at commit bc5a5d8, are given for comparison.
 
 | draw | sample seeds | samples without offset_mv | sigma (mV) | mean (mV) | range (mV) | sigma on the first build (mV) |
 |---|---|---|---|---|---|---|
