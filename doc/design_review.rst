@@ -21,7 +21,7 @@ The plan was reviewed once before design work began, and its changed parts again
      - An op-amp biased from its own output net sees a diode load at DC, and its gain falls to about 50 dB against 60 dB. A bench with unity feedback would hide this.
      - high
      - A separate beta-multiplier bias generator feeds the op-amp and the comparator. The opamp bench holds the output near VDD minus VSG of PM5 with a slow servo on the input difference.
-     - spec row opamp_gain at every corner on the extracted bandgap_opamp, biased by the extracted bias_generator and loaded by core_mirror's gates (benches/opamp.sp). The bench sets the input difference by a search of four DC sweeps that holds PM5 at 1 uA, because an integrating servo inside the circuit let Newton settle on false solutions at ss_cold and in two mismatch samples. The comparison of out_v with the bandgap's in-circuit OPOUT waits for the vref_temp bench (pending: ``supply_monitor:spec:vref_drift``).
+     - spec row opamp_gain at every corner on the extracted bandgap_opamp, biased by the extracted bias_generator and loaded by core_mirror's gates (benches/opamp.sp). The bench sets the input difference by a search of four DC sweeps that holds PM5 at 1 uA, because an integrating servo inside the circuit let Newton settle on false solutions at ss_cold and in two mismatch samples. The search carries its centre as a vector into ``alter``, because a centre written into a string kept six digits and left samples with more than 1 mV of offset without figures (stand-ins at +1.4 and −1.4 mV in tests/test_opamp_bench.py, and 30 of 30 samples in each of three draws, doc/bandgap_opamp.md). The comparison of out_v with the bandgap's in-circuit OPOUT waits for the vref_temp bench (pending: ``supply_monitor:spec:vref_drift``).
    * - DR3
      - In a series rppd string only the end units touch a labelled net, so a checker that groups units by label leaves most of R1 and R2 without a group. With odd counts no point-symmetric array centres both groups.
      - high
