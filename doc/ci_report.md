@@ -1,6 +1,6 @@
 # CI run times
 
-CI (.ci/run) was run on a clean clone of commit 89d8b5f with shared/ beside it, an empty HOME and PDK_ROOT unset (so the Makefile's default), on 2026-12-25 from 12:46 to 12:54 UTC, held to two cores with `taskset -c 6,7`, with signoff 1.6c. It ended green with SIGNOFF OPEN in 502 s, and every failing item was a row of signoff/pending. `make` creates the virtual environment, so CI has no separate step for it.
+CI (.ci/run) was run on a clean clone of commit 89d8b5f with shared/ beside it, an empty HOME and the machine's PDK_ROOT, which is the Makefile's default, on 2026-12-25 from 12:46 to 12:54 UTC, held to two cores with `taskset -c 6,7`, with signoff 1.6c. It ended green with SIGNOFF OPEN in 502 s, and every failing item was a row of signoff/pending. `make` creates the virtual environment, so CI has no separate step for it.
 
 | step | time (s) |
 |---|---|
