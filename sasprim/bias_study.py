@@ -5,7 +5,6 @@ import shlex
 import sys
 from pathlib import Path
 
-import jinja2
 import numpy
 
 from sasprim import ngspice
@@ -104,8 +103,7 @@ def branch_current(vgs, shift, resistance, n1_units, n2_units):
 def render(corner, cells_dir):
     mos, res, vdd, temp = CORNERS[corner]
     n1_units, n2_units, ct_over_branch, unit = mirror_units()
-    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
-                               keep_trailing_newline=True)
+    template = ngspice.template(TEMPLATE)
     return template.render(
         corner=corner, mos=mos, res=res, vdd=vdd, temp=temp,
         cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in CELLS],
@@ -175,8 +173,7 @@ def render_start(corner="ss_cold", ramp="1m", length=None, units=None, cells_dir
     if not spice_number(ramp) > 0:
         raise HandError(f"the ramp must take a positive time, got {ramp}")
     width, length, units = injector(length, units)
-    template = jinja2.Template(START_TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
-                               keep_trailing_newline=True)
+    template = ngspice.template(START_TEMPLATE)
     return template.render(
         corner=corner, ramp=ramp, mos=mos, res=res, vdd=vdd, temp=temp,
         cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in START_CELLS],

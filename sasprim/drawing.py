@@ -112,10 +112,14 @@ def place_units(placement, origin, extent):
     return instances
 
 
+def enclosing(rects):
+    """The smallest rectangle around every one of the rectangles."""
+    return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects),
+                max(r.x2 for r in rects), max(r.y2 for r in rects))
+
+
 def bounding_box(shapes):
-    xs = [s.rect.x1 for s in shapes] + [s.rect.x2 for s in shapes]
-    ys = [s.rect.y1 for s in shapes] + [s.rect.y2 for s in shapes]
-    return Rect(min(xs), min(ys), max(xs), max(ys))
+    return enclosing([s.rect for s in shapes])
 
 
 def strap_positions(nets, outer):

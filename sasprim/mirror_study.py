@@ -4,8 +4,6 @@ import shlex
 import sys
 from pathlib import Path
 
-import jinja2
-
 from sasprim import matching, ngspice
 
 TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "templates" / "core_mirror_mc.sp"
@@ -19,9 +17,7 @@ def render(w, l, ng, samples, seed, vdd=3.3, vsd=1.0, temp=27, current_ua=1.0):
     matching.check_unit(w, l)
     if samples < 2:
         raise ValueError("at least two samples are needed for a sigma")
-    template = jinja2.Template(
-        TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
+    template = ngspice.template(TEMPLATE)
     return template.render(
         w=w, l=l, ng=ng, samples=samples, seed=seed, vdd=vdd, vsd=vsd, temp=temp, current_ua=current_ua
     )

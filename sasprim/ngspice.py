@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import jinja2
+
 from sasprim.matching import KitModelError
 
 # a failed step inside a control loop still exits 0, so these lines fail the run
@@ -75,6 +77,11 @@ def run(deck, root=None):
         raise BenchError(f"ngspice exited with {completed.returncode}, see {output}")
     check_log(log, output)
     return log
+
+
+def template(path):
+    """A deck template, strict about undefined names and keeping its last newline."""
+    return jinja2.Template(Path(path).read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
 def version():

@@ -5,8 +5,6 @@ import shlex
 import sys
 from pathlib import Path
 
-import jinja2
-
 from sasprim import ngspice
 from sasprim.spec import load_spec
 
@@ -84,7 +82,7 @@ def render(levels, load_mismatch, cc_pf, rz_kohm, samples=0, seed=SEED, vbe=None
         count("samples", samples, 2)
         vbe = f"{positive('VBE1', vbe):.6g}"
     units, w, l = load_unit()
-    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = ngspice.template(TEMPLATE)
     return template.render(
         levels=levels, stack=stack(levels), units=count("units", units, 1), w=positive("w", w), l=positive("l", l),
         load_mismatch=1 if load_mismatch else 0, cc_pf=f"{cc_pf:g}", rz_kohm=f"{rz_kohm:g}",

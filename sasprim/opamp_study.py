@@ -7,8 +7,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from sasprim import matching, ngspice
 from sasprim.spec import load_spec
 
@@ -378,7 +376,7 @@ def render(corner, devices, cells_dir=ROOT / "cells", cap=CAP_DEFAULT, samples=0
         vbe = f"{number('VBE1', vbe, 1):.6g}"
     pair = devices["p2"]
     p2_units = [f"@n.{pair.path.format(unit)}.{pair.model}[ids]" for unit in range(1, pair.units + 1)]
-    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = ngspice.template(TEMPLATE)
     return template.render(
         corner=corner, mos=settings.mos, res=settings.res, vdd=settings.vdd, temp=settings.temp,
         cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in CELLS],

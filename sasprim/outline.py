@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from sasprim.devices import Rect
+from sasprim.drawing import enclosing
 from sasprim.patterns import PatternError
 
 
@@ -17,8 +17,7 @@ def drawn_box(layout):
         rects.append(layout.bbox)
     if not rects:
         raise OutlineError(f"{layout.name}: the writer planned no shapes")
-    return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects),
-                max(r.x2 for r in rects), max(r.y2 for r in rects))
+    return enclosing(rects)
 
 
 def miss(box, aim):

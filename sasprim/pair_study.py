@@ -7,7 +7,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import yaml
 
 from sasprim import matching, ngspice
@@ -60,9 +59,7 @@ def render(spec, bias, netlist, subcircuit, samples, seed):
     unknown = [port for port in spec.ports if port not in NODES]
     if unknown:
         raise ValueError(f"{spec.name}: ports {unknown} have no node in the bench")
-    template = jinja2.Template(
-        TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
+    template = ngspice.template(TEMPLATE)
     pmos = spec.device == "sg13_hv_pmos"
     return template.render(
         cell=spec.name, device=spec.device, pmos=pmos, bulk="vdd" if pmos else "0",

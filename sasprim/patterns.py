@@ -175,10 +175,10 @@ def _common_centroid(counts, groups, rows=None):
     odd, ok = _odd_group(counts)
     if not ok:
         return None
-    shape = _core_shape(sum(counts), odd is not None, rows)
+    total = sum(counts)
+    shape = _core_shape(total, odd is not None, rows)
     if shape is None:
         return None
-    total = sum(counts)
     rows, cols = shape
     size = rows * cols
     filler = size - total

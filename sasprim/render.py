@@ -50,6 +50,8 @@ def render(spec_path, gds_dir=GDS):
     if is_block(Path(spec_path)):
         return _render_block(load_block(Path(spec_path)), source, env, gds_dir)
     spec = load_spec(Path(spec_path))
+    if spec.device == "rppd" and "dummy" not in spec.nets:
+        raise SpecError("dummies", "an rppd string needs its dummy tie for the substrate net")
     spec = fit(spec, planner(spec))
     if spec.device == "rppd":
         return _render_string(spec, source, env)
@@ -86,8 +88,6 @@ def unit_gds_path(spec):
 
 
 def _render_string(spec, source, env):
-    if "dummy" not in spec.nets:
-        raise SpecError("dummies", "an rppd string needs its dummy tie for the substrate net")
     bulk = spec.nets["dummy"]["p"]
     layout = plan_rppd_string(spec, unit_gds_path(spec))
     units = []

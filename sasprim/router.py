@@ -437,7 +437,7 @@ def plan_block(block, gds_dir, rules=None):
                 levels[instance] = None if len(children) == 1 else ("bottom", "top")[place]
     plan = _Plan(block, rules, views, rows, levels)
 
-    _place_columns(plan)
+    _place_slots(plan)
     _find_columns(plan)
     _assign_margin_slots(plan)
     _size_tracks(plan)
@@ -459,7 +459,7 @@ def plan_block(block, gds_dir, rules=None):
     return layout
 
 
-def _place_columns(plan):
+def _place_slots(plan):
     for row in plan.block.rows:
         x = 0.0
         for slot in row:

@@ -1,3 +1,4 @@
+import jinja2
 import pytest
 
 from sasprim import ngspice
@@ -136,3 +137,16 @@ def test_leading_continuation(error):
 def test_figure_lines_keep_order_and_flags():
     lines = ngspice.figure_lines({"sigma": 0.00123456789, "passes": True, "mean": -2e-6})
     assert lines == ["sigma = 0.00123457", "passes = True", "mean = -2e-06"]
+
+
+def test_template_keeps_its_newline_and_refuses_unknown_names(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("title\nr1 a 0 {{ ohms }}\n.end\n")
+    assert ngspice.template(path).render(ohms="1k") == "title\nr1 a 0 1k\n.end\n"
+    with pytest.raises(jinja2.UndefinedError):
+        ngspice.template(path).render()
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ngspice.template(tmp_path / "absent.sp")
