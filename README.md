@@ -23,6 +23,8 @@ Each primitive is a YAML file in specs/. `make` renders it into a SPICE subcircu
 | opamp_cs | CS: four sg13_hv_nmos (w 4 um, l 2 um) | row, no dummies, ptap guard ring | OUT, IN, VSS | doc/bandgap_opamp.md |
 | opamp_zero | RZ = 20 rppd units in series (w 0.5 um, l 20 um) | common centroid, dummy ring, ptap guard ring | A, B, VSS | doc/bandgap_opamp.md |
 | opamp_cap | CC = 4 cap_cmim units (w 10 um, l 10 um) | row, no dummies, no ring | TOP, BOT | doc/opamp_cap.md |
+| comparator_load | PD, PM: sg13_hv_pmos, two units each (w 2 um, l 10 um) | common centroid, dummy ring, ntap guard ring | VDD, D1, D2 | doc/comparator.md |
+| comparator_cs | CS: four sg13_hv_pmos (w 1 um, l 5 um) | row, no dummies, ntap guard ring | OUT, IN, VDD | doc/comparator.md |
 
 Blocks are assembled from these cells by the router (doc/blocks.md):
 
@@ -30,6 +32,7 @@ Blocks are assembled from these cells by the router (doc/blocks.md):
 |---|---|---|---|---|---|
 | bias_generator | [bias_nmirror, bias_startup], bias_resistor, bias_pmirror, bias_injector | VDD, VSS, OT, OL, CT, CL, RD | 199.43 x 84.33 | 72.6 % | beta multiplier with its own start-up, doc/bias_generator.md |
 | bandgap_opamp | opamp_load; [opamp_pair, opamp_cap], opamp_zero, opamp_cs | VDD, VSS, INP, INN, OUT, TAIL | 139.78 x 162.27 | 73.1 % | two-stage op-amp of the bandgap, tail and load from the bias generator, doc/bandgap_opamp.md |
+| comparator | comparator_pair, [comparator_cs, comparator_load] | VDD, VSS, INP, INN, OUT, CT | 90.23 x 73.37 | 61.0 % | two-stage comparator of the supply monitor, tail and load from the bias generator, doc/comparator.md |
 
 The outline is the bounding box of the built GDS, and the fill is the summed outlines of the children over it, both printed by `python -m sasprim.fill` (part of `make check-layout`, which fails a block under 60 %).
 
@@ -46,6 +49,7 @@ A common-centroid array takes its core shape from its unit counts, as near squar
 | bias_nmirror | height 60 | 7 x 3 | 75.08 x 60.00 |
 | opamp_zero | height 76 | 1 x 20 | 43.42 x 76.55 |
 | opamp_load | width 120 | 7 x 5 | 118.76 x 70.98 |
+| comparator_load | height 40 | 4 x 1 | 43.02 x 37.36 |
 
 ## Set-up
 

@@ -69,6 +69,8 @@ The first block is the bias generator (specs/bias_generator.yaml, doc/bias_gener
 
 The second block is the bandgap op-amp (specs/bandgap_opamp.yaml, doc/bandgap_opamp.md). opamp_load fills the bottom row alone, and the top row holds opamp_pair with opamp_cap stacked above it, opamp_zero and opamp_cs. The fourteen nodes inside the load's two stacks (NA1 to NA7 and NB1 to NB7) stay local nets of that child, so the router joins nine nets. The block is 139.78 um by 162.27 um (22,683 um²) with 1436 fF of wiring, and its children fill 73.1 % of it.
 
-Outlines and fills come from `python -m sasprim.fill` on the built GDS, and wiring capacitance is signoff's CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only pex` on 2026-12-25 (signoff 1.6c, Magic 8.3.629). `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on the same day passes DRC, LVS and extraction of both blocks and of their children. In the first builds both blocks had their resistor strings as square arrays of units, 148.5 um tall, which set the height of a row, so the bias generator measured 33,344 um² (35 % fill) and the op-amp 35,777 um² (46 % fill).
+The third block is the comparator (specs/comparator.yaml, doc/comparator.md). It is one row, comparator_pair and then comparator_load with comparator_cs stacked below it. The router joins eight nets. The block is 90.23 um by 73.37 um (6,621 um²) with 260 fF of wiring, and its children fill 61.0 % of it. The load's aim of 40 um of height turns its four units into one column (4 x 1), which stacks with the second stage beside the pair. As a 2 x 2 core it was 54.94 um by 29.02 um, and the block 102.16 um by 73.37 um with a fill of 53.7 %.
+
+Outlines and fills come from `python -m sasprim.fill` on the built GDS, and wiring capacitance is signoff's CELL.wiring_fF from `signoff run signoff/supply_monitor.toml --only pex` on 2026-12-25 (signoff 1.6c, Magic 8.3.629). `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on the same day passes DRC, LVS and extraction of the three blocks and of their children. In the first builds both blocks had their resistor strings as square arrays of units, 148.5 um tall, which set the height of a row, so the bias generator measured 33,344 um² (35 % fill) and the op-amp 35,777 um² (46 % fill).
 
 The proof specs in tests/cases/block (proof_mirror, proof_switch, proof_block and proof_novss) are loader and renderer inputs of the tests. Before the primitives had straps on their ring nets, proof_novss passed DRC and extraction but failed LVS, because its two ptap rings met in the substrate while VSS could not be routed. That run used a configuration in build/proof that is not committed.

@@ -1,6 +1,6 @@
 # Supply monitor design description
 
-The supply monitor holds RST_N low while the 3.3 V I/O rail is below its trip. A string of rppd units divides the rail, and a two-stage comparator compares the tap with a bandgap reference. The comparator output, qualified by a reference-ready signal (REF_OK), drives a push-pull buffer of two inverters. A switch across the lowest units of the string lowers the tap ratio while reset is asserted, so the rising trip lies above the falling trip. The limits are those of signoff/supply_monitor.limits.toml. The primitives of the bandgap core and of the two input pairs are drawn so far (core_mirror, core_resistors, bipolar_q1q2, bipolar_q3, opamp_pair, comparator_pair), and every other block is listed in signoff/pending.
+The supply monitor holds RST_N low while the 3.3 V I/O rail is below its trip. A string of rppd units divides the rail, and a two-stage comparator compares the tap with a bandgap reference. The comparator output, qualified by a reference-ready signal (REF_OK), drives a push-pull buffer of two inverters. A switch across the lowest units of the string lowers the tap ratio while reset is asserted, so the rising trip lies above the falling trip. The limits are those of signoff/supply_monitor.limits.toml. The primitives of the bandgap core are drawn (core_mirror, core_resistors, bipolar_q1q2, bipolar_q3), and the bias generator, the bandgap op-amp and the comparator are built as blocks. Every other block is listed in signoff/pending.
 
 ## Ports
 
