@@ -80,14 +80,14 @@ Sign-off needs the `signoff` command, which is installed on the machine and is n
 
     signoff run signoff/supply_monitor.toml
 
-It runs DRC, LVS and extraction of every listed cell, the specification's benches and the project's own rows (the bias and bias_start benches of the bias generator, and the op-amp's input offset over 30 mismatch samples at tt on the opamp bench) at every corner on the extracted netlists, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
+It runs DRC, LVS and extraction of every listed cell, the specification's benches and the project's own rows (the bias and bias_start benches of the bias generator, the op-amp's input offset over 30 mismatch samples at tt on the opamp bench, and the comparator's offset, over 30 mismatch samples and without mismatch, and its delay on the offset bench) at every corner on the extracted netlists, and the planted faults of signoff/supply_monitor.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that file holds a row. CI (.ci/run) runs `make`, `make test`, `make check-layout` and the whole `signoff run`, and prints signoff/pending.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | sasprim/ | spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar, bias, capacitor and op-amp studies |
-| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study, sasprim.opamp_sizing) |
+| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp, offset.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study, sasprim.opamp_sizing) |
 | specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
