@@ -86,8 +86,8 @@ It runs DRC, LVS and extraction of every listed cell, the specification's benche
 
 | path | contents |
 |---|---|
-| sasprim/ | spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar, bias, capacitor and op-amp studies |
-| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study, sasprim.opamp_sizing) |
+| sasprim/ | spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching and resistor calculations, the shared ngspice runner, and the mirror, pair, bipolar, bias, capacitor, op-amp and comparator studies |
+| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study, sasprim.opamp_sizing, sasprim.comparator_study) |
 | specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |
