@@ -47,7 +47,7 @@ BRACKET = 0.05
 STEPS = 28
 OUT_TOLERANCE = 0.01
 
-# the step: up at DELAY, down WIDTH later, each edge EDGE long
+# the step rises at DELAY and falls WIDTH later, each edge EDGE long
 DELAY = 1e-6
 EDGE = 10e-9
 WIDTH = 20e-6
