@@ -75,6 +75,9 @@ DEVICES = {
 
 NODES = (("v_d1", "xcmp.d1"), ("v_d2", "xcmp.d2"), ("v_ct", "ct"), ("v_out", "out"), ("v_inp", "inp"),
          ("v_inn", "inn"))
+# monte carlo runs: name, load mismatch, pair mismatch
+MONTE_CARLO = (("mc_all", True, True), ("mc_load_off", False, True), ("mc_pair_off", True, False))
+
 STEP_FIGURES = ("v_d1_below", "v_out_below", "v_d1_above", "v_out_above", "i_copy_above", "v_start",
                 "rise_delay_us", "fall_delay_us")
 
@@ -222,7 +225,8 @@ def device_table(specs_dir=ROOT / "specs"):
     return table
 
 
-def render(corner, vdd, devices, samples=0, seed=SEED, load_mismatch=True, cells_dir=ROOT / "cells"):
+def render(corner, vdd, devices, samples=0, seed=SEED, load_mismatch=True, pair_mismatch=True,
+           cells_dir=ROOT / "cells"):
     """The deck of the crossing, its operating points and the step, or with samples the offset monte carlo."""
     if corner not in CORNERS:
         raise HandError(f"no corner {corner!r} (known: {', '.join(CORNERS)})")
@@ -230,13 +234,16 @@ def render(corner, vdd, devices, samples=0, seed=SEED, load_mismatch=True, cells
     vdd = number("rail", vdd, 1)
     if samples and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 2):
         raise HandError(f"at least two samples are needed for a sigma, got {samples!r}")
-    load = devices["pd"]
-    if devices["pm"].units != load.units or (devices["pm"].w, devices["pm"].l) != (load.w, load.l):
-        raise HandError("PD and PM differ in units or size, so the load cannot be written out alike")
+    pair, load = devices["n1"], devices["pd"]
+    for first, second in ((pair, devices["n2"]), (load, devices["pm"])):
+        if (first.units, first.w, first.l) != (second.units, second.w, second.l):
+            raise HandError(f"{first.path} and {second.path} differ in units or size, so they cannot be written"
+                            " out alike")
     return ngspice.template(TEMPLATE).render(
         corner=corner, mos=settings.mos, res=settings.res, temp=settings.temp, vdd=vdd, vref=VREF,
         cells=[str(Path(cells_dir) / f"{cell}.spice") for cell in CELLS],
-        samples=samples, seed=seed, load_mismatch=1 if load_mismatch else 0,
+        samples=samples, seed=seed, load_mismatch=1 if load_mismatch else 0, pair_mismatch=pair_mismatch,
+        pair=(("n1", "d1", "inp"), ("n2", "d2", "inn")), pair_units=pair.units, pair_w=pair.w, pair_l=pair.l,
         load=(("pd", "d2"), ("pm", "d1")), load_units=load.units, load_w=load.w, load_l=load.l,
         overdrive=OVERDRIVE, delay=DELAY, edge=EDGE, width=WIDTH, stop=STOP, print_step=PRINT_STEP,
         max_step=MAX_STEP, bracket=BRACKET, steps=STEPS, out_tolerance=OUT_TOLERANCE,
@@ -341,11 +348,10 @@ def run(run_dir, corner="tt", vdd=VDD, samples=SAMPLES, seed=SEED, cells_dir=ROO
 
     simulated = {"offset_mv": figures["crossing_mv"], "rise_us": figures["rise_delay_us"],
                  "fall_us": figures["fall_delay_us"]}
-    for load_mismatch in (True, False) if samples else ():
-        deck = run_dir / f"comparator_mc_{tag}_load_{'on' if load_mismatch else 'off'}.sp"
-        deck.write_text(render(corner, vdd, devices, samples, seed, load_mismatch, cells_dir))
-        simulated["mc_load_on" if load_mismatch else "mc_load_off"] = read_monte_carlo(
-            ngspice.run(deck, root), samples)
+    for name, load_mismatch, pair_mismatch in MONTE_CARLO if samples else ():
+        deck = run_dir / f"comparator_{name}_{tag}.sp"
+        deck.write_text(render(corner, vdd, devices, samples, seed, load_mismatch, pair_mismatch, cells_dir))
+        simulated[name] = read_monte_carlo(ngspice.run(deck, root), samples)
 
     models = matching.models_folder(root)
     computed = hand(figures, devices, CORNERS[corner].temp, vdd, matching.read_mismatch("sg13_hv_pmos", models),
@@ -381,8 +387,8 @@ def point_lines(point):
 
 
 def sigma_lines(sigma, simulated):
-    on, off = simulated.get("mc_load_on"), simulated.get("mc_load_off")
-    load_share = mismatch_share(on["sigma_mv"], off["sigma_mv"]) if on and off else None
+    on, off, load_only = (simulated.get(name) for name in ("mc_all", "mc_load_off", "mc_pair_off"))
+    difference = mismatch_share(on["sigma_mv"], off["sigma_mv"]) if on and off else None
 
     def shown(value):
         return "not run" if value is None else f"{value:.3f}"
@@ -394,7 +400,8 @@ def sigma_lines(sigma, simulated):
         f"| pair | {sigma['pair_mv']:.3f} | {shown(off and off['sigma_mv'])} (load mismatch off) |",
         f"| load, threshold | {sigma['load_vth_mv']:.3f} | |",
         f"| load, beta | {sigma['load_beta_mv']:.3f} | |",
-        f"| load | {sigma['load_mv']:.3f} | {shown(load_share)} (root of the difference of squares) |",
+        f"| load | {sigma['load_mv']:.3f} | {shown(load_only and load_only['sigma_mv'])} (pair mismatch off),"
+        f" {shown(difference)} (root of the difference of squares) |",
         f"| total, pair and load | {sigma['total_mv']:.3f} | {shown(on and on['sigma_mv'])} (all mismatch on) |",
         f"| second stage over the first-stage gain | {sigma['second_mv']:.2g} | |",
     ]
@@ -437,7 +444,7 @@ def main(argv=None):
     print(f"slope factor n = {delay['slope_factor']:.4g}, pair current difference at {OVERDRIVE * 1e3:g} mV ="
           f" {delay['i_diff_na']:.4g} nA, CS current with its gate at D1's level above the crossing ="
           f" {delay['i_cs_above_ua']:.4g} uA")
-    for name in ("mc_load_on", "mc_load_off"):
+    for name, _, _ in MONTE_CARLO:
         if name in simulated:
             run_figures = simulated[name]
             error = run_figures["sigma_mv"] / math.sqrt(2 * (run_figures["samples"] - 1))

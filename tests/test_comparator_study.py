@@ -276,20 +276,34 @@ def test_monte_carlo_decks_differ_only_in_the_load_mismatch(devices):
     assert all(b == a.replace("mm_ok=1", "mm_ok=0").replace("mismatch on", "mismatch off") for a, b in changed)
 
 
+def written(deck, prefix):
+    """Nodes, w and l of the deck's instances whose names start with prefix, in order."""
+    return sorted((" ".join(fields[1:5]), fields[6], fields[7])
+                  for fields in (line.split() for line in deck.splitlines()) if fields and fields[0].startswith(prefix))
+
+
+def in_cell(cell, prefixes, ports):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    return sorted((" ".join(ports[node] for node in fields[1:5]), fields[6], fields[7])
+                  for fields in (line.split() for line in text.splitlines()) if fields and fields[0].startswith(prefixes))
+
+
 def test_written_out_load_is_the_cell(devices):
     deck = comparator_study.render("tt", 2.6, devices, samples=2)
-    cell = (ROOT / "cells" / "comparator_load.spice").read_text()
-    ports = {"VDD": "vdd", "D1": "d1", "D2": "d2"}
-    expected = sorted(
-        (" ".join(ports[node] for node in fields[1:5]), fields[6], fields[7])
-        for fields in (line.split() for line in cell.splitlines()) if fields and fields[0].startswith(("XPD", "XPM")))
-    written = sorted(
-        (" ".join(fields[1:5]), fields[6], fields[7])
-        for fields in (line.split() for line in deck.splitlines()) if fields and fields[0].startswith("xlp"))
-    assert written == expected and len(written) == 4
+    expected = in_cell("comparator_load", ("XPD", "XPM"), {"VDD": "vdd", "D1": "d1", "D2": "d2"})
+    assert written(deck, "xlp") == expected and len(expected) == 4
     comparator = (ROOT / "cells" / "comparator.spice").read_text()
     assert "XP INP INN D1 D2 CT VSS comparator_pair" in comparator and "xp inp inn d1 d2 ct 0 comparator_pair" in deck
     assert "XS OUT D1 VDD comparator_cs" in comparator and "xs out d1 vdd comparator_cs" in deck
+
+
+def test_written_out_pair_is_the_cell(devices):
+    deck = comparator_study.render("tt", 2.6, devices, samples=2, pair_mismatch=False)
+    ports = {"INP": "inp", "INN": "inn", "D1": "d1", "D2": "d2", "TAIL": "ct", "VSS": "0"}
+    expected = in_cell("comparator_pair", ("XN1", "XN2"), ports)
+    assert written(deck, "xpn") == expected and len(expected) == 4
+    assert "comparator_pair\n" not in deck and deck.count("mm_ok=0") == 4 and deck.count("mm_ok=1") == 4
+    assert deck.startswith("comparator at tt, 2.6 V, offset monte carlo, pair mismatch off\n")
 
 
 @pytest.mark.parametrize("arguments, message", [
