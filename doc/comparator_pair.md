@@ -98,7 +98,7 @@ The figures come from `python -m sasprim.pair_study comparator_pair --samples 20
 
 ## Notes
 
-TAIL sits at 0.376 V at tt and 27 °C. The NMOS tail source must stay saturated below that at the slow corner and 0 °C, where Vth is higher, and this is the reason for the wide and short unit. The tail source has not been designed or simulated at that corner yet.
+TAIL sits at 0.376 V at tt and 27 °C. The NMOS tail source must stay saturated below that at the slow corner and 0 °C, where Vth is higher, and this is the reason for the wide and short unit. The tail source is the bias generator's CT output. In the comparator at ss_cold TAIL sits at 0.325 V (doc/comparator.md), while the bias generator's CL output, of the same size and a similar current, shows a vdsat of 0.21 V there. CT's own vdsat is not probed.
 
 Each input carries about 0.11 pF from the devices and 27 fF (INP) or 32 fF (INN) of wiring, from the extracted netlist of the run below. With the divider's source resistance of about 0.4 Mohm at the tap, and about 0.45 Mohm at VREF (R2 and Q3), both time constants stay below 0.1 us.
 
