@@ -10,7 +10,7 @@ CI (.ci/run) was run on a clean clone of commit 8eda104 with shared/ beside it, 
 | `signoff run signoff/supply_monitor.toml` | 693 |
 | total | 871 |
 
-The test step includes the op-amp study at tt (tests/test_opamp_study.py), which runs the hand calculation's deck and its 60-sample Monte Carlo in ngspice, one start-up run of the bias study, two short runs of the op-amp sizing study and one run of the comparator study at tt without Monte Carlo (about 7 s).
+The test step includes the op-amp study at tt (tests/test_opamp_study.py), which runs the hand calculation's deck and its 60-sample Monte Carlo in ngspice, one start-up run of the bias study, two short runs of the op-amp sizing study and one run of the comparator study at tt without Monte Carlo (about 7 s for its test file alone, measured on the branch that added it, not in this CI run).
 
 The sign-off run covers the seventeen primitives and the three blocks. Its checks took the times below, as printed by that run. The checks run side by side, so their times add up to more than the step's.
 
