@@ -5,12 +5,11 @@ import shlex
 import statistics
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-from sasprim import matching, ngspice
+from sasprim import matching, ngspice, resistor
 from sasprim.opamp_study import (
-    Device, HandError, device_current_sigma, device_sums, number, probes, unit_sigmas,
+    CORNERS, Device, HandError, device_current_sigma, device_sums, number, probes, unit_sigmas,
 )
 from sasprim.spec import load_spec
 
@@ -22,20 +21,7 @@ CELLS = (
     "bias_pmirror", "bias_nmirror", "bias_resistor", "bias_startup", "bias_injector", "bias_generator",
 )
 
-
-@dataclass(frozen=True)
-class Corner:
-    mos: str
-    res: str
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "typ", 27),
-    "ss_cold": Corner("ss", "wcs", 0),
-    "ff_hot": Corner("ff", "bcs", 80),
-}
-
+# the corners' rails are the op-amp's and go unused, because --vdd sets this study's rail
 VDD = 2.6
 VREF = 1.044
 OVERDRIVE = 0.01
@@ -54,10 +40,6 @@ WIDTH = 20e-6
 STOP = 2 * DELAY + 2 * EDGE + 2 * WIDTH
 PRINT_STEP = 10e-9
 MAX_STEP = 20e-9
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 
 GATE = ("cgg", "cgsol", "cgdol", "lp_cgbov")
 DRAIN = ("cdd", "cjd", "cgdol")
@@ -150,10 +132,7 @@ def mismatch_share(with_it, without_it):
 # delay
 
 def thermal_voltage(temp_c):
-    kelvin = number("temperature", temp_c) + KELVIN
-    if not kelvin > 0:
-        raise HandError(f"temperature {temp_c} C is below absolute zero")
-    return BOLTZMANN * kelvin / CHARGE
+    return resistor.thermal_voltage(number("temperature", temp_c))
 
 
 def slope_factor(gm_over_id, temp_c):
