@@ -30,6 +30,9 @@ vinp inp near 0 ac 1
 
 .control
 set num_threads=1
+
+* default solver: under KLU the DC search settles PM5 far off 1 uA at ss_cold
+option sparse
 setplot const
 let centre = 0
 
