@@ -25,6 +25,10 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd} {dip_start} {vdd} {dip_low} 0.8 {dip_end} {vdd} {
 
 .control
 set num_threads=1
+
+* self-heating off: the npn13G2 thermal node drives Newton into NaN, and Q1 heats by 10 mK or less, doc/bandgap.md
+alterparam npn13g2 selft=0
+reset
 tran 1u $&stop 0 $&step_limit
 
 * REF_OK is high above half the rail; edges are changes of that state between time points

@@ -19,6 +19,10 @@ vdd vdd 0 pwl(0 0 0.3m {vdd} 0.4m {vdd} 0.5m 2.45 0.65m 2.45 0.75m 2.9 0.9m 2.9 
 .control
 set num_threads=1
 
+* self-heating off: the npn13G2 thermal node drives Newton into NaN, and Q1 heats by 10 mK or less, doc/bandgap.md
+alterparam npn13g2 selft=0
+reset
+
 * temperature points
 let vref_high = 0
 let vref_low = 10
