@@ -370,13 +370,16 @@ def _pitch(values, tolerance):
             lines.append([])
         lines[-1].append(value)
 
-    # the median keeps one stray unit from setting the pitch of its column
-    places = [statistics.median_low(line) for line in lines]
+    # the median keeps one stray unit from setting the pitch of its column, and a line of
+    # fewer than half the units of the fullest is a moved unit's own, which sets no pitch
+    most = max(len(line) for line in lines)
+    places = [statistics.median_low(line) for line in lines if 2 * len(line) >= most]
     steps = [b - a for a, b in zip(places, places[1:])]
     return places[0], (min(steps) if steps else None)
 
 
-def _neighbours(units, report):
+def _unit_pitch(units, report):
+    """The first line and the pitch in x and y of the doubled unit centres, or None."""
     centres = [unit.doubled_centre for unit in units]
 
     # centres within half a body width share a column or row, since units never overlap
@@ -384,8 +387,14 @@ def _neighbours(units, report):
     y0, pitch_y = _pitch([c[1] for c in centres], min(unit.box.height() for unit in units))
     if not pitch_x or not pitch_y:
         report.failures.append("unit pitch cannot be found: the units form a single row or column")
-        return
+        return None
     report.pitch = (pitch_x * report.dbu / 2, pitch_y * report.dbu / 2)
+    return (x0, y0), (pitch_x, pitch_y)
+
+
+def _neighbours(units, report, pitch):
+    centres = [unit.doubled_centre for unit in units]
+    pitch_x, pitch_y = pitch
 
     # a neighbour counts only within a tenth of the pitch of its position
     def present(x, y):
@@ -574,8 +583,9 @@ def check_layout(layout, cell_name, spec):
     report.rules["guard ring"] = f"checked, {spec.guard_ring.kind}" if ring else "not checked, the spec has none"
 
     _centroids(units, spec, report)
-    if spec.dummies:
-        _neighbours(units, report)
+    found = _unit_pitch(units, report) if spec.dummies else None
+    if found:
+        _neighbours(units, report, found[1])
     if ring:
         _guard_ring(work, cell, units, spec, report)
     return report

@@ -459,6 +459,15 @@ def test_dummy_off_pitch_fails():
     assert not report.ok
 
 
+@pytest.mark.parametrize("unit, shift", [((2, 0), (1800, 0)), ((0, 1), (0, 1500))])
+def test_unit_moved_out_of_its_line_sets_no_pitch(unit, shift):
+    # past half a body width the moved unit forms a column or row of its own
+    sketch, spec = mirror_array({unit: shift}, ring=False)
+    report = sketch.check(spec)
+    assert report.pitch == (6.0, 5.0)
+    assert not report.ok
+
+
 # guard ring
 
 def test_closed_ring_passes():
