@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import statistics
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from sasprim.patterns import DUMMY
+from sasprim.rules import RulesError, rule
 from sasprim.spec import SpecError, load_spec
 
 CENTROID_LIMIT_NM = 5
@@ -73,6 +75,8 @@ class Report:
     offsets: dict = field(default_factory=dict)
     worst: tuple | None = None
     missing: list = field(default_factory=list)
+    grid: tuple | None = None
+    off_grid: list = field(default_factory=list)
     ring: list = field(default_factory=list)
     matched: tuple = ()
     tap_gap: float | None = None
@@ -113,6 +117,11 @@ class Report:
             out.append(f"missing neighbours of {unit.group} unit at {where}: {' '.join(directions)}")
         if not self.missing and self.pitch:
             out.append("neighbours: all present")
+        if self.grid:
+            (x, y), step = self.grid
+            out.append(f"grid origin: ({x:.4f}, {y:.4f}) um, tolerance {step:.3f} um")
+            if not self.off_grid:
+                out.append(f"grid: every unit within {step:.3f} um of its position")
         out += self.ring
         out += [f"FAIL {failure}" for failure in self.failures]
         out.append(f"{'PASS' if self.ok else 'FAIL'} {self.cell}")
@@ -363,38 +372,64 @@ def _centroids(units, spec, report):
                                f" of ratio {list(spec.ratio)}")
 
 
-def _pitch(values, tolerance):
+def _lines(values, tolerance):
     lines = []
     for value in sorted(values):
         if not lines or value - lines[-1][-1] > tolerance:
             lines.append([])
         lines[-1].append(value)
 
-    # the median keeps one stray unit from setting the pitch of its column, and a line of
-    # fewer than half the units of the fullest is a moved unit's own, which sets no pitch
+    # the median keeps one stray unit from setting the place of its column, and a line of
+    # fewer than half the units of the fullest is a moved unit's own
     most = max(len(line) for line in lines)
-    places = [statistics.median_low(line) for line in lines if 2 * len(line) >= most]
-    steps = [b - a for a, b in zip(places, places[1:])]
-    return places[0], (min(steps) if steps else None)
+    return [statistics.median_low(line) for line in lines if 2 * len(line) >= most]
 
 
-def _unit_pitch(units, report):
-    """The first line and the pitch in x and y of the doubled unit centres, or None."""
+def _off(value, origin, pitch):
+    return value - origin - round((value - origin) / pitch) * pitch
+
+
+def _axis(values, tolerance, limit):
+    """The pitch and origin of the grid along one axis, or None when the values form one line."""
+    places = _lines(values, tolerance)
+    pitches = [Fraction(b - a, j - i) for (i, a), (j, b) in itertools.combinations(enumerate(places), 2)]
+    if not pitches:
+        return None
+
+    # a moved column would set the least step, so each pair of lines gives a pitch and the one
+    # that holds the most units on the grid is taken (on a tie the nearest the median)
+    middle = statistics.median_low(pitches)
+    best = None
+    for pitch in set(pitches):
+        origin = places[0] + statistics.median_low(_off(value, places[0], pitch) for value in values)
+        held = sum(abs(_off(value, origin, pitch)) <= limit for value in values)
+        key = (-held, abs(pitch - middle), pitch)
+        if best is None or key < best[0]:
+            best = (key, pitch, origin)
+    return best[1:]
+
+
+def _unit_grid(units, report, step):
+    """The origin and the pitch in x and y of the doubled unit centres, or None."""
     centres = [unit.doubled_centre for unit in units]
+    limit = round(2 * step / report.dbu, 6)
 
     # centres within half a body width share a column or row, since units never overlap
-    x0, pitch_x = _pitch([c[0] for c in centres], min(unit.box.width() for unit in units))
-    y0, pitch_y = _pitch([c[1] for c in centres], min(unit.box.height() for unit in units))
-    if not pitch_x or not pitch_y:
+    x = _axis([c[0] for c in centres], min(unit.box.width() for unit in units), limit)
+    y = _axis([c[1] for c in centres], min(unit.box.height() for unit in units), limit)
+    if x is None or y is None:
         report.failures.append("unit pitch cannot be found: the units form a single row or column")
         return None
-    report.pitch = (pitch_x * report.dbu / 2, pitch_y * report.dbu / 2)
+    (pitch_x, x0), (pitch_y, y0) = x, y
+    half_dbu = report.dbu / 2
+    report.pitch = (float(pitch_x) * half_dbu, float(pitch_y) * half_dbu)
+    report.grid = ((float(x0) * half_dbu, float(y0) * half_dbu), step)
     return (x0, y0), (pitch_x, pitch_y)
 
 
 def _neighbours(units, report, pitch):
     centres = [unit.doubled_centre for unit in units]
-    pitch_x, pitch_y = pitch
+    pitch_x, pitch_y = (float(value) for value in pitch)
 
     # a neighbour counts only within a tenth of the pitch of its position
     def present(x, y):
@@ -410,6 +445,24 @@ def _neighbours(units, report, pitch):
             report.missing.append((unit, missing))
     if report.missing:
         report.failures.append(f"{len(report.missing)} real units lack neighbours")
+
+
+def _grid(units, report, origin, pitch, step):
+    limit = round(2 * step / report.dbu, 6)
+    half_dbu = report.dbu / 2
+    for unit in units:
+        centre = unit.doubled_centre
+        off = [_off(centre[axis], origin[axis], pitch[axis]) for axis in (0, 1)]
+        worst = max(abs(value) for value in off)
+        if worst > limit:
+            place = tuple(float(centre[axis] - off[axis]) * half_dbu for axis in (0, 1))
+            report.off_grid.append((unit, place, float(worst) * half_dbu))
+
+    # the worst first, then from the bottom left
+    report.off_grid.sort(key=lambda item: (-item[2], item[0].doubled_centre[1], item[0].doubled_centre[0]))
+    for unit, (x, y), offset in report.off_grid:
+        report.failures.append(f"grid: {unit.group or 'ungrouped'} unit at {report.where(unit)} is {offset:.3f} um"
+                               f" off its grid position ({x:.3f}, {y:.3f})")
 
 
 def _loop(region, points):
@@ -526,6 +579,14 @@ def _guard_ring(layout, cell, units, spec, report):
                                f" the pitch of {pitch:.3f} um")
 
 
+def _grid_step():
+    # the kit's manufacturing grid, from its rule deck
+    try:
+        return rule("grid")
+    except RulesError as error:
+        raise CheckError(f"grid rule: {error}") from None
+
+
 def check_layout(layout, cell_name, spec):
     """Measure the layout invariants of one cell against its spec."""
     if spec.device not in MOS and spec.device not in ("rppd", NPN, CAP):
@@ -579,13 +640,16 @@ def check_layout(layout, cell_name, spec):
     else:
         report.rules["centroid"] = f"checked for {' '.join(spec.matched)}"
     report.rules["neighbours"] = "checked, dummies are on" if spec.dummies else "not checked, dummies are off"
+    step = _grid_step() if spec.dummies else None
+    report.rules["grid"] = "checked, dummies are on" if spec.dummies else "not checked, dummies are off"
     ring = spec.guard_ring.kind in ("ptap", "ntap")
     report.rules["guard ring"] = f"checked, {spec.guard_ring.kind}" if ring else "not checked, the spec has none"
 
     _centroids(units, spec, report)
-    found = _unit_pitch(units, report) if spec.dummies else None
+    found = _unit_grid(units, report, step) if spec.dummies else None
     if found:
         _neighbours(units, report, found[1])
+        _grid(units, report, *found, step)
     if ring:
         _guard_ring(work, cell, units, spec, report)
     return report

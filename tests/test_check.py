@@ -218,6 +218,11 @@ def built(name):
     return layout, load_spec(ROOT / "specs" / f"{name}.yaml")
 
 
+def rule_failures(report, prefix):
+    """The failures of one rule, told by how its messages start ("centroid of", "grid:")."""
+    return [failure for failure in report.failures if failure.startswith(prefix)]
+
+
 def real_mirror():
     return built("core_mirror")
 
@@ -328,6 +333,7 @@ def test_built_bias_startup_passes_on_the_ring_rule_alone():
     assert report.rules == {
         "centroid": "not checked, no group is matched",
         "neighbours": "not checked, dummies are off",
+        "grid": "not checked, dummies are off",
         "guard ring": "checked, ntap",
     }
     xs = [report.offsets[group][0] for group in spec.groups]
@@ -349,25 +355,27 @@ def test_synthetic_mirror_passes():
     ((10, 0), True), ((-12, 0), False), ((0, -8), True),
 ])
 def test_centroid_limit(shift, ok):
-    # PM6 has two units, so a unit moved by 12 nm moves the centroid by 6 nm
+    # PM6 has two units, so a unit moved by 12 nm moves the centroid by 6 nm; a move of
+    # more than 5 nm also takes the unit off its grid position
     sketch, spec = mirror_array({(2, 1): shift})
     report = sketch.check(spec)
     assert report.offsets["PM6"] == (shift[0] / 2, shift[1] / 2)
-    assert report.ok is ok, report.failures
+    assert (not rule_failures(report, "centroid of")) is ok, report.failures
+    assert len(rule_failures(report, "grid:")) == 1
 
 
 def test_worst_centroid_a_then_b():
     sketch, spec = mirror_array({(1, 1): (8, 0), (2, 1): (0, 6)})
     report = sketch.check(spec)
     assert report.worst == ("PM5", 4.0)
-    assert report.ok
+    assert not rule_failures(report, "centroid of")
 
 
 def test_worst_centroid_b_then_a():
     sketch, spec = mirror_array({(1, 1): (6, 0), (2, 1): (0, -8)})
     report = sketch.check(spec)
     assert report.worst == ("PM6", 4.0)
-    assert report.ok
+    assert not rule_failures(report, "centroid of")
 
 
 def test_worst_centroid_printed():
@@ -541,6 +549,7 @@ def test_single_device_passes_on_the_ring_rule_alone():
     assert report.rules == {
         "centroid": "not checked, no group is matched",
         "neighbours": "not checked, dummies are off",
+        "grid": "not checked, dummies are off",
         "guard ring": "checked, ntap",
     }
     assert report.pitch is None and report.worst is None
@@ -576,6 +585,7 @@ def test_bias_mirror_passes():
     assert report.rules == {
         "centroid": "checked for PM1 PM2 PM3",
         "neighbours": "checked, dummies are on",
+        "grid": "checked, dummies are on",
         "guard ring": "checked, ntap",
     }
     assert "neighbours: all present" in report.lines()
@@ -594,21 +604,24 @@ def test_bias_mirror_centroid_limit(unit, shift, offset, ok):
     report = placed_array(spec, {unit: shift}).check(spec)
     group, (dx, dy) = offset
     assert report.offsets[group] == (dx, dy)
-    assert report.ok is ok, report.failures
+    assert (not rule_failures(report, "centroid of")) is ok, report.failures
 
 
 def test_bias_mirror_with_a_moved_unit_fails():
     spec = spec_of("bias_mirror")
     report = placed_array(spec, {(3, 1): (0, 400)}).check(spec)
     assert report.offsets["PM2"] == (0.0, 200.0)
-    assert report.failures == ["centroid of PM2 is (0.0, 200.0) nm from the array centre, limit 5 nm"]
+    assert report.failures == ["centroid of PM2 is (0.0, 200.0) nm from the array centre, limit 5 nm",
+                               "grid: PM2 unit at (18.000, 5.400) is 0.400 um off its grid position (18.000, 5.000)"]
     assert report.worst == ("PM2", 200.0)
 
 
 def test_group_left_out_of_matched_is_not_held():
+    # by the centroid rule; the grid rule holds every unit
     spec = spec_of("bias_mirror", matched=["PM1", "PM3"])
     report = placed_array(spec, {(3, 1): (0, 400)}).check(spec)
-    assert report.ok, report.failures
+    assert report.failures == [
+        "grid: PM2 unit at (18.000, 5.400) is 0.400 um off its grid position (18.000, 5.000)"]
     assert report.offsets["PM2"] == (0.0, 200.0)
     assert report.rules["centroid"] == "checked for PM1 PM3, not for PM2 (not matched)"
     assert report.worst == ("PM1", 0.0)
@@ -618,7 +631,10 @@ def test_group_left_out_of_matched_is_not_held():
 def test_groups_left_in_matched_are_still_held():
     spec = spec_of("bias_mirror", matched=["PM1", "PM3"])
     report = placed_array(spec, {(3, 1): (0, 400), (1, 1): (-400, 0)}).check(spec)
-    assert report.failures == ["centroid of PM3 is (-100.0, 0.0) nm from the array centre, limit 5 nm"]
+    assert report.failures == [
+        "centroid of PM3 is (-100.0, 0.0) nm from the array centre, limit 5 nm",
+        "grid: PM3 unit at (5.600, 5.000) is 0.400 um off its grid position (6.000, 5.000)",
+        "grid: PM2 unit at (18.000, 5.400) is 0.400 um off its grid position (18.000, 5.000)"]
     assert report.worst == ("PM3", 100.0)
 
 
@@ -630,6 +646,7 @@ def test_report_names_the_rules_applied(capsys, tmp_path):
     out = capsys.readouterr().out.splitlines()
     for line in ("centroid: not checked, no group is matched",
                  "neighbours: not checked, dummies are off",
+                 "grid: not checked, dummies are off",
                  "guard ring: checked, ntap"):
         assert line in out
     assert out[-1] == "PASS array"
@@ -642,6 +659,7 @@ def test_row_passes_on_the_ring_rule_alone():
     assert report.rules == {
         "centroid": "not checked, no group is matched",
         "neighbours": "not checked, dummies are off",
+        "grid": "not checked, dummies are off",
         "guard ring": "checked, ntap",
     }
     assert report.offsets == {"S1": (-9000.0, 0.0), "S2": (-3000.0, 0.0), "S3": (3000.0, 0.0), "S4": (9000.0, 0.0)}
@@ -682,7 +700,7 @@ def test_odd_mirror_holds_only_matched_groups(unit, shift, group, ok):
     report = placed_array(spec, {unit: shift}).check(spec)
     count = report.counts[group]
     assert report.offsets[group] == (shift[0] / count, shift[1] / count)
-    assert report.ok is ok, report.failures
+    assert (not rule_failures(report, "centroid of")) is ok, report.failures
 
 
 # rppd string
