@@ -73,15 +73,18 @@ The spec loader refuses a unit size outside the range that the kit states, and r
 
 ## Layout checker
 
-`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built primitive. It has no rules for blocks, whose fill alone is checked (`python -m sasprim.fill --min 60`). It reads the GDS and the spec, and applies three rules:
+`make check-layout` runs the project's layout checker (`python -m sasprim.check CELL`) on every built primitive. It has no rules for blocks, whose fill alone is checked (`python -m sasprim.fill --min 60`). It reads the GDS and the spec, and applies four rules:
 
 | rule | applied to | fails when |
 |---|---|---|
 | centroid | the groups listed in the spec's optional `matched` key (every group by default) | a group's centroid lies more than 5 nm off the array centre |
 | neighbours | arrays with dummies on | a real unit lacks one of its eight neighbours |
+| grid | arrays with dummies on | a unit, real or dummy, lies more than the kit's manufacturing grid (the rule deck's `grid`, 0.005 um) off its position on the array's grid in x or y |
 | guard ring | specs with a ptap or ntap ring | the ring's diffusion or Metal1 is not one closed loop, or tap contacts lie further apart than the spec's pitch |
 
 Units are found as device bodies: gate over active for MOS, the resistor body for rppd, the emitter window (EmWind) for npn13G2 and the MIM layer for cap_cmim. A MOS unit is grouped by the labelled nets on its terminals, an npn13G2 unit by the labelled nets on its collector and base contacts, a cap_cmim unit by the labelled nets of its TopMetal1 and Metal5 plates, and an rppd unit by walking its series chain to the labelled section ends. A ring candidate that lies inside the hole of another loop is not taken for the guard ring, which leaves out the merged substrate rings of the npn13G2 units.
+
+The neighbour and grid rules share the unit pitch in x and in y, which is found from the unit centres. Every pair of columns (or rows) gives a candidate pitch, their spacing over the number of steps between them, and the candidate that places the most centres on the grid is taken. The origin of the grid is where most units sit. A column or row that holds fewer than half the units of the fullest is taken for moved units and gives no candidate. A unit off its grid position is named with its group, its centre and the larger of its x and y offsets, the worst first.
 
 The report states for each rule whether it was applied and, if not, why (for example `neighbours: not checked, dummies are off`). A single device or an unmatched row has dummies off and `matched: []`, so only the guard ring rule applies to it.
 
