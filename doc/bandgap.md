@@ -131,7 +131,37 @@ The bipolar term is 93 % of the variance. R1 against R2 is not measured; the str
 
 ## Simulation
 
-Every bench of the project runs with `.options method=gear` ([spice] of signoff/supply_monitor.toml), because the trapezoidal rule stalled a start-up of the core, op-amp and bias generator at tt and 0 °C with "timestep too small" on a Q3 unit. Gear alone does not remove the hazard. The kit's npn13G2 carries a thermal node (self-heating, selft = 1 by default), and in some start-ups Newton drives that node to NaN as the core switches on, between rails of 0.6 and 1.6 V. ngspice then reports "The temperature limiting function received NaN" and, in some runs, gives up with "timestep too small". Which runs fail changes with the step limit, the ramp and the parasitics, not with the tolerances. On the schematic block one to nine of 27 start-ups (three corners by nine temperatures) stopped in this way with step limits of 2 to 10 us; with selft = 0 on the bipolar instances none did, but the extracted netlist cannot carry that parameter, and self-heating is left on. The decks limit the step to 2 us in vref_temp, and to 4 us on the 1 ms ramp and 50 us on the 100 ms ramp in bandgap_start, and every run of the extracted block at the three corners completes (the CI run of commit 6b6d9be: 30 start-ups in the three vref_temp runs and the six runs of bandgap_start; the NaN message appears once in seven of the nine runs, each of which then completes). The limits of bandgap_start were chosen for run time. With 2 us on the 1 ms ramp its runs took 4.1, 6.0 and 11 minutes at tt, ss_cold and ff_hot on a loaded machine, and with 10 us the 100 ms ramp at tt took 12.5 minutes, against 3.0 to 8.0 minutes a run in CI with the present limits (doc/ci_report.md). On the 1 ms ramp the figures moved by at most 0.4 mV of margin and 1.2 mV of ready rail (`signoff sim`, tt and ss_cold). A change of the block can move a start-up onto the hazard again, so a bench that stops there is a simulator failure to look at first, not a circuit one. No tolerance is loosened.
+Every bench of the project runs with `.options method=gear klu` ([spice] of signoff/supply_monitor.toml). Gear is used because the trapezoidal rule stalled a start-up of the core, op-amp and bias generator at tt and 0 °C with "timestep too small" on a Q3 unit. KLU is used because the extracted bandgap is 4,948 equations, and the default sparse solver spent most of each start-up factoring them. With KLU a vref_temp corner takes about 30 s of CPU instead of about 600 s (doc/ci_report.md).
+
+The kit's npn13G2 carries a thermal node (self-heating, selft = 1 by default). In some start-ups Newton drives that node to NaN as the core switches on, between rails of 0.6 and 1.6 V, and ngspice reports "The temperature limiting function received NaN". With the default solver every run of the two bandgap benches completed with the step limits below, although the message appeared in seven of nine runs. Under KLU with self-heating on, the bandgap_start runs of the 100 ms ramp at tt and ss_cold stopped with "Timestep too small" on an npn13G2 unit (at 20.6 ms and 101.4 ms). Both bandgap benches therefore turn self-heating off at the top of their control blocks with `alterparam npn13g2 selft=0` and `reset`. This changes the default of the kit's subcircuit, so it reaches every instance of the extracted netlist, which cannot carry the parameter itself. No run of either bench has logged the NaN message since.
+
+The heating that is left out is small. A diode-connected unit dissipates its emitter current times its VBE, and the kit gives one Nx = 1 unit a thermal resistance of 3.26 kK/W × 4^0.9 = 11.35 kK/W. Q1 carries all of I0 in one unit and is the warmest. `python -m sasprim.studies.self_heating LOG --res CORNER --heated LOG` takes the vref_temp points of a run without self-heating, finds I0 at each point as (VBE1 − VBE2) / R1 with R1 from the kit's rppd model, and gives each unit's rise and VREF's shift by hand. The shift is the VBE change at constant current (the sweep's slope less VT times that of ln I0) through the loop, ΔVREF = ΔVBE3 + (K + 1 / ln N)(ΔVBE1 − ΔVBE2). The points of both runs at all three corners are kept in tests/cases/bandgap/self_heating_*.log.
+
+| corner | I0, 0 to 80 °C (uA) | Q1 rise (mK) | Q2 unit rise (mK) | Q3 unit rise (mK) | VREF shift by hand (uV) | VREF shift simulated (uV) |
+|---|---|---|---|---|---|---|
+| tt | 0.931 to 1.206 | 7.41 to 8.15 | 0.28 | 0.76 to 0.80 | −55 to −63 | −50 to −60 |
+| ss_cold | 0.849 to 1.100 | 6.81 to 7.51 | 0.25 to 0.26 | 0.70 to 0.74 | −50 to −58 | −50 to −60 |
+| ff_hot | 1.030 to 1.335 | 8.16 to 8.96 | 0.30 to 0.31 | 0.84 to 0.88 | −61 to −70 | −60 to −70 |
+
+The simulated shift is VREF with self-heating less VREF without, both with KLU, and it is resolved to 10 uV by the six digits that the bench prints. Hand and simulation agree at every point within that step. The thermal time constant of a unit (rth times cth, 0.43 pJ/K) is about 5 ns, so the heating follows the start-ups without delay.
+
+Every figure of the two benches with self-heating on and off:
+
+| row | corner | self-heating on | off | off less on |
+|---|---|---|---|---|
+| vref_drift, vref_drift_corners | tt, ss_cold, ff_hot | 0.827, 2.086, 1.233 mV | 0.834, 2.092, 1.241 mV | +6 to +8 uV |
+| vref_window | tt, ss_cold, ff_hot | 1.044653, 1.050115, 1.041307 V | 1.044712, 1.050168, 1.041372 V | +53 to +65 uV |
+| vref_line | tt, ss_cold, ff_hot | 0.050, 0.052, 0.044 mV | equal | 0 |
+| vref_model_error | tt, ss_cold, ff_hot | 17.793, 17.514, 19.088 mV | 17.848, 17.570, 19.153 mV | +55 to +65 uV |
+| vref_delta_error | tt, ss_cold, ff_hot | 1.37645, 1.04045, 2.72845 mV | 1.37445, 1.04464, 2.72609 mV | −2.4 to +4.2 uV |
+| ready_rail | every corner and ramp | 1.59085 to 1.822996 V | 1.59089 to 1.823734 V | −0.03 to +0.74 mV |
+| ready_edges, ready_dip_edges | every corner and ramp | 1 and 2 | equal | 0 |
+| vref_margin | tt, ss_cold, ff_hot, both ramps | 58.2271, 62.5721, 55.9531 mV | 58.2861, 62.6221, 56.0221 mV | +50 to +69 uV |
+| startup_off | every corner and ramp | 0.0000038 to 0.0028546 nA | 0.0000047 to 0.0028534 nA | below 0.000012 nA |
+
+The vref_temp figures with self-heating on are from KLU runs (the deck without its alterparam line, `signoff sim signoff/supply_monitor.toml vref_temp`). Those of bandgap_start are from the default solver, because two of its KLU runs stopped. Where a KLU run with self-heating on completed (four bandgap_start runs), its figures equal the default solver's to the five digits that `signoff sim` prints, except startup_off (0.0028419 against 0.0028546 nA at ff_hot on the 1 ms ramp). VREF, the margin, the drift and the model error move with the heating by the shift of the table above. The delta error recomputes VREF from the simulated VBEs, so the heating cancels in it, and what is left is the rounding of six printed digits. ready_rail is interpolated between time points, and on the 1 ms ramp the rail rises 12 mV in one 4 us step, so a change of the time steps moves it by up to a few tenths of a millivolt (0.74 mV at ss_cold). startup_off is a leakage of femtoamperes at tt and ss_cold and moves with the solver's rounding.
+
+The decks keep their step limits, 2 us in vref_temp, and 4 us on the 1 ms ramp and 50 us on the 100 ms ramp in bandgap_start, so that their figures stay comparable with the runs before. No tolerance is loosened.
 
 ## Layout
 
