@@ -7,9 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sasprim import ngspice
-from sasprim.bipolar_study import check_sweep
 from sasprim.ngspice import BenchError
-from sasprim.resistor import thermal_voltage
+from sasprim.physics import thermal_voltage
 from sasprim.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,6 +85,18 @@ def read_point(words, where):
         if not getattr(point, name) > 0:
             raise BenchError(f"{where}: {name} is {getattr(point, name):g} V, not positive")
     return point
+
+
+def check_sweep(temps, start, stop, largest):
+    if len(temps) < 2:
+        raise BenchError("the temperature sweep has fewer than two points")
+    steps = [later - earlier for earlier, later in zip(temps, temps[1:])]
+    if min(steps) <= 0:
+        raise BenchError("the temperature sweep is not ascending")
+    if max(steps) > largest + 1e-9:
+        raise BenchError(f"the temperature sweep has a step of {max(steps):g} C, more than {largest:g} C")
+    if temps[0] > start + 1e-9 or temps[-1] < stop - 1e-9:
+        raise BenchError(f"the sweep covers {temps[0]:g} to {temps[-1]:g} C, not {start:g} to {stop:g} C")
 
 
 def read_points(text, source="log"):

@@ -11,9 +11,10 @@ from pathlib import Path
 import jinja2
 
 from sasprim import ngspice
+from sasprim.bandgap import check_sweep
 from sasprim.matching import KitModelError, find_subcircuit, models_folder, spice_number
 from sasprim.ngspice import BenchError, finite, logical_lines, pdk_root, read_figures, read_values
-from sasprim.resistor import thermal_voltage
+from sasprim.physics import thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "templates"
@@ -323,20 +324,8 @@ def sigma_agrees(simulated, hand, samples):
     return abs(simulated / hand - 1) <= 3 / math.sqrt(2 * (samples - 1))
 
 
-def check_sweep(temps, start=SWEEP[0], stop=SWEEP[1], largest=LARGEST_STEP):
-    if len(temps) < 2:
-        raise BenchError("the temperature sweep has fewer than two points")
-    steps = [later - earlier for earlier, later in zip(temps, temps[1:])]
-    if min(steps) <= 0:
-        raise BenchError("the temperature sweep is not ascending")
-    if max(steps) > largest + 1e-9:
-        raise BenchError(f"the temperature sweep has a step of {max(steps):g} C, more than {largest:g} C")
-    if temps[0] > start + 1e-9 or temps[-1] < stop - 1e-9:
-        raise BenchError(f"the sweep covers {temps[0]:g} to {temps[-1]:g} C, not {start:g} to {stop:g} C")
-
-
 def drift(temps, values):
-    check_sweep(temps)
+    check_sweep(temps, SWEEP[0], SWEEP[1], LARGEST_STEP)
     if len(values) != len(temps):
         raise BenchError("the sweep has more temperatures than values or fewer")
     return max(values) - min(values)
@@ -476,7 +465,7 @@ def temperature_study(run_dir, q1q2, q3, resistors, root=None):
     root = pdk_root(root)
     ratio = resistor_ratio(read_cell(resistors, "core_resistors"))
     rows = ideal_loop(run_dir, "bandgap_tt", q1q2, q3, resistors, root=root)
-    check_sweep(rows["temp"])
+    check_sweep(rows["temp"], SWEEP[0], SWEEP[1], LARGEST_STEP)
     loop_error = check_loop(rows, ratio)
     table = []
     for temp in TABLE_TEMPS:

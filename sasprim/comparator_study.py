@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sasprim import matching, ngspice, resistor
+from sasprim import matching, ngspice, physics
 from sasprim.opamp_study import (
     CORNERS, Device, HandError, device_current_sigma, device_sums, number, probes, unit_sigmas,
 )
@@ -132,7 +132,7 @@ def mismatch_share(with_it, without_it):
 # delay
 
 def thermal_voltage(temp_c):
-    return resistor.thermal_voltage(number("temperature", temp_c))
+    return physics.thermal_voltage(number("temperature", temp_c))
 
 
 def slope_factor(gm_over_id, temp_c):

@@ -12,10 +12,7 @@ from pathlib import Path
 from sasprim import ngspice
 from sasprim.matching import KitModelError, models_folder, spice_number
 from sasprim.ngspice import BenchError, logical_lines
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-ZERO_CELSIUS = 273.15
+from sasprim.physics import thermal_voltage
 
 Q2_UNITS = 24
 R1_UNITS = 22
@@ -256,12 +253,6 @@ def evaluate(text, scope):
 
 
 # hand calculation
-
-def thermal_voltage(temp_c):
-    if not temp_c > -ZERO_CELSIUS:
-        raise ValueError(f"temperature {temp_c} C is at or below absolute zero")
-    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
-
 
 def r1_target(i0=I0, temp_c=27.0):
     if not i0 > 0:

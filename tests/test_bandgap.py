@@ -8,7 +8,7 @@ import pytest
 from sasprim import bandgap
 from sasprim.bandgap import Point
 from sasprim.ngspice import BenchError, read_figures
-from sasprim.resistor import thermal_voltage
+from sasprim.physics import thermal_voltage
 from sasprim.spec import SpecError
 
 from bench_stage import failed, rows

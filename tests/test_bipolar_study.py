@@ -7,7 +7,7 @@ import pytest
 
 from sasprim import bipolar_study as study
 from sasprim.matching import KitModelError, models_folder
-from sasprim.resistor import thermal_voltage
+from sasprim.physics import thermal_voltage
 
 CASES = Path(__file__).parent / "cases" / "bipolar"
 STANDIN_Q1Q2 = CASES / "standin_q1q2.spice"
@@ -279,7 +279,7 @@ def test_least_drift():
 ])
 def test_bad_sweep(temps, message):
     with pytest.raises(study.BenchError, match=message):
-        study.check_sweep(temps)
+        study.check_sweep(temps, study.SWEEP[0], study.SWEEP[1], study.LARGEST_STEP)
 
 
 def test_value_at():
