@@ -3,8 +3,8 @@ import math
 import numpy
 import pytest
 
-from sasprim import bias_study
-from sasprim.bias_study import HandError, body_curve, branch_current, gate_curve
+from sasprim.studies import bias_study
+from sasprim.studies.bias_study import HandError, body_curve, branch_current, gate_curve
 
 BETA = 10e-6
 THRESHOLD = 0.5

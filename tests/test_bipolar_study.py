@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sasprim import bipolar_study as study
+from sasprim.studies import bipolar_study as study
 from sasprim.matching import KitModelError, models_folder
 from sasprim.physics import thermal_voltage
 

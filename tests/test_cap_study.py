@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from sasprim import cap_study
 from sasprim.matching import KitModelError
 from sasprim.ngspice import BenchError
 from sasprim.spec import SpecError
+from sasprim.studies import cap_study
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "opamp_cap.yaml"
@@ -61,7 +61,7 @@ def test_command_fails_outside_the_tolerance(tmp_path, capsys):
 def test_command_prints_the_run(tmp_path, capsys):
     assert cap_study.main([str(SIX), str(CASES / "standin.spice"), "--run-dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0].startswith("command = python -m sasprim.cap_study")
+    assert out[0].startswith("command = python -m sasprim.studies.cap_study")
     assert out[2].startswith("ngspice = ngspice-")
     assert "between_plates_ff = 900" in out
 

@@ -3,12 +3,13 @@ import re
 
 import pytest
 
-from sasprim import comparator_study, ngspice
-from sasprim.comparator_study import (
+from sasprim import ngspice
+from sasprim.matching import Mismatch
+from sasprim.studies import comparator_study
+from sasprim.studies.comparator_study import (
     HandError, differential_current, edge_delays, limits, load_sigma, pair_sigma, read_monte_carlo, read_nominal,
     second_sigma, slope_factor, slower_edge, thermal_voltage, verdict,
 )
-from sasprim.matching import Mismatch
 
 ROOT = comparator_study.ROOT
 CASES = ROOT / "tests" / "cases" / "comparator"

@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from sasprim import matching, mirror_study, ngspice
+from sasprim import matching, ngspice
+from sasprim.studies import mirror_study
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,8 @@
 import pytest
 
-from sasprim import ngspice, opamp_sizing
-from sasprim.opamp_sizing import SizingError
+from sasprim import ngspice
+from sasprim.studies import opamp_sizing
+from sasprim.studies.opamp_sizing import SizingError
 
 NOMINAL_LOG = """v_a = 0.665346
 i_sense = 1.00018E-06

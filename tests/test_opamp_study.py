@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from sasprim import opamp_study
 from sasprim.matching import Mismatch
-from sasprim.opamp_study import (
+from sasprim.studies import opamp_study
+from sasprim.studies.opamp_study import (
     Comparison, HandError, Response, device_current_sigma, dominant_pole_hz, load_offset_sigma, mirror_pole_hz,
     nulling_zero_hz, resistor_pole_hz, second_pole_hz, stack_current_sigma, stack_diode_conductance,
     stack_injection_gains, stack_output_conductance, stack_transconductance, stage_gain, systematic_offset,

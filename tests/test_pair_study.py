@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from sasprim import matching, pair_study
+from sasprim import matching
 from sasprim.ngspice import check_log, read_figures
+from sasprim.studies import pair_study
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "pair" / "standin.spice"
 

@@ -4,8 +4,9 @@ import shlex
 import sys
 from pathlib import Path
 
-from sasprim import bipolar_study, ngspice
+from sasprim import ngspice
 from sasprim.bandgap import SWEEP, TAG
+from sasprim.studies import bipolar_study
 
 HERE = Path(__file__).resolve().parent
 CELLS = bipolar_study.CELLS

@@ -132,7 +132,7 @@ def run(spec_path, netlist, run_dir, corner="typ", root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.cap_study",
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.cap_study",
                                      description="Plate capacitances of a cap_cmim row in ngspice.")
     parser.add_argument("spec")
     parser.add_argument("netlist", help="the cell's subcircuit, rendered or extracted")
@@ -148,7 +148,7 @@ def main(argv=None):
         print(f"FAIL {error}")
         return 2
 
-    print(f"command = python -m sasprim.cap_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"command = python -m sasprim.studies.cap_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"date = {started}")
     print(f"ngspice = {version}")
     print("\n".join(ngspice.figure_lines(figures)))

@@ -28,7 +28,7 @@ CORNER_FILE = "cornerRES.lib"
 DEVICE = "rppd"
 SHEET_PARAMETER = "rsh_rppd"
 PCELL_LIBRARY = "SG13_dev"
-DECK = Path(__file__).resolve().parents[1] / "benches" / "rppd_unit.sp"
+DECK = Path(__file__).resolve().parents[2] / "benches" / "rppd_unit.sp"
 
 # r3_cmc defaults for card entries the kit leaves out
 CARD_DEFAULTS = {"xw": 0.0, "xl": 0.0, "tc1": 0.0, "tc2": 0.0, "tc1rc": 0.0, "tc2rc": 0.0, "tnom": 27.0}
@@ -394,7 +394,7 @@ def pcell_label(l, w=WIDTH, pdk_root=None):
 # report
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.resistor")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.resistor_study")
     parser.add_argument("--w", type=float, default=WIDTH, help="unit width in um")
     parser.add_argument("--l", type=float, help="unit length in um (default: solved from the R1 target)")
     parser.add_argument("--run-dir", default="build/rppd_unit")
@@ -406,7 +406,7 @@ def main(argv=None):
     length = arguments.l or unit_length(target, arguments.w, model=model)
     parts = unit_parts(length, arguments.w, model=model)
 
-    print(f"command = python -m sasprim.resistor {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"command = python -m sasprim.studies.resistor_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"date = {started}")
     print(f"files = {', '.join(model.files)}")
     print(f"r1_target = {r1_target():.6g}")

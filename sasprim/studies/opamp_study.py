@@ -10,7 +10,7 @@ from pathlib import Path
 from sasprim import matching, ngspice
 from sasprim.spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "templates" / "opamp_hand.sp"
 CAP_SPEC = ROOT / "specs" / "opamp_cap.yaml"
 CELLS = (
@@ -623,7 +623,7 @@ def table(computed, simulated):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.opamp_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.opamp_study")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--run-dir", default="build/opamp_study")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="monte carlo samples, 0 for none")
@@ -636,7 +636,7 @@ def main(argv=None):
 
     started = datetime.datetime.now().astimezone().isoformat(timespec="seconds")
     _, computed, simulated = run(args.run_dir, args.corner, args.samples, args.seed, cap=cap)
-    print(f"# python -m sasprim.opamp_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"# python -m sasprim.studies.opamp_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"# {started}, {ngspice.version()}, Miller capacitor {cap[0]} units of w {cap[1]:g} l {cap[2]:g}")
     lines, misses = table(computed, simulated)
     print("\n".join(lines))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from sasprim import matching, ngspice
 
-TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "templates" / "core_mirror_mc.sp"
+TEMPLATE = Path(__file__).resolve().parents[2] / "benches" / "templates" / "core_mirror_mc.sp"
 UNITS = 2
 
 OPERATING_POINT = ("id", "vsg", "vth", "vov", "vdsat", "gm_id")
@@ -49,7 +49,7 @@ def run(run_dir, w, l, ng, samples, seed, pdk_root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.mirror_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.mirror_study")
     parser.add_argument("--w", type=float, default=5.0, help="unit width in um")
     parser.add_argument("--l", type=float, default=10.0, help="unit length in um")
     parser.add_argument("--ng", type=int, default=1)
@@ -61,7 +61,7 @@ def main(argv=None):
     started = datetime.datetime.now().astimezone().isoformat(timespec="seconds")
     mismatch, figures = run(arguments.run_dir, arguments.w, arguments.l, arguments.ng, arguments.samples, arguments.seed)
 
-    print(f"command = python -m sasprim.mirror_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"command = python -m sasprim.studies.mirror_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"date = {started}")
     print(f"unit = w {arguments.w} um, l {arguments.l} um, ng {arguments.ng}, {UNITS} units per device")
     print("\n".join(mismatch.lines() + ngspice.figure_lines(figures)))

@@ -12,7 +12,7 @@ from sasprim.bounds import unit_bounds
 from sasprim.matching import spice_number
 from sasprim.spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "templates" / "bias_hand.sp"
 START_TEMPLATE = ROOT / "benches" / "templates" / "bias_start_injector.sp"
 START_BENCH = ROOT / "benches" / "bias_start.sp"
@@ -204,7 +204,7 @@ def run_start(run_dir, corner="ss_cold", ramp="1m", length=None, units=None, cel
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.bias_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.bias_study")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--run-dir", default="build/bias_study")
     parser.add_argument("--tolerance", type=float, default=0.05,
@@ -224,7 +224,7 @@ def main(argv=None):
         figures = run_start(args.run_dir, args.corner, args.ramp, args.injector_length, args.injector_units)
     else:
         figures = run(args.run_dir, args.corner)
-    print(f"# python -m sasprim.bias_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"# python -m sasprim.studies.bias_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"# {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, {ngspice.version()}")
     for line in ngspice.figure_lines(figures):
         print(line)

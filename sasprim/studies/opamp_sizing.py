@@ -8,7 +8,7 @@ from pathlib import Path
 from sasprim import ngspice
 from sasprim.spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "templates" / "opamp_sizing.sp"
 LOAD_SPEC = ROOT / "specs" / "opamp_load.yaml"
 CELLS = (
@@ -156,7 +156,7 @@ def compensation_table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.opamp_sizing")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.opamp_sizing")
     parser.add_argument("study", choices=("load", "compensation"))
     parser.add_argument("--run-dir", default="build/opamp_sizing")
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -172,7 +172,7 @@ def main(argv=None):
     except (SizingError, ngspice.BenchError) as error:
         print(f"opamp_sizing: {error}", file=sys.stderr)
         return 1
-    print(f"# python -m sasprim.opamp_sizing {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"# python -m sasprim.studies.opamp_sizing {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"# {started}, {ngspice.version()}")
     print("\n".join(lines))
     return 0

@@ -13,7 +13,7 @@ from sasprim import matching, ngspice
 from sasprim.render import render as render_cell
 from sasprim.spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "templates" / "pair_mc.sp"
 UNITS = 2
 AC_HZ = 1000
@@ -121,7 +121,7 @@ def run(cell, run_dir, samples, seed, netlist=None, subcircuit=None, pdk_root=No
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.pair_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.pair_study")
     parser.add_argument("cell", choices=sorted(BIAS))
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("--seed", type=int, default=1)
@@ -137,7 +137,7 @@ def main(argv=None):
         arguments.cell, arguments.run_dir or f"build/{arguments.cell}_mc", arguments.samples,
         arguments.seed, arguments.netlist, arguments.subcircuit, unit=arguments.unit)
 
-    print(f"command = python -m sasprim.pair_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"command = python -m sasprim.studies.pair_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"date = {started}")
     print(f"unit = {spec.device} w {spec.unit['w']} um, l {spec.unit['l']} um, {UNITS} units per device")
     print(f"bias = {bias.current_ua} uA a side, vcm {bias.vcm} V, drains {bias.vdrain} V, vdd {bias.vdd} V,"

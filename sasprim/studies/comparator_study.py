@@ -8,12 +8,12 @@ import tomllib
 from pathlib import Path
 
 from sasprim import matching, ngspice, physics
-from sasprim.opamp_study import (
+from sasprim.spec import load_spec
+from sasprim.studies.opamp_study import (
     CORNERS, Device, HandError, device_current_sigma, device_sums, number, probes, unit_sigmas,
 )
-from sasprim.spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "templates" / "comparator_hand.sp"
 LIMITS = ROOT / "signoff" / "supply_monitor.toml"
 CELLS = (
@@ -400,7 +400,7 @@ def delay_lines(delay, simulated):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sasprim.comparator_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.comparator_study")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--vdd", type=float, default=VDD)
     parser.add_argument("--run-dir", default="build/comparator_study")
@@ -412,7 +412,7 @@ def main(argv=None):
     started = datetime.datetime.now().astimezone().isoformat(timespec="seconds")
     devices, _, (point, sigma, delay), simulated = run(args.run_dir, args.corner, args.vdd, args.samples, args.seed)
     settings = CORNERS[args.corner]
-    print(f"# python -m sasprim.comparator_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
+    print(f"# python -m sasprim.studies.comparator_study {shlex.join(argv if argv is not None else sys.argv[1:])}")
     print(f"# {started}, {ngspice.version()}, mos_{settings.mos}, res_{settings.res}, {settings.temp:g} C,"
           f" {args.vdd:g} V, INN at {VREF} V")
     for lines in (device_lines(devices), point_lines(point), sigma_lines(sigma, simulated),

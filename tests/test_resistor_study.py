@@ -4,8 +4,8 @@ import shutil
 
 import pytest
 
-from sasprim import resistor
 from sasprim.matching import KitModelError, models_folder
+from sasprim.studies import resistor_study as resistor
 
 CHOSEN_LENGTH = 7.08
 RECORDED_LABEL_7U = 3736.838

@@ -16,7 +16,7 @@ from sasprim.matching import KitModelError, find_subcircuit, models_folder, spic
 from sasprim.ngspice import BenchError, finite, logical_lines, pdk_root, read_figures, read_values
 from sasprim.physics import thermal_voltage
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "benches" / "templates"
 CELLS = ROOT / "cells"
 LIMITS = ROOT / "signoff" / "supply_monitor.limits.toml"
@@ -535,7 +535,7 @@ def sweep_study(run_dir, q1q2, q3, resistors, counts=M3_COUNTS, limits=LIMITS, r
 # command line
 
 def print_header(arguments, argv, started, names):
-    print(f"command = python -m sasprim.bipolar_study {shlex.join(argv)}")
+    print(f"command = python -m sasprim.studies.bipolar_study {shlex.join(argv)}")
     print(f"date = {started.isoformat(timespec='seconds')}")
     print(f"run_time_s = {(datetime.datetime.now().astimezone() - started).total_seconds():.1f}")
     print(f"ngspice = {ngspice.version()}")
@@ -546,7 +546,7 @@ def print_header(arguments, argv, started, names):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog="python -m sasprim.bipolar_study")
+    parser = argparse.ArgumentParser(prog="python -m sasprim.studies.bipolar_study")
     parser.add_argument("study", choices=("mismatch", "temperature", "sweep"))
     parser.add_argument("--q1q2", default=str(CELLS / "bipolar_q1q2.spice"))
     parser.add_argument("--q3", default=str(CELLS / "bipolar_q3.spice"))
