@@ -16,7 +16,7 @@ The plan was reviewed once before design work began, and its changed parts again
      - With Q3 as one npn13G2 unit at the PTAT I0 of 1 uA, VREF drifts 16.4 mV from 0 to 80 °C at tt, against a limit of 5 mV.
      - high
      - Q3 is nine parallel units in a 3 x 3 array with dummies, which gives 0.35 mV in the review's run. I0, K and N are unchanged, and the divider is set from the new VREF of 1.044 V.
-     - spec row vref_drift on the extracted bandgap block at tt, 0.827 mV (vref_temp bench, nine start-ups from 0 to 80 °C), and the stretch row vref_drift_corners at every corner, 0.827 to 2.086 mV (doc/bandgap.md). The sweep of Q3 from 1 to 10 units in doc/bipolar_q3.md, with an ideal loop around the drawn cells, gives 16.4 mV with one unit and 0.38 mV with nine (``python -m sasprim.bipolar_study sweep``, 2026-12-25).
+     - spec row vref_drift on the extracted bandgap block at tt, 0.827 mV (vref_temp bench, nine start-ups from 0 to 80 °C), and the stretch row vref_drift_corners at every corner, 0.827 to 2.086 mV (doc/bandgap.md). The sweep of Q3 from 1 to 10 units in doc/bipolar_q3.md, with an ideal loop around the drawn cells, gives 16.4 mV with one unit and 0.38 mV with nine (``python -m sasprim.studies.bipolar_study sweep``, 2026-12-25).
    * - DR2
      - An op-amp biased from its own output net sees a diode load at DC, and its gain falls to about 50 dB against 60 dB. A bench with unity feedback would hide this.
      - high

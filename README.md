@@ -104,14 +104,15 @@ The vref_temp bench prints a line `vref_point TEMP_C VBE1_V VBE2_V VBE3_V VREF_V
 
 Each figure is the largest absolute difference between its recompute and the simulated VREF over the points, in mV. The signed differences at each point are printed as plain lines without an equals sign, so signoff does not judge them. The command fails with a message and prints no figure when the log is missing or empty, holds no point or a garbled one, repeats a temperature, does not reach 0 and 80 °C, steps more than 10 °C, or gives a VBE or VREF that is not positive.
 
-The delta recompute assumes that the op-amp holds A at B and that R1 and R2 carry the same current, so the delta error measures the loop's offset times K and the relative error of the current in R2 against that in R1 times VREF - VBE3. The model recompute also assumes an ideal VBE1 - VBE2. tests/cases/bandgap/ideal_loop_tt.log holds the points of the ideal-loop bench of sasprim.bipolar_study at tt, written by tests/cases/bandgap/ideal_loop.py. On it the model error is 16.42 mV, -7.37 mV at 0 °C growing to -16.42 mV at 80 °C, because VBE1 - VBE2 of the kit's npn13G2 exceeds VT ln(N). The delta error is 0.006 mV, the rounding of six printed digits (`python -m sasprim.bandgap tests/cases/bandgap/ideal_loop_tt.log`, 2026-12-25).
+The delta recompute assumes that the op-amp holds A at B and that R1 and R2 carry the same current, so the delta error measures the loop's offset times K and the relative error of the current in R2 against that in R1 times VREF - VBE3. The model recompute also assumes an ideal VBE1 - VBE2. tests/cases/bandgap/ideal_loop_tt.log holds the points of the ideal-loop bench of sasprim.studies.bipolar_study at tt, written by tests/cases/bandgap/ideal_loop.py. On it the model error is 16.42 mV, -7.37 mV at 0 °C growing to -16.42 mV at 80 °C, because VBE1 - VBE2 of the kit's npn13G2 exceeds VT ln(N). The delta error is 0.006 mV, the rounding of six printed digits (`python -m sasprim.bandgap tests/cases/bandgap/ideal_loop_tt.log`, 2026-12-25).
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sasprim/ | spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching and resistor calculations, the shared ngspice runner, the mirror, pair, bipolar, bias, capacitor, op-amp and comparator studies, and the recompute of VREF from the points of the vref_temp bench (sasprim.bandgap) |
-| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp, offset.sp, vref_temp.sp, bandgap_start.sp), and templates of the design notes' studies in benches/templates (sasprim.mirror_study, sasprim.pair_study, sasprim.bipolar_study, sasprim.bias_study, sasprim.opamp_study, sasprim.opamp_sizing, sasprim.comparator_study) |
+| sasprim/ | the layout library: spec and block loaders, kit size ranges, patterns, the outline fit of an array's shape, kit rules, MOS array, rppd string, npn array and capacitor row writers, block router, renderer, layout checker, block fill, matching calculations, the thermal voltage, the shared ngspice runner, and the recompute of VREF from the points of the vref_temp bench (sasprim.bandgap) |
+| sasprim/studies/ | the characterisation studies behind the design notes (rppd unit, mirror, pair, bipolar, bias, capacitor, op-amp, op-amp sizing and comparator), each run as `python -m sasprim.studies.NAME` and imported by no module of the library (tests/test_package_layout.py) |
+| benches/ | the sign-off benches (bias.sp, bias_start.sp, opamp.sp, offset.sp, vref_temp.sp, bandgap_start.sp), and templates of the design notes' studies in benches/templates (sasprim.studies.mirror_study, sasprim.studies.pair_study, sasprim.studies.bipolar_study, sasprim.studies.bias_study, sasprim.studies.opamp_study, sasprim.studies.opamp_sizing, sasprim.studies.comparator_study) |
 | specs/ | one YAML file for every primitive and every block |
 | templates/ | Jinja2 templates of subcircuits and Magic scripts |
 | cells/, layout/ | rendered subcircuits and Magic scripts, compared with a fresh render in the tests |

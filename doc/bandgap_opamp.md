@@ -39,7 +39,7 @@ The load's mismatch is referred to the input by gm of the load over gm of the pa
 | one level | 1 | off | −0.236 | 0.477 |
 | eight levels | 8 | on | −0.161 | 0.565 |
 
-These come from `python -m sasprim.opamp_sizing load` on 2026-12-25 (ngspice-45, commit cc757fc), 200 mismatch samples each with `setseed 11`. Its deck, benches/templates/opamp_sizing.sp, takes the pair, the second stage, the bias generator and the core mirror from their cells and writes the load stacks out, so that their levels and their mismatch can change. Cc and RZ are ideal (0.6 pF and 206 kohm). A servo on the input difference holds PM5 at 1 uA, with node A at VBE1 of a nominal run. Its resistor is 1e6 ohm, which leaves the held input within about 1 nV, because with 1e9 ohm or more Newton stalled and the transient op ended with the servo at its rail. The sigma with eight levels agrees with the op-amp study's 0.563 mV (Offset budget below).
+These come from `python -m sasprim.studies.opamp_sizing load` on 2026-12-25 (ngspice-45, commit cc757fc), 200 mismatch samples each with `setseed 11`. Its deck, benches/templates/opamp_sizing.sp, takes the pair, the second stage, the bias generator and the core mirror from their cells and writes the load stacks out, so that their levels and their mismatch can change. Cc and RZ are ideal (0.6 pF and 206 kohm). A servo on the input difference holds PM5 at 1 uA, with node A at VBE1 of a nominal run. Its resistor is 1e6 ohm, which leaves the held input within about 1 nV, because with 1e9 ohm or more Newton stalled and the transient op ended with the servo at its rail. The sigma with eight levels agrees with the op-amp study's 0.563 mV (Offset budget below).
 
 Every level has two units, so each level is a matched group that the layout checker can hold to the array centre.
 
@@ -63,17 +63,17 @@ CC sets the unity-gain frequency with the pair's transconductance, and RZ puts t
 | 0.6 | 200 | 115.7 | 388 | 64.3 |
 | 0.6 | 300 | 115.7 | 402 | 72.3 |
 
-These come from `python -m sasprim.opamp_sizing compensation` on 2026-12-25 (ngspice-45, commit cc757fc).
+These come from `python -m sasprim.studies.opamp_sizing compensation` on 2026-12-25 (ngspice-45, commit cc757fc).
 
 Cc of four units (0.6 pF) and RZ of 20 units (206 kohm) meet both targets at tt with some margin. A larger RZ buys more phase but a taller resistor.
 
 ## Hand calculation
 
-The gain, the poles and zero, the loop at the bandgap's feedback factor of 0.68 and the offset budget are worked out from the operating point of each device (sasprim/opamp_study.py) and set against ngspice on the schematic.
+The gain, the poles and zero, the loop at the bandgap's feedback factor of 0.68 and the offset budget are worked out from the operating point of each device (sasprim/studies/opamp_study.py) and set against ngspice on the schematic.
 
 ### Study deck
 
-benches/templates/opamp_hand.sp is rendered by sasprim.opamp_study into a run folder with a copy of the kit's .spiceinit and run in batch ngspice with one thread. The op-amp is wired from the rendered cells, and the schematic bias generator feeds TAIL and OUT. The inputs sit at VBE1 of the bipolar array at 1 uA, and a slow servo in the deck moves INP until PM5 carries 1 uA, the point that the opamp bench finds by its search, so OUT sits at the core mirror's operating point. The study refuses a run in which PM5 is more than 1 nA off.
+benches/templates/opamp_hand.sp is rendered by sasprim.studies.opamp_study into a run folder with a copy of the kit's .spiceinit and run in batch ngspice with one thread. The op-amp is wired from the rendered cells, and the schematic bias generator feeds TAIL and OUT. The inputs sit at VBE1 of the bipolar array at 1 uA, and a slow servo in the deck moves INP until PM5 carries 1 uA, the point that the opamp bench finds by its search, so OUT sits at the core mirror's operating point. The study refuses a run in which PM5 is more than 1 nA off.
 
 The deck prints gm, gmb, gds, ids and the capacitances of every unit (`@n.xNAME.nsg13_hv_nmos[cgg]`, cgsol, cgdol, lp_cgbov, cdd and cjd), which the study sums per device. The gate capacitance of a node is cgg + cgsol + cgdol + lp_cgbov and a drain's is cdd + cjd + cgdol, because PSP reports cgg without its overlaps. Both sums matched an AC probe of a lone unit within 1 %. Lone copies of the Miller capacitor and of the nulling resistor give Cc (AC at 1 kHz) and Rz (DC), and a lone copy of the load mirror, fed at D2 with P2's current and held at D1's voltage, gives the mirror's own transfer. An AC sweep from 1 mHz to 1 GHz (50 points a decade) gives the DC gain, the unity-gain frequency, the crossover and phase of 0.68 times the gain, and the frequencies at which the phase passes -45 and -135 degrees.
 
@@ -202,9 +202,9 @@ At ff_hot the OL current of 1.31 uA sets D1 at 0.493 V, which takes MB1 out of s
 
 | figures | command | date | tool |
 |---|---|---|---|
-| tt, with the Monte Carlo | `python -m sasprim.opamp_study --corner tt` | 2026-12-25 | ngspice-45 |
-| ss_cold | `python -m sasprim.opamp_study --corner ss_cold --samples 0` | 2026-12-25 | ngspice-45 |
-| ff_hot | `python -m sasprim.opamp_study --corner ff_hot --samples 0` | 2026-12-25 | ngspice-45 |
+| tt, with the Monte Carlo | `python -m sasprim.studies.opamp_study --corner tt` | 2026-12-25 | ngspice-45 |
+| ss_cold | `python -m sasprim.studies.opamp_study --corner ss_cold --samples 0` | 2026-12-25 | ngspice-45 |
+| ff_hot | `python -m sasprim.studies.opamp_study --corner ff_hot --samples 0` | 2026-12-25 | ngspice-45 |
 | lone unit capacitances, lone mirror at 400 kHz and 1 MHz, failing Monte Carlo variants | hand-written decks, not kept | 2026-12-25 | ngspice-45 |
 
 Each study run was given a run folder of its own with `--run-dir`, which does not change its figures.

@@ -52,7 +52,7 @@ The loop equation above is solved by bisection, with VGS of one N unit against i
 | ss_cold, 0 °C | 247.9 | 0.8657 | 0.7310 | 31.3 | 0.4174 | 0.4152 | 1.0053 |
 | ff_hot, 80 °C | 206.1 | 0.7783 | 0.6035 | 40.3 | 0.6530 | 0.6520 | 1.0015 |
 
-The ngspice column is the operating point of the rendered schematic (cells/bias_generator.spice with its children) with the outputs held as in the bias bench, where I is the CT output divided by two. At tt the simulated RS node sits at 0.1142 V against 0.1135 V by hand, NG at 0.8240 V and PG at 2.3477 V. SU sits at 26.6 mV, so SI is off, and the start-up diodes draw 0.123 uA (0.070 uA at ss_cold and 0.178 uA at ff_hot). Every figure of this section comes from `python -m sasprim.bias_study --corner CORNER` on 2026-12-25 (ngspice-45), which exits non-zero when hand and ngspice differ by more than 5 %. tests/test_bias_study.py checks the solver against the closed square-law answer I = 1 / (4 RS² beta) and runs the tt comparison.
+The ngspice column is the operating point of the rendered schematic (cells/bias_generator.spice with its children) with the outputs held as in the bias bench, where I is the CT output divided by two. At tt the simulated RS node sits at 0.1142 V against 0.1135 V by hand, NG at 0.8240 V and PG at 2.3477 V. SU sits at 26.6 mV, so SI is off, and the start-up diodes draw 0.123 uA (0.070 uA at ss_cold and 0.178 uA at ff_hot). Every figure of this section comes from `python -m sasprim.studies.bias_study --corner CORNER` on 2026-12-25 (ngspice-45), which exits non-zero when hand and ngspice differ by more than 5 %. tests/test_bias_study.py checks the solver against the closed square-law answer I = 1 / (4 RS² beta) and runs the tt comparison.
 
 ## Currents over corners and temperature
 
@@ -93,7 +93,7 @@ The bench's measurements were run on behavioural stand-ins in tests/cases/bias (
 
 ### Injector length
 
-An earlier version had two injector units of l 10 um in bias_nmirror, and the generator then started late on the fast ramp. The start-up study runs the bias_start bench on the schematic with an injector of any length and unit count in place of bias_injector. Its deck is benches/templates/bias_start_injector.sp, which takes the bench's body from benches/bias_start.sp, so the study measures what the bench measures. Every unit is w 1 um. Figures are v_on_v in V, from `python -m sasprim.bias_study --start --corner CORNER --ramp RAMP --injector-units N --injector-length L` on 2026-12-25 (ngspice-45):
+An earlier version had two injector units of l 10 um in bias_nmirror, and the generator then started late on the fast ramp. The start-up study runs the bias_start bench on the schematic with an injector of any length and unit count in place of bias_injector. Its deck is benches/templates/bias_start_injector.sp, which takes the bench's body from benches/bias_start.sp, so the study measures what the bench measures. Every unit is w 1 um. Figures are v_on_v in V, from `python -m sasprim.studies.bias_study --start --corner CORNER --ramp RAMP --injector-units N --injector-length L` on 2026-12-25 (ngspice-45):
 
 | injector | tt, 1 ms | tt, 100 ms | ss_cold, 1 ms | ss_cold, 100 ms | ff_hot, 1 ms | ff_hot, 100 ms |
 |---|---|---|---|---|---|---|

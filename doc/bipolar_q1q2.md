@@ -30,7 +30,7 @@ The header of sg13g2_hbt_mod.lib states the model for a collector current below 
 
 ## Mismatch coefficient
 
-The kit's mismatch model draws the area of every npn13G2 instance. sasprim.bipolar_study reads the draw from subcircuit npn13G2 in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod_mismatch.lib and the ideality nf from the model card of the same subcircuit in sg13g2_hbt_mod.lib, at run time. Neither value is stored in the repository, and the reader fails if the form of the draw differs from the one below.
+The kit's mismatch model draws the area of every npn13G2 instance. sasprim.studies.bipolar_study reads the draw from subcircuit npn13G2 in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod_mismatch.lib and the ideality nf from the model card of the same subcircuit in sg13g2_hbt_mod.lib, at run time. Neither value is stored in the repository, and the reader fails if the form of the draw differs from the one below.
 
 | kit text | value read | meaning |
 |---|---|---|
@@ -61,7 +61,7 @@ The slope is 0.6 % above nf VT, mostly because the model divides the collector c
 
 ## Testbench
 
-Two decks are rendered by sasprim.bipolar_study into the run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. Both include the cell's subcircuit from its file (cells/bipolar_q1q2.spice by default, `--q1q2` to change it), force 1 uA into A and 1 uA into E2 with ideal current sources, and run at 27 °C with reltol 1e-6.
+Two decks are rendered by sasprim.studies.bipolar_study into the run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. Both include the cell's subcircuit from its file (cells/bipolar_q1q2.spice by default, `--q1q2` to change it), force 1 uA into A and 1 uA into E2 with ideal current sources, and run at 27 °C with reltol 1e-6.
 
 benches/templates/bipolar_q1q2_op.sp reads `.lib cornerHBT.lib hbt_typ` and prints VBE1 and VBE2 at 1 uA, 1.01 uA and 1 / 1.01 uA, from which the slopes are taken. benches/templates/bipolar_q1q2_mc.sp reads `hbt_typ_mismatch`, which is the same section with the mismatch draws. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. Every sample's VBE1 and VBE2 are printed, and the statistics are computed in Python.
 
@@ -89,7 +89,7 @@ Mismatch Monte Carlo (2000 samples, seed 1):
 
 Hand and simulation agree within 0.1 %, against a standard error of 1.6 % at 2000 samples. The mean difference lies 0.18 mV above the nominal one. The mean of ln(area) is -0.005, which raises VBE1 by 0.13 mV, and the rest lies within the sampling error of the mean (0.06 mV).
 
-These figures come from `python -m sasprim.bipolar_study mismatch --samples 2000 --seed 1`, run on 2026-12-25 at 06:32 UTC on the rendered cells/bipolar_q1q2.spice with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT (77 s). An earlier run on a hand-typed copy of the same subcircuit, made before the cell was drawn, gave the same figures.
+These figures come from `python -m sasprim.studies.bipolar_study mismatch --samples 2000 --seed 1`, run on 2026-12-25 at 06:32 UTC on the rendered cells/bipolar_q1q2.spice with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT (77 s). An earlier run on a hand-typed copy of the same subcircuit, made before the cell was drawn, gave the same figures.
 
 Operating point over temperature, with the core closed by an ideal loop around the kit's npn13G2 and the rppd strings of core_resistors (tt, bench in doc/bipolar_q3.md):
 
@@ -99,7 +99,7 @@ Operating point over temperature, with the core closed by an ideal loop around t
 | 27 °C | 1.0239 uA | 0.66597 V | 0.58183 V | 84.14 mV |
 | 80 °C | 1.2060 uA | 0.59506 V | 0.49518 V | 99.88 mV |
 
-These come from `python -m sasprim.bipolar_study temperature`, run on 2026-12-25 at 06:32 UTC on the rendered cells with ngspice-45.
+These come from `python -m sasprim.studies.bipolar_study temperature`, run on 2026-12-25 at 06:32 UTC on the rendered cells with ngspice-45.
 
 ## Notes
 

@@ -40,7 +40,7 @@ The deck runs a DC sweep of temperature from 0 to 80 °C in steps of 1 °C with 
 
 Each unit carries 114 nA at 27 °C. VBE3 lies below the model's stated 0.65 V at every temperature of the range, so the drift below rests on the low-current end of the model (see doc/bipolar_q1q2.md). VREF peaks at 1.04386 V near 42 °C, and the drift from 0 to 80 °C is 0.382 mV.
 
-These figures come from `python -m sasprim.bipolar_study temperature`, run on 2026-12-25 at 06:32 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT, on the rendered cells/bipolar_q1q2.spice, cells/bipolar_q3.spice and cells/core_resistors.spice.
+These figures come from `python -m sasprim.studies.bipolar_study temperature`, run on 2026-12-25 at 06:32 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT, on the rendered cells/bipolar_q1q2.spice, cells/bipolar_q3.spice and cells/core_resistors.spice.
 
 ## Size of Q3
 
@@ -70,7 +70,7 @@ At the locked corners, with nine units:
 
 Both lie inside the 1.034 to 1.056 V that the earlier run gave over the corners and crossings.
 
-The sweep and the corners come from `python -m sasprim.bipolar_study sweep`, run on 2026-12-25 at 06:32 UTC with ngspice-45 on the same rendered cells (17 s). The corners are read from signoff/supply_monitor.limits.toml.
+The sweep and the corners come from `python -m sasprim.studies.bipolar_study sweep`, run on 2026-12-25 at 06:32 UTC with ngspice-45 on the same rendered cells (17 s). The corners are read from signoff/supply_monitor.limits.toml.
 
 ## Notes
 

@@ -33,7 +33,7 @@ The rail at the trip is about 2.6 V, and the comparator must work from 2.3 V (ss
 
 ## Operating point
 
-The comparator study (`python -m sasprim.comparator_study`, deck benches/templates/comparator_hand.sp) runs the schematic cells of the comparator and the bias generator, finds the crossing by bisection of INP and takes the operating point there. Capacitances are the sums of the devices' own capacitances at the operating point, without Miller multiplication and without wiring.
+The comparator study (`python -m sasprim.studies.comparator_study`, deck benches/templates/comparator_hand.sp) runs the schematic cells of the comparator and the bias generator, finds the crossing by bisection of INP and takes the operating point there. Capacitances are the sums of the devices' own capacitances at the operating point, without Miller multiplication and without wiring.
 
 | figure | tt 2.6 V | ss_cold 2.3 V | ss_cold 2.45 V | ff_hot 2.9 V | ff_hot 3.6 V |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The delay is set by D1. After the step the pair's current difference, the tail c
 
 The hand fall is 22 % short, because D1's capacitance grows away from the crossing (about 123 fF at the level 10 mV above, from a deck that is not kept). On the extracted block D1 also carries 123 fF of wiring (see Results), and scaling the hand's slew of D1 by (81 + 123) / 81 gives 2.2 us for the fall at 2.6 V, against 1.92 us at 2.45 V and 2.53 us at 2.9 V from the offset bench. At every corner that the study ran, the slower hand edge lies between 0.74 and 1.41 us and the schematic transient between 0.97 and 1.70 us.
 
-Run A is `python -m sasprim.comparator_study` at commit b0e625b on 2026-12-25 (ngspice-45, 200 samples a Monte Carlo, seed 1), which took 1588 s on one core, mostly in its three Monte Carlo runs. It was run again on the same day with the template of commit c7f18bb, which alters INP's source from the bisection's vectors instead of their six-digit strings, and every figure of this note's tt columns came out the same. The command exits non-zero when the hand sigma or the hand delay exceeds the limit of the comparator_offset or comparator_delay row, which it reads from signoff/supply_monitor.toml.
+Run A is `python -m sasprim.studies.comparator_study` at commit b0e625b on 2026-12-25 (ngspice-45, 200 samples a Monte Carlo, seed 1), which took 1588 s on one core, mostly in its three Monte Carlo runs. It was run again on the same day with the template of commit c7f18bb, which alters INP's source from the bisection's vectors instead of their six-digit strings, and every figure of this note's tt columns came out the same. The command exits non-zero when the hand sigma or the hand delay exceeds the limit of the comparator_offset or comparator_delay row, which it reads from signoff/supply_monitor.toml.
 
 ## Testbench
 

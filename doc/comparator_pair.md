@@ -43,7 +43,7 @@ As in opamp_pair the devices run in weak inversion, the beta term is divided by 
 | 5 | 7 | 0.721 | 15.54 | 0.323 | 123 | 1.185 | 1.221 |
 | 4 | 9 | 0.746 | 13.19 | 0.298 | 133 | 1.170 | 1.206 |
 
-Every row is a run of `python -m sasprim.pair_study comparator_pair --unit W L --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, 1000 samples, seed 1), which renders the spec with that unit into the run folder.
+Every row is a run of `python -m sasprim.studies.pair_study comparator_pair --unit W L --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, 1000 samples, seed 1), which renders the spec with that unit into the run folder.
 
 ## Matching coefficients
 
@@ -66,7 +66,7 @@ With W = 20 um, L = 3.5 um and n = 2, sigma(dVth) is 1.183 mV and sigma(dbeta) i
 
 ## Testbench
 
-The bench is the one of opamp_pair (benches/templates/pair_mc.sp, rendered by sasprim.pair_study, described in doc/opamp_pair.md), with the tail current source to VSS, the inputs at 1.044 V plus and minus half of the difference, and the drains held at 2.4 V.
+The bench is the one of opamp_pair (benches/templates/pair_mc.sp, rendered by sasprim.studies.pair_study, described in doc/opamp_pair.md), with the tail current source to VSS, the inputs at 1.044 V plus and minus half of the difference, and the drains held at 2.4 V.
 
 ## Results
 
@@ -94,7 +94,7 @@ Mismatch Monte Carlo (2000 samples, seed 1):
 
 The hand sigma lies 2.5 % below the simulated one, which is 1.6 standard errors of a sigma from 2000 samples. At the rail the simulated sigma is 3.0 mV.
 
-The figures come from `python -m sasprim.pair_study comparator_pair --samples 2000 --seed 1`, run on 2026-12-25 at 06:31 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if the sigma exceeds 1.5 mV. It took 82 s on one core.
+The figures come from `python -m sasprim.studies.pair_study comparator_pair --samples 2000 --seed 1`, run on 2026-12-25 at 06:31 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if the sigma exceeds 1.5 mV. It took 82 s on one core.
 
 ## Notes
 

@@ -37,7 +37,7 @@ In strong inversion the current mismatch of a pair scales roughly as 1/L, becaus
 | 8 | 0.171 | 0.181 | 8.30 | 0.423 | 0.433 |
 | 10 | 0.146 | 0.170 | 9.08 | 0.413 | 0.423 |
 
-Every row is a run of `python -m sasprim.mirror_study --w W --l 10 --ng 1 --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, l = 10 um, 1000 samples, seed 1).
+Every row is a run of `python -m sasprim.studies.mirror_study --w W --l 10 --ng 1 --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, l = 10 um, 1000 samples, seed 1).
 
 ## Matching coefficients
 
@@ -64,9 +64,9 @@ With W = 16 um, L = 10 um and n = 2, sigma(dVth) is 0.503 mV and sigma(dbeta) is
 
 ## Testbench
 
-benches/templates/core_mirror_mc.sp is rendered by sasprim.mirror_study into a run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. The deck reads `.lib cornerMOShv.lib mos_tt_mismatch`, which is the kit's tt section with the mismatch draws, and runs at 27 °C with VDD = 3.3 V.
+benches/templates/core_mirror_mc.sp is rendered by sasprim.studies.mirror_study into a run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. The deck reads `.lib cornerMOShv.lib mos_tt_mismatch`, which is the kit's tt section with the mismatch draws, and runs at 27 °C with VDD = 3.3 V.
 
-The gate voltage for 1 uA is found by a DC sweep of PGATE on a reference device of two units with the drain at VDD - 1 V. That device is instanced with mm_ok=0, which turns the kit's draws off, so it gives the nominal tt operating point. The gate is then held at that voltage for every sample, and D5, D6 and D7 are held at VDD - 1 V by voltage sources, so the three devices see equal Vsd. Each unit is its own instance with its own draw. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. Each pass of the loop stores its two ratios in the const plot and then destroys the plot of its operating point, so the run time grows only linearly with the sample count, and `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1` (2026-12-25, ngspice-45) took 12 s and reproduced the figures under Results.
+The gate voltage for 1 uA is found by a DC sweep of PGATE on a reference device of two units with the drain at VDD - 1 V. That device is instanced with mm_ok=0, which turns the kit's draws off, so it gives the nominal tt operating point. The gate is then held at that voltage for every sample, and D5, D6 and D7 are held at VDD - 1 V by voltage sources, so the three devices see equal Vsd. Each unit is its own instance with its own draw. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. Each pass of the loop stores its two ratios in the const plot and then destroys the plot of its operating point, so the run time grows only linearly with the sample count, and `python -m sasprim.studies.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1` (2026-12-25, ngspice-45) took 12 s and reproduced the figures under Results.
 
 ## Results
 
@@ -91,7 +91,7 @@ Mismatch Monte Carlo (1000 samples, seed 1):
 
 The hand sigma lies 2.4 % below the larger simulated sigma and 0.7 % above the smaller one. The standard error of a sigma estimated from 1000 samples is about 2.2 %, so hand and simulation agree within the statistics of the run. The two simulated figures share I5 and are therefore correlated.
 
-The figures come from `python -m sasprim.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1`, run on 2026-12-25 at 05:23 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if either sigma exceeds 0.5 %.
+The figures come from `python -m sasprim.studies.mirror_study --w 8 --l 10 --ng 1 --samples 1000 --seed 1`, run on 2026-12-25 at 05:23 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if either sigma exceeds 0.5 %.
 
 ## Notes
 

@@ -40,11 +40,11 @@ The unit resistance follows the kit's subcircuit rppd in resistors_mod.lib and i
 | tc1, tc2 of the body | 170 ppm/K, 0.4 ppm/K² |
 | tc1rc of the ends | -950 ppm/K |
 
-The unit target then needs l = (3736.37 - 140) * 0.512 / 260 = 7.0821 um. The nearest point of the 0.005 um grid is 7.08 um, which is also on the 0.01 um grid and lies 0.03 % below the target. lhead enters only the area and perimeter of the parasitic capacitances, not the DC resistance. The card's depletion term (dfinf, dp) cancels at zero bias in r3_cmc and is left out. The parameters are read from the PDK at run time by sasprim.resistor, never stored in the repository.
+The unit target then needs l = (3736.37 - 140) * 0.512 / 260 = 7.0821 um. The nearest point of the 0.005 um grid is 7.08 um, which is also on the 0.01 um grid and lies 0.03 % below the target. lhead enters only the area and perimeter of the parasitic capacitances, not the DC resistance. The card's depletion term (dfinf, dp) cancels at zero bias in r3_cmc and is left out. The parameters are read from the PDK at run time by sasprim.studies.resistor_study, never stored in the repository.
 
 ## Testbench
 
-benches/rppd_unit.sp forces 1 uA into one unit and into a chain of 22 units, both with the substrate terminal at ground, and prints r_unit and r_series from the operating point. sasprim.resistor rewrites its length, corner section and temperature, and runs it through sasprim.ngspice, the runner that every study shares. It copies the PDK's .spiceinit into the run folder and runs batch ngspice with one thread. A run fails when ngspice reports an error, or when a figure is missing, not a finite number or printed more than once, because two copies of a figure leave no way to tell which one the deck meant. The resistor study also refuses a resistance that is not positive. The hand value must agree with ngspice within 1 % for the unit and for the 22-unit chain divided by 22 (tests/test_resistor.py).
+benches/rppd_unit.sp forces 1 uA into one unit and into a chain of 22 units, both with the substrate terminal at ground, and prints r_unit and r_series from the operating point. sasprim.studies.resistor_study rewrites its length, corner section and temperature, and runs it through sasprim.ngspice, the runner that every study shares. It copies the PDK's .spiceinit into the run folder and runs batch ngspice with one thread. A run fails when ngspice reports an error, or when a figure is missing, not a finite number or printed more than once, because two copies of a figure leave no way to tell which one the deck meant. The resistor study also refuses a resistance that is not positive. The hand value must agree with ngspice within 1 % for the unit and for the 22-unit chain divided by 22 (tests/test_resistor_study.py).
 
 ## Results
 
@@ -65,7 +65,7 @@ Hand and ngspice agree within 1e-8 of the unit value at every condition. The 22-
 
 The PCell computes its label as rsh * l / (w + 0.006 um) + 2 * rzspec / w and leaves out the card's xw. Its label therefore reads 1.14 % above the simulated value at every length. Note that the label at l = 7.00 um lies within 0.02 % of the unit target. A unit sized from the label would give R1 1.1 % low and I0 1.1 % high. For this reason the unit is sized from the model card.
 
-Every figure above comes from `python -m sasprim.resistor` (run folder build/rppd_unit), run on 2026-12-25 at 11:49 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
+Every figure above comes from `python -m sasprim.studies.resistor_study` (run folder build/rppd_unit), run on 2026-12-25 at 11:49 UTC with ngspice-45, KLayout 0.30.14 (the Python module of the project environment) and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if hand and ngspice differ by more than 1 % at any condition. The PCell label at 7.00 um equals the one read from an earlier run of the kit's PCell on this machine on the same day.
 
 ## Layout
 

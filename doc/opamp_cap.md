@@ -60,7 +60,7 @@ The extracted netlist holds the four units (w 10 um, l 10 um) and the wiring bel
 
 Most of the bottom plate's parasitic is the Metal5 sheet. By Magic's own terms for Metal5 to substrate (7.136 aF/um2 and 27.527 aF/um) the 522 um2 sheet with its 115.6 um of edge gives 6.9 fF. The cell has no substrate tie, so the extraction names the substrate node untied_substrate, and signoff ties it to ground.
 
-The extracted figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8), netlist build/signoff/supply_monitor/netlists/opamp_cap.spice. The simulated columns come from `python -m sasprim.cap_study specs/opamp_cap.yaml build/signoff/supply_monitor/netlists/opamp_cap.spice --corner CORNER` on the same date (ngspice-45). The study exits with an error when the capacitance between the plates differs from the hand value by more than 5 %.
+The extracted figures come from `signoff run signoff/supply_monitor.toml --only drc,lvs,pex` on 2026-12-25 (signoff 1.6c, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8), netlist build/signoff/supply_monitor/netlists/opamp_cap.spice. The simulated columns come from `python -m sasprim.studies.cap_study specs/opamp_cap.yaml build/signoff/supply_monitor/netlists/opamp_cap.spice --corner CORNER` on the same date (ngspice-45). The study exits with an error when the capacitance between the plates differs from the hand value by more than 5 %.
 
 ## Verification
 

@@ -41,7 +41,7 @@ At 0.25 uA the devices run in weak inversion, where gm/Id lies between 14 and 16
 | 9 | 10 | 1.264 | 14.46 | 339 | 0.476 | 0.498 |
 | 10 | 10 | 1.258 | 14.97 | 372 | 0.452 | 0.472 |
 
-Every row is a run of `python -m sasprim.pair_study opamp_pair --unit W L --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, 1000 samples, seed 1), which renders the spec with that unit into the run folder.
+Every row is a run of `python -m sasprim.studies.pair_study opamp_pair --unit W L --samples 1000 --seed 1` on 2026-12-25 (ngspice-45, 1000 samples, seed 1), which renders the spec with that unit into the run folder.
 
 The margin of the chosen size is small (the simulated sigma is 6 % below the limit). A larger device would need more than two units per side, which the cross-quad does not hold. The plan's budget for the whole op-amp is 0.7 mV, so the load mirror keeps about 0.5 mV of it.
 
@@ -66,7 +66,7 @@ With W = 20 um, L = 10 um and n = 2, sigma(dVth) is 0.450 mV and sigma(dbeta) is
 
 ## Testbench
 
-benches/templates/pair_mc.sp is rendered by sasprim.pair_study into a run folder together with a copy of the PDK's .spiceinit and of cells/opamp_pair.spice, and run in batch ngspice with one thread. The deck reads `.lib cornerMOShv.lib mos_tt_mismatch` and runs at 27 °C with VDD = 3.3 V.
+benches/templates/pair_mc.sp is rendered by sasprim.studies.pair_study into a run folder together with a copy of the PDK's .spiceinit and of cells/opamp_pair.spice, and run in batch ngspice with one thread. The deck reads `.lib cornerMOShv.lib mos_tt_mismatch` and runs at 27 °C with VDD = 3.3 V.
 
 The operating point comes from a second pair of four units instanced with mm_ok=0, which turns the kit's draws off, with the same tail current, inputs at 0.65 V and drains at 0.7 V. An AC analysis at 1 kHz on that pair gives the capacitance into one input, with the other input, the drains and VDD held and the tail fed by the current source.
 
@@ -100,7 +100,7 @@ Mismatch Monte Carlo (2000 samples, seed 1):
 
 The hand sigma lies 3.8 % below the simulated one. The standard error of a sigma from 2000 samples is about 1.6 %, so the gap is 2.4 standard errors. The simulation lies above the hand figure by a similar amount in comparator_pair and in core_mirror, so the gap is probably a property of the model rather than of the sample. The upper 95 % bound of the simulated sigma is 0.485 mV, below the limit.
 
-The figures come from `python -m sasprim.pair_study opamp_pair --samples 2000 --seed 1`, run on 2026-12-25 at 06:31 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if the sigma exceeds 0.5 mV. It took 110 s on one core.
+The figures come from `python -m sasprim.studies.pair_study opamp_pair --samples 2000 --seed 1`, run on 2026-12-25 at 06:31 UTC with ngspice-45 and the ihp-sg13g2 kit under PDK_ROOT. The command exits non-zero if the sigma exceeds 0.5 mV. It took 110 s on one core.
 
 ## Notes
 
