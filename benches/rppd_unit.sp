@@ -1,5 +1,5 @@
 rppd unit of core_resistors, one unit and R1 (22 units) at 1 uA
-* sasprim.resistor rewrites the .param, .lib and option temp lines for each run
+* sasprim.studies.resistor_study rewrites the .param, .lib and option temp lines for each run
 
 .lib cornerRES.lib res_typ
 .param wu=0.5u lu=7.08u

@@ -9,8 +9,9 @@ from pathlib import Path
 from sasprim import bandgap
 from sasprim.matching import KitModelError, find_subcircuit, models_folder
 from sasprim.ngspice import BenchError
-from sasprim.resistor import load_model, thermal_voltage, unit_resistance
+from sasprim.physics import thermal_voltage
 from sasprim.spec import SpecError, load_spec
+from sasprim.studies.resistor_study import load_model, unit_resistance
 
 ROOT = Path(__file__).resolve().parents[2]
 BIPOLAR_Q3 = ROOT / "specs" / "bipolar_q3.yaml"
