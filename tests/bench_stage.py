@@ -26,10 +26,13 @@ def failed(bench, figures):
     return sorted(broken)
 
 
-def staged(tmp_path, bench, stand_in, vdd=3.3, temp=27, **params):
-    """The bench as signoff runs it, with a stand-in from tests/cases in place of the cells."""
+def staged(tmp_path, bench, stand_in, vdd=3.3, temp=27, kit=(), **params):
+    """The bench as signoff runs it, with a stand-in from tests/cases in place of the cells and the kit's
+    model libraries named in kit, as (file, section) pairs."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     header = [f"* {bench} on {stand_in}", f".temp {temp}", f".param vdd={vdd}"]
+    models = ngspice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header += [f".lib {models / name} {section}" for name, section in kit]
     header += [f".param {name}={value}" for name, value in params.items()]
     header.append(f".include {CASES / stand_in}")
     deck = tmp_path / f"{bench}.sp"

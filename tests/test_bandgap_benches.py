@@ -21,6 +21,9 @@ SHAPE = {
     "standin_vref": 1.05, "standin_bow": 0, "standin_slope": 0, "standin_line": 0,
     "standin_model_cold": 0, "standin_model_hot": 0, "standin_delta": 0, "standin_opout": 2.1,
 }
+# the bandgap benches turn the kit's npn13G2 self-heating off, so each stand-in holds one idle unit
+KIT = (("cornerHBT.lib", "hbt_typ"),)
+
 READY = {
     "standin_vref": 1.05, "standin_vref_slope": 1000, "standin_vref_rail": 1.2,
     "standin_ready_rail": 2.0, "standin_ioff": "7n",
@@ -45,7 +48,7 @@ def post(tmp_path, log):
 
 
 def vref_temp(tmp_path, stand_in="bandgap/shaped.spice", vdd=3.3, **shape):
-    log = staged(tmp_path, "vref_temp", stand_in, vdd=vdd, **dict(SHAPE, **shape))
+    log = staged(tmp_path, "vref_temp", stand_in, vdd=vdd, **dict(SHAPE, **shape), kit=KIT)
     figures = ngspice.read_figures(log, TEMP_FIGURES)
     figures.update(ngspice.read_figures(post(tmp_path, log), POST_FIGURES))
     return figures
@@ -53,7 +56,7 @@ def vref_temp(tmp_path, stand_in="bandgap/shaped.spice", vdd=3.3, **shape):
 
 def bandgap_start(tmp_path, stand_in="bandgap/ready.spice", ramp="1m", vdd=3.3, **settings):
     defaults = READY if stand_in == "bandgap/ready.spice" else {}
-    log = staged(tmp_path, "bandgap_start", stand_in, vdd=vdd, ramp=ramp, **dict(defaults, **settings))
+    log = staged(tmp_path, "bandgap_start", stand_in, vdd=vdd, ramp=ramp, **dict(defaults, **settings), kit=KIT)
     return ngspice.read_figures(log, START_FIGURES)
 
 
@@ -152,19 +155,19 @@ def test_reference_just_past_a_row_fails_it(tmp_path, settings, row):
 @pytest.mark.parametrize("net", ["a", "e2", "e3"])
 def test_missing_inner_net_fails(tmp_path, net):
     with pytest.raises(ngspice.BenchError, match=rf"no such vector as v\(xdut\.{net}\)"):
-        staged(tmp_path, "vref_temp", without_net(tmp_path, net), **SHAPE)
+        staged(tmp_path, "vref_temp", without_net(tmp_path, net), **SHAPE, kit=KIT)
     with pytest.raises(ngspice.BenchError, match="4 values after vref_point"):
         post(tmp_path, (tmp_path / "vref_temp.out").read_text())
 
 
 def test_missing_stand_in_fails(tmp_path):
     with pytest.raises(ngspice.BenchError):
-        staged(tmp_path, "vref_temp", "bandgap/no_such_stand_in.spice", **SHAPE)
+        staged(tmp_path, "vref_temp", "bandgap/no_such_stand_in.spice", **SHAPE, kit=KIT)
 
 
 def test_stand_in_without_its_shape_fails(tmp_path):
     with pytest.raises(ngspice.BenchError):
-        staged(tmp_path, "vref_temp", "bandgap/shaped.spice")
+        staged(tmp_path, "vref_temp", "bandgap/shaped.spice", kit=KIT)
 
 
 def test_reference_that_never_reports_ready_fails(tmp_path):

@@ -8,4 +8,6 @@ bready ready VSS v = (v(VDD, VSS) > standin_ready_rail) * (v(VDD, VSS) < standin
 rready ready VSS 1meg
 bok REF_OK VSS v = v(VDD, VSS) * v(ready, VSS)
 bop OPOUT VSS v = max(0, v(VDD, VSS) - 1.2)
+* one idle npn13G2 unit, for the benches' alterparam of the kit's subcircuit
+xidle VSS VSS VSS VSS npn13g2 nx=1
 .ends bandgap

@@ -7,4 +7,6 @@ bready ready VSS v = (v(VDD, VSS) > standin_ready_rail) * (time < standin_drop_t
 rready ready VSS 1meg
 bok REF_OK VSS v = v(VDD, VSS) * v(ready, VSS)
 bop OPOUT VSS v = max(0, v(VDD, VSS) - 1.2)
+* one idle npn13G2 unit, for the benches' alterparam of the kit's subcircuit
+xidle VSS VSS VSS VSS npn13g2 nx=1
 .ends bandgap

@@ -8,4 +8,6 @@ be2 e2 VSS v = 0.6 - 1.9m * (temper - 27)
 ba a VSS v = v(e2, VSS) + (v(VREF, VSS) - v(e3, VSS)) / k
 bop OPOUT VSS v = max(0, v(VDD, VSS) - 1.2)
 rok REF_OK VSS 1meg
+* one idle npn13G2 unit, for the benches' alterparam of the kit's subcircuit
+xidle VSS VSS VSS VSS npn13g2 nx=1
 .ends bandgap

@@ -10,4 +10,6 @@ rready ready VSS 1meg
 bok REF_OK VSS v = v(VDD, VSS) * v(ready, VSS)
 bop OPOUT VSS v = max(0, v(VDD, VSS) - 1.2)
 binj PGATE VSS i = standin_ioff + 1u * (1 - v(ready, VSS))
+* one idle npn13G2 unit, for the benches' alterparam of the kit's subcircuit
+xidle VSS VSS VSS VSS npn13g2 nx=1
 .ends bandgap

@@ -17,4 +17,6 @@ ba a VSS v = v(e2, VSS) + (v(VREF, VSS) - v(e3, VSS) + standin_delta) / k
 
 bop OPOUT VSS v = standin_opout
 bok REF_OK VSS v = v(VDD, VSS)
+* one idle npn13G2 unit, for the benches' alterparam of the kit's subcircuit
+xidle VSS VSS VSS VSS npn13g2 nx=1
 .ends bandgap
