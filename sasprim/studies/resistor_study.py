@@ -42,6 +42,7 @@ OPERATORS = {
     ast.Sub: lambda a, b: a - b,
     ast.Mult: lambda a, b: a * b,
     ast.Div: lambda a, b: a / b,
+    ast.Pow: lambda a, b: a ** b,
     ast.Gt: lambda a, b: float(a > b),
     ast.GtE: lambda a, b: float(a >= b),
     ast.Lt: lambda a, b: float(a < b),

@@ -1,5 +1,4 @@
 import argparse
-import ast
 import math
 import re
 import sys
@@ -11,7 +10,7 @@ from sasprim.matching import KitModelError, find_subcircuit, models_folder
 from sasprim.ngspice import BenchError
 from sasprim.physics import thermal_voltage
 from sasprim.spec import SpecError, load_spec
-from sasprim.studies.resistor_study import load_model, unit_resistance
+from sasprim.studies.resistor_study import evaluate, load_model, unit_resistance
 
 ROOT = Path(__file__).resolve().parents[2]
 BIPOLAR_Q3 = ROOT / "specs" / "bipolar_q3.yaml"
@@ -19,15 +18,7 @@ HBT_MODELS = "sg13g2_hbt_mod.lib"
 DEVICE = "npn13G2"
 RES_CORNERS = ("typ", "wcs", "bcs")
 
-# the thermal resistance may use only these names and operators
 RTH = re.compile(r"^\+\s*rth\s*=\s*'([^']*)'", re.IGNORECASE | re.MULTILINE)
-OPERATORS = {
-    ast.Add: lambda a, b: a + b,
-    ast.Sub: lambda a, b: a - b,
-    ast.Mult: lambda a, b: a * b,
-    ast.Div: lambda a, b: a / b,
-    ast.Pow: lambda a, b: a ** b,
-}
 
 
 @dataclass(frozen=True)
@@ -65,30 +56,20 @@ def thermal_resistance(nx, models=None):
     found = RTH.findall(body)
     if len(found) != 1:
         raise KitModelError(f"{path}: {DEVICE} has {len(found)} rth lines, expected one")
-    value = expression(found[0], {"selft": 1.0, "nx": float(nx)})
+    value = evaluate(found[0], UnitScope({"selft": 1.0, "nx": float(nx)}))
     if not value > 0:
         raise KitModelError(f"{path}: rth of {DEVICE} is {value:g} K/W, not positive")
     return value
 
 
-def expression(text, names):
-    try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError:
-        raise KitModelError(f"cannot read expression {text!r}") from None
+class UnitScope:
+    def __init__(self, values):
+        self.values = {name.lower(): value for name, value in values.items()}
 
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in names:
-            return names[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        raise KitModelError(f"expression {text!r} uses {ast.unparse(node)!r}, which is not supported")
-
-    return walk(tree)
+    def __getitem__(self, name):
+        if name.lower() not in self.values:
+            raise KitModelError(f"rth uses {name}, which is not a parameter of the unit")
+        return self.values[name.lower()]
 
 
 # specs
