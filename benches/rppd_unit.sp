@@ -1,6 +1,7 @@
 rppd unit of core_resistors, one unit and R1 (22 units) at 1 uA
 * sasprim.resistor rewrites the .param, .lib and option temp lines for each run
 
+.option klu
 .lib cornerRES.lib res_typ
 .param wu=0.5u lu=7.08u
 
