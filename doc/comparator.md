@@ -68,6 +68,8 @@ The coefficients are read from the kit (A_VT = 7.0 mV um for sg13_hv_nmos and 4.
 
 The same study with `--seed 2` gives a total of 1.341 mV, and at ss_cold 2.45 V and ff_hot 2.9 V 1.262 and 1.258 mV against hands of 1.220 and 1.218 mV. A sigma from 200 samples has a standard error of 5 %. The extracted offset row (30 samples) reads 1.285 mV, 5 % above the hand total.
 
+The study's Monte Carlo samples run at 27 °C whatever the corner. The deck sets its temperature with `option temp` in the control block, and each sample re-reads the netlist with `mc_source`, which drops options set there. A run at ss_cold showed TEMP = 27 in its sample decks against 0 °C in the nominal one, and ff_hot uses the same deck, so the ss_cold and ff_hot sigmas above are for the corner's models and rail at 27 °C. The extracted offset row is not affected, because signoff runs each sample as a deck of its own at tt.
+
 ## Delay
 
 The delay is set by D1. After the step the pair's current difference, the tail current times tanh(10 mV / (2 n VT)), slews D1 from its level before the step to its level at the crossing, and OUT then moves to half the rail in a few nanoseconds. n comes from the simulated gm/Id of N1 (1.69 at tt). On the falling edge D1 starts lower (near CT, with CS fully on) and so has further to go, which makes the fall the slower edge.
