@@ -63,7 +63,7 @@ The slope is 0.6 % above nf VT, mostly because the model divides the collector c
 
 Two decks are rendered by sasprim.studies.bipolar_study into the run folder together with a copy of the PDK's .spiceinit, and run in batch ngspice with one thread. Both include the cell's subcircuit from its file (cells/bipolar_q1q2.spice by default, `--q1q2` to change it), force 1 uA into A and 1 uA into E2 with ideal current sources, and run at 27 °C with reltol 1e-6.
 
-benches/templates/bipolar_q1q2_op.sp reads `.lib cornerHBT.lib hbt_typ` and prints VBE1 and VBE2 at 1 uA, 1.01 uA and 1 / 1.01 uA, from which the slopes are taken. benches/templates/bipolar_q1q2_mc.sp reads `hbt_typ_mismatch`, which is the same section with the mismatch draws. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. The re-read drops the options that the control block sets, so the samples run with ngspice's default tolerances (reltol 1e-3), not the 1e-6 of the nominal run. Under KLU the 39th sample of 100 came out 1.9 uV higher in VBE2, and with the tolerances given in the netlist both solvers give KLU's value within 22 pV for each of the first 40 samples (doc/ci_report.md). The loose samples are therefore off by up to about 2 uV, which moves the statistics below in their fifth digit at most. Every sample's VBE1 and VBE2 are printed, and the statistics are computed in Python.
+benches/templates/bipolar_q1q2_op.sp reads `.lib cornerHBT.lib hbt_typ` and prints VBE1 and VBE2 at 1 uA, 1.01 uA and 1 / 1.01 uA, from which the slopes are taken. benches/templates/bipolar_q1q2_mc.sp reads `hbt_typ_mismatch`, which is the same section with the mismatch draws. The kit draws agauss values when the netlist is read, so each sample re-reads it with `mc_source`, and `setseed` before the loop fixes the sequence. The re-read drops the options that the control block sets, so the samples run with ngspice's default tolerances (reltol 1e-3), not the 1e-6 of the nominal run. Under KLU the 39th sample of 100 moved by 1.9 uV in VBE2, and with the tolerances given in the netlist both solvers give KLU's value within 22 pV for each of the first 40 samples (doc/ci_report.md). The loose samples are therefore off by up to about 2 uV, which moves the statistics below in their fifth digit at most. Every sample's VBE1 and VBE2 are printed, and the statistics are computed in Python.
 
 The command exits non-zero if hand and Monte Carlo sigma differ by more than three standard errors of a sigma, 3 / sqrt(2 (n - 1)), which is 4.7 % at 2000 samples.
 
