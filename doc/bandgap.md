@@ -71,7 +71,7 @@ The sense and logic devices use long channels, so that the NOR and the inverter 
 
 The vref_temp bench starts the extracted block from a rail of 0 V in 0.3 ms at each temperature from 0 to 80 °C in steps of 10 °C, and reads VREF, VBE1 (node A), VBE2 (E2) and VBE3 (E3) 0.1 ms after the ramp. At 27 °C it then holds the rail at 2.45, 2.9 and 3.6 V for 150 us each. A point counts only while REF_OK is high. Every point is the end of a start-up because the DC operating point of the closed loop fails: Newton's first iterations drive the thermal nodes of the npn13G2 devices into NaN at every corner, with or without node sets (see Simulation below). A swept rail was tried first and moved VREF by 0.6 mV at 0.77 V/ms through the loop's response to the slew, against a line of about 0.05 mV, so the rail is held instead.
 
-Figures of the extracted block, from `signoff sim signoff/supply_monitor.toml vref_temp` on 2026-12-25 with this bench (the CI run of 6b6d9be, whose deck started each point in 0.5 ms, gave the same figures within 0.001 mV):
+Figures of the extracted block, from `signoff sim signoff/supply_monitor.toml vref_temp` on 2026-12-25 with this bench (the CI run of 6b6d9be, whose deck started each point in 0.5 ms, gave the same figures within 0.001 mV). Both runs had self-heating on, and Simulation below gives every figure with it off, as the bench now runs:
 
 | corner | VREF at 27 °C (V) | drift 0 to 80 °C (mV) | line 2.45 to 3.6 V (mV) | OPOUT (V) | model error (mV) | delta error (mV) |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ OPOUT at tt and 27 °C is 2.4383 V in the block against 2.441 V for out_v of the
 
 The bandgap_start bench ramps the rail of the extracted block from 0 V to the corner's rail in 1 ms and in 100 ms, holds it for 0.2 ms, dips it to 0.8 V and back at 1 V/ms, and holds it for 0.2 ms more. REF_OK is read as high above half the rail, and every change of that state is an edge. ready_edges counts the edges of the ramp and the first hold, dip_edges those from the start of the dip to the end (printed only when REF_OK is high as the dip starts), and vref_margin_mv is the least of VREF - 58/153 VDD while REF_OK is high and the rail is below 2.6 V. startup_off_na is the current through the 0 V join from OPOUT into PGATE at the end of the run. Only gates and the injector's drain hang on PGATE, so at rest that is the injector's current. REF_OK is loaded with 50 fF for the gate and wiring that it will drive.
 
-Figures of the extracted block from the CI run of commit 6b6d9be (2026-12-25, `signoff run signoff/supply_monitor.toml`, spec/values.csv and the runs' logs):
+Figures of the extracted block from the CI run of commit 6b6d9be (2026-12-25, `signoff run signoff/supply_monitor.toml`, spec/values.csv and the runs' logs), with self-heating on. Simulation below gives them with it off:
 
 | corner | ramp | ready_rail_v (V) | ready_edges | dip_edges | rail of the rise after the dip (V) | vref_margin_mv | startup_off_na |
 |---|---|---|---|---|---|---|---|
@@ -187,16 +187,16 @@ The specification's vref_drift row and the project's rows of the bandgap, in sig
 
 | row | figure | limit | result |
 |---|---|---|---|
-| vref_drift (specification) | vref_temp.drift_mv | at most 5 mV at tt | 0.827 mV |
-| vref_drift_corners (stretch) | vref_temp.drift_mv | at most 5 mV | 0.827 to 2.086 mV |
-| vref_window | vref_temp.vref_v | 1.02 to 1.07 V | 1.0413 to 1.0501 V |
+| vref_drift (specification) | vref_temp.drift_mv | at most 5 mV at tt | 0.834 mV |
+| vref_drift_corners (stretch) | vref_temp.drift_mv | at most 5 mV | 0.834 to 2.092 mV |
+| vref_window | vref_temp.vref_v | 1.02 to 1.07 V | 1.0414 to 1.0502 V |
 | vref_line | vref_temp.line_mv | at most 2 mV | 0.044 to 0.052 mV |
-| vref_model_error | vref_temp.model_error_mv | at most 20 mV | 17.51 to 19.09 mV |
+| vref_model_error | vref_temp.model_error_mv | at most 20 mV | 17.57 to 19.15 mV |
 | vref_delta_error | vref_temp.delta_error_mv | at most 2 mV | 1.04 to 2.73 mV, unmet at ff_hot (signoff/pending) |
-| ready_rail | bandgap_start.ready_rail_v | at most 2.3 V, both ramps | 1.591 to 1.823 V |
+| ready_rail | bandgap_start.ready_rail_v | at most 2.3 V, both ramps | 1.591 to 1.824 V |
 | ready_edges | bandgap_start.ready_edges | exactly 1, both ramps | 1 |
 | ready_dip_edges | bandgap_start.dip_edges | exactly 2, both ramps | 2 |
 | vref_margin | bandgap_start.vref_margin_mv | at least 20 mV, both ramps | 56.0 to 62.6 mV |
 | startup_off | bandgap_start.startup_off_na | at most 10 nA, both ramps | 0.0029 nA or less |
 
-Figures from the CI run of commit 6b6d9be (2026-12-25). The model error at ff_hot is 0.9 mV inside its limit.
+Figures from the CI run of commit 65b19d3 (2026-12-26), with self-heating off. The model error at ff_hot is 0.85 mV inside its limit.
