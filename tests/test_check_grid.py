@@ -4,8 +4,13 @@ import klayout.db as db
 import pytest
 
 from sasprim.check import CheckError, check_layout, main
+from sasprim.patterns import DUMMY
 from sasprim.rules import DECK
+from sasprim.spec import load_spec
 from test_check import ROOT, built, mirror_array, placed_array, rule_failures, spec_of
+
+DUMMIES_ON = sorted(path.stem for path in (ROOT / "specs").glob("*.yaml")
+                    if "instances:" not in path.read_text() and load_spec(path).dummies)
 
 
 def off_grid(group, at, offset, place):
@@ -234,9 +239,26 @@ def test_built_cell_with_a_moved_dummy_fails(name, unit_at, shift, message):
     assert message in report.failures
 
 
-@pytest.mark.parametrize("name", ["core_resistors", "core_mirror", "bipolar_q3", "opamp_load"])
+@pytest.mark.parametrize("name", DUMMIES_ON)
 def test_built_cells_sit_on_their_grid(name):
     layout, spec = built(name)
     report = check_layout(layout, name, spec)
     assert report.off_grid == []
     assert report.rules["grid"] == "checked, dummies are on"
+
+
+def first_dummy(name):
+    layout, spec = built(name)
+    report = check_layout(layout, name, spec)
+    dummies = [unit for unit in report.units if unit.group == DUMMY]
+    assert dummies, f"{name} has no dummy units"
+    dummy = min(dummies, key=lambda unit: (unit.box.center().y, unit.box.center().x))
+    centre = dummy.box.center()
+    return centre.x * report.dbu, centre.y * report.dbu
+
+
+@pytest.mark.parametrize("shift", [(0.1, 0), (0, 0.1)])
+@pytest.mark.parametrize("name", DUMMIES_ON)
+def test_every_built_primitive_with_a_moved_dummy_fails(name, shift):
+    report = moved_built(name, first_dummy(name), shift)
+    assert any(failure.startswith("grid: dummy unit at") for failure in report.failures), report.failures
