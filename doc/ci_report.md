@@ -31,7 +31,7 @@ ngspice reads the extracted bandgap as 4,948 equations, and with its default spa
 |---|---|---|---|
 | bias | KLU | (no bipolars) | every figure equal to the default solver's |
 | bias_start | KLU | (no bipolars) | every figure equal |
-| opamp | default (`option sparse` in benches/opamp.sp) | on | at tt a measure of the DC search failed, and every mismatch sample that had finished when the run was stopped printed no figures (PM5 ended 1000 nA off 1 uA); ff_hot printed its offset as before |
+| opamp | default (`option sparse` in benches/opamp.sp) | on | at tt a measure of the DC search failed, and the first mismatch sample, whose log was read, printed no figures (PM5 ended 1000 nA off 1 uA); ff_hot printed an offset of −0.581169 mV; the run was stopped before the rest were read |
 | offset | KLU | (no bipolars) | every figure equal, including the 30-sample sigma of 1.285053 mV |
 | vref_temp | KLU | off (benches/vref_temp.sp) | with self-heating on, every run completed, every printed VBE1, VBE2, VBE3 and VREF equals the default solver's to six digits, and the drift at ss_cold differs by 1 uV |
 | bandgap_start | KLU | off (benches/bandgap_start.sp) | with self-heating on, the 100 ms ramp stopped with "Timestep too small" on an npn13G2 unit at tt (20.6 ms) and ss_cold (101.4 ms), so self-heating is turned off |
