@@ -31,7 +31,7 @@ vinp inp near 0 ac 1
 .control
 set num_threads=1
 
-* default solver: under KLU the DC search settles PM5 far off 1 uA at ss_cold
+* default solver: under KLU the DC search leaves PM5 far off 1 uA and the bench prints no figures
 option sparse
 setplot const
 let centre = 0

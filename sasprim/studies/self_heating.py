@@ -89,8 +89,9 @@ def core(resistors=bandgap.RESISTORS, bipolars=bandgap.BIPOLARS, third=BIPOLAR_Q
         raise SpecError("groups", f"no group {error.args[0]} in the core's specs") from None
     if bipolar_spec.unit["Nx"] != third_spec.unit["Nx"]:
         raise SpecError("unit", "Q1, Q2 and Q3 units differ in Nx")
+    k, _ = bandgap.core_ratios(resistors, bipolars)
     return Core(counts[0], resistor_spec.unit["l"], resistor_spec.unit["w"], counts[1], counts[2], counts[3],
-                bipolar_spec.unit["Nx"], resistor_counts["R2"] / resistor_counts["R1"])
+                bipolar_spec.unit["Nx"], k)
 
 
 # hand calculation
