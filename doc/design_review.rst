@@ -117,3 +117,21 @@ The shared design review records a further reading of the changed parts of the p
      - medium
      - The dips fall and rise at 1 V/ms. reset_peak_v is measured from 20 us after the rail crosses that run's falling trip until the rail is back above the rising trip. fall_delay_us is printed separately and compared once with a hand estimate.
      - the brownout bench's project rows (pending: ``sasprim:bench:brownout``).
+
+Findings during the build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A rail back from a 0.3 V dip within tens of microseconds lets REF_OK rise before VREF settles, so reset can be released below the falling trip.
+     - medium
+     - doc/supply_monitor.md claims the hold only at 1 V/ms.
+     - no bench

@@ -18,7 +18,7 @@ The start-up pulls the PMOS gates of the core, and separately the gates of the b
 
 REF_OK is high only while the sensed core current and the bias generator's current both exceed their thresholds. The core threshold lies between 0.2 and 0.45 uA at every corner and temperature. The lower bound keeps reset asserted while the core is off, and the upper bound lets a core with a wrong ratio still release reset and show its trip (the cut core carries 0.555 uA at its lowest, at wcs and 0 °C). The bias generator's threshold lies between a fifth and a half of the lowest current that its own bench shows over the corners.
 
-REF_OK falls again whenever either current collapses, so a brown-out deeper than the bandgap's regulation floor re-arms both start-up paths and asserts reset, whatever charge the gate nets, the Miller capacitor, VREF and the sense node still hold. The built detector also holds REF_OK low while PGATE sits below an NMOS threshold, which is where the loop cannot regulate, and while the core's start-up injects (doc/bandgap.md). On a dip to 0.8 V at ff_hot both currents stay above their thresholds, so the currents alone would not have made REF_OK fall.
+REF_OK falls again whenever either current collapses, so a brown-out deeper than the bandgap's regulation floor, with the rail falling and returning at 1 V/ms as on the brownout bench, re-arms both start-up paths and asserts reset. A rail that comes back from a dip to 0.3 V within a few tens of microseconds is not held. REF_OK rises again before VREF has settled, and reset can be released below the falling trip. The built detector also holds REF_OK low while PGATE sits below an NMOS threshold, which is where the loop cannot regulate, and while the core's start-up injects (doc/bandgap.md). On a dip to 0.8 V at ff_hot both currents stay above their thresholds, so the currents alone would not have made REF_OK fall.
 
 ## Testbenches of the supply monitor
 
